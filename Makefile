@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIB_TT := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+RTL := rtl/ppg_seq.sv
+
+.PHONY: all build ramp bench test check signoff clean
+
+all: build ramp
+
+# LOGIC
+build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice
+
+build/rtl/ppg_seq_cosim.vvp: $(RTL) benches/cosim/ppg_seq_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s ppg_seq_cosim -o $@ $^
+
+build/rtl/ppg_seq_gates.json: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top ppg_seq -flatten; \
+	  dfflibmap -dont_use *lpflow* -liberty $(LIB_TT); abc -dont_use *lpflow* -liberty $(LIB_TT); \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; tee -q -o build/rtl/synth_stat.txt stat -liberty $(LIB_TT); write_json $@"
+
+build/rtl/ppg_seq_gates.spice: build/rtl/ppg_seq_gates.json scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# BENCHES
+ramp: build
+	$(SIGNOFF) sim signoff/ppgchannel.toml ramp --corner $(CORNER)
+
+bench: build
+	$(SIGNOFF) sim signoff/ppgchannel.toml $(BENCH) --corner $(CORNER)
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+
+check: build test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+OvalSense channel: start-up from a supply ramp with every node at zero
+.param tick=40n t_release=5.03u t_ramp=1u
+.param vcm_level=0.8 vcm_start=0 vcm_rise={t_ramp} idark=20n
+.param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+
+* SUPPLY RAMP
+* The bench's reference current comes up with the supply, and vcm with it (vcm_start, vcm_rise).
+Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
+Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
+
+.include $ROOT/benches/channel_bench.inc
+.include $ROOT/benches/cosim/ppg_seq_cosim.spice
+
+.tran 1n 20.2u uic
+
+.meas tran out_p_20u find v(xdut.out_p) at=20u
+.meas tran out_n_20u find v(xdut.out_n) at=20u
+.meas tran vcm_20u find v(vcm) at=20u
+.meas tran cm_err_mv param='abs((out_p_20u + out_n_20u)/2 - vcm_20u)*1000'
+.meas tran cm_err_10u_mv find par('abs((v(xdut.out_p) + v(xdut.out_n))/2 - v(vcm))*1000') at=10u
+.meas tran supply_ua find par('-i(vdd)*1e6') at=20u

@@ -1,0 +1,1 @@
+"""Measurement and trim code of the OvalSense PPG channel."""

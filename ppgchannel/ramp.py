@@ -1,0 +1,64 @@
+"""Held transfer of a charge-ramp run: full scale, endpoint-fit INL and settling, printed as name = value."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import endpoint_inl, held_samples, hold_windows, value_at, worst
+from .waveform import WaveformError, column, read_table
+
+SETTLE_AFTER = 200e-9  # from the hold edge, at 500 kS/s
+BEFORE_END = 2e-9  # the final value is read this far ahead of the hold flag's fall
+
+
+def analyse(table, warmup, steps, vdd, settle_after=SETTLE_AFTER):
+    time = column(table, "time")
+    held = column(table, "hold_p") - column(table, "hold_n")
+    windows = hold_windows(time, column(table, "hold"), vdd / 2)
+    if len(windows) < warmup + steps:
+        raise WaveformError(f"{len(windows)} complete hold windows, but {warmup} warm-up frames and {steps} steps were expected")
+    measured = windows[warmup:warmup + steps]
+    final, settling = held_samples(time, held, measured, settle_after, BEFORE_END)
+    codes = np.arange(steps)
+    inl = endpoint_inl(codes, final)
+    first_start = measured[0][0]
+    common = (value_at(time, column(table, "out_p"), first_start) + value_at(time, column(table, "out_n"), first_start)) / 2
+    return {
+        "frames": len(windows),
+        "held_fs_mv": 1e3 * (final[-1] - final[0]),
+        "held_zero_mv": 1e3 * final[0],
+        "inl_pct": float(np.max(np.abs(inl))),
+        "inl_signed_pct": worst(inl),
+        "settle_mv": 1e3 * float(np.max(np.abs(settling))),
+        "first_frame_out_cm_mv": 1e3 * common,
+    }, final, inl
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.tsv"))
+    parser.add_argument("--warmup", type=int, default=2, help="frames before the first ramp step")
+    parser.add_argument("--steps", type=int, default=17)
+    parser.add_argument("--settle-after", type=float, default=SETTLE_AFTER, help="seconds from the hold edge")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if not np.isfinite(args.vdd):
+        parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
+    try:
+        figures, final, inl = analyse(read_table(Path(args.table)), args.warmup, args.steps, args.vdd, args.settle_after)
+    except (WaveformError, ValueError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+    for step, (value, error) in enumerate(zip(final, inl)):
+        print(f"held_step{step:02d}_mv = {1e3 * value:.4f}")
+        print(f"inl_step{step:02d}_pct = {error:.5f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,131 @@
+"""Trim search on the transistor channel: one ngspice session, one frame for each step of the search.
+
+The transient warms up once, then stops at the end of every frame; the search reads the held offset,
+sets the trim pins for the next frame and resumes. After the search two more frames drive full scale
+at each sign, which gives the DAC's range at the integrator output.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import trim
+from .ngspice import Session, SimulationError
+
+TICK = 40e-9
+FRAME = 50 * TICK
+FIRST = 3.5 * TICK  # first tick 0 after the reset release
+HOLD_END = 49 * TICK
+SAMPLE_BEFORE_END = 2e-9
+OUTPUT_AT = 36.5 * TICK  # integrator output read after integration, before the sampling instant
+STOP_AT = 49.5 * TICK
+PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+
+
+def compose(root, header, netlist, body, folder):
+    """The deck that the session sources, with the project's files read in and the co-simulation linked here."""
+    text = body.read_text().replace("$ROOT", str(root))
+
+    def inline(match):
+        return Path(match[1]).read_text().replace("$ROOT", str(root))
+
+    for _ in range(3):
+        text = re.sub(r"(?m)^\.include (\S*(?:channel_bench\.inc|ppg_seq_cosim\.spice))\s*$", inline, text)
+    vvp = folder / "ppg_seq_cosim.vvp"
+    for match in re.finditer(r'sim_args=\["([^"]+)"\]', text):
+        target = Path(match[1])
+        if not target.is_file():
+            raise SimulationError(f"{target} is missing: run make build first")
+        vvp.unlink(missing_ok=True)
+        vvp.symlink_to(target)
+    text = re.sub(r'sim_args=\["[^"]+"\]', 'sim_args=["./ppg_seq_cosim.vvp"]', text)
+    title, _, rest = text.partition("\n")
+    deck = folder / "trim.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n")
+    return deck
+
+
+class Channel:
+    """The running transient, frame by frame."""
+
+    def __init__(self, session, vdd, warmup):
+        self.session, self.vdd, self.frame = session, vdd, warmup - 1
+        self.outputs = {}
+        self._run_to_end_of_frame(first=True)
+
+    def _run_to_end_of_frame(self, first=False):
+        self.frame += 1
+        self.session.command(f"stop when time = {FIRST + self.frame * FRAME + STOP_AT:.12g}")
+        self.session.command("run" if first else "resume")
+
+    def _value(self, name, when):
+        time = self.session.vector("time")
+        if when > time[-1]:
+            raise SimulationError(f"the transient stopped at {time[-1]:.4g} s, before {when:.4g} s")
+        return float(np.interp(when, time, self.session.vector(name)))
+
+    def measure(self, code):
+        """Run the next frame with this signed trim code; return the held offset in V."""
+        bits = trim.pins(code)
+        for index, pin in enumerate(PINS):
+            level = self.vdd if bits >> (len(PINS) - 1 - index) & 1 else 0.0
+            self.session.command(f"alter v{pin} dc = {level}")
+        self._run_to_end_of_frame()
+        start = FIRST + self.frame * FRAME
+        held = self._value("v(hold_p)", start + HOLD_END - SAMPLE_BEFORE_END) - self._value("v(hold_n)", start + HOLD_END - SAMPLE_BEFORE_END)
+        self.outputs[code] = self._value("v(xdut.out_p)", start + OUTPUT_AT) - self._value("v(xdut.out_n)", start + OUTPUT_AT)
+        return held
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--body", default="benches/trim.cir")
+    parser.add_argument("--warmup", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    try:
+        deck = compose(root, header, netlist, root / args.body, folder)
+        os.chdir(folder)
+        session = Session(folder / "ngspice.log")
+        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            session.command(line)
+        session.command(f"source {deck.name}")
+        channel = Channel(session, vdd, args.warmup)
+        result = trim.search(channel.measure)
+        channel.measure(trim.FULL_SCALE)
+        channel.measure(-trim.FULL_SCALE)
+    except (SimulationError, trim.TrimError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    zero = channel.outputs[0]
+    swing = {sign: 1e3 * abs(channel.outputs[sign * trim.FULL_SCALE] - zero) for sign in (1, -1)}
+    for step, (code, offset) in enumerate(result.measured.items()):
+        print(f"step{step}_code = {code}")
+        print(f"step{step}_offset_mv = {1e3 * offset:.4f}")
+    print(f"trim_code = {result.code}")
+    print(f"trim_pins = {trim.pins(result.code)}")
+    print(f"offset_before_signed_mv = {1e3 * result.offset_before:.4f}")
+    print(f"offset_after_signed_mv = {1e3 * result.offset_after:.4f}")
+    print(f"offset_before_mv = {1e3 * abs(result.offset_before):.4f}")
+    print(f"offset_after_mv = {1e3 * abs(result.offset_after):.4f}")
+    print(f"range_pos_mv = {swing[1]:.3f}")
+    print(f"range_neg_mv = {swing[-1]:.3f}")
+    print(f"range_mv = {min(swing.values()):.3f}")
+    print(f"frames = {channel.frame + 1}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
