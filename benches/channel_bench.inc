@@ -1,7 +1,5 @@
-* Bench around the whole channel: references, clock, reset, trim pins, photodiode and the ADC load.
-* The deck sets tick, t_release, the reference levels and the trim parameters, and feeds vdd and iref.
-
 * REFERENCE AND CLOCK
+* The deck sets tick, t_release, the reference levels and the trim parameters, and feeds vdd and iref.
 Vcm vcm_src 0 PWL(0 {vcm_start} {vcm_rise} {vcm_level})
 Rcm vcm_src vcm 100
 Vclk clk_src 0 PULSE(0 {vdd} {tick/2} 0.5n 0.5n {tick/2-0.5n} {tick})

@@ -1,4 +1,3 @@
-* Sequencer RTL in the analog decks, through d_cosim and Icarus
 .subckt ppg_seq vdd vss clk rst_n rst_int led s1 s2s s2f hold adc_rst
 
 * INPUT BRIDGES

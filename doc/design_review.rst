@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below names the case that fails, how severe it is, what was changed, and the test or run
+that covers it now. Status words: *covered* means the named bench runs in ``make check`` and prints the
+figure; *met* or *missed* gives the figure of the named run; *open* means no run covers it yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR1
+     - The lightest loop load is the reset phase with S1 open (ticks 39 to 49), about 1.7 pF of
+       common-mode load per side against 5.3 pF while integrating, so a CMFB set for the integrate
+       phase drops to about 29 degrees there. Tick 37 is also light.
+     - high
+     - Both loops are measured in every switch state and compensated for the lightest.
+     - stb bench (pm_dm, pm_cm), each state printed
+     - STATUS_DR1
+   * - DR2
+     - In the .ac and .noise decks the integrator inputs, the CMFB control node and the held node
+       float in some states, so the operating point drifts to a rail.
+     - high
+     - Bench-only DC paths open in band (1 GOhm across each Cf, a bias source behind 1 GOhm across each
+       sense cap, 1 GOhm from the held node); the deck fails when the output common mode is more than
+       5 mV from vcm.
+     - stb and noise benches
+     - STATUS_DR2
+   * - DR3
+     - A CMFB refreshed once per frame, and not at all while rst_n is low, leaves 27 to 65 mV of
+       common-mode error 20 us after power-up.
+     - high
+     - The drivers toggle the CMFB phases on every tick of the reset phase and while rst_n is low; Cr is
+       at least Cc/2; the CMFB reference comes from a replica branch.
+     - startup bench (startup row); the ramp bench prints the common mode of its first measured frame
+     - STATUS_DR3
+   * - DR4
+     - The sampler inverts, so a reversed photodiode or a dropped sign gives -333 mV, a model off by twice
+       full scale and a trim search that runs to an end code.
+     - medium
+     - The photodiode orientation and every sign are fixed in the signal chain; the trim search takes the
+       DAC's direction from two codes.
+     - ramp bench (convert rows); tests/test_trim.py with both DAC polarities
+     - STATUS_DR4
+   * - DR5
+     - Mid-rail switches barely conduct at ss_cold (a 10/0.15 um transmission gate measured 5.7 kOhm at
+       0.8 V), so S1 cannot track, S2S cannot drain S2F's charge and the held node cannot settle.
+     - high
+     - Gates of the vcm-level switches are boosted, S1 is bootstrapped, S3 is boosted.
+     - ramp bench (inl, settle); drivers_block bench at three corners, doc/switches.md
+     - STATUS_DR5
+   * - DR6
+     - At ss_cold the input pair sits at 0.76 V common mode, so a small pair pushes the tail into triode.
+     - medium
+     - A large weak-inversion pair and a tail with at least 50 mV of saturation margin at ss_cold.
+     - stb bench (tail_margin_mv at each corner)
+     - STATUS_DR6
+   * - DR7
+     - A reset switch of 1 to 3 kOhm puts a pole-zero pair at crossover and takes about 11 degrees.
+     - medium
+     - The boosted reset switch stays under 200 Ohm at every corner; the stb bench uses the real switch.
+     - stb bench (pm_dm); integrator_block bench
+     - STATUS_DR7
+   * - DR8
+     - The first noise budget left out the trim DAC's shot noise and the OTA's 1/f noise, and carried the
+       reset noise at half its value.
+     - high
+     - Sign-magnitude DAC with unselected units dumped to vcm; large pair and sinks; corrected budget;
+       photodiode shot noise reported apart.
+     - noise bench, term by term
+     - STATUS_DR8
+   * - DR9
+     - A trim search that restarts from power-up for every bit costs about 1,300 frames in CI.
+     - high
+     - One ngspice session a search, one frame per step, continuing the transient.
+     - trim bench (prints its frame count); CI duration in the README
+     - STATUS_DR9
+   * - DR10
+     - The trim range can fall below 60 mV at ss_cold, where Cf is 12% larger and mirrored units lose
+       current.
+     - medium
+     - 31 units of 11.6 nA of one geometry, 90 mV nominal; the trim_range row holds it at every corner.
+     - trim bench (trim_range)
+     - STATUS_DR10
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R2.1
+     - A gate boosted to vcm + vdd sits at 2.78 V at ff_hot. S3 closes onto hold_n near 0.63 V and sees
+       2.15 V from gate to source, and the reset switch and S4 close onto nodes near 0.52 V and see
+       2.26 V, past the 1.98 V device limit. No bench printed a gate voltage.
+     - high
+     - STATUS_R21_FIX
+     - ramp bench (gate_stress row of the project's own configuration)
+     - STATUS_R21
