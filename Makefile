@@ -14,7 +14,7 @@ RTL := rtl/ppg_seq.sv
 all: build ramp
 
 # LOGIC
-build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice
+build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice build/stress.inc
 
 build/rtl/ppg_seq_cosim.vvp: $(RTL) benches/cosim/ppg_seq_cosim.sv
 	@mkdir -p $(@D)
@@ -29,6 +29,15 @@ build/rtl/ppg_seq_gates.json: $(RTL)
 
 build/rtl/ppg_seq_gates.spice: build/rtl/ppg_seq_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# GATE STRESS MEASURES
+# The nets are the bench's, on the ports of ppg_channel as benches/channel_bench.inc wires them.
+BENCH_NETS := vdd,0,iref,vcm,pd_p,pd_n,hold_p,hold_n,trim5,trim4,trim3,trim2,trim1,trim0,clk,rst_n,led,hold,adc_rst
+BLOCKS := $(addprefix circuits/,biasgen.spice integrator.spice trimdac.spice drivers.spice sampler.spice)
+
+build/stress.inc: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/stress_measures.py $@ circuits/ppg_channel.spice $(BLOCKS) --nets $(BENCH_NETS)
 
 # BENCHES
 ramp: build

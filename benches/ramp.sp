@@ -24,4 +24,9 @@ run
 let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
 wrdata ramp.tsv v(hold_p) v(hold_n) v(hold) out_p out_n
+
+* GATE STRESS
+* Every MOSFET's largest gate-source and gate-drain voltage from the end of the first frame (2.14 us).
+let stress_from = 2.14u
+.include $ROOT/build/stress.inc
 .endc

@@ -2,17 +2,19 @@ Integrator loop stability by Tian's method in every switch state of the frame
 
 * ONE SWITCH STATE
 * Each state gets its own bias generator and vcm source, so the copies share only vdd.
+* The outputs drive the sampler, and the held nodes carry the ADC's 2 pF per side.
 * The 1 GOhm paths across Cf and the 100 MOhm paths across Cc give the floating nodes a
 * DC level and are open in band. Each sense-cap path holds vcm - cmfb_ref across Cc, the
 * charge the refresh leaves there. The sense paths are 100 MOhm because the switch
 * junction leakage at ff_hot moves the CMFB node by 3 mV through 1 GOhm.
-.subckt stb_state vdd g_rst g_cm1 g_cm2 ota_p ota_n out_p out_n vcm rload=200 cload=4p idc=0
+.subckt stb_state vdd g_rst g_cm1 g_cm2 s1 g_s2f g_s2s g_s3 g_s4 ota_p ota_n out_p out_n vcm idc=0
 Vcm vcm_source 0 0.8
 Rcm vcm_source vcm 100
 Iref vdd iref 10u
 Vdac ib_dac 0 1.1
 Xbias vdd 0 iref ib_dac bias_tail bias_source bias_pcascode bias_ncascode bias_sink cmfb_ref vcm biasgen
 Xint vdd 0 vcm pd_p pd_n out_p out_n g_rst g_cm1 g_cm2 bias_tail bias_source bias_pcascode bias_ncascode bias_sink cmfb_ref ota_p ota_n integrator
+Xsmp vdd 0 vcm out_p out_n hold_p hold_n s1 g_s2f g_s2s g_s3 g_s4 sampler
 Cpd pd_p pd_n 4p
 Idc pd_p pd_n {idc}
 Rfeedback_p pd_p out_n 1G
@@ -21,26 +23,37 @@ Rsense_p out_p sense_p 100Meg
 Esense_p sense_p xint.cmfb vcm cmfb_ref 1
 Rsense_n out_n sense_n 100Meg
 Esense_n sense_n xint.cmfb vcm cmfb_ref 1
-Rs1_p out_p sample_p {rload}
-Cs_p sample_p vcm {cload}
-Rs1_n out_n sample_n {rload}
-Cs_n sample_n vcm {cload}
+* The S1 bootstrap caps hold vdd, as the tick before S1 closes leaves them.
+Vboot_p boot_p xsmp.bot_s1p {vdd}
+Rboot_p boot_p xsmp.top_s1p 1G
+Vboot_n boot_n xsmp.bot_s1n {vdd}
+Rboot_n boot_n xsmp.top_s1n 1G
+CLp hold_p 0 2p
+CLn hold_n 0 2p
+Rhold_p hold_p vcm 1G
+Rhold_n hold_n vcm 1G
+* With S2F, S2S and S3 open the common-mode plates float, and leakage pulls them to vss.
+Rplate_p xsmp.cm_p vcm 1G
+Rplate_n xsmp.cm_n vcm 1G
 .ends
 
 * SUPPLY AND GATES
 Vdd vdd 0 {vdd}
 Von on 0 2.45
+Vboost boost 0 2.3
 
 * STATES
-* S1 open leaves the sampler's switch junction and stub, about 30 fF.
+* Gates in port order: reset, CMFB phases 1 and 2, then S1, S2F, S2S, S3, S4 of the sampler.
+* sample is ticks 36 to 37 (S2F open), integrate_light ticks 37 to 38 (S2S open too).
 * The swing states hold the outputs at 0.52 and 1.08 V through the 1 GOhm paths.
-Xreset_closed vdd on on 0 ota_p_reset_closed ota_n_reset_closed out_p_reset_closed out_n_reset_closed vcm_reset_closed stb_state
-Xreset_open vdd on on 0 ota_p_reset_open ota_n_reset_open out_p_reset_open out_n_reset_open vcm_reset_open stb_state rload=1 cload=30f
-Xreset_open_cm2 vdd on 0 on ota_p_reset_open_cm2 ota_n_reset_open_cm2 out_p_reset_open_cm2 out_n_reset_open_cm2 vcm_reset_open_cm2 stb_state rload=1 cload=30f
-Xintegrate vdd 0 on 0 ota_p_integrate ota_n_integrate out_p_integrate out_n_integrate vcm_integrate stb_state
-Xintegrate_light vdd 0 on 0 ota_p_integrate_light ota_n_integrate_light out_p_integrate_light out_n_integrate_light vcm_integrate_light stb_state rload=1 cload=30f
-Xswing_low vdd 0 on 0 ota_p_swing_low ota_n_swing_low out_p_swing_low out_n_swing_low vcm_swing_low stb_state idc=0.28n
-Xswing_high vdd 0 on 0 ota_p_swing_high ota_n_swing_high out_p_swing_high out_n_swing_high vcm_swing_high stb_state idc=-0.28n
+Xreset_closed vdd on on 0 vdd boost boost 0 0 ota_p_reset_closed ota_n_reset_closed out_p_reset_closed out_n_reset_closed vcm_reset_closed stb_state
+Xreset_open vdd on on 0 0 0 0 boost boost ota_p_reset_open ota_n_reset_open out_p_reset_open out_n_reset_open vcm_reset_open stb_state
+Xreset_open_cm2 vdd on 0 on 0 0 0 boost boost ota_p_reset_open_cm2 ota_n_reset_open_cm2 out_p_reset_open_cm2 out_n_reset_open_cm2 vcm_reset_open_cm2 stb_state
+Xintegrate vdd 0 on 0 vdd boost boost 0 0 ota_p_integrate ota_n_integrate out_p_integrate out_n_integrate vcm_integrate stb_state
+Xsample vdd 0 on 0 vdd 0 boost 0 0 ota_p_sample ota_n_sample out_p_sample out_n_sample vcm_sample stb_state
+Xintegrate_light vdd 0 on 0 vdd 0 0 0 0 ota_p_integrate_light ota_n_integrate_light out_p_integrate_light out_n_integrate_light vcm_integrate_light stb_state
+Xswing_low vdd 0 on 0 vdd boost boost 0 0 ota_p_swing_low ota_n_swing_low out_p_swing_low out_n_swing_low vcm_swing_low stb_state idc=0.28n
+Xswing_high vdd 0 on 0 vdd boost boost 0 0 ota_p_swing_high ota_n_swing_high out_p_swing_high out_n_swing_high vcm_swing_high stb_state idc=-0.28n
 
 * TIAN PROBES
 Vprobe_p_reset_closed out_p_reset_closed ota_p_reset_closed dc 0 ac 1
@@ -59,6 +72,10 @@ Vprobe_p_integrate out_p_integrate ota_p_integrate dc 0 ac 1
 Vprobe_n_integrate out_n_integrate ota_n_integrate dc 0 ac 1 180
 Iprobe_p_integrate 0 ota_p_integrate dc 0 ac 0
 Iprobe_n_integrate 0 ota_n_integrate dc 0 ac 0 180
+Vprobe_p_sample out_p_sample ota_p_sample dc 0 ac 1
+Vprobe_n_sample out_n_sample ota_n_sample dc 0 ac 1 180
+Iprobe_p_sample 0 ota_p_sample dc 0 ac 0
+Iprobe_n_sample 0 ota_n_sample dc 0 ac 0 180
 Vprobe_p_integrate_light out_p_integrate_light ota_p_integrate_light dc 0 ac 1
 Vprobe_n_integrate_light out_n_integrate_light ota_n_integrate_light dc 0 ac 1 180
 Iprobe_p_integrate_light 0 ota_p_integrate_light dc 0 ac 0
@@ -73,7 +90,7 @@ Iprobe_p_swing_high 0 ota_p_swing_high dc 0 ac 0
 Iprobe_n_swing_high 0 ota_n_swing_high dc 0 ac 0 180
 
 .control
-set frame = ( reset_closed reset_open reset_open_cm2 integrate integrate_light )
+set frame = ( reset_closed reset_open reset_open_cm2 integrate sample integrate_light )
 set states = ( $frame swing_low swing_high )
 foreach s $states
   save v(ota_p_$s) v(ota_n_$s) v(out_p_$s) v(out_n_$s) i(vprobe_p_$s) i(vprobe_n_$s) v(vcm_$s)

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,17 @@ from .waveform import WaveformError, column, read_table
 
 SETTLE_AFTER = 200e-9  # from the hold edge, at 500 kS/s
 BEFORE_END = 2e-9  # the final value is read this far ahead of the hold flag's fall
+
+
+STRESS = re.compile(r"^\s*stress_(vgs|vgd)_(\w+)\s*=\s*(\S+)", re.M)
+
+
+def gate_stress(log_text):
+    """The largest gate-source or gate-drain voltage that the deck's stress measures found, and its device."""
+    found = [(float(value), f"{kind} of {device}") for kind, device, value in STRESS.findall(log_text)]
+    if not found:
+        raise WaveformError("the run printed no gate stress measures")
+    return max(found)
 
 
 def analyse(table, warmup, steps, vdd, settle_after=SETTLE_AFTER):
@@ -43,13 +55,17 @@ def main(argv=None):
     parser.add_argument("--warmup", type=int, default=2, help="frames before the first ramp step")
     parser.add_argument("--steps", type=int, default=17)
     parser.add_argument("--settle-after", type=float, default=SETTLE_AFTER, help="seconds from the hold edge")
+    parser.add_argument("--stress-log", help="run log whose stress_* measures give gate_stress_v")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     if not np.isfinite(args.vdd):
         parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
     try:
         figures, final, inl = analyse(read_table(Path(args.table)), args.warmup, args.steps, args.vdd, args.settle_after)
-    except (WaveformError, ValueError) as error:
+        if args.stress_log:
+            figures["gate_stress_v"], worst_device = gate_stress(Path(args.stress_log).read_text())
+            print(f"largest gate voltage: {worst_device}")
+    except (WaveformError, ValueError, OSError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
     for step, (value, error) in enumerate(zip(final, inl)):

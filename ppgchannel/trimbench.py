@@ -2,7 +2,8 @@
 
 The transient warms up once, then stops at the end of every frame; the search reads the held offset,
 sets the trim pins for the next frame and resumes. After the search two more frames drive full scale
-at each sign, which gives the DAC's range at the integrator output.
+at each sign, which gives the DAC's range at the integrator output. A mismatch sample (SIGNOFF_SEED set)
+skips those two frames, because the range is judged at the corners and not over mismatch.
 """
 
 import argparse
@@ -103,14 +104,14 @@ def main(argv=None):
         session.command(f"source {deck.name}")
         channel = Channel(session, vdd, args.warmup)
         result = trim.search(channel.measure)
-        channel.measure(trim.FULL_SCALE)
-        channel.measure(-trim.FULL_SCALE)
+        with_range = not os.environ.get("SIGNOFF_SEED")
+        if with_range:
+            channel.measure(trim.FULL_SCALE)
+            channel.measure(-trim.FULL_SCALE)
     except (SimulationError, trim.TrimError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
-    zero = channel.outputs[0]
-    swing = {sign: 1e3 * abs(channel.outputs[sign * trim.FULL_SCALE] - zero) for sign in (1, -1)}
     for step, (code, offset) in enumerate(result.measured.items()):
         print(f"step{step}_code = {code}")
         print(f"step{step}_offset_mv = {1e3 * offset:.4f}")
@@ -120,9 +121,12 @@ def main(argv=None):
     print(f"offset_after_signed_mv = {1e3 * result.offset_after:.4f}")
     print(f"offset_before_mv = {1e3 * abs(result.offset_before):.4f}")
     print(f"offset_after_mv = {1e3 * abs(result.offset_after):.4f}")
-    print(f"range_pos_mv = {swing[1]:.3f}")
-    print(f"range_neg_mv = {swing[-1]:.3f}")
-    print(f"range_mv = {min(swing.values()):.3f}")
+    if with_range:
+        zero = channel.outputs[0]
+        swing = {sign: 1e3 * abs(channel.outputs[sign * trim.FULL_SCALE] - zero) for sign in (1, -1)}
+        print(f"range_pos_mv = {swing[1]:.3f}")
+        print(f"range_neg_mv = {swing[-1]:.3f}")
+        print(f"range_mv = {min(swing.values()):.3f}")
     print(f"frames = {channel.frame + 1}")
     return 0
 

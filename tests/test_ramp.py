@@ -60,3 +60,17 @@ def test_missing_column_fails():
 def test_command_line_fails_on_a_missing_table(tmp_path, capsys):
     assert ramp.main(["--table", str(tmp_path / "none.tsv"), "--vdd", "1.8"]) == 1
     assert "no such waveform table" in capsys.readouterr().err
+
+
+def test_gate_stress_takes_the_largest_of_either_kind():
+    log = ("stress_vgs_xdut_xsmp_xms3_p =  1.712e+00 at=  3.1e-06\n"
+           "stress_vgd_xdut_xint_xm14 =  1.905e+00 at=  4.0e-06\n"
+           "stress_vgs_xdut_xint_xm14 =  1.804e+00 at=  4.0e-06\n")
+    assert ramp.gate_stress(log) == (pytest.approx(1.905), "vgd of xdut_xint_xm14")
+    reordered = "\n".join(reversed(log.splitlines()))
+    assert ramp.gate_stress(reordered)[0] == pytest.approx(1.905)
+
+
+def test_gate_stress_missing_fails():
+    with pytest.raises(WaveformError):
+        ramp.gate_stress("held_fs_mv = 333\n")

@@ -1,0 +1,230 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import noise
+
+ELEMENTARY_CHARGE = 1.602176634e-19
+TICK = 40e-9
+DAC_GATE = 25 * TICK  # led high, ticks 7 to 32
+DARK_WINDOW = 31 * TICK  # reset release to the sampling instant
+ADC_LOAD = 2e-12
+FULL_SCALE_CHARGE = 1e-12
+DARK_CURRENT = 20e-9
+CM_LIMIT_MV = 5.0
+STATES = ("reset", "integrate", "hold")
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+FAILURE_PATTERNS = (r"^\s*error", r"simulation\(s\) aborted", r"no such vector", r"timestep too small",
+                    r"too many iterations", r"transient op")
+
+FIGURES = {
+    "reset": ("cm_err_mv",),
+    "integrate": ("cm_err_mv", "charge_gain"),
+    "hold": ("cm_err_mv", "held_gain", "load_gain"),
+}
+SPECTRA = {
+    "reset": ("reset_noise.txt",),
+    "integrate": ("integrate_noise.txt", "integrate_dac_noise.txt"),
+    "hold": ("hold_noise.txt",),
+}
+
+
+class NoiseBenchError(RuntimeError):
+    """A run failed, or its output could not be read."""
+
+
+# READING NGSPICE OUTPUT
+
+def read_spectrum(path):
+    """Frequency (Hz) and density (V^2/Hz) from a wrdata table of onoise_spectrum (V/sqrt(Hz))."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseBenchError(f"{path}: spectrum file is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if number == 1 and fields == ["frequency", "onoise_spectrum"]:
+            continue
+        if len(fields) != 2:
+            raise NoiseBenchError(f"{path}:{number}: expected frequency and density, found {len(fields)} fields")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise NoiseBenchError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise NoiseBenchError(f"{path}: fewer than two points in the spectrum")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise NoiseBenchError(f"{path}: the spectrum holds a value that is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise NoiseBenchError(f"{path}: frequencies do not rise")
+    if np.any(table[:, 1] < 0):
+        raise NoiseBenchError(f"{path}: a noise density is negative")
+    return table[:, 0], table[:, 1] ** 2
+
+
+def read_figures(text, names, source="ngspice log"):
+    """The last value printed as 'name = value' for each name."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*(\w+)\s*=\s*(\S+)\s*$", text):
+        found[match[1].lower()] = match[2]
+    figures = {}
+    for name in names:
+        if name not in found:
+            raise NoiseBenchError(f"{source}: {name} was not printed")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise NoiseBenchError(f"{source}: {name} is not a number: {found[name]}") from None
+        if not math.isfinite(value):
+            raise NoiseBenchError(f"{source}: {name} is not finite")
+        figures[name] = value
+    return figures
+
+
+def worst_cm_error(errors):
+    """Largest common-mode error (mV) over the states and the state it came from; fails beyond the limit."""
+    if not errors:
+        raise NoiseBenchError("no operating point was checked")
+    state = max(errors, key=lambda name: errors[name])
+    if errors[state] > CM_LIMIT_MV:
+        raise NoiseBenchError(f"{state}: the output common mode is {errors[state]:.2f} mV from vcm, "
+                              f"beyond {CM_LIMIT_MV:g} mV, so the operating point is not the circuit's")
+    return state, errors[state]
+
+
+# RUNNING THE DECKS
+
+def compose(root, header, netlist, body, folder):
+    text = Path(body).read_text().replace("$ROOT", str(root))
+    title, _, rest = text.partition("\n")
+    deck = Path(folder) / f"{Path(body).stem}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n")
+    return deck
+
+
+def simulate(deck, folder):
+    """Run one deck in batch mode and return its log; any error or a fallback operating point fails."""
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise NoiseBenchError("ngspice is not on the path") from None
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{deck.stem}.log").write_text(log)
+    failures = [line.strip() for line in log.splitlines()
+                if any(re.search(pattern, line, re.IGNORECASE) for pattern in FAILURE_PATTERNS)]
+    if result.returncode != 0 or failures:
+        raise NoiseBenchError(f"{deck.name}: " + ("; ".join(failures[:3]) or f"ngspice exited with {result.returncode}"))
+    return log
+
+
+# ESTIMATE
+# This is an estimate, not a noise simulation of the clocked channel. ngspice has no periodic noise
+# analysis, so each phase is solved as a linear circuit at its own operating point, and the noise
+# that the phase's closing switch freezes is carried to the held output by charge sharing. The OTA's
+# 1/f noise is integrated from 1 Hz in both the reset and the integrate term, with no credit for its
+# correlation between reset and sample, so the estimate is high at low frequency. Left out are the
+# switch drivers and their boosted gates (held by ideal sources here), charge injection, the kT/C of
+# the CMFB's own capacitors, the noise of the vcm and iref sources beyond the bench's 100 Ohm, the
+# ADC itself, and the photodiode's shot noise, which is printed apart.
+
+def dac_spectrum(frequency, with_dac, without_dac):
+    """The trim DAC's share of the integrate spectrum, from runs with its gate on and off."""
+    if len(frequency) != len(with_dac) or len(with_dac) != len(without_dac):
+        raise NoiseBenchError("the two integrate spectra have different frequency points")
+    return np.clip(np.asarray(with_dac) - np.asarray(without_dac), 0.0, None)
+
+
+def estimate(spectra, held_gain, load_gain, charge_gain, temperature_c):
+    """Variances (V^2) at the held output: the four estimate terms, their parts, and the photodiode apart.
+
+    spectra maps reset, integrate, integrate_dac and hold to (frequency, psd). held_gain is
+    Cs/(Cs + CL + Cp), load_gain CL/(Cs + CL + Cp), charge_gain the differential volts across Cs
+    per coulomb of photocharge.
+    """
+    for name, value in (("held gain", held_gain), ("load gain", load_gain), ("charge gain", charge_gain)):
+        if not (math.isfinite(value) and value > 0):
+            raise NoiseBenchError(f"the {name} must be positive, not {value}")
+    frequency, ota = spectra["integrate"]
+    dac_frequency, with_dac = spectra["integrate_dac"]
+    if not np.array_equal(frequency, dac_frequency):
+        raise NoiseBenchError("the two integrate spectra have different frequency points")
+
+    # The DAC's current reaches Cf only while its gate is on, so its share is weighted as the
+    # difference of two samples one gate width apart, which is that window on the current.
+    variances = {
+        "reset": noise.Term("reset", *spectra["reset"], gain=held_gain).variance(),
+        "ota": noise.Term("integrate", frequency, ota, gain=held_gain).variance(),
+        "dac": noise.Term("dac", frequency, dac_spectrum(frequency, with_dac, ota), gain=held_gain,
+                          delay=DAC_GATE).variance(),
+        "hold": noise.Term("hold", *spectra["hold"]).variance(),
+        "adc_reset": 2 * noise.ktc(ADC_LOAD, temperature_c) * load_gain ** 2,
+    }
+    variances["integrate"] = variances["ota"] + variances["dac"]
+    collected = FULL_SCALE_CHARGE + DARK_CURRENT * DARK_WINDOW
+    variances["pd_shot"] = ELEMENTARY_CHARGE * collected * (charge_gain * held_gain) ** 2
+    return variances
+
+
+def report(variances, figures):
+    total, each = noise.combine({name: variances[name] for name in ("reset", "integrate", "hold", "adc_reset")})
+    lines = [f"noise_{name}_uvrms = {1e6 * each[name]:.3f}" for name in ("reset", "integrate", "hold", "adc_reset")]
+    lines += [f"held_est_uvrms = {1e6 * total:.3f}",
+              f"pd_shot_uvrms = {1e6 * math.sqrt(variances['pd_shot']):.3f}",
+              f"noise_ota_uvrms = {1e6 * math.sqrt(variances['ota']):.3f}",
+              f"noise_dac_uvrms = {1e6 * math.sqrt(variances['dac']):.3f}",
+              f"held_gain = {figures['held_gain']:.5f}",
+              f"load_gain = {figures['load_gain']:.5f}",
+              f"charge_gain_mv_per_pc = {1e-9 * figures['charge_gain']:.3f}",
+              f"cm_err_mv = {figures['cm_err_mv']:.3f}"]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Held-output noise estimate from .noise runs of each phase")
+    parser.add_argument("--bodies", default="benches/noise")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        print(f"noise: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+
+    root = Path.cwd()
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        figures, spectra, cm_errors = {}, {}, {}
+        for state in STATES:
+            deck = compose(root, header, netlist, root / args.bodies / f"{state}.cir", folder)
+            for name in SPECTRA[state]:
+                (folder / name).unlink(missing_ok=True)
+            log = simulate(deck, folder)
+            printed = read_figures(log, FIGURES[state], source=f"{deck.stem}.log")
+            cm_errors[state] = printed.pop("cm_err_mv")
+            figures.update(printed)
+            for name in SPECTRA[state]:
+                spectra[name.removesuffix("_noise.txt")] = read_spectrum(folder / name)
+        _, figures["cm_err_mv"] = worst_cm_error(cm_errors)
+        variances = estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"], temperature)
+        lines = report(variances, figures)
+    except (NoiseBenchError, ValueError, OSError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

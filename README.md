@@ -1,0 +1,112 @@
+# OvalSense PPG channel
+
+OvalSense is a charge-sampling photodiode receive channel for a wrist-worn PPG chip on SKY130. A
+fully differential reset integrator collects the photocurrent of one LED pulse on 4 pF per side, a
+bottom-plate sampler freezes the result on 4 pF per side, and in hold the sampler shares its charge
+with the SAR ADC's 2 pF per side. One picocoulomb gives about +330 mV of held differential output at
+500 kS/s. A 6-bit sign-magnitude trim DAC, gated with the LED pulse, cancels dark current and offset,
+and a small sequencer turns the bench clock into the frame's phases.
+
+The sampler opens its common-mode plate with a split switch, after "A 16-bit low-power SAR ADC with
+110 dB spurious-free dynamic range" (Journal of University of Electronic Science and Technology of
+China, 2024), section 2.1. A wide switch S2F opens first while a narrow switch S2S in series with a
+res_high_po resistor R1 still holds the plate at vcm, so the charge of S2F drains through a
+near-constant impedance. S2S then opens with little charge and sets the sampling instant.
+
+```
+            trim[5:0]                     vcm            ADC (bench)
+               |                           |               2 pF/side
+          +---------+   pd_p  +------------+--+   +--------------------+
+ photo-   | trimdac |--+------| integrator    |---| sampler            |--- hold_p
+ diode ===|  (gate) |--+------| OTA+SC CMFB   |---| S1 S2F S2S+R1 S3 S4|--- hold_n
+ (bench)  +---------+   pd_n  | Cf, reset sw  |   | Cs 4 pF/side       |
+               ^              +---------------+   +--------------------+
+               |                 ^      ^                ^
+  iref -> biasgen ---------------+      |                |
+  clk  -> ppg_seq (logic) -> drivers ---+----------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor netlists with estimated wire loads; nothing
+is drawn yet) through `signoff sim signoff/ppgchannel.toml BENCH --corner CORNER`, one bench at one
+corner. Limits are the specification's. Rows that are missed or not built stand in
+[signoff/pending](signoff/pending) with their reasons.
+
+RESULTS_TABLE
+
+The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
+has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The photodiode's own
+shot noise for 1 pC is reported apart, as the sensor's: PD_SHOT.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| integrator | circuits/integrator.spice | NMOS-input folded-cascode OTA, SC CMFB, Cf = 4 pF MIM per side, boosted reset switches |
+| biasgen | circuits/biasgen.spice | wide-swing cascode bias from the 10 uA iref, the CMFB reference from a replica, the DAC reference |
+| trimdac | circuits/trimdac.spice | 31 units of 11.6 nA, sign-magnitude, gated with led, idle units steered to vcm |
+| drivers | circuits/drivers.spice | break-before-make boosted gate drives, CMFB phases from clk |
+| sampler | circuits/sampler.spice | bootstrapped S1, split S2F and S2S + R1, S3, S4, Cs = 4 pF MIM per side |
+| ppg_channel | circuits/ppg_channel.spice | the top level, wiring only |
+| ppg_seq | rtl/ppg_seq.sv | 50-tick frame sequencer with registered phase outputs |
+
+Switch sizes, boosted levels and on-resistances are in [doc/switches.md](doc/switches.md).
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iref | input | 10 uA reference current from the bench |
+| vcm | input | 0.8 V common-mode reference, 100 Ohm source |
+| pd_p, pd_n | inout | integrator inputs; photodiode cathode on pd_p, anode on pd_n |
+| hold_p, hold_n | output | held sample, 0 to about +330 mV differential over 0 to 1 pC |
+| trim5 to trim0 | input | static trim code; trim5 is the sign, trim4 to trim0 the magnitude |
+| clk | input | 25 MHz for 500 kS/s, 50 MHz for 1 MS/s |
+| rst_n | input | sequencer reset, active low |
+| led, hold, adc_rst | output | LED window, sample valid, ADC load reset |
+
+## Frame
+
+One frame is 50 ticks. Each interval holds its first tick and not its last.
+
+| Phase | Ticks | Switches |
+|---|---|---|
+| reset | 39 to 6 of the next frame | integrator reset closed, CMFB refreshed every tick |
+| integrate | 7 to 32 | led asserted, DAC gate on |
+| track | 0 to 38 | S1 closed to 38, S2S to 37, S2F to 35 |
+| ADC reset | 36 to 38 | adc_rst asserted |
+| hold | 39 to 49 | S3 and S4 closed |
+
+## Building and testing
+
+The test command is
+
+    make check
+
+It builds the sequencer for co-simulation (Icarus) and as kit cells (Yosys), writes the gate-stress
+measures, runs the Python tests, then runs `signoff run` on each configuration in signoff/. `make`
+alone builds and runs the ramp bench at typical; `make bench BENCH=trim CORNER=ss_cold` runs one
+bench at one corner.
+
+The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
+with XSPICE and its shared library, Icarus Verilog, Yosys with read_slang, and the SKY130 kit under
+PDK_ROOT. The Python code needs numpy, scipy and pytest (requirements.txt). `signoff run` ends with
+one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending.
+
+CI_DURATION
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit per block |
+| rtl/ | the sequencer |
+| benches/ | ngspice decks of the whole channel, block benches, the co-simulation wrapper |
+| ppgchannel/ | INL and settling measurement, trim search, noise combination, the trim and noise bench commands |
+| scripts/ | netlist generators (sequencer cells, gate-stress measures) |
+| signoff/ | the configuration, the equal copy of the locked limits, the pending list |
+| tests/ | pytest cases; tests/cases holds inputs written for them |
+| doc/ | design review table, switch table, design failures |

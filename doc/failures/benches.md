@@ -1,0 +1,17 @@
+# Whole-channel benches: failures met while building them
+
+## Sequencer counted extra clock edges in co-simulation
+
+The first co-simulation of rtl/ppg_seq.sv through d_cosim and Icarus gave frames of 46 to 48 ticks
+instead of 50, so every phase drifted against the clock. The adc_bridge reports a clock edge as 0, x,
+1 whenever a time point lands between its thresholds, and Icarus takes both 0 to x and x to 1 as
+rising edges. The wrapper benches/cosim/ppg_seq_cosim.sv now passes the sequencer only a definite 1
+as high, so each edge is seen once. Shown by a scratch deck of the wrapper alone at tt: phase edges at
+ticks 0, 6, 7, 32, 35, 37, 38, 39 and 49 of every frame after the change.
+
+## Gate-stress measures stopped ngspice
+
+The first gate-stress measures were .meas lines with par('abs(v(g)-v(s))'), one for each gate-source
+and gate-drain pair of the channel's 332 MOSFETs. ngspice stops with "More than 99 function calls to
+par()". The measures are now control-block lines (let, then meas on the vector), which have no such
+limit and add about 7 s to a 2 us run. Shown by a scratch copy of the ramp deck cut to one frame at tt.
