@@ -15,3 +15,13 @@ The first gate-stress measures were .meas lines with par('abs(v(g)-v(s))'), one 
 and gate-drain pair of the channel's 332 MOSFETs. ngspice stops with "More than 99 function calls to
 par()". The measures are now control-block lines (let, then meas on the vector), which have no such
 limit and add about 7 s to a 2 us run. Shown by a scratch copy of the ramp deck cut to one frame at tt.
+
+## Trapezoidal ringing read as gate overstress
+
+The first ramp runs with the gate-stress measures gave 3.31 V from gate to drain on the pull-down of
+the g_cm1 booster at ff_hot (2.34 V at ss_cold). The waveform showed the cascode node between that
+pull-down and the boosted gate at 3.1 V, above the boosted gate itself, alternating from one time
+point to the next. The node floats between switch edges, and the trapezoidal rule rings there. The
+same two frames with method=gear put the node at 1.81 V at most. Every deck now runs with
+method=gear through the configuration's spice options. Shown by a scratch copy of the ramp deck at
+ff_hot cut to two frames, run with each method.
