@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import noise
+from .benchdeck import BenchDeckError, compose, environment
 
 ELEMENTARY_CHARGE = 1.602176634e-19
 TICK = 40e-9
@@ -103,14 +104,6 @@ def worst_cm_error(errors):
 
 # RUNNING THE DECKS
 
-def compose(root, header, netlist, body, folder):
-    text = Path(body).read_text().replace("$ROOT", str(root))
-    title, _, rest = text.partition("\n")
-    deck = Path(folder) / f"{Path(body).stem}.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n")
-    return deck
-
-
 def simulate(deck, folder):
     """Run one deck in batch mode and return its log; any error or a fallback operating point fails."""
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
@@ -194,11 +187,9 @@ def main(argv=None):
     parser.add_argument("--bodies", default="benches/noise")
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"noise: the signoff environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist, temperature = environment("TEMP")
+    except BenchDeckError as error:
+        print(f"noise: {error}", file=sys.stderr)
         return 2
 
     root = Path.cwd()
@@ -219,7 +210,7 @@ def main(argv=None):
         _, figures["cm_err_mv"] = worst_cm_error(cm_errors)
         variances = estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"], temperature)
         lines = report(variances, figures)
-    except (NoiseBenchError, ValueError, OSError) as error:
+    except (NoiseBenchError, BenchDeckError, ValueError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

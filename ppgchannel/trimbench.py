@@ -8,13 +8,13 @@ skips those two frames, because the range is judged at the corners and not over 
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import trim
+from .benchdeck import BenchDeckError, compose, environment
 from .ngspice import Session, SimulationError
 
 TICK = 40e-9
@@ -25,29 +25,6 @@ SAMPLE_BEFORE_END = 2e-9
 OUTPUT_AT = 36.5 * TICK  # integrator output read after integration, before the sampling instant
 STOP_AT = 49.5 * TICK
 PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
-
-
-def compose(root, header, netlist, body, folder):
-    """The deck that the session sources, with the project's files read in and the co-simulation linked here."""
-    text = body.read_text().replace("$ROOT", str(root))
-
-    def inline(match):
-        return Path(match[1]).read_text().replace("$ROOT", str(root))
-
-    for _ in range(3):
-        text = re.sub(r"(?m)^\.include (\S*(?:channel_bench\.inc|ppg_seq_cosim\.spice))\s*$", inline, text)
-    vvp = folder / "ppg_seq_cosim.vvp"
-    for match in re.finditer(r'sim_args=\["([^"]+)"\]', text):
-        target = Path(match[1])
-        if not target.is_file():
-            raise SimulationError(f"{target} is missing: run make build first")
-        vvp.unlink(missing_ok=True)
-        vvp.symlink_to(target)
-    text = re.sub(r'sim_args=\["[^"]+"\]', 'sim_args=["./ppg_seq_cosim.vvp"]', text)
-    title, _, rest = text.partition("\n")
-    deck = folder / "trim.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n")
-    return deck
 
 
 class Channel:
@@ -88,11 +65,9 @@ def main(argv=None):
     parser.add_argument("--warmup", type=int, default=2)
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"trim: the signoff environment is incomplete ({error})", file=sys.stderr)
+        folder, header, netlist, vdd = environment("VDD")
+    except BenchDeckError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
     root = Path.cwd()
     try:
@@ -108,7 +83,7 @@ def main(argv=None):
         if with_range:
             channel.measure(trim.FULL_SCALE)
             channel.measure(-trim.FULL_SCALE)
-    except (SimulationError, trim.TrimError, OSError) as error:
+    except (SimulationError, trim.TrimError, BenchDeckError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,50 @@
+"""Decks that the project's command benches write for signoff: its header and netlist, then a bench body."""
+
+import os
+import re
+from pathlib import Path
+
+
+class BenchDeckError(RuntimeError):
+    """The signoff environment is incomplete, or a file that the deck needs is missing."""
+
+
+def environment(*numbers):
+    """The run folder, header and netlist that signoff names, and the named numbers (SIGNOFF_VDD and so on)."""
+    try:
+        paths = [Path(os.environ[f"SIGNOFF_{name}"]) for name in ("DIR", "HEADER", "NETLIST")]
+        values = [float(os.environ[f"SIGNOFF_{name}"]) for name in numbers]
+    except (KeyError, ValueError) as error:
+        raise BenchDeckError(f"the signoff environment is incomplete ({error})") from None
+    return (*paths, *values)
+
+
+def compose(root, header, netlist, body, folder):
+    """Write FOLDER/BODY-STEM.sp: the body's title, the header and netlist, then the body with the project's
+    includes read in. A co-simulated model's file is linked into the folder and named there, because ngspice
+    lowers the case of a path in sim_args."""
+    root, folder = Path(root), Path(folder)
+    text = Path(body).read_text().replace("$ROOT", str(root))
+
+    def inline(match):
+        path = Path(match[1])
+        if not path.is_file():
+            raise BenchDeckError(f"{path} is missing")
+        return path.read_text().replace("$ROOT", str(root))
+
+    project_include = rf"(?m)^\.include ({re.escape(str(root))}/\S+)\s*$"
+    while re.search(project_include, text):
+        text = re.sub(project_include, inline, text)
+    for number, match in enumerate(re.finditer(r'sim_args=\["([^"]+)"\]', text)):
+        target = Path(match[1])
+        if not target.is_file():
+            raise BenchDeckError(f"{target} is missing: run make build first")
+        link = folder / f"cosim{number}.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(target)
+    count = iter(range(1000))
+    text = re.sub(r'sim_args=\["[^"]+"\]', lambda _: f'sim_args=["./cosim{next(count)}.vvp"]', text)
+    title, _, rest = text.partition("\n")
+    deck = folder / f"{Path(body).stem}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n")
+    return deck
