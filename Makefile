@@ -9,7 +9,7 @@ CORNER ?= tt
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build ramp bench test check signoff clean
+.PHONY: all build ramp bench plots test check signoff clean
 
 all: build ramp
 
@@ -45,6 +45,13 @@ ramp: build
 
 bench: build
 	$(SIGNOFF) sim signoff/ppgchannel.toml $(BENCH) --corner $(CORNER)
+
+# DATASHEET PLOTS
+# From the ramp bench's table of a finished run at typical; needs matplotlib.
+RAMP_TABLE ?= build/signoff/ppgchannel/spec/ramp/tt/ramp.tsv
+
+plots:
+	$(PYTHON) scripts/plot_ramp.py $(RAMP_TABLE) --run "ramp bench, tt, schematic"
 
 # CHECKS
 test:

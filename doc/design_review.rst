@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below names the case that fails, how severe it is, what was changed, and the test or run
 that covers it now. Every named bench runs in ``make check``. Figures in the status column come from
-the schematic, through ``signoff sim signoff/ppgchannel.toml BENCH --corner CORNER`` (one bench at one
-corner); the README's results table gives the whole set.
+the schematic, in the ``make check`` run that the README's results table reports.
 
 First review
 ------------
@@ -44,7 +43,7 @@ First review
      - The drivers toggle the CMFB phases on every tick of the reset phase and while rst_n is low; Cr is
        at least Cc/2; the CMFB reference comes from a replica branch.
      - startup bench (startup row); the ramp bench prints the common mode of its first measured frame
-     - met: 0.8 mV at tt, 6.2 mV at ss_cold, 0.3 mV at ff_hot
+     - met: 1.5 mV at tt, 2.6 mV at ss_cold, 0.08 mV at ff_hot; first measured frame at 798 mV
    * - DR4
      - The sampler inverts, so a reversed photodiode or a dropped sign gives -333 mV, a model off by twice
        full scale and a trim search that runs to an end code.
@@ -59,7 +58,7 @@ First review
      - high
      - Gates of the vcm-level switches are boosted, S1 is bootstrapped, S3 is boosted.
      - ramp bench (inl, settle); drivers_block bench at three corners, doc/switches.md
-     - met for INL and settling (0.003 % and 0.02 mV worst); switch table in doc/switches.md
+     - met for INL and settling (0.0028 % and 0.025 mV worst); switch table in doc/switches.md
    * - DR6
      - At ss_cold the input pair sits at 0.76 V common mode, so a small pair pushes the tail into triode.
      - medium
@@ -85,14 +84,14 @@ First review
      - high
      - One ngspice session a search, one frame per step, continuing the transient.
      - trim bench (prints its frame count); CI duration in the README
-     - met: 11 frames per search, one session
+     - met: 11 frames per search (9 for a mismatch sample), one session; CI 45 minutes
    * - DR10
      - The trim range can fall below 60 mV at ss_cold, where Cf is 12% larger and mirrored units lose
        current.
      - medium
      - 31 units of 11.6 nA of one geometry, 90 mV nominal; the trim_range row holds it at every corner.
      - trim bench (trim_range)
-     - met: 73.3 mV at ss_cold
+     - met: 73.1 mV at ss_cold
 
 Second review
 -------------
@@ -112,6 +111,6 @@ Second review
        2.15 V from gate to source, and the reset switch and S4 close onto nodes near 0.52 V and see
        2.26 V, past the 1.98 V device limit. No bench printed a gate voltage.
      - high
-     - The boosted gates lift their bottom plate to a local 0.6 to 0.8 V reference instead of vcm, so the boosted level is about 0.9 (vdd + vlift), 2.42 V at most at ff_hot. The ramp bench measures every MOSFET of the five blocks and the project adds the row gate_stress (1.98 V).
+     - The boosted gates lift their bottom plate to a local 0.6 to 0.8 V reference instead of vcm, so the boosted level settles at about 0.9 (vdd + vlift), 2.42 V at most at ff_hot (doc/switches.md). The ramp bench measures every MOSFET of the five blocks and the project adds the row gate_stress (1.98 V).
      - ramp bench (gate_stress row of the project's own configuration)
-     - open: S1 to S4 and the reset switch stay at 1.89 V or less at ff_hot, but the row is missed in the drivers (ff_hot) and the CMFB reference switches (ss_cold); listed in signoff/pending
+     - open: the switches (S1 to S4, reset, CMFB) stay at 1.94 V or less at every corner, but the row is missed inside the drivers' boosters at every corner (2.62 V worst, ff_hot); listed in signoff/pending

@@ -28,16 +28,32 @@ near-constant impedance. S2S then opens with little charge and sets the sampling
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads; nothing
-is drawn yet) through `signoff sim signoff/ppgchannel.toml BENCH --corner CORNER`, one bench at one
-corner. Limits are the specification's. Rows that are missed or not built stand in
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, nothing is
+drawn yet), in one run of `make check` in a clean clone (`signoff run signoff/ppgchannel.toml`,
+verdict SIGNOFF OPEN). Limits are the specification's. Rows that are missed or not built stand in
 [signoff/pending](signoff/pending) with their reasons.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 328.2 mV | 304.0 mV | 354.9 mV | met |
+| Held INL, endpoint fit (inl) | 0.1 % | 0.0017 % | 0.0021 % | 0.0028 % | met |
+| Held error 200 ns after the hold edge (settle) | 0.5 mV | 0.025 mV | 0.0013 mV | 0.014 mV | met |
+| Held INL at 1 MS/s, 0.5 us and 2 uA (inl_1msps, stretch) | 0.1 % | 0.0017 % | 0.042 % | 0.0029 % | met |
+| Differential phase margin, worst state (pm_dm) | 55 deg | 73.1 deg | 71.9 deg | 74.4 deg | met |
+| Common-mode phase margin, worst state (pm_cm) | 55 deg | 69.2 deg | 67.9 deg | 69.5 deg | met |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 1.46 mV | 2.64 mV | 0.08 mV | met |
+| Held offset after trim (offset_trimmed) | 3 mV | 0.35 mV | 0.72 mV | 0.002 mV | met |
+| Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.64 mV worst | | | met |
+| Trim range at the integrator output (trim_range) | 60 mV | 89.1 mV | 73.1 mV | 104.9 mV | met |
+| Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.95 mV | 7.35 mV | 8.61 mV | reported |
+| Held noise estimate (noise) | 150 uV | 87.3 uV | 77.0 uV | 100.6 uV | met |
+| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.517 mW | | | met |
+| Largest gate-source or gate-drain voltage (gate_stress, the project's own row) | 1.98 V | 2.43 V | 2.21 V | 2.62 V | missed, pending |
+| Model against transistors (model_agree), logic bench and flow rows | | | | | not built, pending |
 
 The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
 has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The photodiode's own
-shot noise for 1 pC is reported apart, as the sensor's: PD_SHOT.
+shot noise for 1 pC is reported apart, as the sensor's: 133 uV at tt (noise bench).
 
 ## Blocks
 
@@ -96,7 +112,13 @@ PDK_ROOT. The Python code needs numpy, scipy and pytest (requirements.txt). `sig
 one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
-CI_DURATION
+The whole of `make check` took 45 minutes of wall time on 8 cores (2,710 s, of which the
+simulations took 2,702 s). The ramp, fast and startup benches cost about 55 s of CPU per frame at tt
+with the sequencer co-simulated, and the power bench about 240 s per frame with the sequencer as kit
+cells. On 2 cores the same run would take about three times as long.
+
+![Held transfer and INL at tt](doc/plots/held_transfer.png)
+![A full-scale frame at tt](doc/plots/frame.png)
 
 ## Layout of the repository
 
