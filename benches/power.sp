@@ -20,3 +20,4 @@ Bph pd_p pd_n I = {q_full/t_led} * v(led)/{vdd}
 .meas tran supply_avg avg i(vdd) from={t_first + frame} to={t_first + 3*frame}
 .meas tran power_mw param='-supply_avg*vdd*1e3'
 .meas tran supply_ua param='-supply_avg*1e6'
+.meas tran frames param='3'

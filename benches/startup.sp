@@ -19,3 +19,4 @@ Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
 .meas tran cm_err_mv param='abs((out_p_20u + out_n_20u)/2 - vcm_20u)*1000'
 .meas tran cm_err_10u_mv find par('abs((v(xdut.out_p) + v(xdut.out_n))/2 - v(vcm))*1000') at=10u
 .meas tran supply_ua find par('-i(vdd)*1e6') at=20u
+.meas tran frames param='20.2u/(50*tick)'
