@@ -104,7 +104,8 @@ The test command is
 It builds the sequencer for co-simulation (Icarus) and as kit cells (Yosys), writes the gate-stress
 measures, runs the Python tests, then runs `signoff run` on each configuration in signoff/. `make`
 alone builds and runs the ramp bench at typical; `make bench BENCH=trim CORNER=ss_cold` runs one
-bench at one corner.
+bench at one corner, and `make plots` redraws doc/plots from a finished run's ramp table at typical
+(it needs matplotlib, which the checks do not).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
 with XSPICE and its shared library, Icarus Verilog, Yosys with read_slang, and the SKY130 kit under
