@@ -35,15 +35,19 @@ def compose(root, header, netlist, body, folder):
     project_include = rf"(?m)^\.include ({re.escape(str(root))}/\S+)\s*$"
     while re.search(project_include, text):
         text = re.sub(project_include, inline, text)
-    for number, match in enumerate(re.finditer(r'sim_args=\["([^"]+)"\]', text)):
+    links = []
+
+    def link(match):
         target = Path(match[1])
         if not target.is_file():
             raise BenchDeckError(f"{target} is missing: run make build first")
-        link = folder / f"cosim{number}.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(target)
-    count = iter(range(1000))
-    text = re.sub(r'sim_args=\["[^"]+"\]', lambda _: f'sim_args=["./cosim{next(count)}.vvp"]', text)
+        place = folder / f"cosim{len(links)}.vvp"
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        links.append(place)
+        return f'sim_args=["./{place.name}"]'
+
+    text = re.sub(r'sim_args=\["([^"]+)"\]', link, text)
     title, _, rest = text.partition("\n")
     deck = folder / f"{Path(body).stem}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n")
