@@ -33,7 +33,7 @@ build/rtl/ppg_seq_gates.spice: build/rtl/ppg_seq_gates.json scripts/gates_to_spi
 # GATE STRESS MEASURES
 # The nets are the bench's, on the ports of ppg_channel as benches/channel_bench.inc wires them.
 BENCH_NETS := vdd,0,iref,vcm,pd_p,pd_n,hold_p,hold_n,trim5,trim4,trim3,trim2,trim1,trim0,clk,rst_n,led,hold,adc_rst
-BLOCKS := $(addprefix circuits/,biasgen.spice integrator.spice trimdac.spice drivers.spice sampler.spice)
+BLOCKS := $(addprefix circuits/,biasgen.spice integrator.spice trimdac.spice drivers.spice bootstrap.spice sampler.spice)
 
 build/stress.inc: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.py
 	@mkdir -p $(@D)

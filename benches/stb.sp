@@ -14,7 +14,8 @@ Iref vdd iref 10u
 Vdac ib_dac 0 1.1
 Xbias vdd 0 iref ib_dac bias_tail bias_source bias_pcascode bias_ncascode bias_sink cmfb_ref vcm biasgen
 Xint vdd 0 vcm pd_p pd_n out_p out_n g_rst g_cm1 g_cm2 bias_tail bias_source bias_pcascode bias_ncascode bias_sink cmfb_ref ota_p ota_n integrator
-Xsmp vdd 0 vcm out_p out_n hold_p hold_n s1 g_s2f g_s2s g_s3 g_s4 sampler
+Xboot vdd 0 s1 out_p out_n g1_p g1_n bootstrap
+Xsmp 0 vcm out_p out_n hold_p hold_n g1_p g1_n g_s2f g_s2s g_s3 g_s4 sampler
 Cpd pd_p pd_n 4p
 Idc pd_p pd_n {idc}
 Rfeedback_p pd_p out_n 1G
@@ -24,10 +25,10 @@ Esense_p sense_p xint.cmfb vcm cmfb_ref 1
 Rsense_n out_n sense_n 100Meg
 Esense_n sense_n xint.cmfb vcm cmfb_ref 1
 * The S1 bootstrap caps hold vdd, as the tick before S1 closes leaves them.
-Vboot_p boot_p xsmp.bot_s1p {vdd}
-Rboot_p boot_p xsmp.top_s1p 1G
-Vboot_n boot_n xsmp.bot_s1n {vdd}
-Rboot_n boot_n xsmp.top_s1n 1G
+Vboot_p boot_p xboot.xp.bot {vdd}
+Rboot_p boot_p xboot.xp.top 1G
+Vboot_n boot_n xboot.xn.bot {vdd}
+Rboot_n boot_n xboot.xn.top 1G
 CLp hold_p 0 2p
 CLn hold_n 0 2p
 Rhold_p hold_p vcm 1G

@@ -15,6 +15,8 @@ Xseq vdd vss clk rst_n rst_int led s1 s2s s2f hold adc_rst ppg_seq
 Xdrv vdd vss vcm clk rst_int s1 s2s s2f hold g_rst g_cm1 g_cm2 g_s2f g_s2s g_s3 g_s4 drivers
 
 * SAMPLER
-Xsmp vdd vss vcm out_p out_n hold_p hold_n s1 g_s2f g_s2s g_s3 g_s4 sampler
+* The core is drawn; the S1 bootstraps stay schematic beside it.
+Xboot vdd vss s1 out_p out_n g1_p g1_n bootstrap
+Xsmp vss vcm out_p out_n hold_p hold_n g1_p g1_n g_s2f g_s2s g_s3 g_s4 sampler
 
 .ends ppg_channel

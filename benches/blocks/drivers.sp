@@ -23,7 +23,8 @@ Rout_n out_n_src out_n 10
 
 * DEVICES UNDER TEST
 Xdrv vdd 0 vcm clk rst_int s1 s2s s2f hold g_rst g_cm1 g_cm2 g_s2f g_s2s g_s3 g_s4 drivers
-Xsamp vdd 0 vcm out_p out_n hold_p hold_n s1 g_s2f g_s2s g_s3 g_s4 sampler
+Xboot vdd 0 s1 out_p out_n g1_p g1_n bootstrap
+Xsamp 0 vcm out_p out_n hold_p hold_n g1_p g1_n g_s2f g_s2s g_s3 g_s4 sampler
 
 * GATE LOADS AND ROUTES
 Cl_rst g_rst 0 200f ; two 30/0.15 reset switches and 300 um of route
@@ -113,7 +114,7 @@ XMr_s4_hi rd_s4_hi rg_s4_hi rs_s4_hi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 a
 
 .control
 save v(g_rst) v(g_cm1) v(g_cm2) v(g_s2f) v(g_s2s) v(g_s3) v(g_s4) v(out_p) v(out_n) v(vcm) v(hold_p) v(hold_n) i(vdd)
-save v(xsamp.g1_p) v(xsamp.g1_n) v(xsamp.sig_p) v(xsamp.sig_n) v(xsamp.cm_p) v(xsamp.cm_n) v(xsamp.r1_p) v(xsamp.r1_n)
+save v(g1_p) v(g1_n) v(xsamp.sig_p) v(xsamp.sig_n) v(xsamp.cm_p) v(xsamp.cm_n) v(xsamp.r1_p) v(xsamp.r1_n)
 save i(vrd_s1_lo) i(vrd_s1_mid) i(vrd_s1_hi) i(vrd_s2f_lo) i(vrd_s2f_mid) i(vrd_s2f_hi) i(vrd_s2s_lo) i(vrd_s2s_mid) i(vrd_s2s_hi) i(vrd_s3_lo) i(vrd_s3_mid) i(vrd_s3_hi) i(vrd_s4_lo) i(vrd_s4_mid) i(vrd_s4_hi)
 tran 1n 6u
 
@@ -125,7 +126,7 @@ meas tran g_s2f_hi_v max v(g_s2f) from=2u to=6u
 meas tran g_s2s_hi_v max v(g_s2s) from=2u to=6u
 meas tran g_s3_hi_v max v(g_s3) from=2u to=6u
 meas tran g_s4_hi_v max v(g_s4) from=2u to=6u
-meas tran g_s1_p_hi_v max v(xsamp.g1_p) from=2u to=6u
+meas tran g_s1_p_hi_v max v(g1_p) from=2u to=6u
 meas tran cm1_early find v(g_cm1) at=2.30u
 meas tran cm1_late find v(g_cm1) at=3.55u
 let g_cm1_droop_mv = 1000*(cm1_early - cm1_late)
@@ -150,8 +151,8 @@ meas tran rise_s3 trig v(g_s3) val=0.2 td=2u rise=1 targ v(g_s3) val=1.8 td=2u r
 meas tran fall_s3 trig v(g_s3) val=1.8 td=2u fall=1 targ v(g_s3) val=0.2 td=2u fall=1
 meas tran rise_s4 trig v(g_s4) val=0.2 td=2u rise=1 targ v(g_s4) val=1.8 td=2u rise=1
 meas tran fall_s4 trig v(g_s4) val=1.8 td=2u fall=1 targ v(g_s4) val=0.2 td=2u fall=1
-meas tran rise_s1 trig v(xsamp.g1_p) val=0.2 td=2u rise=1 targ v(xsamp.g1_p) val=1.8 td=2u rise=1
-meas tran fall_s1 trig v(xsamp.g1_p) val=1.8 td=2u fall=1 targ v(xsamp.g1_p) val=0.2 td=2u fall=1
+meas tran rise_s1 trig v(g1_p) val=0.2 td=2u rise=1 targ v(g1_p) val=1.8 td=2u rise=1
+meas tran fall_s1 trig v(g1_p) val=1.8 td=2u fall=1 targ v(g1_p) val=0.2 td=2u fall=1
 let edge_rise_max_ns = 1e9*max(max(max(max(max(max(max(rise_rst, rise_cm1), rise_cm2), rise_s2f), rise_s2s), rise_s3), rise_s4), rise_s1)
 let edge_fall_max_ns = 1e9*max(max(max(max(max(max(max(fall_rst, fall_cm1), fall_cm2), fall_s2f), fall_s2s), fall_s3), fall_s4), fall_s1)
 print edge_rise_max_ns edge_fall_max_ns
@@ -163,12 +164,12 @@ print cm_dead_min_ns
 
 * SWITCH STRESS
 * Source is the vcm, integrator or held side of each switch, drain the plate side.
-let vgs_s1_p_t = v(xsamp.g1_p) - v(out_p)
-let vgd_s1_p_t = v(xsamp.g1_p) - v(xsamp.sig_p)
+let vgs_s1_p_t = v(g1_p) - v(out_p)
+let vgd_s1_p_t = v(g1_p) - v(xsamp.sig_p)
 meas tran gs_s1_p max vgs_s1_p_t from=2u to=6u
 meas tran gd_s1_p max vgd_s1_p_t from=2u to=6u
-let vgs_s1_n_t = v(xsamp.g1_n) - v(out_n)
-let vgd_s1_n_t = v(xsamp.g1_n) - v(xsamp.sig_n)
+let vgs_s1_n_t = v(g1_n) - v(out_n)
+let vgd_s1_n_t = v(g1_n) - v(xsamp.sig_n)
 meas tran gs_s1_n max vgs_s1_n_t from=2u to=6u
 meas tran gd_s1_n max vgd_s1_n_t from=2u to=6u
 let vgs_s1_max_v = max(gs_s1_p, gs_s1_n)

@@ -22,7 +22,8 @@ Rout_n out_n_src out_n 10
 
 * DEVICES UNDER TEST
 Xdrv vdd 0 vcm clk rst_int s1 s2s s2f hold g_rst g_cm1 g_cm2 g_s2f g_s2s g_s3 g_s4 drivers
-Xsamp vdd 0 vcm out_p out_n hold_p hold_n s1 g_s2f g_s2s g_s3 g_s4 sampler
+Xboot vdd 0 s1 out_p out_n g1_p g1_n bootstrap
+Xsamp 0 vcm out_p out_n hold_p hold_n g1_p g1_n g_s2f g_s2s g_s3 g_s4 sampler
 Cl_rst g_rst 0 200f ; integrator reset switches and route
 Cl_cm1 g_cm1 0 60f ; CMFB switches and route
 Cl_cm2 g_cm2 0 60f

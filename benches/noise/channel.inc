@@ -30,7 +30,8 @@ Vtrim0 trim0 0 {vdd}
 Xbias vdd 0 iref ib_dac bias_tail bias_source bias_pcascode bias_ncascode bias_sink cmfb_ref vcm biasgen
 Xint vdd 0 vcm pd_p pd_n out_p out_n g_rst g_cm1 g_cm2 bias_tail bias_source bias_pcascode bias_ncascode bias_sink cmfb_ref out_p out_n integrator
 Xdac vdd 0 vcm pd_p pd_n ib_dac led trim5 trim4 trim3 trim2 trim1 trim0 trimdac
-Xsmp vdd 0 vcm out_p out_n hold_p hold_n s1 g_s2f g_s2s g_s3 g_s4 sampler
+Xboot vdd 0 s1 out_p out_n g1_p g1_n bootstrap
+Xsmp 0 vcm out_p out_n hold_p hold_n g1_p g1_n g_s2f g_s2s g_s3 g_s4 sampler
 
 * PHOTODIODE
 * Iin is the input source that .noise requires. It carries no DC and adds no noise.
@@ -67,10 +68,10 @@ Rsense_n out_n sense_n 100Meg noisy=0
 Esense_n sense_n xint.cmfb vcm cmfb_ref 1
 
 * S1 bootstrap caps hold vdd
-Vboot_p boot_p xsmp.bot_s1p {vdd}
-Rboot_p boot_p xsmp.top_s1p 1G noisy=0
-Vboot_n boot_n xsmp.bot_s1n {vdd}
-Rboot_n boot_n xsmp.top_s1n 1G noisy=0
+Vboot_p boot_p xboot.xp.bot {vdd}
+Rboot_p boot_p xboot.xp.top 1G noisy=0
+Vboot_n boot_n xboot.xn.bot {vdd}
+Rboot_n boot_n xboot.xn.top 1G noisy=0
 
 * Held nodes
 Rhold_p hold_p vcm 1G noisy=0
