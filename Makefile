@@ -9,7 +9,7 @@ CORNER ?= tt
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build ramp bench plots test check signoff clean
+.PHONY: all build ramp bench blocks plots test check signoff clean
 
 all: build ramp
 
@@ -45,6 +45,15 @@ ramp: build
 
 bench: build
 	$(SIGNOFF) sim signoff/ppgchannel.toml $(BENCH) --corner $(CORNER)
+
+# BLOCK BENCHES
+# They judge no row, so they run here and not in signoff run.
+BLOCK_BENCHES := integrator_block biasgen_block trimdac_block drivers_block sampler_block
+BLOCK_CORNERS := tt ss_cold ff_hot
+
+blocks: build
+	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
+	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
 # DATASHEET PLOTS
 # From the ramp bench's table of a finished run at typical; needs matplotlib.
