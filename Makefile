@@ -9,7 +9,7 @@ CORNER ?= tt
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build ramp bench blocks plots test check signoff clean
+.PHONY: all build layout layout-plot ramp bench blocks plots test check signoff clean
 
 all: build ramp
 
@@ -30,6 +30,19 @@ build/rtl/ppg_seq_gates.json: $(RTL)
 build/rtl/ppg_seq_gates.spice: build/rtl/ppg_seq_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
 
+# SAMPLER CORE LAYOUT
+PYTHON_EXE ?= python3
+
+layout: build/gds/sampler.gds
+
+build/gds/sampler.gds: layout/sampler.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/sampler.py $@
+
+# The picture in doc/plots is committed with this script, which makes it from the built GDS.
+layout-plot: build/gds/sampler.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/sampler.gds doc/plots/sampler_layout.png
+
 # GATE STRESS MEASURES
 # The nets are the bench's, on the ports of ppg_channel as benches/channel_bench.inc wires them.
 BENCH_NETS := vdd,0,iref,vcm,pd_p,pd_n,hold_p,hold_n,trim5,trim4,trim3,trim2,trim1,trim0,clk,rst_n,led,hold,adc_rst
@@ -40,10 +53,10 @@ build/stress.inc: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.p
 	$(PYTHON) scripts/stress_measures.py $@ circuits/ppg_channel.spice $(BLOCKS) --nets $(BENCH_NETS)
 
 # BENCHES
-ramp: build
+ramp: build layout
 	$(SIGNOFF) sim signoff/ppgchannel.toml ramp --corner $(CORNER)
 
-bench: build
+bench: build layout
 	$(SIGNOFF) sim signoff/ppgchannel.toml $(BENCH) --corner $(CORNER)
 
 # BLOCK BENCHES
@@ -66,10 +79,10 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build layout
 	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-check: build test signoff
+check: build layout test signoff
 
 clean:
 	rm -rf build
