@@ -75,11 +75,12 @@ wrdata sampler_ramp.tsv v(hold_p) v(hold_n) v(hold) v(out_p) v(out_n)
 
 * SPLIT-PATH TIME CONSTANT
 * After S2F opens (tick 35) its charge on the common-mode plate drains through R1 and S2S alone,
-* so the plate's step decays with (R1 + Ron of S2S) times Cs and its parasitics. Read in the last
-* frame, from 9 ns after the edge, well past the driver's fall.
+* so the plate's step decays with (R1 + Ron of S2S) times Cs and its parasitics. It is read in the
+* last frame from 4 to 16 ns after S2F's input falls: the driver's edge is over by then, and the
+* clock's falling edge 2 ns later kicks vcm.
 let cm_step = v(xsmp.cm_p) - v(vcm)
-meas tran step_early find cm_step at=19410n
-meas tran step_late find cm_step at=19430n
-let split_tau_ns = 20/ln(abs(step_early/step_late))
-print split_tau_ns step_early step_late
+meas tran step_early find cm_step at=19406n
+meas tran step_late find cm_step at=19418n
+let split_tau_ns = 12/ln(abs(step_early/step_late))
+print split_tau_ns
 .endc
