@@ -22,10 +22,6 @@ CUTS = {
 }
 
 
-def um(value):
-    return int(round(value * 1000))
-
-
 class Drawing:
     def __init__(self, layout, cell):
         self.layout = layout
@@ -69,20 +65,17 @@ class Drawing:
             self.cuts(names[step], x1, y1, x2, y2)
 
     # DEVICES
-    def nfet(self, x, y, width, pad_on_top=True):
+    def nfet(self, x, y, width):
         """An nfet_01v8 of one finger and L = 0.15 um, gate vertical and centred on x, diffusion from y to y + width.
 
-        Returns the boxes of the left and right source/drain met1 strips and the gate pad's met1."""
+        The diffusion reaches 0.29 um past the gate, as ad and as in the schematic assume. Returns the
+        boxes of the left and right source/drain met1 strips and of the met1 on the gate pad above."""
         half_gate, reach = 75, 365
         top = y + width
         self.box("diff", x - reach, y, x + reach, top)
         self.box("nsdm", x - reach - 125, y - 125, x + reach + 125, top + 125)
-        if pad_on_top:
-            self.box("poly", x - half_gate, y - 130, x + half_gate, top + 110)
-            pad = (x - 165, top + 110, x + 165, top + 440)
-        else:
-            self.box("poly", x - half_gate, y - 110, x + half_gate, top + 130)
-            pad = (x - 165, y - 440, x + 165, y - 110)
+        self.box("poly", x - half_gate, y - 130, x + half_gate, top + 110)
+        pad = (x - 165, top + 110, x + 165, top + 440)
         self.box("poly", *pad)
         contact = (pad[0] + 80, pad[1] + 80, pad[2] - 80, pad[3] - 80)
         self.box("licon", *contact)
@@ -201,15 +194,17 @@ RING = (91000, 91500)
 EDGE_X = 70000
 
 # SWITCHES
-# name, x, width, (left net, right net), gate net, gate rail index or None for a port
-SWITCHES = [
-    ("s4", -12000, 8000, ("vcm", "sig"), "g_s4", 0),
-    ("s1", -6000, 10000, ("sig", "out"), "g1", None),
-    ("s3", 0, 8000, ("cm", "hold"), "g_s3", 3),
-    ("s2f", 6000, 10000, ("cm", "vcm"), "g_s2f", 1),
-    ("s2s", 12000, 2000, ("vcm", "r1"), "g_s2s", 2),
-]
-BUS_X = [-59000, -60500, -62000, -63500]
+# x, width, (left net, right net), gate rail (None: S1's own gate port)
+SWITCHES = {
+    "s4": (-12000, 8000, ("vcm", "sig"), 0),
+    "s1": (-6000, 10000, ("sig", "out"), None),
+    "s3": (0, 8000, ("cm", "hold"), 3),
+    "s2f": (6000, 10000, ("cm", "vcm"), 1),
+    "s2s": (12000, 2000, ("vcm", "r1"), 2),
+}
+DROP = 1500  # each source/drain strip jogs this far out before it drops to the array
+RAIL_NAMES = ["g_s4", "g_s2f", "g_s2s", "g_s3"]
+BUS_X = [-59000, -60500, -62000, -63500]  # each rail's bus down the left side, inner one lowest
 VCM_BUS = (-66500, -65000)
 
 # R1 STRIPS
@@ -235,14 +230,16 @@ def draw_array(d):
             cx, cy = int((column - 2.5) * PITCH), int((row - 2.5) * PITCH)
             x, y = unit_origin(row, column)
             d.mim(x, y, UNIT)
-            strip = (y - 700 + 180, y - 700 + 380)
+            strip = (y - 520, y - 320)
+
+            # Top plates are contacted by a 1.6 um met4 bar rather than a full cover, because Magic
+            # counts met4 over the capm as plate-to-plate capacitance beside the device: a full
+            # cover added 21 fF to a 0.5 pF unit in a single-unit proof.
             if kind == "D":
-                # top plate shorted to the bottom plate through the strip
                 d.box("met4", cx - 800, strip[0] - 100, cx + 800, y + UNIT - 200)
                 d.cuts("via3", cx - 600, y + 400, cx + 600, y + UNIT - 400, metals=False)
                 d.cuts("via3", cx - 600, strip[0], cx + 600, strip[1], metals=False)
-                for outward in range(4):
-                    tab(d, row, column, outward, cx, cy)
+                tabs(d, row, column, cx, cy)
                 continue
             sign = 1 if kind == "A" else -1
             lane = cx + sign * CM_LANE
@@ -253,17 +250,17 @@ def draw_array(d):
             d.cuts("via2", lane - 400, strip[0], lane + 400, strip[1], metals=False)
 
 
-def tab(d, row, column, outward, cx, cy):
+def tabs(d, row, column, cx, cy):
     """met3 from a ring dummy's plate to the vss band, on each side that faces out."""
     half = 1500
     plate = (cx - UNIT // 2 - 140, cy - 8240, cx + UNIT // 2 + 140, cy + 8240)
-    if outward == 0 and row == 5:
+    if row == len(PATTERN) - 1:
         d.box("met3", cx - half, plate[3] - 100, cx + half, BAND[0] + 100)
-    if outward == 1 and row == 0:
+    if row == 0:
         d.box("met3", cx - half, plate[1] + 100, cx + half, -BAND[0] - 100)
-    if outward == 2 and column == 0:
+    if column == 0:
         d.box("met3", plate[0] + 100, cy - half, -BAND[0] - 100, cy + half)
-    if outward == 3 and column == 5:
+    if column == len(PATTERN[0]) - 1:
         d.box("met3", plate[2] - 100, cy - half, BAND[0] + 100, cy + half)
 
 
@@ -279,7 +276,7 @@ def draw_lanes(d):
     cm_span = (-GRID + PITCH // 2 - CM_LANE - 800, R1_X + 1800)
     for sign, side in ((1, "p"), (-1, "n")):
         d.flip = sign
-        d.box("met2", *sig_span[:1], SIG_SPINE[0], sig_span[1], SIG_SPINE[1])
+        d.box("met2", sig_span[0], SIG_SPINE[0], sig_span[1], SIG_SPINE[1])
         d.box("met5", cm_span[0], CM_SPINE[0], cm_span[1], CM_SPINE[1])
         d.label("met2", f"sig_{side}", 0, sum(SIG_SPINE) // 2)
         d.label("met5", f"cm_{side}", 0, sum(CM_SPINE) // 2)
@@ -295,8 +292,7 @@ def draw_lanes(d):
 
 def draw_side(d, side):
     """One side's switches, drops, rails and ports, drawn for p above the array and mirrored for n."""
-    rails = {"g_s4": 0, "g_s2f": 1, "g_s2s": 2, "g_s3": 3}
-    for name, x, width, nets, gate, rail in SWITCHES:
+    for x, width, nets, rail in SWITCHES.values():
         left, right, pad = d.nfet(x, DEVICE_BOTTOM, width)
 
         # gate up to its rail, or to a port for S1
@@ -310,7 +306,7 @@ def draw_side(d, side):
             d.cuts("via1", x - 200, GATE_RAILS[rail] - 200, x + 200, GATE_RAILS[rail] + 200, metals=False)
 
         # source and drain drops toward the array
-        for strip, net, offset in ((left, nets[0], -1500), (right, nets[1], 1500)):
+        for strip, net, offset in ((left, nets[0], -DROP), (right, nets[1], DROP)):
             drop = x + offset
             d.box("met1", strip[0], JOG[0], strip[2], strip[1])
             d.box("met1", min(strip[0], drop - 500), JOG[0], max(strip[2], drop + 500), JOG[1])
@@ -337,10 +333,11 @@ def draw_side(d, side):
                 d.label("met2", f"r1_{side}", R1_RISERS[1], R1_RUN)
 
     # gate rails, vcm rail and the li tap strip over the row
-    first = {0: -12000, 1: 6000, 2: 12000, 3: 0}
     for rail, y in enumerate(GATE_RAILS):
-        d.box("met2", BUS_X[rail] - 400, y - 400, first[rail] + 400, y + 400)
-    d.box("met3", VCM_BUS[0], VCM_RAIL[0], 11000, VCM_RAIL[1])
+        end = max(x for x, _, _, used in SWITCHES.values() if used == rail)
+        d.box("met2", BUS_X[rail] - 400, y - 400, end + 400, y + 400)
+    end = max(x + (DROP if nets[1] == "vcm" else -DROP) for x, _, nets, _ in SWITCHES.values() if "vcm" in nets)
+    d.box("met3", VCM_BUS[0], VCM_RAIL[0], end + 500, VCM_RAIL[1])
     reach = EDGE_X - (RING[1] - RING[0]) - 300
     d.ptap(-reach, TAP_STRIP[0], reach, TAP_STRIP[1], metal=False)
     for layer in ("tap", "li"):
@@ -355,10 +352,9 @@ def draw_side(d, side):
 
 def draw_shared(d):
     """Gate and vcm buses down the left side, joining both sides' rails, with their port labels."""
-    names = ["g_s4", "g_s2f", "g_s2s", "g_s3"]
-    for rail, (x, y) in enumerate(zip(BUS_X, GATE_RAILS)):
+    for name, x, y in zip(RAIL_NAMES, BUS_X, GATE_RAILS):
         d.box("met2", x - 400, -y - 400, x + 400, y + 400)
-        d.label("met2", names[rail], x, 0)
+        d.label("met2", name, x, 0)
     d.box("met3", VCM_BUS[0], -VCM_RAIL[1], VCM_BUS[1], VCM_RAIL[1])
     d.label("met3", "vcm", sum(VCM_BUS) // 2, 0)
 
@@ -394,11 +390,10 @@ def draw_r1(d):
         d.box("met2", min(x, riser) - 400, -3500, max(x, riser) + 400, -2900)
 
     # dummies: the left one to the vss band, the right one to the ring
-    for lower, upper in (heads[0],):
-        for head in (lower, upper):
-            middle = (head[1] + head[3]) // 20 * 10
-            d.box("met1", BAND[0] + 500, middle - 300, head[2], middle + 300)
-            d.stack("met1", "met3", BAND[0] + 500, middle - 300, BAND[1] + 800, middle + 300)
+    for head in heads[0]:
+        middle = (head[1] + head[3]) // 20 * 10
+        d.box("met1", BAND[0] + 500, middle - 300, head[2], middle + 300)
+        d.stack("met1", "met3", BAND[0] + 500, middle - 300, BAND[1] + 800, middle + 300)
     for head in heads[-1]:
         middle = (head[1] + head[3]) // 20 * 10
         d.box("met1", head[0], middle - 300, EDGE_X, middle + 300)
