@@ -114,3 +114,45 @@ Second review
      - The boosted gates lift their bottom plate to a local 0.6 to 0.8 V reference instead of vcm, so the boosted level settles at about 0.9 (vdd + vlift), 2.42 V at most at ff_hot (doc/switches.md). The ramp bench measures every MOSFET of the five blocks and the project adds the row gate_stress (1.98 V).
      - ramp bench (gate_stress row of the project's own configuration)
      - open: the switches (S1 to S4, reset, CMFB) stay at 1.94 V or less at every corner, but the row is missed inside the drivers' boosters at every corner (2.62 V worst, ff_hot); listed in signoff/pending
+
+Drawn sampler core
+------------------
+
+The rows below cover the entries of the review of the plan for the drawn core. Their figures come from
+the extracted core (capacitance only), in the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR12
+     - A layout slip that LVS passes changes only capacitances, which no row sees: endpoint INL removes
+       linear capacitance, even-order terms cancel between the sides, and an extraction has no
+       gradients. The gate-stress probes of the ramp deck name the core's inner nets, which only
+       labels in the top cell keep under a layout fault.
+     - medium-high
+     - The layout fault is a slip that LVS sizes catch: a dummy of the Cs array wired as a ninth Cs_p
+       unit (4.5 pF against 4.0 pF). Every port and every inner net that a bench probes (cm, sig, r1m,
+       r1 of both sides) is labelled on metal in the core's top cell.
+     - [[fault]] dummy_joined_to_cs in signoff/sampler.toml; ramp, stb and noise benches on the
+       extracted core
+     - met: the fault is caught by LVS, 1956.9 um2 of Cs_p in the schematic against 2201.5 um2 in the
+       layout (``signoff run signoff/sampler.toml``, SIGNOFF PASS); the ramp bench at tt resolves every
+       gate-stress probe on the extracted core (``signoff sim signoff/ppgchannel.toml ramp --corner
+       tt``: held full scale 321.2 mV, INL 0.0017 %, settling 0.031 mV)
+   * - DR14
+     - Each R1 segment carries its own res_high_po contact head, so two segments sized as halves of one
+       2.3 um resistor give about 4.2 kOhm at tt, and the split path's time constant nears its
+       26.7 ns budget at ss_cold. LVS compares no resistor body, so the mismatch passes in silence.
+     - low-medium
+     - Both segments are written in the schematic too, each 0.35/0.665 um with its head counted, and the
+       split path's time constant is measured on the extracted core.
+     - sampler_ramp bench (split_tau_ns, the decay of the common-mode plate after S2F opens)
+     - met: 21.9 ns at ss_cold against 26.7 ns (a third of the 80 ns from S2F to S2S); 17.4 ns at tt,
+       14.0 ns at ff_hot (``signoff run signoff/sampler.toml``, extracted core)
