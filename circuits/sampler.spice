@@ -2,8 +2,9 @@
 
 * P SIDE
 * The common-mode plate is the MIM top plate, so its smaller parasitic lands on the held node.
-* Eight 0.5 pF units in the common-centroid array. At tt they give the 4.0 pF of one 44.55 um
-* square within 0.1 %, perimeter included.
+* Eight 0.5 pF units in the common-centroid array. In ngspice they give the 4.0 pF of one 44.55 um
+* square within 0.1 % at tt; the perimeter term moves with the cap corner, to +0.6 % at cap high
+* and -1.0 % at cap low.
 XCs_p1 cm_p sig_p sky130_fd_pr__cap_mim_m3_1 W=15.64 L=15.64 m=1
 XCs_p2 cm_p sig_p sky130_fd_pr__cap_mim_m3_1 W=15.64 L=15.64 m=1
 XCs_p3 cm_p sig_p sky130_fd_pr__cap_mim_m3_1 W=15.64 L=15.64 m=1
