@@ -14,7 +14,7 @@ RTL := rtl/ppg_seq.sv
 all: build ramp
 
 # LOGIC
-build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice build/stress.inc
+build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice build/stress.inc build/stress_save.inc
 
 build/rtl/ppg_seq_cosim.vvp: $(RTL) benches/cosim/ppg_seq_cosim.sv
 	@mkdir -p $(@D)
@@ -35,9 +35,11 @@ build/rtl/ppg_seq_gates.spice: build/rtl/ppg_seq_gates.json scripts/gates_to_spi
 BENCH_NETS := vdd,0,iref,vcm,pd_p,pd_n,hold_p,hold_n,trim5,trim4,trim3,trim2,trim1,trim0,clk,rst_n,led,hold,adc_rst
 BLOCKS := $(addprefix circuits/,biasgen.spice integrator.spice trimdac.spice drivers.spice bootstrap.spice sampler.spice)
 
-build/stress.inc: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.py
-	@mkdir -p $(@D)
-	$(PYTHON) scripts/stress_measures.py $@ circuits/ppg_channel.spice $(BLOCKS) --nets $(BENCH_NETS)
+# The ramp deck saves only the nodes that the measures read (stress_save.inc), not every node.
+build/stress.inc build/stress_save.inc &: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.py
+	@mkdir -p build
+	$(PYTHON) scripts/stress_measures.py build/stress.inc circuits/ppg_channel.spice $(BLOCKS) --nets $(BENCH_NETS) \
+	  --save build/stress_save.inc
 
 # BENCHES
 ramp: build
