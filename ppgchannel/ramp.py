@@ -30,7 +30,8 @@ def analyse(table, warmup, steps, vdd, settle_after=SETTLE_AFTER):
     time = column(table, "time")
     held = column(table, "hold_p") - column(table, "hold_n")
     windows = hold_windows(time, column(table, "hold"), vdd / 2)
-    if len(windows) < warmup + steps:
+    # The deck runs exactly warmup + steps frames, so any other count means the post and the deck disagree.
+    if len(windows) != warmup + steps:
         raise WaveformError(f"{len(windows)} complete hold windows, but {warmup} warm-up frames and {steps} steps were expected")
     measured = windows[warmup:warmup + steps]
     final, settling = held_samples(time, held, measured, settle_after, BEFORE_END)
@@ -52,8 +53,8 @@ def analyse(table, warmup, steps, vdd, settle_after=SETTLE_AFTER):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ramp.tsv"))
-    parser.add_argument("--warmup", type=int, default=2, help="frames before the first ramp step")
-    parser.add_argument("--steps", type=int, default=17)
+    parser.add_argument("--warmup", type=int, required=True, help="frames before the first ramp step, as in the deck")
+    parser.add_argument("--steps", type=int, required=True, help="charge levels of the ramp, as in the deck")
     parser.add_argument("--settle-after", type=float, default=SETTLE_AFTER, help="seconds from the hold edge")
     parser.add_argument("--stress-log", help="run log whose stress_* measures give gate_stress_v")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))

@@ -21,11 +21,13 @@ def main():
     parser.add_argument("table", help="ramp.tsv of a ramp bench run")
     parser.add_argument("--run", required=True, help="the run's name, printed on the plots")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--warmup", type=int, default=1, help="warm-up frames of the run, as in the ramp deck")
+    parser.add_argument("--steps", type=int, default=9, help="charge levels of the run, as in the ramp deck")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     table = read_table(args.table)
-    figures, final, inl = ramp.analyse(table, 2, 17, args.vdd)
-    charge = np.arange(17) / 16
+    figures, final, inl = ramp.analyse(table, args.warmup, args.steps, args.vdd)
+    charge = np.arange(args.steps) / (args.steps - 1)
 
     figure, (transfer, error) = plt.subplots(2, 1, figsize=(5, 5), sharex=True)
     transfer.plot(charge, 1e3 * final, "o-")
@@ -43,7 +45,7 @@ def main():
 
     time = column(table, "time")
     frame = 2e-6
-    start = 3.5 * 40e-9 + 18 * frame
+    start = 3.5 * 40e-9 + (args.warmup + args.steps - 1) * frame
     window = (time >= start) & (time <= start + frame)
     figure, axis = plt.subplots(figsize=(6, 3))
     offset = 1e6 * (time[window] - start)

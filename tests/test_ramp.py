@@ -50,6 +50,21 @@ def test_missing_frames_fail():
         ramp.analyse(_record(steps=10), 2, 17, 1.8)
 
 
+def test_more_frames_than_the_levels_given_fail():
+    # A 17-level record read as 9 levels would judge half a ramp.
+    with pytest.raises(WaveformError, match="19 complete hold windows"):
+        ramp.analyse(_record(steps=17, warmup=2), 1, 9, 1.8)
+
+
+def test_nine_levels_with_one_warmup_frame():
+    figures, final, inl = ramp.analyse(_record(steps=9, warmup=1, bow=5e-6), 1, 9, 1.8)
+    # Peak at level 4: 5e-6 * 16 = 80 uV of the span.
+    assert figures["frames"] == 10
+    assert figures["held_fs_mv"] == pytest.approx(333.3, abs=0.01)
+    assert figures["inl_pct"] == pytest.approx(100 * 80e-6 / 0.3333, rel=1e-3)
+    assert len(final) == len(inl) == 9
+
+
 def test_missing_column_fails():
     record = _record()
     del record["hold_n"]
@@ -58,7 +73,7 @@ def test_missing_column_fails():
 
 
 def test_command_line_fails_on_a_missing_table(tmp_path, capsys):
-    assert ramp.main(["--table", str(tmp_path / "none.tsv"), "--vdd", "1.8"]) == 1
+    assert ramp.main(["--table", str(tmp_path / "none.tsv"), "--vdd", "1.8", "--warmup", "1", "--steps", "9"]) == 1
     assert "no such waveform table" in capsys.readouterr().err
 
 
