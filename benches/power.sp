@@ -14,10 +14,11 @@ Bph pd_p pd_n I = {q_full/t_led} * v(led)/{vdd}
 .include $ROOT/benches/channel_bench.inc
 .include $ROOT/build/rtl/ppg_seq_gates.spice
 
-.tran 0.5n {t_first + 3*frame}
+.save i(vdd)
+.tran 0.5n {t_first + 2*frame}
 
-* The first frame settles the bias and the CMFB; the last two are averaged.
-.meas tran supply_avg avg i(vdd) from={t_first + frame} to={t_first + 3*frame}
+* The first frame settles the bias and the CMFB; the second is averaged.
+.meas tran supply_avg avg i(vdd) from={t_first + frame} to={t_first + 2*frame}
 .meas tran power_mw param='-supply_avg*vdd*1e3'
 .meas tran supply_ua param='-supply_avg*1e6'
-.meas tran frames param='3'
+.meas tran frames param='2'

@@ -11,6 +11,7 @@ Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
 .include $ROOT/benches/channel_bench.inc
 .include $ROOT/benches/cosim/ppg_seq_cosim.spice
 
+.save v(xdut.out_p) v(xdut.out_n) v(vcm) i(vdd)
 .tran 1n 20.2u uic
 
 .meas tran out_p_20u find v(xdut.out_p) at=20u
