@@ -1,9 +1,10 @@
 """Trim search on the transistor channel: one ngspice session, one frame for each step of the search.
 
-The transient warms up once, then stops at the end of every frame; the search reads the held offset,
-sets the trim pins for the next frame and resumes. After the search two more frames drive full scale
-at each sign, which gives the DAC's range at the integrator output. A mismatch sample (SIGNOFF_SEED set)
-skips those two frames, because the range is judged at the corners and not over mismatch.
+The transient warms up for one frame, then stops at the end of every frame; the search reads the held
+offset, sets the trim pins for the next frame and resumes. After the search two more frames drive full
+scale at each sign, which gives the DAC's range at the integrator output. A mismatch sample skips those
+two frames, because the range is judged at the corners and not over mismatch. signoff sets SIGNOFF_SEED
+to the sample's number in a mismatch sample and leaves it empty in a corner run.
 """
 
 import argparse
@@ -31,14 +32,20 @@ class Channel:
     """The running transient, frame by frame."""
 
     def __init__(self, session, vdd, warmup):
+        if warmup < 1:
+            raise SimulationError("the search needs at least one warm-up frame")
         self.session, self.vdd, self.frame = session, vdd, warmup - 1
         self.outputs = {}
-        self._run_to_end_of_frame(first=True)
+        self._stop_at_end_of_frame()
+        self.session.command("run")
 
-    def _run_to_end_of_frame(self, first=False):
-        self.frame += 1
+    def _stop_at_end_of_frame(self):
         self.session.command(f"stop when time = {FIRST + self.frame * FRAME + STOP_AT:.12g}")
-        self.session.command("run" if first else "resume")
+
+    def _run_to_end_of_frame(self):
+        self.frame += 1
+        self._stop_at_end_of_frame()
+        self.session.command("resume")
 
     def _value(self, name, when):
         time = self.session.vector("time")
@@ -59,13 +66,24 @@ class Channel:
         return held
 
 
+def mismatch_sample(environ):
+    """True in a mismatch sample, False in a corner run; an absent or garbled SIGNOFF_SEED is an error."""
+    if "SIGNOFF_SEED" not in environ:
+        raise BenchDeckError("SIGNOFF_SEED is not set, so a mismatch sample cannot be told from a corner run")
+    seed = environ["SIGNOFF_SEED"].strip()
+    if seed and not seed.isdigit():
+        raise BenchDeckError(f"SIGNOFF_SEED is {seed!r}, not a sample number")
+    return bool(seed)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default="benches/trim.cir")
-    parser.add_argument("--warmup", type=int, default=2)
+    parser.add_argument("--warmup", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         folder, header, netlist, vdd = environment("VDD")
+        with_range = not mismatch_sample(os.environ)
     except BenchDeckError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
@@ -79,7 +97,6 @@ def main(argv=None):
         session.command(f"source {deck.name}")
         channel = Channel(session, vdd, args.warmup)
         result = trim.search(channel.measure)
-        with_range = not os.environ.get("SIGNOFF_SEED")
         if with_range:
             channel.measure(trim.FULL_SCALE)
             channel.measure(-trim.FULL_SCALE)
