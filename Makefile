@@ -6,10 +6,11 @@ SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build ramp bench blocks plots test check signoff clean
+.PHONY: all build ramp bench blocks corners plots test check signoff clean
 
 all: build ramp
 
@@ -42,11 +43,12 @@ build/stress.inc build/stress_save.inc &: circuits/ppg_channel.spice $(BLOCKS) s
 	  --save build/stress_save.inc
 
 # BENCHES
+# SAMPLES=12 adds the trim bench's mismatch samples, which run eight at a time.
 ramp: build
 	$(SIGNOFF) sim signoff/ppgchannel.toml ramp --corner $(CORNER)
 
 bench: build
-	$(SIGNOFF) sim signoff/ppgchannel.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/ppgchannel.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # BLOCK BENCHES
 # They judge no row, so they run here and not in signoff run.
@@ -56,6 +58,19 @@ BLOCK_CORNERS := tt ss_cold ff_hot
 blocks: build
 	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
+
+# CORNER SWEEP
+# Outside CI: sweep/ppgchannel_sweep.toml at the corners that signoff/ppgchannel.toml leaves out.
+# JOBS runs go at once, each on one core in its own folder under build/corners; a failed run is
+# recorded and the others go on, and the table step then fails.
+SWEEP_BENCHES := ramp fast stb noise startup trim
+CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BENCHES))) fast.ss_cold fast.ff_hot
+JOBS ?= 2
+
+corners: build
+	@mkdir -p build/corners
+	-printf '%s\n' $(CORNER_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run
+	$(PYTHON) sweep/corners.py table $(CORNER_RUNS) --out build/corners/table.md
 
 # DATASHEET PLOTS
 # From the ramp bench's table of a finished run at typical; needs matplotlib.
