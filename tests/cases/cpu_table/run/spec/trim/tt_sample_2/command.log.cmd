@@ -1,0 +1,1 @@
+cd root && python3 -m ppgchannel.trimbench
