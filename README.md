@@ -104,8 +104,9 @@ The test command is
 It builds the sequencer for co-simulation (Icarus) and as kit cells (Yosys), writes the gate-stress
 measures, runs the Python tests, then runs `signoff run` on each configuration in signoff/. `make`
 alone builds and runs the ramp bench at typical; `make bench BENCH=trim CORNER=ss_cold` runs one
-bench at one corner, and `make plots` redraws doc/plots from a finished run's ramp table at typical
-(it needs matplotlib, which the checks do not).
+bench at one corner (SAMPLES=12 adds the mismatch samples), `make corners` runs the corner sweep
+outside CI ([doc/corners.md](doc/corners.md)), and `make plots` redraws doc/plots from a finished
+run's ramp table at typical (it needs matplotlib, which the checks do not).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
 with XSPICE and its shared library, Icarus Verilog, Yosys with read_slang, and the SKY130 kit under
@@ -113,13 +114,59 @@ PDK_ROOT. The Python code needs numpy, scipy and pytest (requirements.txt). `sig
 one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
-The whole of `make check` took 45 minutes of wall time on 8 cores (2,710 s, of which the
-simulations took 2,702 s). The ramp, fast and startup benches cost about 55 s of CPU per frame at tt
-with the sequencer co-simulated, and the power bench about 240 s per frame with the sequencer as kit
-cells. On 2 cores the same run would take about three times as long.
-
 ![Held transfer and INL at tt](doc/plots/held_transfer.png)
 ![A full-scale frame at tt](doc/plots/frame.png)
+
+The plots were drawn from the ramp bench at 17 charge levels, before it was cut to 9.
+
+## CI time
+
+`make check` must finish within 30 minutes of wall time on 8 cores, and within CI's 120 minutes on a
+2-core machine, which leaves about 13,000 s of CPU for the whole run. The first landing took
+45 minutes on 8 cores and about 16,000 s of CPU. Since then the block benches have moved to
+`make blocks`, the 1 MS/s stretch bench runs at tt alone (the corner sweep covers its other
+corners), and the whole-channel benches run fewer frames. Each cut was checked at tt against the
+bench before it, with `signoff sim signoff/ppgchannel.toml BENCH --corner tt` on the schematic.
+
+| Bench | Frames before | Frames now | Cut | Largest change of a figure at tt |
+|---|---|---|---|---|
+| ramp | 19 | 10 | one warm-up frame, 9 charge levels | INL 0.0018005 to 0.0017483 %; every held level within 0.41 uV |
+| fast (1 us frames) | 20 | 11 | two warm-up frames, 9 charge levels | INL 0.0017158 to 0.0016860 %; every held level within 0.27 uV |
+| trim, corner | 11 | 9 | one warm-up frame | offset before trim 0.5 uV, after trim 0.1 uV, range unchanged |
+| trim, mismatch sample | 9 | 7 | one warm-up frame | offset before trim 5 uV, after trim unchanged (samples 1 and 2) |
+| power | 3 | 2 | one settling and one averaged frame | 0.51706 to 0.51625 mW |
+| startup | 10.1 | 10.1 | none, the row needs 20 us | none (every printed figure equal to 7 digits) |
+
+The 9 levels are every other level of the 17, and the INL bow is smooth, so the INL moves by less
+than 0.0001 % of full scale. The first measured frame of the ramp bench follows a warm-up frame in
+which the output common mode is still settling: it is 800.5 mV there against 798.3 mV in later
+frames, which moves the held output by 0.4 uV. At 1 MS/s the common mode is 37 mV from its settled
+level after one warm-up frame, so the fast bench keeps two. The trim bench had warmed up for three
+frames, not the two that its option said.
+
+The ramp, fast, startup and power decks now save only the vectors that they read. On a two-frame
+copy of the ramp deck, run twice side by side, that took about 5 % off the CPU time. Two other
+options were tried on the same copy and are not used: ngspice's bypass took 13 % off but moved the
+held output by up to 75 uV, and the sparse solver was 7 % slower than KLU.
+
+### CPU table
+
+| Bench | tt | ss_cold | ff_hot | Mismatch samples |
+|---|---|---|---|---|
+| ramp | 258 (397 before) | not measured | not measured | |
+| fast | 208 (320 before) | | | |
+| startup | 191 (215 before) | not measured | not measured | |
+| trim | 239 (281 before) | not measured | not measured | 186 and 192 (240 each before), 12 samples |
+| power | 267 (319 before) | | | |
+| stb | 11 | not measured | not measured | |
+| noise | 6 | not measured | not measured | |
+
+These are CPU seconds of single-bench runs, `signoff sim signoff/ppgchannel.toml BENCH --corner tt`,
+schematic, on a machine that other simulations shared. The same deck varied by up to 25 % between
+such runs. The whole-run figures (every bench at every corner, from a whole `make check`) and the
+wall time are not measured yet. `python3 scripts/cpu_table.py build/signoff/*/report.json` prints
+them after a whole run. It reads each run's time from its folder beside the report, because
+report.json gives each check's seconds and not each run's.
 
 ## Layout of the repository
 
