@@ -25,3 +25,19 @@ point to the next. The node floats between switch edges, and the trapezoidal rul
 same two frames with method=gear put the node at 1.81 V at most. Every deck now runs with
 method=gear through the configuration's spice options. Shown by a scratch copy of the ramp deck at
 ff_hot cut to two frames, run with each method.
+
+## Trim bench warmed up one frame more than asked
+
+With --warmup 2 the trim bench ran three frames before its first measured frame. The channel
+object counted the warm-up frames from warmup - 1 and then advanced one more frame before the
+first stop. The search was right, but every corner run and mismatch sample paid for an extra frame.
+The first stop now falls at the end of frame warmup - 1, and tests/test_trimbench.py checks the
+stop times against a recording session. Shown by `signoff sim signoff/ppgchannel.toml trim --corner
+tt --samples 2` before and after: 11 and 9 frames at the corner, 9 and 7 in each sample, with the
+trimmed offsets unchanged (0.3478 and 0.3477 mV at tt).
+
+## Start-up figure refused at ff_cold
+
+The startup bench printed 0.028 mV at ff_cold in the corner sweep, and signoff refused the figure
+as not measured, because a figure that far below the 10 mV limit looks like a missing unit prefix.
+The bench now lists cm_err_mv in as_printed, in signoff/ppgchannel.toml and in the sweep.
