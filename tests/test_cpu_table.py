@@ -12,18 +12,25 @@ import cpu_table  # noqa: E402
 DURATIONS = {"ramp/tt": 250, "ramp/ss_cold": 300, "trim/tt": 240, "trim/tt_sample_1": 190, "trim/tt_sample_2": 205}
 
 
+START = 1.8e9
+
+
 @pytest.fixture
-def run(tmp_path):
-    """The case run copied afresh, so its logs are created now, with each run's last file DURATIONS later."""
+def run(tmp_path, monkeypatch):
+    """The case run copied afresh, every log created at START and each run's last file DURATIONS later.
+
+    Creation times are stood in for, so that the arithmetic is tested whatever the file system
+    of the test run records.
+    """
     folder = tmp_path / "run"
     shutil.copytree(CASES / "cpu_table" / "run", folder)
+    monkeypatch.setattr(cpu_table, "created", lambda path: START)
     for name, seconds in DURATIONS.items():
         run_folder = folder / "spec" / name
-        start = min(cpu_table.created(log) for log in run_folder.glob("*.log"))
         for item in run_folder.iterdir():
-            os.utime(item, (start, start))
+            os.utime(item, (START, START))
         last = max(run_folder.glob("*.log"), key=lambda log: log.name == "post.log")
-        os.utime(last, (start + seconds, start + seconds))
+        os.utime(last, (START + seconds, START + seconds))
     return folder
 
 
