@@ -112,6 +112,17 @@ let cm_err_mv = 1000*cm_worst
 print cm_err_mv
 let tail_margin_mv = 1000*(@m.xintegrate.xint.xm3.msky130_fd_pr__nfet_01v8[vds] - @m.xintegrate.xint.xm3.msky130_fd_pr__nfet_01v8[vdsat])
 print tail_margin_mv
+* Saturation margins of the output stacks with out_p at 0.52 V and out_n at 1.08 V: the NMOS
+* cascode and sink below the low output, the PMOS cascode and sources above the high one.
+let swing_margin_mv = vector(5)
+let swing_margin_mv[0] = @m.xswing_low.xint.xm10.msky130_fd_pr__nfet_01v8[vds] - @m.xswing_low.xint.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+let swing_margin_mv[1] = @m.xswing_low.xint.xm11.msky130_fd_pr__nfet_01v8[vds] - @m.xswing_low.xint.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+let swing_margin_mv[2] = abs(@m.xswing_low.xint.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xswing_low.xint.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let swing_margin_mv[3] = abs(@m.xswing_low.xint.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xswing_low.xint.xm6.msky130_fd_pr__pfet_01v8[vdsat])
+let swing_margin_mv[4] = abs(@m.xswing_low.xint.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xswing_low.xint.xm7.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_low_end_mv = 1000*min(swing_margin_mv[0], swing_margin_mv[1])
+let margin_high_end_mv = 1000*min(swing_margin_mv[2], min(swing_margin_mv[3], swing_margin_mv[4]))
+print margin_low_end_mv margin_high_end_mv
 if cm_worst > 5m
   echo Error: output common mode off vcm by more than 5 mV in the operating point
   quit 1

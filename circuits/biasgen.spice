@@ -6,30 +6,30 @@ XR1 iref bias_tail vss sky130_fd_pr__res_high_po W=0.35 L=54 m=1 $ about 50 kOhm
 
 * PMOS SOURCE AND CASCODE BIAS
 XM2 bias_source iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the source reference
-XM3 src_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=7.18 nf=1 ad=2.0822 as=2.0822 pd=14.94 ps=14.94 m=1 $ about the current density of the integrator fixed source
-XM4 bias_source bias_pcascode src_mid src_mid sky130_fd_pr__pfet_01v8 L=1 W=6.67 nf=1 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 m=1 $ about the current density of the integrator PMOS cascode, own well
+XM3 src_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=14.36 nf=1 ad=4.1644 as=4.1644 pd=29.3 ps=29.3 m=1 $ about the current density of the integrator fixed source
+XM4 bias_source bias_pcascode src_mid src_mid sky130_fd_pr__pfet_01v8 L=1 W=13.34 nf=1 ad=3.8686 as=3.8686 pd=27.26 ps=27.26 m=1 $ about the current density of the integrator PMOS cascode, own well
 XM5 bias_pcascode iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the PMOS cascode diode
-XM6 bias_pcascode bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ long diode, puts about 0.15 V of margin on the sources
+XM6 bias_pcascode bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1 $ long diode; splits the headroom over the sources and cascodes at ss_cold and ss_hot
 
 * NMOS CASCODE AND SINK BIAS
-XM7 ncas_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=7.18 nf=1 ad=2.0822 as=2.0822 pd=14.94 ps=14.94 m=1 $ 5 uA into the NMOS cascode diode
-XM8 bias_ncascode bias_pcascode ncas_mid ncas_mid sky130_fd_pr__pfet_01v8 L=1 W=6.67 nf=1 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 m=1 $ as XM4
-XM9 bias_ncascode bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ long diode, puts about 0.1 V of margin on the sinks
-XM10 sink_top bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=7.18 nf=1 ad=2.0822 as=2.0822 pd=14.94 ps=14.94 m=1 $ 5 uA into the sink reference
-XM11 bias_sink bias_pcascode sink_top sink_top sky130_fd_pr__pfet_01v8 L=1 W=6.67 nf=1 ad=1.9343 as=1.9343 pd=13.92 ps=13.92 m=1 $ as XM4
-XM12 bias_sink bias_ncascode sink_ref vss sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=1 $ one finger of the integrator NMOS cascode
-XM13 sink_ref bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=6.25 nf=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 m=1 $ one finger of the integrator sink
+XM7 ncas_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=14.36 nf=1 ad=4.1644 as=4.1644 pd=29.3 ps=29.3 m=1 $ 5 uA into the NMOS cascode diode
+XM8 bias_ncascode bias_pcascode ncas_mid ncas_mid sky130_fd_pr__pfet_01v8 L=1 W=13.34 nf=1 ad=3.8686 as=3.8686 pd=27.26 ps=27.26 m=1 $ as XM4
+XM9 bias_ncascode bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=1 $ long diode; splits the headroom over the sinks and cascodes at the 0.52 V swing end
+XM10 sink_top bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=14.36 nf=1 ad=4.1644 as=4.1644 pd=29.3 ps=29.3 m=1 $ 5 uA into the sink reference
+XM11 bias_sink bias_pcascode sink_top sink_top sky130_fd_pr__pfet_01v8 L=1 W=13.34 nf=1 ad=3.8686 as=3.8686 pd=27.26 ps=27.26 m=1 $ as XM4
+XM12 bias_sink bias_ncascode sink_ref vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ one finger of the integrator NMOS cascode
+XM13 sink_ref bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=9.375 nf=1 ad=2.7188 as=2.7188 pd=19.33 ps=19.33 m=1 $ one finger of the integrator sink
 
 * DAC REFERENCE
 XM14 ib_dac bias_ncascode dac_mid vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ holds the DAC sink near the reference Vds
 XM15 dac_mid iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.64 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 m=1 $ 1.16 uA at tt, width set in simulation
 
 * CMFB REFERENCE REPLICA
-XM16 replica_fold bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=15.25 nf=1 ad=4.4225 as=4.4225 pd=31.08 ps=31.08 m=1 $ replica of one integrator half at 1/8, one finger each
-XM17 replica_fold cmfb_ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=6.25 nf=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 m=1 $ controlled share, its gate is the CMFB reference
-XM18 cmfb_ref bias_pcascode replica_fold replica_fold sky130_fd_pr__pfet_01v8 L=1 W=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 m=1 $ 1/8
-XM19 cmfb_ref bias_ncascode replica_sink vss sky130_fd_pr__nfet_01v8 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=1 $ 1/8
-XM20 replica_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=6.25 nf=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 m=1 $ 1/8
+XM16 replica_fold bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=30.5 nf=1 ad=8.845 as=8.845 pd=61.58 ps=61.58 m=1 $ replica of one integrator half at 1/8, one finger each
+XM17 replica_fold cmfb_ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 m=1 $ controlled share, its gate is the CMFB reference
+XM18 cmfb_ref bias_pcascode replica_fold replica_fold sky130_fd_pr__pfet_01v8 L=1 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=1 $ 1/8
+XM19 cmfb_ref bias_ncascode replica_sink vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ 1/8
+XM20 replica_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=9.375 nf=1 ad=2.7188 as=2.7188 pd=19.33 ps=19.33 m=1 $ 1/8
 XM21 replica_fold vcm replica_tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ 1/8 of the input device, its gate on vcm puts XM22 at the tail Vds
 XM22 replica_tail bias_tail vss vss sky130_fd_pr__nfet_01v8 L=1 W=18.75 nf=1 ad=5.4375 as=5.4375 pd=38.08 ps=38.08 m=1 $ one finger of the tail
 

@@ -6,16 +6,16 @@ XM2 fold_p pd_n tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=800 nf=8 ad=232 as=232 
 XM3 tail bias_tail vss vss sky130_fd_pr__nfet_01v8 L=1 W=300 nf=16 ad=87 as=87 pd=600.58 ps=600.58 m=1 $ 16 fingers, each a copy of the replica tail in biasgen
 
 * FOLDED CASCODE
-XM4 fold_p bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=122 nf=8 ad=35.38 as=35.38 pd=244.58 ps=244.58 m=1 $ about 80 uA fixed share, L=2 for output resistance
-XM5 fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=50 nf=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1 $ about 30 uA under CMFB control, a quarter of the source so the CM loop stays slow
-XM6 fold_n bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=122 nf=8 ad=35.38 as=35.38 pd=244.58 ps=244.58 m=1 $ matches XM4
-XM7 fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=50 nf=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1 $ matches XM5
-XM8 ota_p bias_pcascode fold_p fold_p sky130_fd_pr__pfet_01v8 L=1 W=60 nf=8 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=1 $ 40 uA, wide for a high folding-node pole, own well against body effect
-XM9 ota_n bias_pcascode fold_n fold_n sky130_fd_pr__pfet_01v8 L=1 W=60 nf=8 ad=17.4 as=17.4 pd=120.58 ps=120.58 m=1 $ matches XM8
-XM10 ota_p bias_ncascode sink_p vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ 40 uA, Vdsat 0.13 V leaves room down to 0.52 V
-XM11 sink_p bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=50 nf=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1 $ 150 um2 for 1/f noise, eight fingers of the sink reference
-XM12 ota_n bias_ncascode sink_n vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ matches XM10
-XM13 sink_n bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=50 nf=8 ad=14.5 as=14.5 pd=100.58 ps=100.58 m=1 $ matches XM11
+XM4 fold_p bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=244 nf=8 ad=70.76 as=70.76 pd=488.58 ps=488.58 m=1 $ about 80 uA fixed share, L=2 for output resistance, wide for a low Vdsat at ss and 1.62 V
+XM5 fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ about 30 uA under CMFB control, a quarter of the source so the CM loop stays slow
+XM6 fold_n bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=244 nf=8 ad=70.76 as=70.76 pd=488.58 ps=488.58 m=1 $ matches XM4
+XM7 fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ matches XM5
+XM8 ota_p bias_pcascode fold_p fold_p sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ 40 uA, wide for a low Vdsat at the 1.08 V swing end, own well against body effect
+XM9 ota_n bias_pcascode fold_n fold_n sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ matches XM8
+XM10 ota_p bias_ncascode sink_p vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 40 uA, wide for a low Vdsat at the 0.52 V swing end
+XM11 sink_p bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=8 ad=21.75 as=21.75 pd=150.58 ps=150.58 m=1 $ 225 um2 for 1/f noise and a low Vdsat, eight fingers of the sink reference
+XM12 ota_n bias_ncascode sink_n vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ matches XM10
+XM13 sink_n bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=8 ad=21.75 as=21.75 pd=150.58 ps=150.58 m=1 $ matches XM11
 
 * FEEDBACK AND RESET
 XC1 pd_p out_n sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 m=1 $ 4 pF, top plate on the summing node
