@@ -14,7 +14,8 @@ RTL := rtl/ppg_seq.sv
 all: build ramp
 
 # LOGIC
-build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice build/stress.inc
+build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice build/stress.inc \
+  build/stress_drivers.inc build/stress_bootstrap.inc build/stress_sampler.inc
 
 build/rtl/ppg_seq_cosim.vvp: $(RTL) benches/cosim/ppg_seq_cosim.sv
 	@mkdir -p $(@D)
@@ -38,6 +39,22 @@ BLOCKS := $(addprefix circuits/,biasgen.spice integrator.spice trimdac.spice dri
 build/stress.inc: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.py
 	@mkdir -p $(@D)
 	$(PYTHON) scripts/stress_measures.py $@ circuits/ppg_channel.spice $(BLOCKS) --nets $(BENCH_NETS)
+
+# The drivers block bench measures its three blocks alone, on its own nets.
+build/stress_drivers.inc: circuits/drivers.spice scripts/stress_measures.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/stress_measures.py $@ $< --top drivers --instance xdrv --worst drivers_stress_v \
+	  --nets vdd,0,vcm,clk,rst_int,s1,s2s,s2f,hold,g_rst,g_cm1,g_cm2,g_s2f,g_s2s,g_s3,g_s4
+
+build/stress_bootstrap.inc: circuits/bootstrap.spice scripts/stress_measures.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/stress_measures.py $@ $< --top bootstrap --instance xboot --worst bootstrap_stress_v \
+	  --nets vdd,0,s1,out_p,out_n,g1_p,g1_n
+
+build/stress_sampler.inc: circuits/sampler.spice scripts/stress_measures.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/stress_measures.py $@ $< --top sampler --instance xsamp --worst sampler_stress_v \
+	  --nets 0,vcm,out_p,out_n,hold_p,hold_n,g1_p,g1_n,g_s2f,g_s2s,g_s3,g_s4
 
 # BENCHES
 ramp: build

@@ -48,9 +48,13 @@ XMadc_n_n hold_n adc_rst vcm 0 sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=1 ad=5.8 a
 XMadc_p_n hold_n adc_rstb vcm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1
 
 * ON-RESISTANCE REPLICAS
-* Each replica has the size of its sampler switch and sees 10 mV from drain to source. Its gate
-* source is set after the transient to the boosted level measured there, and an operating
-* point then gives the resistance at 0.52, 0.80 and 1.08 V.
+* Each replica has the size of its sampler or reset switch and sees 10 mV from drain to source.
+* Its gate source is set after the transient to the boosted level measured there, and an
+* operating point then gives the resistance at 0.52, 0.80 and 1.08 V (the reset switch at 0.80 V).
+Vrg_rst rg_rst 0 0
+Vrd_rst rd_rst 0 0.8
+Vrs_rst rs_rst 0 0.79
+XMr_rst rd_rst rg_rst rs_rst 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1
 Vrg_s1_lo rg_s1_lo 0 0
 Vrd_s1_lo rd_s1_lo 0 0.52
 Vrs_s1_lo rs_s1_lo 0 0.51
@@ -113,9 +117,7 @@ Vrs_s4_hi rs_s4_hi 0 1.07
 XMr_s4_hi rd_s4_hi rg_s4_hi rs_s4_hi 0 sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 
 .control
-save v(g_rst) v(g_cm1) v(g_cm2) v(g_s2f) v(g_s2s) v(g_s3) v(g_s4) v(out_p) v(out_n) v(vcm) v(hold_p) v(hold_n) i(vdd)
-save v(g1_p) v(g1_n) v(xsamp.sig_p) v(xsamp.sig_n) v(xsamp.cm_p) v(xsamp.cm_n) v(xsamp.r1_p) v(xsamp.r1_n)
-save i(vrd_s1_lo) i(vrd_s1_mid) i(vrd_s1_hi) i(vrd_s2f_lo) i(vrd_s2f_mid) i(vrd_s2f_hi) i(vrd_s2s_lo) i(vrd_s2s_mid) i(vrd_s2s_hi) i(vrd_s3_lo) i(vrd_s3_mid) i(vrd_s3_hi) i(vrd_s4_lo) i(vrd_s4_mid) i(vrd_s4_hi)
+* every node is saved, because the stress measures read the internal ones
 tran 1n 6u
 
 * BOOSTED LEVELS
@@ -223,6 +225,25 @@ let vgs_max_v = max(max(max(max(vgs_s1_max_v, vgs_s2f_max_v), vgs_s2s_max_v), vg
 let vgd_max_v = max(max(max(max(vgd_s1_max_v, vgd_s2f_max_v), vgd_s2s_max_v), vgd_s3_max_v), vgd_s4_max_v)
 print vgs_max_v vgd_max_v
 
+* GATE STRESS
+* Every MOSFET of the three blocks, booster internals included, from the second frame on. The
+* measures come from scripts/stress_measures.py through make build.
+let stress_from = 2u
+.include $ROOT/build/stress_drivers.inc
+.include $ROOT/build/stress_bootstrap.inc
+.include $ROOT/build/stress_sampler.inc
+
+* LOGIC RAILS
+* the smallest inset of each rail from the supply
+meas tran drv_vddl_max max v(xdrv.vddl) from=2u to=6u
+meas tran drv_vssl_min min v(xdrv.vssl) from=2u to=6u
+meas tran boot_vddl_max max v(xboot.vddl) from=2u to=6u
+meas tran boot_vssl_min min v(xboot.vssl) from=2u to=6u
+meas tran vdd_level avg v(vdd) from=2u to=6u
+let rail_inset_top_mv = 1000*(vdd_level - max(drv_vddl_max, boot_vddl_max))
+let rail_inset_bottom_mv = 1000*min(drv_vssl_min, boot_vssl_min)
+print rail_inset_top_mv rail_inset_bottom_mv
+
 * POWER
 meas tran idd_avg avg i(vdd) from=2u to=6u
 let idd_avg_ua = -1e6*idd_avg
@@ -253,6 +274,8 @@ alter @vrg_s3_lo[dc] = gate_s3
 alter @vrg_s3_mid[dc] = gate_s3
 alter @vrg_s3_hi[dc] = gate_s3
 meas tran gate_s4 min v(g_s4) from=3.6u to=3.94u
+meas tran gate_rst min v(g_rst) from=3.6u to=4.2u
+alter @vrg_rst[dc] = gate_rst
 alter @vrg_s4_lo[dc] = gate_s4
 alter @vrg_s4_mid[dc] = gate_s4
 alter @vrg_s4_hi[dc] = gate_s4
@@ -287,6 +310,9 @@ let ron_s4_mid_ohm = -0.01/i(vrd_s4_mid)
 print ron_s4_mid_ohm
 let ron_s4_hi_ohm = -0.01/i(vrd_s4_hi)
 print ron_s4_hi_ohm
+* the integrator's reset switch, with both its nodes near vcm as in the reset phase
+let ron_rst_ohm = -0.01/i(vrd_rst)
+print ron_rst_ohm
 let s3_s4_max_ohm = max(max(ron_s3_lo_ohm + ron_s4_lo_ohm, ron_s3_mid_ohm + ron_s4_mid_ohm), ron_s3_hi_ohm + ron_s4_hi_ohm)
 print s3_s4_max_ohm
 .endc

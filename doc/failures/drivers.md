@@ -27,3 +27,76 @@ The non-overlap latch first took its feedback from the booster enables. The boos
 (0.25 ns) and rise (0.7 ns) then crossed 0.22 V at the same instant, a dead time of -7 ps at
 tt. Two slow inverters (0.42/1 um) were added in each feedback path, which gives 0.76 ns at
 tt (0.63 ns at ff_hot) in the signoff drivers_block runs.
+
+## Booster internals past the oxide limit
+
+The ramp bench gave gate_stress_v of 2.62 V at ff_hot on the landed drivers, on the gate-drain
+pair of the reset booster's pass-gate driver (`signoff sim signoff/ppgchannel.toml ramp --corner
+ff_hot`, schematic, 432 s of CPU). The waveforms of the drivers block bench at ff_hot showed two
+causes, both in the order of the booster's edges.
+
+- On turn-on, the bottom-plate pull-down let go on the same edge that turned the pass device on,
+  and the lift device (gate on the boosted output) could not conduct until the output had risen.
+  While Cb shared its charge with the gate load, the bottom plate floated and was dragged to
+  -0.76 V, where its junctions clamped it. The pass-gate driver's gate sat at vdd, so it saw
+  2.73 V.
+- On turn-off, the pass device was still on when the pull-down started, so Cb discharged into the
+  pull-down and again pulled its bottom plate below ground.
+
+The booster is now one subcircuit, instanced seven times, with its own break-before-make phases.
+dn (the pull-down) and up (the pass and lift phase) never overlap, and up rises only after a slow
+inverter's delay. In that gap Mpre drives the gate to vddl, so Cb then gives little charge and the
+bottom plate, held by Mbot until Mpass is on, moves by no more than a few tens of mV. Mlift is
+driven by logic, so the boost adds about vlift Cb / (Cb + load) on top of vddl. On turn-off, up
+falls first, Mbot returns the bottom plate to vss while the gate is isolated, and only then does
+dn pull the gate down. Cb is charged to vddl instead of vdd.
+
+Two intermediate versions failed on the drivers block bench at ff_hot (scratch copies of
+benches/blocks/drivers.sp with stress measures on every MOSFET):
+
+- Lifting the bottom plate with a logic-driven Mlift, without the pre-drive, lifted the top plate
+  before Mpass was on, so the charge device saw 2.23 V from its gate (the gate output, still at
+  vss) to its source.
+- Adding the pre-drive through a second PMOS in series, gated by up, left that PMOS with 2.05 V
+  from gate to drain on turn-off, while the gate was still boosted. Mpre now has its own gate
+  signal, nand(on, dn delayed), which is high whenever the gate is boosted.
+
+Mpre sits between vddl and a boosted gate with its own gate at vddl, so it leaks while the gate is
+high. At ff_hot the boosted levels fall by up to 160 mV over a 1.4 us high phase (g_s2s_droop_mv
+in the drivers block bench). They stay above 2.2 V there, and the leak is negligible at ss_cold.
+
+## Logic edges past the rails at ff
+
+In the same ff_hot run, 375 of the 664 stress measures exceeded 1.98 V, most of them on ordinary
+logic. The device list points at three causes.
+
+- The CMFB dead-time inverters (0.42/1 um) had weak output nodes driven by fast edges. The input
+  edge coupled through their large gate-drain capacitance and pushed the output 0.45 V past the
+  rail, which gave 2.43 V on the next inverter and 2.20 V on the non-overlap NOR. The trim DAC's
+  0.5 um decode did the same with the led edge (2.11 V on XMIP_P).
+- The enable buffers of S3/S4 and of the S1 bootstrap drove the pass-gate drivers of the
+  boosters, whose drains swung below ground. The Miller current pushed the buffer outputs past the
+  rail (2.07 V and 2.08 V).
+- Every other logic edge overshoots its rail by a few mV to 40 mV, as CMOS edges do, and even the
+  bench's clock pin is kicked by its fan-out (1.99 V on the clk inverter). With a 1.98 V supply the
+  fan-out of such a node is then over 1.98 V, so no full-rail logic can meet the row at ff.
+
+The dead-time inverters are now starved inverters whose long devices have their gates on the rails
+and sit between the input devices and the output, and the trim DAC decode uses 0.15 um devices.
+The boosters' ordering keeps their internal nodes within the rails, so the Miller kick into the
+enables is small. For the third cause, the logic of the drivers, the S1 bootstrap and the trim DAC
+runs between vddl and vssl, which each block makes from its own bleed current across two
+res_high_po resistors, about 3 to 6% inside the supply. A fan-out then sees at most the logic
+swing plus the overshoot. In the drivers the bleed is the lift reference current (about 13 uA at
+tt), so the rails cost no extra current there. The insets at ff_hot are about 70 to 110 mV in the drivers
+block bench (rail_inset_top_mv, rail_inset_bottom_mv). A first set of insets near 60 mV left the
+bootstrap at 1.975 V at ff_cold, because its enable and gate nodes were kicked by 50 to 70 mV.
+
+## Bootstrap pre-drive leaked at high input levels
+
+A pre-drive PMOS like the boosters' Mpre was first added to the S1 bootstrap. S1's gate rises to
+the input plus vddl, up to 1.08 V above vddl, so the PMOS conducted while S1 was closed. At ss_cold
+S1's gate-source voltage fell to 1.18 V with the input at 1.08 V (drivers block bench, scratch
+copy), against 1.45 V at 0.52 V. The bootstrap has no pre-drive now. Its load is only S1's gate,
+so Mchg (3 um) feeds most of the gate charge from vddl while Mbot (4 um) holds the bottom plate,
+and Mbot lets go one delay after up rises.
