@@ -100,3 +100,15 @@ S1's gate-source voltage fell to 1.18 V with the input at 1.08 V (drivers block 
 copy), against 1.45 V at 0.52 V. The bootstrap has no pre-drive now. Its load is only S1's gate,
 so Mchg (3 um) feeds most of the gate charge from vddl while Mbot (4 um) holds the bottom plate,
 and Mbot lets go one delay after up rises.
+
+## S3 at its gate-drain limit at ff_cold
+
+With the new boosters the boosted levels are higher than before, because Cb only adds the lift
+on top of a gate already at vddl. The ramp bench at ff_cold then gave 1.983 V from gate to drain
+on S3 (n side) at the start of a full-scale hold (`signoff sim` of the ramp bench at ff_cold with
+a copy of sweep/ppgchannel_sweep.toml that adds the ramp bench, schematic). S3 and S4 close on the
+same edge, and S4 pulls the signal plate from out_n to vcm, so the floating common-mode plate (S3's
+drain) drops by about a quarter of a volt before S3 ties it to the held node. The S3 booster's Cb
+is now 9 um on a side instead of 17, which lowers g_s3 by about 0.14 V. The same run then gave
+1.926 V (Mpass of the S1 bootstrap), with S3 at 1.892 V. S3 + S4 at ss_cold went from 797 to
+1077 Ohm against the 5 kOhm budget (drivers block bench).
