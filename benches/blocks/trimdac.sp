@@ -60,8 +60,11 @@ let qfs_p_fc = qp*1e15
 let ivcm_off_na = ivl*1e9
 let ioff_p_na = ipl*1e9
 let idd_na = -iddl*1e9
-let idac_na = idd_na - 1160
-print ifs_p_na qfs_p_fc ivcm_off_na ioff_p_na idd_na idac_na
+* Before led, every unit flows to vcm; the rest of the supply current is the 1.16 uA
+* reference and the bleed of the logic rails.
+let idac_na = ivcm_off_na
+let irails_na = idd_na - 1160 - idac_na
+print ifs_p_na qfs_p_fc ivcm_off_na ioff_p_na idd_na idac_na irails_na
 set ifs_p = "$&ifs_p_na"
 set qfs_p = "$&qfs_p_fc"
 
