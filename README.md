@@ -61,13 +61,22 @@ shot noise for 1 pC is reported apart, as the sensor's: 133 uV at tt (noise benc
 |---|---|---|
 | integrator | circuits/integrator.spice | NMOS-input folded-cascode OTA, SC CMFB, Cf = 4 pF MIM per side, boosted reset switches |
 | biasgen | circuits/biasgen.spice | wide-swing cascode bias from the 10 uA iref, the CMFB reference from a replica, the DAC reference |
-| trimdac | circuits/trimdac.spice | 31 units of 11.6 nA, sign-magnitude, gated with led, idle units steered to vcm |
-| drivers | circuits/drivers.spice | break-before-make boosted gate drives, CMFB phases from clk |
-| sampler | circuits/sampler.spice | bootstrapped S1, split S2F and S2S + R1, S3, S4, Cs = 4 pF MIM per side |
+| trimdac | circuits/trimdac.spice | 31 units of 11.6 nA, sign-magnitude, gated with led, idle units steered to vcm; one unit cell and one group decoder cell |
+| drivers | circuits/drivers.spice | break-before-make boosted gate drives from one booster cell, CMFB phases from clk, logic on rails inset from the supply |
+| bootstrap | circuits/bootstrap.spice | S1's two bootstrapped gate drives and their phase buffer (schematic) |
+| sampler | circuits/sampler.spice | the drawn core: S1, split S2F and S2S + R1 (two segments), S3, S4, Cs = 8 x 0.5 pF MIM per side; NMOS, MIM and poly only |
 | ppg_channel | circuits/ppg_channel.spice | the top level, wiring only |
 | ppg_seq | rtl/ppg_seq.sv | 50-tick frame sequencer with registered phase outputs |
 
 Switch sizes, boosted levels and on-resistances are in [doc/switches.md](doc/switches.md).
+
+The sampler core is drawn by layout/sampler.py (`make layout` writes build/gds/sampler.gds). Cs is
+sixteen 0.5 pF MIM units in a 4 x 4 common-centroid array inside a ring of dummies, R1 of both sides
+is interdigitated between dummy strips, and the two sides' switches are mirrored. Every whole-channel
+bench simulates its capacitance-only extraction, and signoff/sampler.toml checks it alone (DRC in
+KLayout and Magic, LVS, and the held INL of the extracted core).
+
+![The drawn sampler core](doc/plots/sampler_layout.png)
 
 ## Ports
 
