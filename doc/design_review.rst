@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below names the case that fails, how severe it is, what was changed, and the test or run
-that covers it now. Every named bench runs in ``make check``. Figures in the status column come from
-the schematic, in the ``make check`` run that the README's results table reports.
+that covers it now. Every named bench runs in ``make check`` unless the row says otherwise. Figures
+in the status column come from the ``make check`` run that the README's results table reports, with
+the drawn sampler core extracted (capacitance only) and the other blocks as schematics, unless the
+row names another run.
 
 First review
 ------------
@@ -26,7 +28,8 @@ First review
      - high
      - Both loops are measured in every switch state and compensated for the lightest.
      - stb bench (pm_dm, pm_cm), each state printed
-     - met: worst state 73.1 / 69.2 degrees (dm / cm) at tt, 71.9 / 67.9 at ss_cold
+     - met: worst state 70.3 / 66.7 degrees (dm / cm) at tt, 69.1 / 65.5 at ss_cold, 71.7 / 67.3 at
+       ff_hot
    * - DR2
      - In the .ac and .noise decks the integrator inputs, the CMFB control node and the held node
        float in some states, so the operating point drifts to a rail.
@@ -43,7 +46,7 @@ First review
      - The drivers toggle the CMFB phases on every tick of the reset phase and while rst_n is low; Cr is
        at least Cc/2; the CMFB reference comes from a replica branch.
      - startup bench (startup row); the ramp bench prints the common mode of its first measured frame
-     - met: 1.5 mV at tt, 2.6 mV at ss_cold, 0.08 mV at ff_hot; first measured frame at 798 mV
+     - met: 0.83 mV at tt, 3.63 mV at ss_cold, 1.13 mV at ff_hot; first measured frame at 796 to 797 mV
    * - DR4
      - The sampler inverts, so a reversed photodiode or a dropped sign gives -333 mV, a model off by twice
        full scale and a trim search that runs to an end code.
@@ -51,14 +54,14 @@ First review
      - The photodiode orientation and every sign are fixed in the signal chain; the trim search takes the
        DAC's direction from two codes.
      - ramp bench (convert rows); tests/test_trim.py with both DAC polarities
-     - met: held full scale +328 mV at tt; both polarities pass in pytest
+     - met: held full scale +321.4 mV at tt; both polarities pass in pytest
    * - DR5
      - Mid-rail switches barely conduct at ss_cold (a 10/0.15 um transmission gate measured 5.7 kOhm at
        0.8 V), so S1 cannot track, S2S cannot drain S2F's charge and the held node cannot settle.
      - high
      - Gates of the vcm-level switches are boosted, S1 is bootstrapped, S3 is boosted.
      - ramp bench (inl, settle); drivers_block bench at three corners, doc/switches.md
-     - met for INL and settling (0.0028 % and 0.025 mV worst); switch table in doc/switches.md
+     - met for INL and settling (0.011 % and 0.024 mV worst); switch table in doc/switches.md
    * - DR6
      - At ss_cold the input pair sits at 0.76 V common mode, so a small pair pushes the tail into triode.
      - medium
@@ -70,7 +73,8 @@ First review
      - medium
      - The boosted reset switch stays under 200 Ohm at every corner; the stb bench uses the real switch.
      - stb bench (pm_dm); integrator_block bench
-     - met: reset switch 12/0.15 um, 73.1 degrees at tt in the reset state
+     - met: reset switch 12/0.15 um, 109 Ohm at ss_cold (drivers_block, ``make blocks``); 70.3 degrees
+       at tt in the worst state
    * - DR8
      - The first noise budget left out the trim DAC's shot noise and the OTA's 1/f noise, and carried the
        reset noise at half its value.
@@ -78,20 +82,20 @@ First review
      - Sign-magnitude DAC with unselected units dumped to vcm; large pair and sinks; corrected budget;
        photodiode shot noise reported apart.
      - noise bench, term by term
-     - met: estimate 87 uV at tt, 101 uV at ff_hot
+     - met: estimate 87.5 uV at tt, 100.8 uV at ff_hot
    * - DR9
      - A trim search that restarts from power-up for every bit costs about 1,300 frames in CI.
      - high
      - One ngspice session a search, one frame per step, continuing the transient.
      - trim bench (prints its frame count); CI duration in the README
-     - met: 11 frames per search (9 for a mismatch sample), one session; CI 45 minutes
+     - met: 9 frames per search (7 for a mismatch sample), one session; CI 34 minutes (see DR11)
    * - DR10
      - The trim range can fall below 60 mV at ss_cold, where Cf is 12% larger and mirrored units lose
        current.
      - medium
      - 31 units of 11.6 nA of one geometry, 90 mV nominal; the trim_range row holds it at every corner.
      - trim bench (trim_range)
-     - met: 73.1 mV at ss_cold
+     - met: 72.7 mV at ss_cold
 
 Second review
 -------------
@@ -113,7 +117,45 @@ Second review
      - high
      - The boosted gates lift their bottom plate to a local 0.6 to 0.8 V reference instead of vcm, so the boosted level settles at about 0.9 (vdd + vlift), 2.42 V at most at ff_hot (doc/switches.md). The ramp bench measures every MOSFET of the five blocks and the project adds the row gate_stress (1.98 V).
      - ramp bench (gate_stress row of the project's own configuration)
-     - open: the switches (S1 to S4, reset, CMFB) stay at 1.94 V or less at every corner, but the row is missed inside the drivers' boosters at every corner (2.62 V worst, ff_hot); listed in signoff/pending
+     - met with R1 below: 1.799 V at tt, 1.873 V at ss_cold, 1.961 V at ff_hot
+   * - R1
+     - The boosters put up to 2.43 V (tt), 2.21 V (ss_cold) and 2.62 V (ff_hot) across thin oxide, on
+       the pass-gate drivers inside each booster, and 2.17 V at ss_hot and 2.62 V at ff_cold.
+       Ordinary logic edges at ff_hot also passed 1.98 V.
+     - high
+     - One booster cell, instanced seven times, that holds its bottom plate until the pass PMOS is on
+       and releases the gate in the reverse order, with a pre-drive to vddl; the S1 bootstrap uses the
+       same order. The logic of the drivers, bootstrap and trim DAC runs on rails 60 to 110 mV inside
+       the supply, because any full-rail edge overshoots a 1.98 V supply (doc/failures/drivers.md).
+     - ramp bench (gate_stress); drivers_block bench prints every device's stress (``make blocks``)
+     - met: 1.799 V at tt, 1.873 V at ss_cold, 1.961 V at ff_hot; 1.637 V at ss_hot and 1.979 V at
+       ff_cold in the corner sweep (doc/corners.md). Every switch keeps its on-resistance budget at
+       ss_cold (doc/switches.md)
+   * - R2
+     - CI took 45 minutes against the 30-minute aim, before the layout, the model and the flow.
+     - medium
+     - The 1 MS/s stretch row runs at tt in CI and at its other corners in the corner sweep; the block
+       benches left ``signoff run`` for ``make blocks``; see DR11.
+     - README CPU table
+     - see DR11
+   * - R3
+     - On the sampler block bench the split switch and a single switch gave the same INL within
+       0.0001 %, because the injection is common mode on a symmetric bench, so the technique's benefit
+       shows in no row.
+     - medium
+     - The datasheet shows what the split buys where it acts, and the model carries the injection.
+     - datasheet plot and the model's injection term
+     - open: the datasheet and the model are not written yet (signoff/pending: model)
+   * - DR11
+     - The CI budget leaves out the planted faults, both extractions, the start-up row's 20 us and a
+       two-frame power deck; the real sum is about 17,300 s of CPU, 36 minutes on 8 cores.
+     - medium
+     - Faults aimed at short benches (stb, the core's LVS); a trim mismatch sample runs no range frames;
+       the README records the measured CPU of every bench and corner and the wall time.
+     - README CPU table
+     - missed aim: 2,059 s (34.3 minutes) of wall time on 8 cores and 13,430 s of CPU in bench runs.
+       Each whole-channel frame costs about 2.3 times what it did before the boosters of R1, and the
+       twelve trim mismatch samples are 42 % of the CPU (README)
 
 Drawn sampler core
 ------------------
@@ -143,9 +185,22 @@ the extracted core (capacitance only), in the runs named in each row.
      - [[fault]] dummy_joined_to_cs in signoff/sampler.toml; ramp, stb and noise benches on the
        extracted core
      - met: the fault is caught by LVS, 1956.9 um2 of Cs_p in the schematic against 2201.5 um2 in the
-       layout (``signoff run signoff/sampler.toml``, SIGNOFF PASS); the ramp bench at tt resolves every
-       gate-stress probe on the extracted core (``signoff sim signoff/ppgchannel.toml ramp --corner
-       tt``: held full scale 321.2 mV, INL 0.0017 %, settling 0.031 mV)
+       layout (``signoff run signoff/sampler.toml``, SIGNOFF PASS); the ramp bench resolves every
+       gate-stress probe on the extracted core at the three corners (held full scale 321.4 mV, INL
+       0.0012 %, settling 0.0013 mV at tt)
+   * - DR13
+     - A circuit fault that acts through a model parameter is followed by the model, because the model
+       bench measures its parameters from the same faulty blocks, so agree_pct does not move. A cascode
+       slip taking the OTA from 75 to 69 dB moves the held gain by 0.06 %, which no row sees.
+     - medium
+     - The model bench prints its parameters, and a row of the project's own holds the integrator's DC
+       gain over the swing to 75 dB at every corner; the model's circuit fault lowers that gain.
+     - model bench and its loop-gain row (not built yet); the stb bench prints gain_mid_db and
+       gain_low_db at every corner meanwhile
+     - open: the model, its bench and the row are not built (signoff/pending: model,
+       fault_circuit_model). The stb bench gives 82.2 / 81.5 / 81.0 dB at the ends of the swing and
+       83.6 / 83.5 / 83.0 dB at mid swing (tt / ss_cold / ff_hot), and 76.8 dB at the ends at ss_hot
+       in the corner sweep
    * - DR14
      - Each R1 segment carries its own res_high_po contact head, so two segments sized as halves of one
        2.3 um resistor give about 4.2 kOhm at tt, and the split path's time constant nears its
@@ -154,5 +209,5 @@ the extracted core (capacitance only), in the runs named in each row.
      - Both segments are written in the schematic too, each 0.35/0.665 um with its head counted, and the
        split path's time constant is measured on the extracted core.
      - sampler_ramp bench (split_tau_ns, the decay of the common-mode plate after S2F opens)
-     - met: 21.9 ns at ss_cold against 26.7 ns (a third of the 80 ns from S2F to S2S); 17.4 ns at tt,
-       14.0 ns at ff_hot (``signoff run signoff/sampler.toml``, extracted core)
+     - met: 21.8 ns at ss_cold against 26.7 ns (a third of the 80 ns from S2F to S2S); 18.2 ns at tt,
+       15.2 ns at ff_hot (``signoff run signoff/sampler.toml``, extracted core)

@@ -6,8 +6,8 @@ at the corners that CI leaves out. It is a configuration of its own, sweep/ppgch
 outside signoff/, so CI never runs it. Its benches are the decks and commands of
 signoff/ppgchannel.toml, except that the ramp and fast decks measure 17 charge levels instead of 9.
 Its rows only report figures, so each figure below is held against the specification's limit here.
-The sweep simulates the sampler's schematic. Once the core is drawn, the sweep needs the same layout
-entry as signoff/ppgchannel.toml to simulate the extracted core.
+Like signoff/ppgchannel.toml, the sweep simulates the drawn sampler core's capacitance-only
+extraction and the schematics of the other blocks.
 
 | Corner | Process | vdd (V) | Temperature (C) | res and cap | Benches |
 |---|---|---|---|---|---|
@@ -28,47 +28,61 @@ the others go on. The last step, sweep/corners.py, gathers every run's figures i
 build/corners/table.md and fails if any run failed or left no figures. CORNER_RUNS picks a subset,
 for example `make corners CORNER_RUNS="stb.ss_hot stb.ff_cold"`.
 
-The whole sweep is 14 runs. Scaled from the single-bench CPU times at tt in the README, it costs
-about 3,300 s of CPU (the ramp runs about 470 s each and the fast runs about 360 s), so about
-15 minutes with JOBS=4. The slow corners may take longer than tt.
+The whole sweep is 14 runs and took 10,170 s of CPU and 34 minutes of wall time with JOBS=7 on an
+8-core machine (the per-run table below).
 
 ## Figures
 
-The whole sweep has not been run yet, because the boosters, the OTA's swing at ss_hot and the drawn
-sampler core are still changing. Each figure below names its run:
-
-- (a) `signoff sim` of each bench at ss_hot and ff_cold on the landed main before the benches were
-  shortened (ramp at 17 levels after two warm-up frames), schematic.
-- (b) `make corners CORNER_RUNS="stb.ss_hot stb.ff_cold" JOBS=2`, schematic, on the tree of this
-  note (7 s and 9 s of CPU).
+Every figure below comes from one run of `make corners JOBS=7` on the circuits of this tree, with
+the drawn sampler core extracted (capacitance only) and the other blocks as schematics. The
+specification's limits are given for comparison; the sweep judges nothing.
 
 | Figure (bench) | Specification's limit | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Held full scale (ramp) | 283.3 to 383.3 mV | 303.8 mV (a) | 355.1 mV (a) | | |
-| Held INL (ramp) | 0.1 % | 0.015 % (a) | 0.0013 % (a) | | |
-| Held error 200 ns after the hold edge (ramp) | 0.5 mV | 0.0007 mV (a) | 0.0025 mV (a) | | |
-| Largest gate-source or gate-drain voltage (ramp) | 1.98 V (the project's row) | 2.17 V (a), missed | 2.62 V (a), missed | | |
-| Held INL at 1 MS/s (fast, stretch) | 0.1 % | not run | not run | not run | not run |
-| Differential phase margin (stb) | 55 deg | 72.5 deg (b) | 74.0 deg (b) | | |
-| Common-mode phase margin (stb) | 55 deg | 68.6 deg (b) | 68.9 deg (b) | | |
-| Open-loop gain at mid swing (stb) | none (75 dB in the linearity budget) | 78.2 dB (b) | 82.8 dB (b) | | |
-| Open-loop gain at the ends of the swing (stb) | none (75 dB in the linearity budget) | 58.6 dB (b) | 81.0 dB (b) | | |
-| Tail saturation margin (stb) | none | 155 mV (b) | 143 mV (b) | | |
-| Noise estimate (noise) | 150 uV | 93.8 uV (a) | 79.8 uV (a) | | |
-| Output common-mode error 20 us after power-up (startup) | 10 mV | 4.5 mV (a) | 0.028 mV (a), see below | | |
-| Held offset after trim (trim) | 3 mV | 0.55 mV (a) | not run | | |
-| Trim range (trim) | 60 mV | 76.4 mV (a) | not run | | |
+| Held full scale (ramp, 17 levels) | 283.3 to 383.3 mV | 298.7 mV | 346.1 mV | | |
+| Held INL (ramp) | 0.1 % | 0.0054 % | 0.0007 % | | |
+| Held error 200 ns after the hold edge (ramp) | 0.5 mV | 0.0053 mV | 0.017 mV | | |
+| Output common mode in the first measured frame (ramp) | none | 804.3 mV | 798.2 mV | | |
+| Largest gate-source or gate-drain voltage (ramp) | 1.98 V (the project's row) | 1.637 V | 1.979 V | | |
+| Held INL at 1 MS/s, 0.5 us and 2 uA (fast, stretch, 17 levels) | 0.1 % | 0.0031 % | 0.0009 % | 0.041 % | 0.0014 % |
+| Held full scale at 1 MS/s (fast) | none | 298.4 mV | 346.0 mV | 299.0 mV | 345.8 mV |
+| Differential phase margin, worst state (stb) | 55 deg | 70.1 deg | 71.0 deg | | |
+| Common-mode phase margin, worst state (stb) | 55 deg | 66.4 deg | 67.1 deg | | |
+| Loop gain at mid swing (stb) | none (75 dB in the budget) | 81.4 dB | 84.4 dB | | |
+| Loop gain at the ends of the swing, 0.52 and 1.08 V (stb) | none (75 dB in the budget) | 76.8 dB | 83.5 dB | | |
+| Tail saturation margin (stb) | none | 156 mV | 143 mV | | |
+| Noise estimate (noise) | 150 uV | 94.2 uV | 79.8 uV | | |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 2.19 mV | 1.61 mV | | |
+| Held offset before trim (trim) | none | 7.14 mV | 8.42 mV | | |
+| Held offset after trim (trim) | 3 mV | 0.55 mV | 0.28 mV | | |
+| Trim range (trim) | 60 mV | 75.8 mV | 102.4 mV | | |
 
-Empty cells are benches that the sweep does not run at that corner. Every figure from (a) must be
-run again once the circuits settle, with the shortened benches, and then replaced here by the
-output of `make corners`.
+Every figure meets the specification's limit where it has one. Empty cells are benches that the
+sweep does not run at that corner.
 
-## Failures
+| Run | CPU (s) | Run | CPU (s) |
+|---|---|---|---|
+| ramp.ss_hot | 1,301 | ramp.ff_cold | 1,490 |
+| fast.ss_hot | 1,064 | fast.ff_cold | 1,311 |
+| stb.ss_hot | 29 | stb.ff_cold | 41 |
+| noise.ss_hot | 10 | noise.ff_cold | 11 |
+| startup.ss_hot | 648 | startup.ff_cold | 836 |
+| trim.ss_hot | 599 | trim.ff_cold | 682 |
+| fast.ss_cold | 1,059 | fast.ff_hot | 1,093 |
 
-- Start-up at ff_cold (a): the bench printed 0.028 mV and signoff refused the figure as not measured,
-  because a figure that far below a lone limit looks like a missing unit prefix. The figure is real,
-  and the startup bench now lists cm_err_mv in as_printed in both configurations.
-- Gate stress (a): 2.17 V at ss_hot and 2.62 V at ff_cold, past the project's 1.98 V row, in the
-  drivers' boosters as at the CI corners. The row stands in signoff/pending.
-- Open-loop gain at the ends of the output swing at ss_hot (b): 58.6 dB, against the 75 dB that the
-  linearity budget assumes (78.2 dB at mid swing). No row holds this figure yet.
+## Notes
+
+- The loop gain at the ends of the swing at ss_hot is 76.8 dB. Before the integrator's output
+  stacks were widened it was 58.6 dB (`signoff sim sweep/ppgchannel_sweep.toml stb --corner
+  ss_hot` on the earlier circuits), because the PMOS cascode under the 1.08 V output left
+  saturation (doc/failures/integrator.md). The held INL at ss_hot fell from 0.015 % to 0.0054 %
+  with it.
+- The largest gate voltage at ff_cold is 1.979 V, on the gate-source of the charge PMOS in the
+  S2F booster, 1 mV inside the project's 1.98 V row. With the sampler's schematic it was 1.926 V,
+  on another device (doc/switches.md). The cause of the 53 mV rise was not looked into. ff_cold is
+  not a CI corner, so nothing gates on this figure.
+- The fast bench at ss_cold has the largest INL at 1 MS/s, 0.041 %, because the 0.5 us pulse of
+  2 uA asks the most of the OTA there. It is a stretch row.
+- Start-up at ff_cold printed 1.61 mV this time. An earlier run on the landed circuits printed
+  0.028 mV, which signoff refused as lacking a unit prefix; the startup bench now lists cm_err_mv in
+  as_printed in both configurations.

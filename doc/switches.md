@@ -125,3 +125,8 @@ the others as the earlier ramp runs recorded them.
 | ff_hot | 1.916 | gate-source of Mpass in the S1 bootstrap | 2.62 |
 | ss_hot | 1.646 | gate-drain of a CMFB switch (XM17) | 2.17 |
 | ff_cold | 1.926 | gate-source of Mpass in the S1 bootstrap | 2.62 |
+
+With the drawn sampler core extracted, the `make check` run of the README gives 1.799 V at tt,
+1.873 V at ss_cold and 1.961 V at ff_hot (the latter two on a CMFB switch and on Mchg of the S2F
+booster), and the corner sweep 1.637 V at ss_hot and 1.979 V at ff_cold, on Mchg of the S2F
+booster (doc/corners.md).
