@@ -10,7 +10,7 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build layout layout-plot ramp bench blocks corners plots test check signoff clean
+.PHONY: all build layout layout-plot ramp bench blocks corners split-records plots test check signoff clean
 
 all: build ramp
 
@@ -102,19 +102,37 @@ corners: build layout
 	-printf '%s\n' $(CORNER_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run
 	$(PYTHON) sweep/corners.py table $(CORNER_RUNS) --out build/corners/table.md
 
+# SPLIT SWITCH RECORDS
+# Outside CI: the drawn core with the split switch and with S2S tied to S2F (sweep/split.toml), at the
+# three corners and over eight fixed mismatch seeds at typical. doc/datasheet.md shows the result.
+split-records: build layout
+	$(SIGNOFF) sim sweep/split.toml split tied --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/split/corners
+	$(SIGNOFF) sim sweep/split.toml split tied --corner tt --samples 8 -j $(JOBS) --out build/split/seeds
+
 # DATASHEET PLOTS
-# From the ramp bench's table of a finished run at typical; needs matplotlib.
-RAMP_TABLE ?= build/signoff/ppgchannel/spec/ramp/tt/ramp.tsv
+# From the run folders of a finished signoff run of ppgchannel (make signoff) and of make split-records.
+# The pictures in doc/plots are committed with this script; PLOT_LABEL names the run on each of them.
+PLOT_SPEC ?= build/signoff/ppgchannel/spec
+PLOT_LABEL ?= make check run
 
 plots:
-	$(PYTHON) scripts/plot_ramp.py $(RAMP_TABLE) --run "ramp bench, tt, schematic"
+	$(PYTHON) scripts/plot_datasheet.py --spec $(PLOT_SPEC) --split build/split --label "$(PLOT_LABEL)"
 
 # CHECKS
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, because the sampler's three short runs would otherwise leave
+# most cores idle at the end; each one's output is printed whole when both have finished.
 signoff: build layout
-	@for config in $(CONFIGS); do echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do name=$$(basename $$config .toml); rm -f build/logs/signoff_$$name.rc; \
+	  ( $(SIGNOFF) run $$config > build/logs/signoff_$$name.log 2>&1; echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== $(SIGNOFF) run $$config"; \
+	  cat build/logs/signoff_$$name.log; rc=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo missing); \
+	  echo "== $$config: exit $$rc"; [ "$$rc" = 0 ] || status=1; \
+	done; exit $$status
 
 check: build layout test signoff
 

@@ -198,6 +198,14 @@ foreach s $frame
 end
 print pm_dm_deg pm_cm_deg
 
+* LOOP GAIN TABLES
+* Each state's complex loop gains, for the datasheet's Bode plot; nothing here is judged.
+set wr_singlescale
+set wr_vecnames
+foreach s $frame
+  wrdata loop_{$s}.tsv t_dm_$s t_cm_$s
+end
+
 * DC GAIN
 * The loop is closed through the 1 GOhm paths at 1 Hz, so T there is the open-loop gain.
 let magnitude = db(t_dm_reset_open)
