@@ -10,7 +10,7 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build layout layout-plot ramp bench blocks corners plots test check signoff clean
+.PHONY: all build layout layout-plot logic flow ramp bench blocks corners plots test check signoff clean
 
 all: build ramp
 
@@ -31,6 +31,14 @@ build/rtl/ppg_seq_gates.json: $(RTL)
 
 build/rtl/ppg_seq_gates.spice: build/rtl/ppg_seq_gates.json scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $(SC_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# SEQUENCER TESTBENCH AND FLOW
+# The same commands as the logic and flow benches; the flow runs afresh in build/flow on one thread.
+logic:
+	$(PYTHON) -m ppgchannel.logicbench --out build/logic
+
+flow:
+	$(PYTHON) -m ppgchannel.flowbench --out build/flow --threads 1
 
 # SAMPLER CORE LAYOUT
 PYTHON_EXE ?= python3
