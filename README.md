@@ -52,7 +52,7 @@ no drawn block takes part. Limits are the specification's, and rows that are not
 | Held noise estimate (noise) | 150 uV | 87.5 uV | 77.2 uV | 100.8 uV | extracted core | met |
 | Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.537 mW | | | extracted core | met |
 | Largest gate-source or gate-drain voltage (gate_stress, the project's own row) | 1.98 V | 1.799 V | 1.873 V | 1.961 V | extracted core | met |
-| Model against transistors (model_agree), logic bench and flow rows | | | | | | not built, pending |
+| Model against transistors (model_agree) | | | | | | not built, pending |
 
 The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
 has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The photodiode's own
@@ -112,6 +112,54 @@ One frame is 50 ticks. Each interval holds its first tick and not its last.
 | ADC reset | 36 to 38 | adc_rst asserted |
 | hold | 39 to 49 | S3 and S4 closed |
 
+## Sequencer testbench and flow
+
+The sequencer's testbench (tests/logic/ppg_seq_tb.sv) compares all seven outputs at every tick with a
+table of each output's level over the 50 ticks of the frame. The table is typed from the frame table
+above, not taken from the RTL's window function. Over nine frames the testbench passes through a
+power-up reset, a reset asserted in the LED window and held for 57 ticks, a one-tick reset in hold and
+a reset between the S2S and S1 edges, and it checks that while rst_n is low only the integrator reset
+is asserted. It counts a failure for every output that differs and for every tick of the frame that
+was checked fewer than twice. The reset test (tests/logic/ppg_seq_reset_tb.sv) holds rst_n low from
+time zero with the clock unknown for its first period, then counts the outputs that are x or z one
+clock later and at every tick of the frame after the release.
+
+The flow runs the stock OpenROAD-flow-scripts from $FLOW_HOME on sky130hd with flow/config.mk and
+flow/constraint.sdc, in a work folder that is made afresh (build/flow, or the bench's own folder). We
+use these settings:
+
+- a 20 ns clock, 4 ns input and output budgets, a 10 fF load on each output
+- derates of 0.95 early and 1.05 late on cells and nets
+- CORNERS = slow fast, with sky130_fd_sc_hd__ss_100C_1v60 as the slow Liberty and
+  sky130_fd_sc_hd__ff_n40C_1v95 as the fast one, which lie beyond the channel's 1.62 to 1.98 V and
+  -20 to 85 C
+- a 60 x 60 um die, so that the stock power grid's met4 and met5 straps cross the core
+
+Synthesis maps to the platform's typical Liberty through read_slang. flow/corner_slack.tcl runs after
+the final report, on the flow's extracted parasitics, and writes the worst setup and hold slack of
+each corner. The bench checks that the worst of the two corners equals the flow's own worst slack,
+and that the router's violation report agrees with its metric. drc_violations counts the router's
+violations and the nets that break the antenna rule.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| logic_bench | failures | 0 | 0 (3,647 checks) |
+| logic_reset | reset_unknowns | 0 | 0 (51 checks) |
+| flow_drc | drc_violations | 0 | 0 |
+| flow_setup_slow | setup_slack_slow_ns | 0 ns | 13.996 ns |
+| flow_hold_slow | hold_slack_slow_ns | 0 ns | 0.564 ns |
+| flow_setup_fast | setup_slack_fast_ns | 0 ns | 15.356 ns |
+| flow_hold_fast | hold_slack_fast_ns | 0 ns | 0.248 ns |
+
+These figures come from `signoff sim signoff/ppgchannel.toml logic --corner tt --samples 0` and the
+same for flow, on RTL and on the flow's routed netlist, not from a run of `make check`. The logic bench
+took 2 s and the flow 154 s of CPU on one thread (flow_cpu_s, which the bench prints). The planted
+logic fault (tests/faults/split_switch_edges_swapped.patch) was applied to a copy of the project, where
+the logic bench counted 36 failures, at ticks 35 and 36 of every frame.
+
+`make logic` runs the testbench and the reset test in build/logic, and `make flow` runs the flow in
+build/flow.
+
 ## Building and testing
 
 The test command is
@@ -130,8 +178,8 @@ run's ramp table at typical (it needs matplotlib, which the checks do not).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
 with XSPICE and its shared library, Icarus Verilog, Yosys with read_slang, KLayout's Python module,
-Magic and netgen (which signoff runs for DRC, LVS and extraction), and the SKY130 kit under
-PDK_ROOT. The Python code needs numpy, scipy, pytest and klayout (requirements.txt). `signoff run` ends with
+Magic and netgen (which signoff runs for DRC, LVS and extraction), OpenROAD and
+OpenROAD-flow-scripts under FLOW_HOME (the flow bench), and the SKY130 kit under PDK_ROOT. The Python code needs numpy, scipy, pytest and klayout (requirements.txt). `signoff run` ends with
 one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands in signoff/pending.
 
@@ -216,10 +264,11 @@ On a 2-core machine the same CPU would take about 112 minutes, close to CI's 120
 | circuits/ | one hand-written SPICE subcircuit per block |
 | layout/ | the klayout.db script that draws the sampler core |
 | rtl/ | the sequencer |
+| flow/ | the sequencer's OpenROAD flow settings, SDC and per-corner slack report |
 | benches/ | ngspice decks of the whole channel and of the sampler core, block benches (benches/blocks, `make blocks`), the co-simulation wrapper |
-| ppgchannel/ | INL and settling measurement, trim search, noise combination, the trim and noise bench commands |
+| ppgchannel/ | INL and settling measurement, trim search, noise combination, the trim, noise, logic and flow bench commands |
 | scripts/ | netlist generators (sequencer cells, gate-stress measures), the layout picture, the CPU table |
 | signoff/ | the two configurations, the equal copy of the locked limits, the pending list |
 | sweep/ | the corner sweep's configuration and runner (`make corners`) |
-| tests/ | pytest cases; tests/cases holds inputs written for them, tests/faults the planted faults |
+| tests/ | pytest cases; tests/cases holds inputs written for them, tests/faults the planted faults, tests/logic the sequencer's testbench and reset test |
 | doc/ | design review table, switch table, corner sweep, design failures |
