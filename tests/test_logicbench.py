@@ -46,3 +46,30 @@ def test_compile_error_fails(tmp_path):
     source.write_text("module broken_tb;\n  initial $display(\"checks = 1\")\nendmodule\n")
     with pytest.raises(LogicBenchError, match="exited"):
         logicbench.simulate(ROOT, tmp_path, str(source), "broken_tb")
+
+
+# TESTBENCH AGAINST KNOWN SLIPS
+def _with_rtl(tmp_path, old, new):
+    text = (ROOT / logicbench.RTL).read_text()
+    assert old in text
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / logicbench.RTL).write_text(text.replace(old, new))
+    shutil.copytree(ROOT / "tests" / "logic", tmp_path / "tests" / "logic")
+    return tmp_path
+
+
+def test_testbench_passes_the_rtl(tmp_path):
+    printed = logicbench.simulate(ROOT, tmp_path, "tests/logic/ppg_seq_tb.sv", "ppg_seq_tb")
+    assert read_counts(printed, TESTBENCH) == {"checks": 3647, "failures": 0}
+
+
+def test_led_window_one_tick_long_fails_once_a_frame(tmp_path):
+    root = _with_rtl(tmp_path, "LED_LAST        = 32", "LED_LAST        = 33")
+    printed = logicbench.simulate(root, tmp_path, "tests/logic/ppg_seq_tb.sv", "ppg_seq_tb")
+    assert read_counts(printed, TESTBENCH)["failures"] == 9
+
+
+def test_reset_that_leaves_an_output_unknown_fails(tmp_path):
+    root = _with_rtl(tmp_path, "adc_rst <= 1'b0;", "adc_rst <= 1'bx;")
+    printed = logicbench.simulate(root, tmp_path, "tests/logic/ppg_seq_reset_tb.sv", "ppg_seq_reset_tb")
+    assert read_counts(printed, RESET_TEST)["reset_unknowns"] == 1
