@@ -204,21 +204,28 @@ def trim(spec, out, label):
 
 def split(folder, out, label):
     corners_spec, seeds_spec = Path(folder) / "corners" / "spec", Path(folder) / "seeds" / "spec"
-    figure, (plate, offset) = plt.subplots(1, 2, figsize=(8, 3.2))
+    figure, (plate, linearity, offset) = plt.subplots(1, 3, figsize=(11, 3.4))
     width = 0.35
     positions = np.arange(len(CORNERS))
     for index, variant in enumerate(("split", "tied")):
-        steps = []
+        steps, inl = [], []
         for corner in CORNERS:
             run = corners_spec / variant / corner
-            figures = printed(run, "run.log")
+            figures = printed(run)
             steps.append((need(figures, "plate_zero_p_mv", run) + need(figures, "plate_zero_n_mv", run)) / 2)
+            inl.append(need(figures, "inl_pct", run))
         plate.bar(positions + (index - 0.5) * width, steps, width, label=variant)
+        linearity.bar(positions + (index - 0.5) * width, inl, width, label=variant)
     plate.set_xticks(positions, CORNERS)
-    plate.set_ylabel("plate step at release (mV)")
-    plate.set_title(f"Common-mode plate step after release, {label}", fontsize=9)
+    plate.set_ylabel("plate step after release (mV)")
+    plate.set_title(f"Common-mode plate, zero charge, {label}", fontsize=8)
     plate.legend(fontsize=8)
     plate.grid(True, axis="y")
+    linearity.set_xticks(positions, CORNERS)
+    linearity.set_ylabel("held INL, 3 levels (% of full scale)")
+    linearity.set_title("Held INL of the core alone", fontsize=8)
+    linearity.legend(fontsize=8)
+    linearity.grid(True, axis="y")
 
     for variant, marker in (("split", "o"), ("tied", "s")):
         runs = samples(seeds_spec / variant, "tt")
@@ -226,7 +233,7 @@ def split(folder, out, label):
         offset.plot(range(1, len(runs) + 1), values, marker, label=f"{variant}, sd {np.std(values):.1f} uV")
     offset.set_xlabel("mismatch sample")
     offset.set_ylabel("held offset at zero charge (uV)")
-    offset.set_title("Held offset over fixed seeds, tt", fontsize=9)
+    offset.set_title("Held offset over fixed seeds, tt", fontsize=8)
     offset.legend(fontsize=7)
     offset.grid(True)
     save(figure, out, "split_switch.png")
