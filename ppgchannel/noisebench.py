@@ -182,6 +182,26 @@ def report(variances, figures):
     return lines
 
 
+def run_phases(root, header, netlist, folder, bodies):
+    """Run the reset, integrate and hold decks in folder: their printed figures, with the worst
+    common-mode error, and their spectra by name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    figures, spectra, cm_errors = {}, {}, {}
+    for state in STATES:
+        deck = compose(root, header, netlist, Path(root) / bodies / f"{state}.cir", folder)
+        for name in SPECTRA[state]:
+            (folder / name).unlink(missing_ok=True)
+        log = simulate(deck, folder)
+        printed = read_figures(log, FIGURES[state], source=f"{deck.stem}.log")
+        cm_errors[state] = printed.pop("cm_err_mv")
+        figures.update(printed)
+        for name in SPECTRA[state]:
+            spectra[name.removesuffix("_noise.txt")] = read_spectrum(folder / name)
+    _, figures["cm_err_mv"] = worst_cm_error(cm_errors)
+    return figures, spectra
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Held-output noise estimate from .noise runs of each phase")
     parser.add_argument("--bodies", default="benches/noise")
@@ -192,22 +212,8 @@ def main(argv=None):
         print(f"noise: {error}", file=sys.stderr)
         return 2
 
-    root = Path.cwd()
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        figures, spectra, cm_errors = {}, {}, {}
-        for state in STATES:
-            deck = compose(root, header, netlist, root / args.bodies / f"{state}.cir", folder)
-            for name in SPECTRA[state]:
-                (folder / name).unlink(missing_ok=True)
-            log = simulate(deck, folder)
-            printed = read_figures(log, FIGURES[state], source=f"{deck.stem}.log")
-            cm_errors[state] = printed.pop("cm_err_mv")
-            figures.update(printed)
-            for name in SPECTRA[state]:
-                spectra[name.removesuffix("_noise.txt")] = read_spectrum(folder / name)
-        _, figures["cm_err_mv"] = worst_cm_error(cm_errors)
+        figures, spectra = run_phases(Path.cwd(), header, netlist, folder, args.bodies)
         variances = estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"], temperature)
         lines = report(variances, figures)
     except (NoiseBenchError, BenchDeckError, ValueError, OSError) as error:

@@ -1,0 +1,279 @@
+"""Behavioural model of the channel: the held sample from the photocharge, with parameters from block benches."""
+
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .measure import endpoint_inl
+from .noise import BOLTZMANN
+
+TICKS_PER_FRAME = 50
+DARK_TICKS = 31  # reset release to the sampling instant
+GATE_TICKS = 25  # led and the DAC gate, ticks 7 to 32
+HELD_FULL_SCALE = 1 / 3  # V, 1 pC through 2/Cf and Cs/(Cs + CL)
+FULL_SCALE_CHARGE = 1e-12
+NOISE_TERMS = ("reset", "ota_thermal", "ota_flicker", "cs_sampling", "hold", "adc_reset", "dac")
+
+
+class ModelError(ValueError):
+    """A parameter is missing, not finite or of the wrong sign, or an equation has no solution."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Parameter:
+    value: object
+    unit: str
+    source: str
+
+
+# PARAMETER SET
+# name: (unit, the simulation it comes from, the sign it must have: +1 positive, 0 any)
+SCHEMA = {
+    "cf": ("F", "gain deck: feedback capacitance from the closed-loop charge gain at 100 kHz", 1),
+    "beta": ("1", "gain deck: feedback factor with the photodiode and input capacitance at 100 kHz", 1),
+    "gain_swing": ("V", "gain deck: differential output of each swing point", 0),
+    "gain_points": ("V/V", "gain deck: OTA DC gain at each swing point, 1 Hz", 1),
+    "out_reset": ("V", "gain deck: differential output with no photocurrent (integrator offset)", 0),
+    "idark": ("A", "bench photodiode dark current", 1),
+    "dac_unit": ("A", "gain deck: trim DAC unit current into a vcm-level summing node", 1),
+    "cs": ("F", "noise hold deck: sampling capacitance from the held and load gains", 1),
+    "cl": ("F", "bench ADC load per side", 1),
+    "cp": ("F", "noise hold deck: parasitic capacitance of the held node", 1),
+    "injection": ("V, 1, 1/V, 1/V^2", "sampler deck: held error against Cs/(Cs + CL + Cp), cubic in the held voltage", 0),
+    "noise": ("V^2", "noise decks and estimate, each term at the held output", 1),
+    "temperature": ("C", "corner", 0),
+}
+
+
+def check(parameters):
+    """Every parameter of SCHEMA present, finite and of its sign; raises ModelError otherwise."""
+    for name, (_, _, sign) in SCHEMA.items():
+        if name not in parameters:
+            raise ModelError(f"parameter {name} is missing")
+        value = parameters[name].value if isinstance(parameters[name], Parameter) else parameters[name]
+        values = list(value.values()) if isinstance(value, dict) else np.atleast_1d(value).tolist()
+        if not values:
+            raise ModelError(f"parameter {name} is empty")
+        for item in values:
+            if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+                raise ModelError(f"parameter {name} is not a finite number: {item!r}")
+            if sign > 0 and item <= 0:
+                raise ModelError(f"parameter {name} must be positive, not {item}")
+    if not parameters_value(parameters, "beta") < 1:
+        raise ModelError("the feedback factor must be below 1")
+    swing, points = parameters_value(parameters, "gain_swing"), parameters_value(parameters, "gain_points")
+    if len(swing) != len(points) or len(swing) < 3:
+        raise ModelError("the gain table needs three or more swing points, each with one gain")
+    if len(parameters_value(parameters, "injection")) != 4:
+        raise ModelError("the injection polynomial needs four coefficients")
+    missing = set(NOISE_TERMS) - set(parameters_value(parameters, "noise"))
+    if missing:
+        raise ModelError(f"noise terms missing: {', '.join(sorted(missing))}")
+
+
+def parameters_value(parameters, name):
+    item = parameters[name]
+    return item.value if isinstance(item, Parameter) else item
+
+
+class Model:
+    """The channel's equations with one checked parameter set."""
+
+    def __init__(self, parameters):
+        check(parameters)
+        self.parameters = {name: parameters_value(parameters, name) for name in SCHEMA}
+        value = self.parameters
+        self.cf, self.beta = float(value["cf"]), float(value["beta"])
+        self.idark, self.dac_unit = float(value["idark"]), float(value["dac_unit"])
+        self.cs, self.cl, self.cp = float(value["cs"]), float(value["cl"]), float(value["cp"])
+        self.out_reset = float(value["out_reset"])
+        self.injection_coefficients = np.array(value["injection"], dtype=float)
+        self.inverse_gain_coefficients = fit_inverse_gain(value["gain_swing"], value["gain_points"])
+
+    # INTEGRATOR
+
+    def inverse_gain(self, swing):
+        """1/A(v), an even polynomial in the differential output v."""
+        e0, e2, e4 = self.inverse_gain_coefficients
+        return e0 + e2 * swing ** 2 + e4 * swing ** 4
+
+    def ota_gain(self, swing):
+        return 1 / self.inverse_gain(swing)
+
+    def input_voltage(self, swing):
+        """Summing-node voltage that holds the output at v: the integral of 1/A(v) from zero."""
+        e0, e2, e4 = self.inverse_gain_coefficients
+        return e0 * swing + e2 * swing ** 3 / 3 + e4 * swing ** 5 / 5
+
+    def dark_charge(self, tick):
+        return self.idark * DARK_TICKS * tick
+
+    def dac_charge(self, code, tick):
+        """Charge of trim code -31 to 31; a positive code (sign bit 0) feeds pd_p, against the photocharge."""
+        if abs(code) > 31 or int(code) != code:
+            raise ModelError(f"trim code {code} is outside -31 to 31")
+        return -code * self.dac_unit * GATE_TICKS * tick
+
+    def integrator_output(self, charge):
+        """Differential output at the sampling instant for the charge taken from pd_p.
+
+        To first order the step is -2Q/Cf (1 - 1/(A(v) beta)); here Cf vo + (Cf/beta) vi = -2Q is
+        solved with vi the integral of 1/A over the output's own path from its reset level.
+        """
+        ideal = self.out_reset - 2 * np.asarray(charge, dtype=float) / self.cf
+        start = self.input_voltage(self.out_reset)
+        return solve(lambda output: ideal - (self.input_voltage(output) - start) / self.beta, ideal)
+
+    # SAMPLER
+
+    def held_share(self):
+        """-Cs/(Cs + CL + Cp): the held differential per volt of integrator output, sign included."""
+        return -self.cs / (self.cs + self.cl + self.cp)
+
+    def injection(self, held):
+        c0, c1, c2, c3 = self.injection_coefficients
+        return c0 + c1 * held + c2 * held ** 2 + c3 * held ** 3
+
+    def held(self, output):
+        """hold_p - hold_n for the integrator output at the sampling instant."""
+        shared = self.held_share() * np.asarray(output, dtype=float)
+        return solve(lambda held: shared + self.injection(held), shared)
+
+    # WHOLE CHANNEL
+
+    def transfer(self, charges, rate=500e3, code=0):
+        """Held differential for each photocharge (C) at a frame rate (S/s), dark charge and trim included."""
+        tick = tick_of(rate)
+        total = np.asarray(charges, dtype=float) + self.dark_charge(tick) + self.dac_charge(code, tick)
+        return self.held(self.integrator_output(total))
+
+    def inl(self, rate=500e3, levels=17):
+        """Endpoint-fit INL (% of the end-point span) of a 0 to 1 pC ramp."""
+        charges = np.linspace(0, FULL_SCALE_CHARGE, levels)
+        return endpoint_inl(np.arange(levels), self.transfer(charges, rate))
+
+    # NOISE
+
+    def noise_terms(self):
+        """rms of each term at the held output (V)."""
+        return {name: math.sqrt(self.parameters["noise"][name]) for name in NOISE_TERMS}
+
+    def noise_total(self):
+        return math.sqrt(sum(self.parameters["noise"][name] for name in NOISE_TERMS))
+
+    def dynamic_range(self, seed, points=1024, cycles=67, rate=500e3):
+        """dr_db of a full-scale sine of photocharge, 0 to 1 pC, with the noise total drawn from seed."""
+        return dynamic_range(self.transfer, self.noise_total(), seed, points, cycles, rate)
+
+
+# EQUATION HELPERS
+
+def tick_of(rate):
+    if not (math.isfinite(rate) and rate > 0):
+        raise ModelError(f"the frame rate must be positive, not {rate}")
+    return 1 / (TICKS_PER_FRAME * rate)
+
+
+def solve(update, start, tolerance=1e-12, iterations=50):
+    """Fixed point of x = update(x). The loop-gain and injection terms change x by parts per
+    thousand, so a few steps converge; failing to converge is an error, never a result."""
+    value = np.asarray(start, dtype=float)
+    for _ in range(iterations):
+        following = update(value)
+        if not np.all(np.isfinite(following)):
+            raise ModelError("the model's equation diverged")
+        if np.max(np.abs(following - value)) < tolerance:
+            return following
+        value = following
+    raise ModelError("the model's equation did not converge")
+
+
+def fit_inverse_gain(swing, gains):
+    """Least-squares e0, e2, e4 of 1/A(v) = e0 + e2 v^2 + e4 v^4 over the swing points."""
+    swing, gains = np.asarray(swing, dtype=float), np.asarray(gains, dtype=float)
+    basis = np.column_stack([np.ones_like(swing), swing ** 2, swing ** 4])
+    coefficients, *_ = np.linalg.lstsq(basis, 1 / gains, rcond=None)
+    return coefficients
+
+
+def capacitances(held_gain, load_gain, load):
+    """Cs and Cp from the held node's two gains, Cs/(Cs + CL + Cp) and CL/(Cs + CL + Cp), and CL."""
+    for name, value in (("held gain", held_gain), ("load gain", load_gain), ("load", load)):
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"the {name} must be positive, not {value}")
+    if held_gain + load_gain >= 1:
+        raise ModelError(f"the held and load gains add up to {held_gain + load_gain:.4f}, so the parasitic is not positive")
+    total = load / load_gain
+    return held_gain * total, total * (1 - held_gain - load_gain)
+
+
+def fit_injection(inputs, held, share):
+    """c0 to c3 of the held error against share x input, as a cubic in the held voltage."""
+    inputs, held = np.asarray(inputs, dtype=float), np.asarray(held, dtype=float)
+    if inputs.size < 5 or inputs.size != held.size:
+        raise ModelError("the injection fit needs five or more levels, each with one held value")
+    error = held - share * inputs
+    return np.polyfit(held, error, 3)[::-1]
+
+
+def sampling_noise(cs, share, temperature_c):
+    """2kT/Cs of the two sampling capacitors carried to the held output (V^2)."""
+    return 2 * BOLTZMANN * (temperature_c + 273.15) / cs * share ** 2
+
+
+def split_flicker(frequency, psd, corner=100e3):
+    """Share of a spectrum above its white level below the corner: the 1/f part, V^2 at its node.
+    The white level is the median density from the corner to ten times it."""
+    frequency, psd = np.asarray(frequency, dtype=float), np.asarray(psd, dtype=float)
+    band = (frequency >= corner) & (frequency <= 10 * corner)
+    if not band.any():
+        raise ModelError("the spectrum has no point between the flicker corner and ten times it")
+    white = float(np.median(psd[band]))
+    low = frequency <= corner
+    return float(np.trapezoid(np.clip(psd[low] - white, 0, None), frequency[low]))
+
+
+def dynamic_range(transfer, noise_rms, seed, points=1024, cycles=67, rate=500e3):
+    """20 log10 of the sine's rms over the rms of everything else, after a fit at the known frequency."""
+    if math.gcd(points, cycles) != 1:
+        raise ModelError("the sine must fall on no common divisor of the record, so cycles and points are coprime")
+    index = np.arange(points)
+    phase = 2 * np.pi * cycles * index / points
+    charges = FULL_SCALE_CHARGE / 2 * (1 + np.sin(phase))
+    generator = np.random.default_rng(seed)
+    held = transfer(charges, rate) + generator.normal(0.0, noise_rms, points)
+    basis = np.column_stack([np.ones(points), np.sin(phase), np.cos(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, held, rcond=None)
+    signal = math.hypot(coefficients[1], coefficients[2]) / math.sqrt(2)
+    rest = held - basis @ coefficients
+    return 20 * math.log10(signal / math.sqrt(np.mean(rest ** 2)))
+
+
+# PARAMETER FILES
+
+def save(parameters, path, run):
+    """JSON of every parameter with its unit and source, and the run that made it."""
+    record = {"run": run, "parameters": {}}
+    for name, (unit, source, _) in SCHEMA.items():
+        value = parameters_value(parameters, name)
+        if isinstance(value, np.ndarray):
+            value = value.tolist()
+        record["parameters"][name] = {"value": value, "unit": unit, "source": source}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def load(path):
+    """Parameters and the run's name from a file that save wrote; garbled or missing entries raise."""
+    path = Path(path)
+    try:
+        record = json.loads(path.read_text())
+        entries = record["parameters"]
+        parameters = {name: Parameter(entry["value"], entry["unit"], entry["source"]) for name, entry in entries.items()}
+        run = record["run"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: not a parameter file ({error})") from None
+    check(parameters)
+    return parameters, run
