@@ -10,7 +10,7 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build layout layout-plot ramp bench blocks corners plots test check signoff clean
+.PHONY: all build layout layout-plot ramp bench blocks corners model-records plots test check signoff clean
 
 all: build ramp
 
@@ -93,7 +93,7 @@ blocks: build
 # Outside CI: sweep/ppgchannel_sweep.toml at the corners that signoff/ppgchannel.toml leaves out.
 # JOBS runs go at once, each on one core in its own folder under build/corners; a failed run is
 # recorded and the others go on, and the table step then fails.
-SWEEP_BENCHES := ramp fast stb noise startup trim
+SWEEP_BENCHES := ramp fast stb noise startup trim model
 CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BENCHES))) fast.ss_cold fast.ff_hot
 JOBS ?= 2
 
@@ -101,6 +101,15 @@ corners: build layout
 	@mkdir -p build/corners
 	-printf '%s\n' $(CORNER_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run
 	$(PYTHON) sweep/corners.py table $(CORNER_RUNS) --out build/corners/table.md
+
+# MODEL RECORDS
+# The model at each corner with the parameters that finished model runs wrote: signoff run for the
+# three corners of signoff/ppgchannel.toml, the corner sweep (make corners) for ss_hot and ff_cold.
+MODEL_PARAMS ?= $(foreach corner,tt ss_cold ff_hot,build/signoff/ppgchannel/spec/model/$(corner)/model_params.json) \
+  $(foreach corner,ss_hot ff_cold,build/corners/model.$(corner)/spec/model/$(corner)/model_params.json)
+
+model-records:
+	$(PYTHON) scripts/model_records.py $(MODEL_PARAMS) --out doc/model_records.md
 
 # DATASHEET PLOTS
 # From the ramp bench's table of a finished run at typical; needs matplotlib.

@@ -107,7 +107,7 @@ def parameter_lines(parameters, figures):
     for point, gain in zip(SWING_POINTS, parameters["gain_points"]):
         lines.append(f"ota_gain_db_{names[point]} = {20 * math.log10(gain):.3f}")
     lines += [f"ota_gain_min_db = {smallest_gain_db(parameters['gain_points']):.3f}",
-              f"out_reset_mv = {1e3 * parameters['out_reset']:.6f}",
+              f"out_reset_uv = {1e6 * parameters['out_reset'] + 0.0:.3f}",
               f"idark_na = {1e9 * parameters['idark']:.3f}",
               f"dac_unit_na = {1e9 * parameters['dac_unit']:.4f}",
               f"cs_pf = {1e12 * parameters['cs']:.5f}",
@@ -174,7 +174,7 @@ def main(argv=None):
         sampler_held, parameters["injection"] = injection_parameters(read_table(folder / "sampler.tsv"), vdd, share)
 
         channel = model.Model(parameters)
-        model.save(parameters, folder / PARAMETER_FILE, f"model bench at {corner}")
+        model.save(parameters, folder / PARAMETER_FILE, f"model bench at {corner} in {os.path.relpath(folder, root)}")
         lines = parameter_lines(parameters, gain_figures)
         lines += [f"sampler_held{index}_mv = {1e3 * value:.4f}" for index, value in enumerate(sampler_held)]
         lines += record_lines(channel, args.seed)

@@ -52,7 +52,8 @@ no drawn block takes part. Limits are the specification's, and rows that are not
 | Held noise estimate (noise) | 150 uV | 87.5 uV | 77.2 uV | 100.8 uV | extracted core | met |
 | Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.537 mW | | | extracted core | met |
 | Largest gate-source or gate-drain voltage (gate_stress, the project's own row) | 1.98 V | 1.799 V | 1.873 V | 1.961 V | extracted core | met |
-| Model against transistors (model_agree), logic bench and flow rows | | | | | | not built, pending |
+| Model against transistors (model_agree), model dynamic range (model_dr, stretch), OTA DC gain over the swing (ota_gain, the project's own row) | | | | | | not in this run, see [Model](#model) |
+| Logic bench and flow rows | | | | | | not built, pending |
 
 The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
 has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The photodiode's own
@@ -112,6 +113,66 @@ One frame is 50 ticks. Each interval holds its first tick and not its last.
 | ADC reset | 36 to 38 | adc_rst asserted |
 | hold | 39 to 49 | S3 and S4 closed |
 
+## Model
+
+ppgchannel/model.py holds the channel as equations. Photocharge Q taken from pd_p moves the
+integrator's differential output by -2Q/Cf, less the charge that the summing nodes keep: Cf vo +
+(Cf/beta) vi = -2Q, with vi the integral of 1/A(v) over the output's path, so to first order the
+step is -2Q/Cf (1 - 1/(A(v) beta)). 1/A(v) is an even polynomial fitted to the OTA's DC gain at five
+points of the output swing. Dark current adds its charge over the 31 ticks from reset release to
+the sampling instant, and the trim DAC its units over the 25 ticks of its gate. The sampler takes
+-Cs/(Cs + CL + Cp) of the output and adds its injection, a cubic in the held voltage. The noise
+terms of the budget (reset, OTA thermal and 1/f, Cs sampling, hold loop, ADC reset, DAC) add as a
+root sum. A parameter that is missing, not finite or of the wrong sign stops the model.
+
+The model bench (`python3 -m ppgchannel.modelbench`, bench `model`) measures every parameter at the
+corner that signoff gives, with decks that it composes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+the bodies in benches/model and benches/noise:
+
+| Parameter | Deck | How |
+|---|---|---|
+| A(v) at -0.56, -0.28, 0, 0.28 and 0.56 V differential | benches/model/gain.cir | integrator, bias generator and trim DAC, outputs held apart by 10 GH paths with series sources; closed-loop vo/vi at 1 Hz |
+| Cf | gain.cir | closed-loop charge gain at 100 Hz, with the loop-gain term taken off |
+| beta | gain.cir | summing node over output with the loop probed at the OTA drains, 100 kHz; an estimate that enters only the 1/(A beta) term |
+| DAC unit current | gain.cir | code 31 into a vcm-level source, divided by 31 |
+| Cs and Cp (CL is the bench's 2 pF) | benches/noise/hold.cir | the held node's gains from vcm and from the load's far plate |
+| injection c0 to c3 | benches/model/sampler.cir | drawn core with the drivers and S1 bootstraps, five levels of 0 to -0.5 V from a 10 Ohm source, 16-tick frames; held value less -Cs/(Cs + CL + Cp) times the input, fitted as a cubic in the held value |
+| noise terms | benches/noise | the noise bench's decks and estimate; Cs sampling is 2kT/Cs carried to the held node, and the OTA's 1/f part is its spectrum above the white level below 100 kHz |
+
+At tt the bench also runs the whole channel (benches/model/channel.cir, the ramp bench's channel at
+five levels of 0 to 1 pC after one warm-up frame) and compares absolute held values, offset
+included. agree_pct is the largest difference over the five levels in % of 333.3 mV. The transfer
+costs about 650 s of CPU at tt, so it runs only at the corners of --transfer-corners (tt, the only
+corner where model_agree is judged). The bench prints every parameter, the model's INL at 500 kS/s
+and 1 MS/s, and dr_db, and writes the parameters with their units and sources to model_params.json
+in its run folder. `make model-records` runs the model with those files at five corners and writes
+[doc/model_records.md](doc/model_records.md).
+
+The figures below come from `signoff sim signoff/ppgchannel.toml model --corner C --samples 0`,
+with the extracted sampler core and the other blocks as schematics. CPU is the run's wall time on a
+machine that ran six to eight single-threaded simulations at once.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| agree_pct (model_agree, at most 0.15 %) | 0.0595 % | | |
+| held at 0 pC, model and transistors | 7.969 and 7.770 mV | | |
+| held at 1 pC, model and transistors | 329.271 and 329.122 mV | | |
+| OTA DC gain, smallest over the swing (ota_gain, at least 75 dB) | 83.02 dB | 82.21 dB | 82.19 dB |
+| Cf | 4.0051 pF | 4.4847 pF | 3.5495 pF |
+| held full scale from the model | 321.30 mV | 298.81 mV | 346.06 mV |
+| model INL, 17 levels, 500 kS/s and 1 MS/s | 0.00094 and 0.00095 % | 0.00153 and 0.00157 % | 0.00135 and 0.00134 % |
+| dr_db (model_dr, stretch, at least 62 dB) | 62.46 dB | 62.92 dB | 61.88 dB |
+| CPU | 798 s | 173 s | 180 s |
+
+The largest difference at tt is at zero charge, where the model's 24.8 fC of dark charge gives 0.20
+mV more than the transistors, about 2.5 % of the dark term. Over full scale the two agree within
+49 uV. The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run,
+which the model carries as the injection's linear term (doc/failures/model.md). The planted fault
+tests/faults/nmos_cascode_short_length.patch (the integrator's NMOS cascodes at 0.15 um) takes the
+smallest gain to 72.24 dB at tt, so ota_gain fails, while the channel still converts (321.17 mV of
+held full scale on transistors) and agree_pct stays at 0.0596 %, because the model follows the
+faulty blocks.
+
 ## Building and testing
 
 The test command is
@@ -125,7 +186,8 @@ alone builds and runs the ramp bench at typical; `make bench BENCH=trim CORNER=s
 bench at one corner (SAMPLES=12 adds the mismatch samples), `make blocks` runs the block benches,
 which judge no row, at the three corners, `make layout-plot` redraws the layout picture, `make
 corners` runs the corner sweep
-outside CI ([doc/corners.md](doc/corners.md)), and `make plots` redraws doc/plots from a finished
+outside CI ([doc/corners.md](doc/corners.md)), `make model-records` writes the model's records from
+finished model runs ([doc/model_records.md](doc/model_records.md)), and `make plots` redraws doc/plots from a finished
 run's ramp table at typical (it needs matplotlib, which the checks do not).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
@@ -217,8 +279,8 @@ On a 2-core machine the same CPU would take about 112 minutes, close to CI's 120
 | layout/ | the klayout.db script that draws the sampler core |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks of the whole channel and of the sampler core, block benches (benches/blocks, `make blocks`), the co-simulation wrapper |
-| ppgchannel/ | INL and settling measurement, trim search, noise combination, the trim and noise bench commands |
-| scripts/ | netlist generators (sequencer cells, gate-stress measures), the layout picture, the CPU table |
+| ppgchannel/ | INL and settling measurement, trim search, noise combination, the behavioural model, the trim, noise and model bench commands |
+| scripts/ | netlist generators (sequencer cells, gate-stress measures), the layout picture, the CPU table, the model records |
 | signoff/ | the two configurations, the equal copy of the locked limits, the pending list |
 | sweep/ | the corner sweep's configuration and runner (`make corners`) |
 | tests/ | pytest cases; tests/cases holds inputs written for them, tests/faults the planted faults |
