@@ -53,7 +53,8 @@ First review
      - medium
      - The photodiode orientation and every sign are fixed in the signal chain; the trim search takes the
        DAC's direction from two codes.
-     - ramp bench (convert rows); tests/test_trim.py with both DAC polarities
+     - ramp bench (convert rows); tests/test_trim.py with both DAC polarities; the model's sign in
+       tests/test_model.py
      - met: held full scale +321.4 mV at tt; both polarities pass in pytest
    * - DR5
      - Mid-rail switches barely conduct at ss_cold (a 10/0.15 um transmission gate measured 5.7 kOhm at
@@ -145,7 +146,9 @@ Second review
      - medium
      - The datasheet shows what the split buys where it acts, and the model carries the injection.
      - datasheet plot and the model's injection term
-     - open: the datasheet and the model are not written yet (signoff/pending: model)
+     - partly met: the model carries the injection as a cubic in the held voltage, fitted on the
+       extracted core with its drivers (c0 -0.17 uV, c1 -0.0136, c2 -2.1e-4 /V, c3 3.2e-4 /V2 at tt,
+       ``signoff sim signoff/ppgchannel.toml model --corner tt``); the datasheet plot is not drawn yet
    * - DR11
      - The CI budget leaves out the planted faults, both extractions, the start-up row's 20 us and a
        two-frame power deck; the real sum is about 17,300 s of CPU, 36 minutes on 8 cores.
@@ -195,12 +198,12 @@ the extracted core (capacitance only), in the runs named in each row.
      - medium
      - The model bench prints its parameters, and a row of the project's own holds the integrator's DC
        gain over the swing to 75 dB at every corner; the model's circuit fault lowers that gain.
-     - model bench and its loop-gain row (not built yet); the stb bench prints gain_mid_db and
-       gain_low_db at every corner meanwhile
-     - open: the model, its bench and the row are not built (signoff/pending: model,
-       fault_circuit_model). The stb bench gives 82.2 / 81.5 / 81.0 dB at the ends of the swing and
-       83.6 / 83.5 / 83.0 dB at mid swing (tt / ss_cold / ff_hot), and 76.8 dB at the ends at ss_hot
-       in the corner sweep
+     - model bench and the project's row ota_gain (model.ota_gain_min_db at least 75 dB at every
+       corner); [[fault]] nmos_cascode_short_length in signoff/ppgchannel.toml
+     - met in ``signoff sim signoff/ppgchannel.toml model`` runs: 83.0 / 82.2 / 82.2 dB at tt /
+       ss_cold / ff_hot, 77.3 dB at ss_hot in the corner sweep. With the fault's 0.15 um NMOS
+       cascodes the gain falls to 72.2 dB at tt and 68.8 dB at ff_hot, while agree_pct stays at
+       0.060 %
    * - DR14
      - Each R1 segment carries its own res_high_po contact head, so two segments sized as halves of one
        2.3 um resistor give about 4.2 kOhm at tt, and the split path's time constant nears its

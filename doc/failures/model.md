@@ -23,7 +23,8 @@ the same way. We now read Cf from the closed loop at 100 Hz, where the output cu
 the folding nodes sit as they do after the integrator settles, with the DC paths made of 10 GH
 inductors and series sources, which add nothing to the real part and under 0.01 % to the imaginary
 part (taken off in the deck). The feedback factor enters only the 1/(A beta) term of about 0.03 %,
-so its value at 100 kHz serves. Shown by scratch runs of benches/model/gain.cir at tt (Cf 4.00515 pF
+so its value at 100 kHz serves. It is still an estimate: with the planted fault's short NMOS
+cascodes it reads 0.238 against 0.178, because the drains then couple differently. Shown by scratch runs of benches/model/gain.cir at tt (Cf 4.00515 pF
 at 100 Hz, the same within 0.002 % at every swing point).
 
 ## Sampler deck too slow with the channel's frame
