@@ -202,7 +202,7 @@ the extracted core (capacitance only), in the runs named in each row.
        corner); [[fault]] nmos_cascode_short_length in signoff/ppgchannel.toml
      - met in ``signoff sim signoff/ppgchannel.toml model`` runs: 83.0 / 82.2 / 82.2 dB at tt /
        ss_cold / ff_hot, 77.3 dB at ss_hot in the corner sweep. With the fault's 0.15 um NMOS
-       cascodes the gain falls to 72.2 dB at tt and 68.8 dB at ff_hot, while agree_pct stays at
+       cascodes the gain falls to 72.2 / 73.4 / 68.8 dB at tt / ss_cold / ff_hot, while agree_pct stays at
        0.060 %
    * - DR14
      - Each R1 segment carries its own res_high_po contact head, so two segments sized as halves of one

@@ -169,7 +169,8 @@ mV more than the transistors, about 2.5 % of the dark term. Over full scale the 
 49 uV. The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run,
 which the model carries as the injection's linear term (doc/failures/model.md). The planted fault
 tests/faults/nmos_cascode_short_length.patch (the integrator's NMOS cascodes at 0.15 um) takes the
-smallest gain to 72.24 dB at tt, so ota_gain fails, while the channel still converts (321.17 mV of
+smallest gain to 72.24, 73.44 and 68.84 dB at tt, ss_cold and ff_hot, so ota_gain fails at each
+corner, while the channel still converts (321.17 mV of
 held full scale on transistors) and agree_pct stays at 0.0596 %, because the model follows the
 faulty blocks.
 
