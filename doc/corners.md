@@ -11,8 +11,8 @@ extraction and the schematics of the other blocks.
 
 | Corner | Process | vdd (V) | Temperature (C) | res and cap | Benches |
 |---|---|---|---|---|---|
-| ss_hot | ss | 1.62 | 85 | high | ramp, fast, stb, noise, startup, trim |
-| ff_cold | ff | 1.98 | -20 | low | ramp, fast, stb, noise, startup, trim |
+| ss_hot | ss | 1.62 | 85 | high | ramp, fast, stb, noise, startup, trim, model |
+| ff_cold | ff | 1.98 | -20 | low | ramp, fast, stb, noise, startup, trim, model |
 | ss_cold | ss | 1.62 | -20 | high | fast |
 | ff_hot | ff | 1.98 | 85 | low | fast |
 
@@ -28,7 +28,8 @@ the others go on. The last step, sweep/corners.py, gathers every run's figures i
 build/corners/table.md and fails if any run failed or left no figures. CORNER_RUNS picks a subset,
 for example `make corners CORNER_RUNS="stb.ss_hot stb.ff_cold"`.
 
-The whole sweep is 14 runs and took 10,170 s of CPU and 34 minutes of wall time with JOBS=7 on an
+The model bench joined the sweep after the run recorded below, so the sweep is now 16 runs. The
+14 runs without it took 10,170 s of CPU and 34 minutes of wall time with JOBS=7 on an
 8-core machine (the per-run table below).
 
 ## Figures
@@ -86,3 +87,9 @@ sweep does not run at that corner.
 - Start-up at ff_cold printed 1.61 mV this time. An earlier run on the landed circuits printed
   0.028 mV, which signoff refused as lacking a unit prefix; the startup bench now lists cm_err_mv in
   as_printed in both configurations.
+- The model bench ran at ss_hot and ff_cold after the recorded sweep (`python3 sweep/corners.py run
+  model.ss_hot` and `model.ff_cold`, 129 s and 155 s of CPU). The OTA's smallest DC gain over the
+  swing is 77.3 dB at ss_hot and 84.4 dB at ff_cold, against the budget's 75 dB, so ss_hot keeps
+  2.3 dB. The model's dynamic range with the estimated noise is 61.2 and 63.9 dB (the stretch row's
+  62 dB is judged at tt alone). These figures come from the model with parameters from the
+  schematic blocks and the extracted sampler core.
