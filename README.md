@@ -149,8 +149,10 @@ in its run folder. `make model-records` runs the model with those files at five 
 [doc/model_records.md](doc/model_records.md).
 
 The figures below come from `signoff sim signoff/ppgchannel.toml model --corner C --samples 0`,
-with the extracted sampler core and the other blocks as schematics. CPU is the run's wall time on a
-machine that ran six to eight single-threaded simulations at once.
+with the extracted sampler core and the other blocks as schematics. CPU is user and system time of
+the whole `signoff sim` (GNU time) on a machine that ran six to eight single-threaded simulations
+at once; the same bench took 129 s at ss_hot and 155 s at ff_cold in the corner sweep, with fewer
+runs beside it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -162,7 +164,7 @@ machine that ran six to eight single-threaded simulations at once.
 | held full scale from the model | 321.30 mV | 298.81 mV | 346.06 mV |
 | model INL, 17 levels, 500 kS/s and 1 MS/s | 0.00094 and 0.00095 % | 0.00153 and 0.00157 % | 0.00135 and 0.00134 % |
 | dr_db (model_dr, stretch, at least 62 dB) | 62.46 dB | 62.92 dB | 61.88 dB |
-| CPU | 798 s | 173 s | 180 s |
+| CPU | 883 s | 195 s | 187 s |
 
 The largest difference at tt is at zero charge, where the model's 24.8 fC of dark charge gives 0.20
 mV more than the transistors, about 2.5 % of the dark term. Over full scale the two agree within
