@@ -142,7 +142,7 @@ the bodies in benches/model and benches/noise:
 At tt the bench also runs the whole channel (benches/model/channel.cir, the ramp bench's channel at
 five levels of 0 to 1 pC after one warm-up frame) and compares absolute held values, offset
 included. agree_pct is the largest difference over the five levels in % of 333.3 mV. The transfer
-costs about 650 s of CPU at tt, so it runs only at the corners of --transfer-corners (tt, the only
+costs 650 to 700 s of CPU at tt, so it runs only at the corners of --transfer-corners (tt, the only
 corner where model_agree is judged). The bench prints every parameter, the model's INL at 500 kS/s
 and 1 MS/s, and dr_db, and writes the parameters with their units and sources to model_params.json
 in its run folder. `make model-records` runs the model with those files at five corners and writes
@@ -172,9 +172,11 @@ mV more than the transistors, about 2.5 % of the dark term. Over full scale the 
 which the model carries as the injection's linear term (doc/failures/model.md). The planted fault
 tests/faults/nmos_cascode_short_length.patch (the integrator's NMOS cascodes at 0.15 um) takes the
 smallest gain to 72.24, 73.44 and 68.84 dB at tt, ss_cold and ff_hot, so ota_gain fails at each
-corner, while the channel still converts (321.17 mV of
-held full scale on transistors) and agree_pct stays at 0.0596 %, because the model follows the
-faulty blocks.
+corner, while the channel still converts (321.17 mV of held full scale on transistors at tt) and
+agree_pct stays at 0.0596 %, because the model follows the faulty blocks. A fault reruns its row's
+bench at every corner, so in `signoff run` this one costs a whole model bench at each corner,
+about 1,200 s of CPU with the transfer at tt. The model carries no settling term, so its 1 MS/s
+figures differ from those at 500 kS/s only by the shorter dark window.
 
 ## Building and testing
 
