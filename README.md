@@ -167,8 +167,10 @@ runs beside it.
 | CPU | 883 s | 195 s | 187 s |
 
 The largest difference at tt is at zero charge, where the model's 24.8 fC of dark charge gives 0.20
-mV more than the transistors, about 2.5 % of the dark term. Over full scale the two agree within
-49 uV. The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run,
+mV more than the transistors. About half of it is the dark window: on transistors the integrator
+output falls by 12.24 mV from its reset level to tick 37 against the model's 12.38 mV, because the
+reset opens some 13 ns after its tick. The rest was not traced. Over full scale the two agree
+within 49 uV. The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run,
 which the model carries as the injection's linear term (doc/failures/model.md). The planted fault
 tests/faults/nmos_cascode_short_length.patch (the integrator's NMOS cascodes at 0.15 um) takes the
 smallest gain to 72.24, 73.44 and 68.84 dB at tt, ss_cold and ff_hot, so ota_gain fails at each
