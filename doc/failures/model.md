@@ -51,3 +51,12 @@ the hold state's AC run (the noise bench's hold deck). The model carries the dif
 injection's linear term (c1 = -0.0136), so the transfer agrees with the transistors. We did not
 find which path takes the charge; the ADC load's reset gate opening on the same clock edge as S3
 closes is one candidate. It is reported here and left alone.
+
+## Whole-channel transfer over its CPU budget
+
+The model bench took 883 s of CPU at tt against about 700 s, most of it the six whole-channel
+frames (650 to 700 s). A 2 ns step limit in place of 0.5 ns on the same deck took 602 s but moved
+the held levels by -0.7, -19, +0.4, -56 and -5 uV, unevenly from level to level, which is up to
+0.017 % of held full scale on a figure judged against 0.15 %. The step stays at 0.5 ns, as in the
+ramp bench, and the overrun stands. Shown by a copy of the tt run's channel deck with `.tran 0.5n
+... 0 2n`, run beside the bench's own run.
