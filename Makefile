@@ -10,7 +10,7 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build layout layout-plot logic flow ramp bench blocks corners split-records plots test check signoff clean
+.PHONY: all build layout layout-plot logic flow ramp bench blocks corners split-records model-records plots test check signoff clean
 
 all: build ramp
 
@@ -101,7 +101,7 @@ blocks: build
 # Outside CI: sweep/ppgchannel_sweep.toml at the corners that signoff/ppgchannel.toml leaves out.
 # JOBS runs go at once, each on one core in its own folder under build/corners; a failed run is
 # recorded and the others go on, and the table step then fails.
-SWEEP_BENCHES := ramp fast stb noise startup trim
+SWEEP_BENCHES := ramp fast stb noise startup trim model
 CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BENCHES))) fast.ss_cold fast.ff_hot
 JOBS ?= 2
 
@@ -116,6 +116,15 @@ corners: build layout
 split-records: build layout
 	$(SIGNOFF) sim sweep/split.toml split tied --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/split/corners
 	$(SIGNOFF) sim sweep/split.toml split tied --corner tt --samples 8 -j $(JOBS) --out build/split/seeds
+
+# MODEL RECORDS
+# The model at each corner with the parameters that finished model runs wrote: signoff run for the
+# three corners of signoff/ppgchannel.toml, the corner sweep (make corners) for ss_hot and ff_cold.
+MODEL_PARAMS ?= $(foreach corner,tt ss_cold ff_hot,build/signoff/ppgchannel/spec/model/$(corner)/model_params.json) \
+  $(foreach corner,ss_hot ff_cold,build/corners/model.$(corner)/spec/model/$(corner)/model_params.json)
+
+model-records:
+	$(PYTHON) scripts/model_records.py $(MODEL_PARAMS) --out doc/model_records.md
 
 # DATASHEET PLOTS
 # From the run folders of a finished signoff run of ppgchannel (make signoff) and of make split-records.
