@@ -32,7 +32,7 @@ class PlotError(RuntimeError):
 def printed(folder, *logs):
     """Every 'name = value' that a run printed, the last one of each name winning."""
     figures = {}
-    for name in logs or ("run.log", "post.log"):
+    for name in logs or ("run.log", "post.log", "command.log"):
         path = Path(folder) / name
         if path.is_file():
             figures.update({key.lower(): float(value) for key, value in FIGURE.findall(path.read_text())})
@@ -153,7 +153,7 @@ def noise(spec, out, label):
     positions = np.arange(len(NOISE_TERMS) + 1)
     for index, corner in enumerate(CORNERS):
         folder = Path(spec) / "noise" / corner
-        figures = printed(folder, "run.log")
+        figures = printed(folder, "command.log")
         values = [need(figures, f"noise_{term}_uvrms", folder) for term in NOISE_TERMS]
         values.append(need(figures, "held_est_uvrms", folder))
         axis.bar(positions + (index - 1) * width, values, width, label=corner)
@@ -170,7 +170,7 @@ def noise(spec, out, label):
 
 def trim(spec, out, label):
     folder = Path(spec) / "trim" / "tt"
-    figures = printed(folder, "run.log")
+    figures = printed(folder, "command.log")
     steps = sorted(int(name[4:-10]) for name in figures if re.fullmatch(r"step\d+_offset_mv", name))
     if not steps:
         raise PlotError(f"{folder}: no search steps printed")
@@ -186,8 +186,8 @@ def trim(spec, out, label):
     search.grid(True)
 
     runs = samples(Path(spec) / "trim", "tt")
-    before = [need(printed(run, "run.log"), "offset_before_signed_mv", run) for run in runs]
-    after = [need(printed(run, "run.log"), "offset_after_signed_mv", run) for run in runs]
+    before = [need(printed(run, "command.log"), "offset_before_signed_mv", run) for run in runs]
+    after = [need(printed(run, "command.log"), "offset_after_signed_mv", run) for run in runs]
     seeds.plot(range(1, len(runs) + 1), before, "s", label="before trim")
     seeds.plot(range(1, len(runs) + 1), after, "o", label="after trim")
     seeds.axhline(3, color="red", linestyle="--", linewidth=0.8)
@@ -198,6 +198,33 @@ def trim(spec, out, label):
     seeds.legend(fontsize=7)
     seeds.grid(True)
     save(figure, out, "trim.png")
+
+
+# MODEL
+
+def model(spec, out, label):
+    folder = Path(spec) / "model" / "tt"
+    figures = printed(folder, "command.log")
+    levels = sorted(int(name[8:-9]) for name in figures if re.fullmatch(r"transfer\d+_model_mv", name))
+    if len(levels) < 2:
+        raise PlotError(f"{folder}: fewer than two transfer levels printed")
+    charge = np.array(levels) / (len(levels) - 1)
+    modelled = np.array([figures[f"transfer{level}_model_mv"] for level in levels])
+    measured = np.array([need(figures, f"transfer{level}_transistors_mv", folder) for level in levels])
+    figure, (held, error) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
+    held.plot(charge, measured, "o", label="transistors")
+    held.plot(charge, modelled, "-", label="model")
+    held.set_ylabel("hold_p - hold_n (mV)")
+    held.set_title(f"Model against transistors, tt, {label}", fontsize=9)
+    held.legend(fontsize=8)
+    held.grid(True)
+    error.plot(charge, 100 * (modelled - measured) / 333.3, "o-")
+    error.axhline(0.15, color="red", linestyle="--", linewidth=0.8)
+    error.axhline(-0.15, color="red", linestyle="--", linewidth=0.8)
+    error.set_ylabel("model - transistors (% of 333.3 mV)")
+    error.set_xlabel("charge per pulse (pC)")
+    error.grid(True)
+    save(figure, out, "model_agreement.png")
 
 
 # SPLIT SWITCH
@@ -253,6 +280,7 @@ def main(argv=None):
         "loops": lambda: loops(args.spec, args.out, args.label),
         "noise": lambda: noise(args.spec, args.out, args.label),
         "trim": lambda: trim(args.spec, args.out, args.label),
+        "model": lambda: model(args.spec, args.out, args.label),
         "split": lambda: split(args.split, args.out, "drawn core, extracted"),
     }
     failed = 0
