@@ -10,7 +10,7 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build layout layout-plot ramp bench blocks corners plots test check signoff clean
+.PHONY: all build layout layout-plot ramp bench blocks corners crossed plots test check signoff clean
 
 all: build ramp
 
@@ -101,6 +101,18 @@ corners: build layout
 	@mkdir -p build/corners
 	-printf '%s\n' $(CORNER_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run
 	$(PYTHON) sweep/corners.py table $(CORNER_RUNS) --out build/corners/table.md
+
+# CROSSED CORNERS
+# Outside CI: the block benches, stb and noise of sweep/crossed.toml at every corner there, run and
+# tabulated as the corner sweep is, in build/crossed.
+CROSSED_RUNS ?= $(shell $(PYTHON) sweep/corners.py list --config sweep/crossed.toml)
+
+crossed: build layout
+	@mkdir -p build/crossed
+	-printf '%s\n' $(CROSSED_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run \
+	  --config sweep/crossed.toml --root build/crossed
+	$(PYTHON) sweep/corners.py table --config sweep/crossed.toml --root build/crossed $(CROSSED_RUNS) \
+	  --out build/crossed/table.md
 
 # DATASHEET PLOTS
 # From the ramp bench's table of a finished run at typical; needs matplotlib.

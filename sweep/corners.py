@@ -1,42 +1,86 @@
 #!/usr/bin/env python3
-"""Runs the corner sweep's benches one at a time each, and tabulates what they printed."""
+"""Runs a corner sweep's benches one at a time each, and tabulates what they printed."""
 
 import argparse
 import csv
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
 import time
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "sweep/ppgchannel_sweep.toml"
-CORNERS = ("ss_hot", "ff_cold", "ss_cold", "ff_hot")
 OUT = Path("build/corners")
+VERDICT = re.compile(r"^row (\S+), ([^:]+): ")
 
 
 class SweepError(RuntimeError):
-    """A run's record is missing or garbled."""
+    """A configuration or a run's record is missing or garbled."""
 
 
-def split_run(name):
+@dataclass
+class Sweep:
+    config: str
+    corners: list
+    benches: list
+    limits: dict
+
+
+def limit_text(spec):
+    words = []
+    if "min" in spec:
+        words.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        words.append(f"at most {spec['max']:g}")
+    return " and ".join(words) or "none"
+
+
+def read_config(config=CONFIG):
+    """Corners, benches and each row's limit, in the order of the configuration."""
+    try:
+        with open(ROOT / config, "rb") as handle:
+            text = tomllib.load(handle)
+        corners = [corner["name"] for corner in text["corner"]]
+        benches = [bench["name"] for bench in text["bench"]]
+        limits = {spec["name"]: limit_text(spec) for spec in text.get("spec", [])}
+    except OSError as error:
+        raise SweepError(f"{config}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SweepError(f"{config}: not a sweep configuration ({error!r})") from None
+    if not corners or not benches:
+        raise SweepError(f"{config}: no corners or no benches")
+    return Sweep(str(config), corners, benches, limits)
+
+
+def runs(sweep):
+    return [f"{bench}.{corner}" for corner in sweep.corners for bench in sweep.benches]
+
+
+def split_run(name, sweep=None):
+    sweep = sweep or read_config()
     bench, _, corner = name.partition(".")
-    if not bench or corner not in CORNERS:
-        raise SweepError(f"{name!r} is not BENCH.CORNER with a corner of {', '.join(CORNERS)}")
+    if bench not in sweep.benches or corner not in sweep.corners:
+        raise SweepError(f"{name!r} is not BENCH.CORNER with a bench and a corner of {sweep.config}")
     return bench, corner
 
 
-def command(bench, corner, out, signoff="signoff"):
-    return [signoff, "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+def command(bench, corner, out, signoff="signoff", config=CONFIG):
+    return [signoff, "sim", str(config), bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
 
 
-def run(name, root=OUT, signoff="signoff"):
+def run(name, root=OUT, signoff="signoff", sweep=None):
     """One bench at one corner; its log and a status record go beside its run folder."""
-    bench, corner = split_run(name)
+    sweep = sweep or read_config()
+    bench, corner = split_run(name, sweep)
     logs = root / "logs"
     logs.mkdir(parents=True, exist_ok=True)
-    line = command(bench, corner, root / name, signoff)
+    line = command(bench, corner, root / name, signoff, sweep.config)
     start = time.monotonic()
     with open(logs / f"{name}.log", "w") as log:
         exit_code = subprocess.call(line, stdout=log, stderr=subprocess.STDOUT)
@@ -73,15 +117,32 @@ def read_values(root, name):
     return values
 
 
-def table(names, root=OUT):
+def read_verdicts(root, name):
+    """Each row's status as signoff printed it in the run's log (met, missed, measured)."""
+    path = root / "logs" / f"{name}.log"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise SweepError(f"{path}: {error.strerror}") from None
+    return {match[1]: match[2] for match in map(VERDICT.match, lines) if match}
+
+
+def cell(value, verdict):
+    text = f"{value:.4g}"
+    word = verdict.split()[0] if verdict else "unjudged"
+    return text if word in ("met", "measured") else f"{text} ({word})"
+
+
+def table(names, root=OUT, sweep=None):
     """The runs and every reported figure as Markdown, and whether every run finished."""
+    sweep = sweep or read_config()
     lines = ["| Run | Status | CPU (s) | Wall (s) |", "|---|---|---|---|"]
     figures = {}
     units = {}
     netlists = set()
     finished = True
     for name in names:
-        split_run(name)
+        split_run(name, sweep)
         try:
             exit_code, cpu, wall = read_status(root, name)
         except SweepError as error:
@@ -91,22 +152,32 @@ def table(names, root=OUT):
         status = "done" if exit_code == 0 else f"failed with exit {exit_code}, see logs/{name}.log"
         try:
             values = read_values(root, name)
+            verdicts = read_verdicts(root, name)
         except SweepError as error:
-            values = []
+            values, verdicts = [], {}
             status += f"; no figures: {error}"
+            exit_code = exit_code or 1
+        missed = sorted(row for row, verdict in verdicts.items() if not verdict.startswith(("met", "measured")))
+        if values and missed:
+            status += "; " + ", ".join(f"{row} {verdicts[row].split()[0]}" for row in missed)
+        unjudged = sorted({row for row, *_ in values} - set(verdicts))
+        if unjudged:
+            status += "; no verdict in the log for " + ", ".join(unjudged)
             exit_code = exit_code or 1
         finished = finished and exit_code == 0
         lines.append(f"| {name} | {status} | {cpu:.0f} | {wall:.0f} |")
         for row, corner, value, unit, netlist in values:
-            figures.setdefault(row, {})[corner] = value
+            figures.setdefault(row, {})[corner] = cell(value, verdicts.get(row))
             units[row] = unit
             netlists.add(netlist)
 
-    corners = [corner for corner in CORNERS if any(corner in by_corner for by_corner in figures.values())]
-    lines += ["", "| Row | Unit | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    for row, by_corner in figures.items():
-        cells = [f"{by_corner[corner]:.4g}" if corner in by_corner else "" for corner in corners]
-        lines.append(f"| {row} | {units[row]} | " + " | ".join(cells) + " |")
+    corners = [corner for corner in sweep.corners if any(corner in by_corner for by_corner in figures.values())]
+    order = [row for row in sweep.limits if row in figures] + [row for row in figures if row not in sweep.limits]
+    lines += ["", "| Row | Limit | Unit | " + " | ".join(corners) + " |", "|---|---|---|" + "---|" * len(corners)]
+    for row in order:
+        cells = [figures[row].get(corner, "") for corner in corners]
+        lines.append(f"| {row} | {sweep.limits.get(row, 'not in the configuration')} | {units[row]} | "
+                     + " | ".join(cells) + " |")
     lines += ["", "Netlists: " + (", ".join(sorted(netlists)) or "none") + "."]
     return "\n".join(lines) + "\n", finished
 
@@ -119,13 +190,19 @@ def main(argv=None):
     table_verb = verbs.add_parser("table", help="tabulate the runs named")
     table_verb.add_argument("names", nargs="+")
     table_verb.add_argument("--out", help="also write the table here")
-    for verb in (run_verb, table_verb):
+    list_verb = verbs.add_parser("list", help="print every BENCH.CORNER of the configuration")
+    for verb in (run_verb, table_verb, list_verb):
         verb.add_argument("--root", type=Path, default=OUT)
+        verb.add_argument("--config", default=CONFIG)
     args = parser.parse_args(argv)
     try:
+        sweep = read_config(args.config)
+        if args.verb == "list":
+            print("\n".join(runs(sweep)))
+            return 0
         if args.verb == "run":
-            return 1 if run(args.name, args.root, os.environ.get("SIGNOFF", "signoff")) else 0
-        text, passed = table(args.names, args.root)
+            return 1 if run(args.name, args.root, os.environ.get("SIGNOFF", "signoff"), sweep) else 0
+        text, passed = table(args.names, args.root, sweep)
     except SweepError as error:
         print(f"corners: {error}", file=sys.stderr)
         return 2

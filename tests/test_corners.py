@@ -9,14 +9,17 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "sweep"))
 import corners  # noqa: E402
 
+CROSSED = corners.read_config("sweep/crossed.toml")
+CROSSED_RUNS = ["drivers_block.ss_cold_hv_rchi", "drivers_block.ff_hot_lv_rchi"]
+
 
 def test_table_of_two_finished_runs():
     text, finished = corners.table(["stb.ss_hot", "stb.ff_cold"], CASES / "corners")
     assert finished
     assert "| stb.ss_hot | done | 10 | 10 |" in text
-    assert "| Row | Unit | ss_hot | ff_cold |" in text
-    assert "| pm_cm | deg | 68.62 | 66.25 |" in text
-    assert "| gain_low | dB | 58.62 | 61.3 |" in text
+    assert "| Row | Limit | Unit | ss_hot | ff_cold |" in text
+    assert "| pm_cm | none | deg | 68.62 | 66.25 |" in text
+    assert "| gain_low | none | dB | 58.62 | 61.3 |" in text
     assert text.rstrip().endswith("Netlists: schematic.")
 
 
@@ -40,7 +43,7 @@ def test_garbled_status_record_fails(tmp_path):
     assert not finished
 
 
-@pytest.mark.parametrize("name", ["stb", "stb.tt", "stb.ss_hot.extra", ".ss_hot"])
+@pytest.mark.parametrize("name", ["stb", "stb.tt", "stb.ss_hot.extra", ".ss_hot", "drivers_block.ss_hot"])
 def test_run_names_outside_the_sweep_fail(name):
     with pytest.raises(corners.SweepError):
         corners.split_run(name)
@@ -50,3 +53,67 @@ def test_command_runs_one_bench_at_one_corner_on_one_core(tmp_path):
     line = corners.command("ramp", "ss_hot", tmp_path / "ramp.ss_hot")
     assert line[:6] == ["signoff", "sim", "sweep/ppgchannel_sweep.toml", "ramp", "--corner", "ss_hot"]
     assert line[line.index("-j") + 1] == "1" and line[line.index("--samples") + 1] == "0"
+
+
+# CROSSED CORNERS
+def test_crossed_configuration_is_read_in_its_order():
+    assert CROSSED.corners[0] == "ss_cold_hv_rchi" and len(CROSSED.corners) == 11
+    assert "tt" not in CROSSED.corners and "ss_cold" not in CROSSED.corners
+    assert CROSSED.limits["sweep_pm_dm"] == "at least 55"
+    assert CROSSED.limits["sweep_noise"] == "at most 150"
+    assert CROSSED.limits["sweep_reset_switch"] == "at most 200"
+    assert CROSSED.limits["sweep_s2s_on"] == "none"
+
+
+def test_every_bench_runs_at_every_crossed_corner():
+    names = corners.runs(CROSSED)
+    assert len(names) == len(set(names)) == 7 * 11
+    assert "sampler_block.ff_hot_lv_rclo" in names and "noise.tt_hot_hv_rchi" in names
+    for name in names:
+        corners.split_run(name, CROSSED)
+
+
+def test_crossed_command_names_its_configuration(tmp_path):
+    line = corners.command("stb", "ff_hot_lv_rclo", tmp_path / "stb.ff_hot_lv_rclo", config=CROSSED.config)
+    assert line[2:6] == ["sweep/crossed.toml", "stb", "--corner", "ff_hot_lv_rclo"]
+
+
+@pytest.mark.parametrize("names", [CROSSED_RUNS, CROSSED_RUNS[::-1]])
+def test_missed_row_is_marked_in_either_order(names):
+    text, finished = corners.table(names, CASES / "crossed", CROSSED)
+    assert not finished
+    assert "| Row | Limit | Unit | ss_cold_hv_rchi | ff_hot_lv_rchi |" in text
+    assert "| sweep_reset_switch | at most 200 | Ohm | 150 | 240 (missed) |" in text
+    assert "| sweep_edge_rise | at most 2 | ns | 1.25 | 0.75 |" in text
+    assert "| sweep_s2s_on | none | Ohm | 820 | 610 |" in text
+    assert "| drivers_block.ff_hot_lv_rchi | failed with exit 1, see logs/drivers_block.ff_hot_lv_rchi.log; " \
+        "sweep_reset_switch missed | 90 | 91 |" in text
+    assert "| drivers_block.ss_cold_hv_rchi | done | 120 | 121 |" in text
+
+
+def test_missing_run_log_fails(tmp_path):
+    shutil.copytree(CASES / "crossed", tmp_path / "crossed")
+    (tmp_path / "crossed" / "logs" / "drivers_block.ss_cold_hv_rchi.log").unlink()
+    text, finished = corners.table(CROSSED_RUNS[:1], tmp_path / "crossed", CROSSED)
+    assert not finished and "no figures:" in text
+
+
+def test_figure_without_a_verdict_fails(tmp_path):
+    shutil.copytree(CASES / "crossed", tmp_path / "crossed")
+    log = tmp_path / "crossed" / "logs" / "drivers_block.ss_cold_hv_rchi.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(keepends=True) if "sweep_edge_rise" not in line))
+    text, finished = corners.table(CROSSED_RUNS[:1], tmp_path / "crossed", CROSSED)
+    assert not finished
+    assert "no verdict in the log for sweep_edge_rise" in text and "| 1.25 (unjudged) |" in text
+
+
+@pytest.mark.parametrize("text", ["kind = \"models\"\n", "corner = 3\nbench = 4\n", "[[corner\nname = 1\n"])
+def test_garbled_configuration_fails(tmp_path, text):
+    (tmp_path / "garbled.toml").write_text(text)
+    with pytest.raises(corners.SweepError):
+        corners.read_config(tmp_path / "garbled.toml")
+
+
+def test_missing_configuration_fails():
+    with pytest.raises(corners.SweepError):
+        corners.read_config("sweep/nokit.toml")
