@@ -30,6 +30,7 @@ class Sweep:
     corners: list
     benches: list
     limits: dict
+    units: dict
 
 
 def limit_text(spec):
@@ -49,13 +50,14 @@ def read_config(config=CONFIG):
         corners = [corner["name"] for corner in text["corner"]]
         benches = [bench["name"] for bench in text["bench"]]
         limits = {spec["name"]: limit_text(spec) for spec in text.get("spec", [])}
+        units = {spec["name"]: spec.get("unit", "") for spec in text.get("spec", [])}
     except OSError as error:
         raise SweepError(f"{config}: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SweepError(f"{config}: not a sweep configuration ({error!r})") from None
     if not corners or not benches:
         raise SweepError(f"{config}: no corners or no benches")
-    return Sweep(str(config), corners, benches, limits)
+    return Sweep(str(config), corners, benches, limits, units)
 
 
 def runs(sweep):
@@ -127,10 +129,24 @@ def read_verdicts(root, name):
     return {match[1]: match[2] for match in map(VERDICT.match, lines) if match}
 
 
+def outcome(verdict):
+    """The verdict without its netlist: met, missed, measured, not measured."""
+    return verdict.split(" on the ")[0] if verdict else "unjudged"
+
+
 def cell(value, verdict):
     text = f"{value:.4g}"
-    word = verdict.split()[0] if verdict else "unjudged"
+    word = outcome(verdict)
     return text if word in ("met", "measured") else f"{text} ({word})"
+
+
+def summary(verdicts):
+    """Rows that signoff did not pass, grouped by what it printed."""
+    groups = {}
+    for row, verdict in sorted(verdicts.items()):
+        if outcome(verdict) not in ("met", "measured"):
+            groups.setdefault(outcome(verdict), []).append(row)
+    return [f"{word}: {', '.join(rows) if len(rows) <= 4 else f'{len(rows)} rows'}" for word, rows in groups.items()]
 
 
 def table(names, root=OUT, sweep=None):
@@ -157,9 +173,7 @@ def table(names, root=OUT, sweep=None):
             values, verdicts = [], {}
             status += f"; no figures: {error}"
             exit_code = exit_code or 1
-        missed = sorted(row for row, verdict in verdicts.items() if not verdict.startswith(("met", "measured")))
-        if values and missed:
-            status += "; " + ", ".join(f"{row} {verdicts[row].split()[0]}" for row in missed)
+        status = "; ".join([status] + summary(verdicts))
         unjudged = sorted({row for row, *_ in values} - set(verdicts))
         if unjudged:
             status += "; no verdict in the log for " + ", ".join(unjudged)
@@ -170,6 +184,11 @@ def table(names, root=OUT, sweep=None):
             figures.setdefault(row, {})[corner] = cell(value, verdicts.get(row))
             units[row] = unit
             netlists.add(netlist)
+        measured = {row for row, *_ in values}
+        for row, verdict in verdicts.items():
+            if row not in measured:
+                figures.setdefault(row, {})[split_run(name, sweep)[1]] = outcome(verdict)
+                units.setdefault(row, sweep.units.get(row, ""))
 
     corners = [corner for corner in sweep.corners if any(corner in by_corner for by_corner in figures.values())]
     order = [row for row in sweep.limits if row in figures] + [row for row in figures if row not in sweep.limits]

@@ -87,8 +87,17 @@ def test_missed_row_is_marked_in_either_order(names):
     assert "| sweep_edge_rise | at most 2 | ns | 1.25 | 0.75 |" in text
     assert "| sweep_s2s_on | none | Ohm | 820 | 610 |" in text
     assert "| drivers_block.ff_hot_lv_rchi | failed with exit 1, see logs/drivers_block.ff_hot_lv_rchi.log; " \
-        "sweep_reset_switch missed | 90 | 91 |" in text
+        "missed: sweep_reset_switch | 90 | 91 |" in text
     assert "| drivers_block.ss_cold_hv_rchi | done | 120 | 121 |" in text
+
+
+def test_rows_not_measured_are_named():
+    text, finished = corners.table(CROSSED_RUNS + ["drivers_block.ss_hot_lv_rclo"], CASES / "crossed", CROSSED)
+    assert not finished
+    assert "| Row | Limit | Unit | ss_cold_hv_rchi | ss_hot_lv_rclo | ff_hot_lv_rchi |" in text
+    assert "| sweep_reset_switch | at most 200 | Ohm | 150 | not measured | 240 (missed) |" in text
+    assert "logs/drivers_block.ss_hot_lv_rclo.log; not measured: sweep_edge_rise, sweep_reset_switch, sweep_s2s_on |" \
+        in text
 
 
 def test_missing_run_log_fails(tmp_path):

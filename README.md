@@ -125,7 +125,8 @@ alone builds and runs the ramp bench at typical; `make bench BENCH=trim CORNER=s
 bench at one corner (SAMPLES=12 adds the mismatch samples), `make blocks` runs the block benches,
 which judge no row, at the three corners, `make layout-plot` redraws the layout picture, `make
 corners` runs the corner sweep
-outside CI ([doc/corners.md](doc/corners.md)), and `make plots` redraws doc/plots from a finished
+outside CI and `make crossed` the block benches, stb and noise at crossed corners (both in
+[doc/corners.md](doc/corners.md)), and `make plots` redraws doc/plots from a finished
 run's ramp table at typical (it needs matplotlib, which the checks do not).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
@@ -220,6 +221,6 @@ On a 2-core machine the same CPU would take about 112 minutes, close to CI's 120
 | ppgchannel/ | INL and settling measurement, trim search, noise combination, the trim and noise bench commands |
 | scripts/ | netlist generators (sequencer cells, gate-stress measures), the layout picture, the CPU table |
 | signoff/ | the two configurations, the equal copy of the locked limits, the pending list |
-| sweep/ | the corner sweep's configuration and runner (`make corners`) |
+| sweep/ | the configurations of the corner sweep and the crossed corners, and their runner (`make corners`, `make crossed`) |
 | tests/ | pytest cases; tests/cases holds inputs written for them, tests/faults the planted faults |
 | doc/ | design review table, switch table, corner sweep, design failures |
