@@ -86,3 +86,237 @@ sweep does not run at that corner.
 - Start-up at ff_cold printed 1.61 mV this time. An earlier run on the landed circuits printed
   0.028 mV, which signoff refused as lacking a unit prefix; the startup bench now lists cm_err_mv in
   as_printed in both configurations.
+
+## Crossed corners
+
+The locked corners and the sweep above move process, supply, temperature and passives together
+(slow with low supply, cold and high passives, fast with the opposite). The crossed corners pull
+them apart within the specification's ranges, to show whether a block stops working where the
+pairing breaks. Every block bench of benches/blocks/blocks.toml runs once at each crossing, with
+the two short whole-channel benches that hold rows, stb and noise. The configuration is
+sweep/crossed.toml, outside signoff/, so CI never runs it. Like signoff/ppgchannel.toml it
+simulates the drawn sampler core's capacitance-only extraction, here in the block benches too
+(`make blocks` uses the core's schematic). Every run's cells.spice holds the core's wiring
+capacitors, although signoff's status lines say "on the schematic".
+
+| Corner | Process | vdd (V) | Temperature (C) | res and cap |
+|---|---|---|---|---|
+| ss_cold_hv_rchi | ss | 1.98 | -20 | high |
+| ss_cold_lv_rclo | ss | 1.62 | -20 | low |
+| ss_hot_lv_rclo | ss | 1.62 | 85 | low |
+| ff_hot_lv_rchi | ff | 1.62 | 85 | high |
+| ff_hot_lv_rclo | ff | 1.62 | 85 | low |
+| ff_cold_hv_rchi | ff | 1.98 | -20 | high |
+| ff_hot_hv_rchi | ff | 1.98 | 85 | high |
+| tt_cold_lv_rchi | tt | 1.62 | -20 | high |
+| tt_cold_lv_rclo | tt | 1.62 | -20 | low |
+| tt_hot_hv_rchi | tt | 1.98 | 85 | high |
+| tt_hot_hv_rclo | tt | 1.98 | 85 | low |
+
+The rows are named sweep_*. Those with a limit carry the specification's (pm_dm, pm_cm at least
+55 deg, noise at most 150 uV, the sampler core's INL at most 0.1 % and settling at most 0.5 mV) or
+a block budget of the architecture that a block bench prints: open-loop gain at least 75 dB over
+the swing, tail margin at least 50 mV, trim range at least 60 mV at the integrator output, driven
+gate edges within 2 ns, reset switch under 200 Ohm, S3 plus S4 at most 5 kOhm, gate stress at most
+1.98 V in the drivers, bootstrap and sampler, and CMFB phases that never overlap. The block
+currents are reported without a limit, because their budgets hold at typical. signoff judges each
+row at its corner and exits non-zero when one is missed or cannot be measured.
+
+### Running it
+
+    make crossed JOBS=2
+
+Each bench runs at one corner on one core through sweep/corners.py, as in the corner sweep, into
+build/crossed/BENCH.CORNER with its log and status record in build/crossed/logs. CROSSED_RUNS
+picks a subset (`python3 sweep/corners.py list --config sweep/crossed.toml` prints all 77). The
+table step writes build/crossed/table.md with every run's status and every row against its
+limit, and marks a figure that signoff missed or could not measure.
+
+The record below comes from `make crossed JOBS=2`, stopped after the first four corners so that
+scratch copies of the drivers deck could use a core, and continued as two `make crossed JOBS=1
+CROSSED_RUNS=...` lists side by side, each run once. The sampler bench, at about 600 to 900 s the
+longest, was left out at the corners marked not run in the CPU table.
+
+### Figures
+
+Every figure below is from the runs of the CPU table, each one `signoff sim sweep/crossed.toml
+BENCH --corner CORNER --samples 0` on the circuits of this tree, with the drawn sampler core
+extracted (capacitance only) and the other blocks as schematics. The row table and the failed
+runs after it are copied from build/crossed/table.md, which sweep/corners.py wrote. A figure that
+signoff missed is marked, and an empty cell is a run that was not made.
+
+| Row | Limit | Unit | ss_cold_hv_rchi | ss_cold_lv_rclo | ss_hot_lv_rclo | ff_hot_lv_rchi | ff_hot_lv_rclo | ff_cold_hv_rchi | ff_hot_hv_rchi | tt_cold_lv_rchi | tt_cold_lv_rclo | tt_hot_hv_rchi | tt_hot_hv_rclo |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sweep_pm_dm | at least 55 | deg | 69.84 | 68.87 | 69.8 | 71.48 | 71.24 | 71.31 | 71.97 | 69.82 | 69.56 | 71.3 | 71.06 |
+| sweep_pm_cm | at least 55 | deg | 66.72 | 66.16 | 67.05 | 65.71 | 66.37 | 66.44 | 66.62 | 65.57 | 66.28 | 67.13 | 67.8 |
+| sweep_noise | at most 150 | uV | 77.33 | 82.48 | 100.5 | 92.76 | 98.05 | 74.01 | 94.27 | 76.75 | 82.14 | 94.19 | 100.7 |
+| sweep_sampler_inl | at most 0.1 | % | 0.001342 | 0.0007665 | 0.0008326 | 0.0007641 | 0.001032 | 0.001217 |  |  |  |  |  |
+| sweep_sampler_settle | at most 0.5 | mV | 0.0001 | 0.0022 | 0.0027 | 0.0097 | 0.0089 | 0.0002 |  |  |  |  |  |
+| sweep_gain_mid | at least 75 | dB | 85.32 | 83.45 | 81.39 | 80.65 | 80.65 | 84.41 | 83 | 83.06 | 83.06 | 83.44 | 83.44 |
+| sweep_gain_low | at least 75 | dB | 84.38 | 81.52 | 76.76 | 76.24 | 76.25 | 83.53 | 80.96 | 81.17 | 81.18 | 81.53 | 81.53 |
+| sweep_gain_high | at least 75 | dB | 84.38 | 81.52 | 76.76 | 76.24 | 76.25 | 83.53 | 80.96 | 81.17 | 81.18 | 81.53 | 81.53 |
+| sweep_tail_margin | at least 50 | mV | 113.4 | 111.4 | 156.1 | 186 | 186 | 142.8 | 188.5 | 125.9 | 125.9 | 173.4 | 173.4 |
+| sweep_trim_range | at least 60 | mV | 80.13 | 101 | 101.3 | 80.18 | 101.3 | 80.22 | 80.39 | 80.01 | 101.1 | 80.41 | 101.6 |
+| sweep_edge_rise | at most 2 | ns | 0.9241 | 27.71 (missed) | not measured | not measured | not measured | 0.665 | 0.6608 | 2.621 (missed) | 27.98 (missed) | 0.7312 | 0.7475 |
+| sweep_edge_fall | at most 2 | ns | 0.3728 | 79.99 (missed) | not measured | not measured | not measured | 0.2893 | 0.3946 | 80.05 (missed) | 80.09 (missed) | 0.425 | 0.4166 |
+| sweep_cmfb_dead_time | at least 0 | ns | 1.197 | 2.447 | not measured | not measured | not measured | 0.8552 | 0.7547 | 2.232 | 2.142 | 0.867 | 0.8484 |
+| sweep_reset_switch | at most 200 | Ohm | 72.91 | 108.2 | not measured | not measured | not measured | 48 | 128 | 96.61 | 94.83 | 121.1 | 120.7 |
+| sweep_s3_s4 | at most 5000 | Ohm | 494.6 | 1.507e+05 (missed) | not measured | not measured | not measured | 309.8 | 1071 | 8648 (missed) | 4.241e+04 (missed) | 847.6 | 950.3 |
+| sweep_drivers_stress | at most 1.98 | V | 1.951 | 1.706 | not measured | not measured | not measured | 1.941 | 1.928 | 1.609 | 1.62 | 1.942 | 1.943 |
+| sweep_bootstrap_stress | at most 1.98 | V | 1.937 | 1.608 | not measured | not measured | not measured | 1.915 | 1.922 | 1.614 | 1.594 | 1.927 | 1.911 |
+| sweep_sampler_stress | at most 1.98 | V | 1.795 | 1.415 | not measured | not measured | not measured | 1.792 | 1.789 | 1.45 | 1.425 | 1.795 | 1.748 |
+| sweep_integrator_current | none | uA | 219.1 | 215.3 | 222.4 | 223.1 | 223.1 | 220 | 226.1 | 215.8 | 215.8 | 225.7 | 225.7 |
+| sweep_bias_current | none | uA | 44.43 | 43.23 | 44.39 | 45.03 | 45.03 | 45.19 | 45.96 | 43.6 | 43.6 | 45.63 | 45.63 |
+| sweep_dac_current | none | nA | 359.4 | 358.4 | 359.5 | 359.6 | 359.6 | 359.7 | 360.4 | 358.6 | 358.6 | 360.4 | 360.4 |
+| sweep_drivers_current | none | uA | 26.64 | 25.84 | not measured | not measured | not measured | 25.65 | 26.86 | 20.39 | 25.39 | 26.07 | 32.4 |
+| sweep_swing_margin_low | none | mV | 118.3 | 114.9 | 133.2 | 115.8 | 115.8 | 103.7 | 118.8 | 107.6 | 107.6 | 127.3 | 127.3 |
+| sweep_swing_margin_high | none | mV | 122.1 | 116.5 | 120.3 | 122.6 | 122.6 | 119.6 | 154.3 | 115.4 | 115.4 | 156.2 | 156.2 |
+| sweep_integrator_step | none | mV | -445.9 | -563.2 | -563.1 | -445.7 | -563.1 | -445.8 | -445.8 | -445.8 | -563.2 | -445.8 | -563.2 |
+| sweep_integrator_cm | none | mV | -2.592 | -2.431 | -3.266 | -0.9885 | -0.3088 | 0.07208 | -0.2193 | -1.688 | -1.105 | -1.472 | -1.306 |
+| sweep_dac_reference | none | uA | 1.058 | 1.053 | 1.103 | 1.2 | 1.2 | 1.174 | 1.203 | 1.11 | 1.11 | 1.154 | 1.154 |
+| sweep_dac_unit | none | nA | 11.59 | 11.56 | 11.6 | 11.6 | 11.6 | 11.6 | 11.63 | 11.57 | 11.57 | 11.63 | 11.62 |
+| sweep_dac_droop | none | % | 0.01158 | 0.01303 | 0.08002 | 0.1058 | 0.1058 | 0.02257 | 0.09164 | 0.01846 | 0.01801 | 0.07623 | 0.07615 |
+| sweep_dac_rails | none | nA | 4344 | 4747 | 4500 | 3238 | 4294 | 4062 | 4006 | 3439 | 4592 | 4010 | 5346 |
+| sweep_rail_inset_top | none | mV | 94.89 | 68.28 | not measured | not measured | not measured | 97.59 | 107.3 | 70.44 | 69.39 | 101.3 | 99.38 |
+| sweep_rail_inset_bottom | none | mV | 82.54 | 54.72 | not measured | not measured | not measured | 81.3 | 80.25 | 62.76 | 55.75 | 79.63 | 72.3 |
+| sweep_s1_on_low | none | Ohm | 79.95 | 110.6 | not measured | not measured | not measured | 50.06 | 96.65 | 89.61 | 92.91 | 97.99 | 99.99 |
+| sweep_s1_on_high | none | Ohm | 85.56 | 125.8 | not measured | not measured | not measured | 52.85 | 101.9 | 98.77 | 103.2 | 103.5 | 106.2 |
+| sweep_s2s_on | none | Ohm | 667.8 | 3423 | not measured | not measured | not measured | 551 | 1319 | 2530 | 2625 | 1301 | 1346 |
+| sweep_sampler_fs | none | mV | 334.2 | 305.7 | 305.7 | 334.5 | 306.1 | 334.5 |  |  |  |  |  |
+| sweep_noise_reset | none | uV | 34.58 | 33.95 | 42.05 | 44.86 | 43.67 | 32.44 | 42.86 | 34.09 | 33.45 | 42.69 | 41.95 |
+
+Every run that failed did so because signoff missed a row or could not measure one:
+
+| Run | Status | CPU (s) | Wall (s) |
+|---|---|---|---|
+| drivers_block.ss_cold_lv_rclo | failed with exit 1, see logs/drivers_block.ss_cold_lv_rclo.log; missed: sweep_edge_fall, sweep_edge_rise, sweep_s3_s4 | 128 | 127 |
+| drivers_block.ss_hot_lv_rclo | failed with exit 1, see logs/drivers_block.ss_hot_lv_rclo.log; not measured: 14 rows | 140 | 140 |
+| drivers_block.ff_hot_lv_rchi | failed with exit 1, see logs/drivers_block.ff_hot_lv_rchi.log; not measured: 14 rows | 143 | 144 |
+| drivers_block.ff_hot_lv_rclo | failed with exit 1, see logs/drivers_block.ff_hot_lv_rclo.log; not measured: 14 rows | 119 | 118 |
+| drivers_block.tt_cold_lv_rchi | failed with exit 1, see logs/drivers_block.tt_cold_lv_rchi.log; missed: sweep_edge_fall, sweep_edge_rise, sweep_s3_s4 | 183 | 182 |
+| drivers_block.tt_cold_lv_rclo | failed with exit 1, see logs/drivers_block.tt_cold_lv_rclo.log; missed: sweep_edge_fall, sweep_edge_rise, sweep_s3_s4 | 181 | 180 |
+
+### What holds
+
+At every crossing run, stb, noise, the integrator, the bias generator and the trim DAC meet every
+row, and the sampler core converts wherever its bench ran:
+
+- Phase margins at least 68.9 deg differential and 65.6 deg common mode, open-loop gain at least
+  76.2 dB at the ends of the swing (ff and 85 C at 1.62 V), tail margin at least 111 mV.
+- Noise estimate at most 100.7 uV (tt_hot_hv_rclo).
+- Trim range at least 80.0 mV, where Cf is largest (cap high).
+- Sampler core INL at most 0.0013 % and settling at most 0.0097 mV, also at the corners where the
+  drivers miss their budgets below.
+- At 1.98 V every drivers budget is met, and the gate stress is at most 1.951 V (drivers, at
+  ss_cold_hv_rchi), 1.937 V (bootstrap) and 1.795 V (sampler).
+
+### What misses: boosted gates at 1.62 V
+
+The drivers bench misses at every 1.62 V corner. Where g_s3 never reaches the bench's 1.8 V edge
+threshold, its rise measure finds nothing and signoff voids every figure of the run, so the table
+above reads "not measured" there. The bench prints its figures in its log all the same, and the
+next table takes them from build/crossed/drivers_block.CORNER/spec/drivers_block/CORNER/run.log.
+The last two columns are scratch copies of that deck: the locked ss_cold (ss, 1.62 V, -20 C, res
+and cap high) with the extracted core, and ff_hot_lv_rchi with the core's schematic.
+
+| Figure (drivers bench log) | ss_cold_hv_rchi | ss_cold_lv_rclo | tt_cold_lv_rchi | tt_cold_lv_rclo | ss_hot_lv_rclo | ff_hot_lv_rchi | ff_hot_lv_rclo | ss_cold, extracted core (scratch) | ff_hot_lv_rchi, schematic core (scratch) |
+|---|---|---|---|---|---|---|---|---|---|
+| g_s3 high (V) | 2.218 | 1.835 | 1.895 | 1.825 | 1.796 | 1.761 | 1.695 | 1.898 | 1.983 |
+| g_s3 lowest in hold (V) | 2.183 | 1.807 | 1.879 | 1.807 | 1.779 | 1.677 | 1.662 | 1.873 | 1.693 |
+| g_s2s high (V) | 2.425 | 2.100 | 2.061 | 2.068 | 1.992 | 1.890 | 1.908 | 2.093 | 1.946 |
+| g_s2s lowest over its high phase (V) | 2.160 | 1.780 | 1.764 | 1.760 | 1.606 | 1.502 | 1.485 | 1.779 | 1.715 |
+| g_rst lowest (V) | 2.453 | 2.123 | 2.074 | 2.084 | 1.892 | 1.727 | 1.733 | 2.112 | 1.730 |
+| S3 rise, 0.2 to 1.8 V (ns) | 0.86 | 27.71 | 2.62 | 27.98 | none | none | none | 4.07 | 0.83 |
+| reset switch (Ohm) | 73 | 108 | 97 | 95 | 233 | 327 | 317 | 110 | 323 |
+| S2S at 0.80 V (Ohm) | 668 | 3,423 | 2,530 | 2,625 | 17,298 | 25,666 | 34,290 | 3,470 | 2,250 |
+| S3 at 0.80 V (Ohm) | 148 | 513 | 251 | 362 | 571 | 674 | 757 | 344 | 604 |
+| S3 at 1.08 V (Ohm) | 340 | 150,120 | 8,227 | 41,985 | 32,332 | 45,451 | 63,359 | 23,142 | 32,921 |
+| S3 plus S4, worst level (Ohm) | 495 | 150,665 | 8,648 | 42,406 | 34,992 | 53,227 | 70,855 | 23,637 | 40,710 |
+
+The bench gives each gate's lowest level over its high phase to the on-resistance replicas, so
+every resistance is the switch at its weakest point of the phase. We see three causes.
+
+- **S3 boost.** The S3 booster has the smallest Cb (9 um a side, 0.16 pF, 0.14 pF with cap low),
+  which was chosen to keep S3's gate-drain voltage within 1.98 V at ff_cold
+  (doc/failures/drivers.md). The drawn core adds 40 fF of wiring to g_s3, 15 fF of it to g_s2s,
+  so Cb / (Cb + load) falls. At ss_cold_lv_rclo g_s3 settles at 2.08 V with the schematic core and
+  1.83 V with the extracted one (scratch copies of the deck with each core). It then crosses 1.8 V
+  only after 28 ns at the cold 1.62 V corners with cap low, and never at 85 C.
+- **S2S dip at the S2F edge.** g_s2f and g_s2s run side by side in the core with 15.3 fF between
+  them. When S2F opens, g_s2f falls by about 2.1 V and g_s2s dips from 2.08 to 1.82 V
+  (locked ss_cold, extracted), then recovers most of it within 10 ns. The S2S booster's bottom
+  plate drops from 0.77 to 0.60 V with it, because Mlift (2/0.15 um, gate at vddl) holds it
+  weakly. With the schematic core there is no dip. The dip comes exactly when S2S alone holds
+  the common-mode plate, and S2S at its lowest level reads 2.5 to 3.5 kOhm at the cold 1.62 V
+  corners. With R1 (about 3.7 kOhm with res high) and Cs of 4.46 pF that is 32 ns at the locked
+  ss_cold, against the budget of a third of the 80 ns gap (26.7 ns, 19.8 ns with the schematic
+  core in doc/switches.md). The dip also crosses 1.8 V, so the bench's S2S fall measure runs from
+  the S2F edge to the S2S edge and reads 80 ns. The S2S edge itself is under 1 ns.
+- **Low lift and droop at 85 C.** vlift, a diode-connected 10/1 um NMOS, is 0.60 to 0.69 V at
+  ff and 85 C against 0.78 V at ss and -20 C, and the boosted gates droop while high (g_s2s by
+  157 to 200 mV over its 1.4 us, g_s3 by about 0.27 V over the 400 ns hold at ff_hot_lv_rchi with
+  the schematic core), as doc/switches.md notes for the pre-drive PMOS at ff_hot. The reset gate's lowest level is then
+  1.73 V at ff and 1.89 V at ss, so the reset switch (12/0.15 um, 0.93 V of gate-source) reads
+  317 to 327 Ohm at ff_hot_lv and 233 Ohm at ss_hot_lv_rclo against its 200 Ohm budget. The
+  schematic core gives the same 323 Ohm at ff_hot_lv_rchi, so this one is not the extraction.
+  With the dip on top of the droop S2S reaches 1.49 to 1.61 V (0.69 to 0.81 V of gate-source)
+  and 17 to 34 kOhm, and (R1 + Ron of S2S) Cs is 70 to 130 ns.
+
+The locked ss_cold with the extracted core misses the edge budget as well (S3 rises in 4.1 ns),
+so the first two causes are not confined to the crossings. CI does not show them, because
+`make blocks` runs the drivers bench with the core's schematic, and the ramp bench at ss_cold
+meets its INL and settling rows. The corner sweep's ramp at ss_hot (1.62 V, 85 C, res and cap
+high, extracted core) met INL and settling too, so the whole channel still converts at a low
+supply and 85 C. No whole-channel bench ran at the crossed corners.
+
+S3 plus S4 is the worst of 0.52, 0.80 and 1.08 V in the bench. S3 ties the common-mode plate to
+the held output, which stays within about 0.17 V of vcm, so the 1.08 V figure is a bound. At
+0.80 V S3 plus S4 is 0.16 to 1.14 kOhm at every corner run, and the sampler bench settles to
+0.01 mV in 200 ns, so the hold loop itself still works.
+
+No circuit was changed. The rows that miss stay in sweep/crossed.toml, so a fix can be shown by
+`make crossed`. Directions for a fix, none of them tried: a larger S3 Cb traded against its
+gate-drain voltage at ff_cold, g_s2s routed apart from g_s2f or shielded in the core, a wider
+Mlift, and a lift that does not fall with the NMOS threshold at ff and 85 C.
+
+### Notes on the benches
+
+These are left as they are, because the benches are shared with `make blocks`.
+
+- The drivers bench's edge measures use fixed 0.2 and 1.8 V thresholds. At 1.62 V a boosted gate
+  that stays below 1.8 V voids the whole run, and a dip through 1.8 V reads as a slow edge.
+- The stability bench holds the reset and CMFB gates at a fixed 2.45 V and the sampler gates at
+  2.3 V, so its margins do not include the drivers' lower levels at 1.62 V (the reset switch at
+  327 Ohm is not in the pm_dm and pm_cm figures). The architecture places the reset switch's
+  pole-zero pair near crossover between 1 and 3 kOhm.
+- The trim DAC's units draw 358 to 360 nA from its 1.16 uA bench reference, within the power
+  budget's 0.4 uA for the DAC. Its logic rails bleed another 3.2 to 5.3 uA through the long
+  res_high_po between them (circuits/trimdac.spice), which that budget line does not count.
+- The drivers, boosters and bootstrap draw 20 to 32 uA. The power budget's 30 uA holds at typical,
+  and tt_hot_hv_rclo reads 32.4 uA (doc/switches.md gives 32.9 uA at ff_hot with the schematic core).
+- With cap low the integrator's 1 pC step is 563 mV, so each output moves 0.28 V from vcm, at the
+  edge of the specification's 0.52 to 1.08 V. The locked ff_hot has the same Cf.
+
+### CPU
+
+CPU seconds of each run, from its status record in build/crossed/logs (one core a run).
+
+| Bench | ss_cold_hv_rchi | ss_cold_lv_rclo | ss_hot_lv_rclo | ff_hot_lv_rchi | ff_hot_lv_rclo | ff_cold_hv_rchi | ff_hot_hv_rchi | tt_cold_lv_rchi | tt_cold_lv_rclo | tt_hot_hv_rchi | tt_hot_hv_rclo | Total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| integrator_block | 8 | 10 | 8 | 8 | 10 | 10 | 8 | 9 | 9 | 9 | 8 | 96 |
+| biasgen_block | 3 | 3 | 2 | 2 | 3 | 3 | 3 | 3 | 3 | 4 | 3 | 32 |
+| trimdac_block | 26 | 26 | 21 | 25 | 30 | 29 | 28 | 30 | 29 | 27 | 27 | 299 |
+| drivers_block | 150 | 128 | 140 | 143 | 119 | 202 | 154 | 183 | 181 | 175 | 169 | 1,745 |
+| sampler_block | 871 | 711 | 626 | 596 | 778 | 898 | not run | not run | not run | not run | not run | 4,481 |
+| stb | 125 | 62 | 43 | 44 | 44 | 70 | 48 | 90 | 83 | 54 | 40 | 700 |
+| noise | 21 | 14 | 12 | 14 | 16 | 17 | 17 | 18 | 18 | 15 | 16 | 178 |
+
+The runs took 7,531 s of CPU in all.
+
+Four scratch copies of the drivers deck, which the analysis above quotes, took another 461 s
+(92, 103, 149 and 117 s). The wall time is not a figure of the sweep, because the runs shared
+the machine with other work and ran one or two at a time.
+
+Not run: the sampler bench at ff_hot_hv_rchi, tt_cold_lv_rchi, tt_cold_lv_rclo, tt_hot_hv_rchi and tt_hot_hv_rclo, because of its 600 to 900 s of CPU each, and any
+whole-channel bench other than stb and noise (ramp, trim, startup, power) at the crossed corners.
+No mismatch samples ran.

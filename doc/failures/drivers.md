@@ -112,3 +112,23 @@ drain) drops by about a quarter of a volt before S3 ties it to the held node. Th
 is now 9 um on a side instead of 17, which lowers g_s3 by about 0.14 V. The same run then gave
 1.926 V (Mpass of the S1 bootstrap), with S3 at 1.892 V. S3 + S4 at ss_cold went from 797 to
 1077 Ohm against the 5 kOhm budget (drivers block bench).
+
+## Boosted gates low at 1.62 V with the drawn core
+
+The crossed corners (sweep/crossed.toml, doc/corners.md) run the drivers block bench with the
+extracted sampler core. At every 1.62 V corner it misses the edge and S3 plus S4 budgets, or
+loses its S3 edge measure altogether. Two causes come from the core's gate wiring, which the
+schematic core does not have:
+
+- g_s3 carries 40 fF of wiring, 15 fF of it to g_s2s. The S3 booster has the smallest Cb
+  (9 um a side), so its level drops from 2.08 to 1.83 V at ss, 1.62 V, -20 C with res and cap
+  low (scratch copies of the bench deck with each core).
+- g_s2f and g_s2s run side by side with 15.3 fF between them. When S2F opens, g_s2s dips by
+  about 0.26 V for some 10 ns, and the S2S booster's bottom plate drops with it because Mlift
+  holds it weakly. The dip falls at the moment S2S alone holds the common-mode plate.
+
+At 1.62 V and 85 C a third cause adds to these, with either core: vlift falls to 0.6 to 0.7 V at
+ff and the boosted gates droop by 0.15 to 0.3 V while high, so the reset switch reads 233 to
+327 Ohm against its 200 Ohm budget. The same deck at the locked ss_cold with the extracted core
+also misses the edge budget (S3 rises in 4.1 ns). No circuit has been changed for this yet. The
+crossed rows stay in sweep/crossed.toml as the test of a fix.
