@@ -89,10 +89,10 @@ sweep does not run at that corner.
 
 ## Crossed corners
 
-The locked corners and the sweep above move process, supply, temperature and passives together
-(slow with low supply, cold and high passives, fast with the opposite). The crossed corners pull
-them apart within the specification's ranges, to show whether a block stops working where the
-pairing breaks. Every block bench of benches/blocks/blocks.toml runs once at each crossing, with
+The locked corners pair slow transistors with the low supply and high passives, and fast ones
+with the high supply and low passives, and the sweep above only moves the temperature. The crossed
+corners pull these apart within the specification's ranges, to show whether a block stops working
+where the pairing breaks. Every block bench of benches/blocks/blocks.toml runs once at each crossing, with
 the two short whole-channel benches that hold rows, stb and noise. The configuration is
 sweep/crossed.toml, outside signoff/, so CI never runs it. Like signoff/ppgchannel.toml it
 simulates the drawn sampler core's capacitance-only extraction, here in the block benches too
@@ -132,7 +132,7 @@ picks a subset (`python3 sweep/corners.py list --config sweep/crossed.toml` prin
 table step writes build/crossed/table.md with every run's status and every row against its
 limit, and marks a figure that signoff missed or could not measure.
 
-The record below comes from `make crossed JOBS=2`, stopped after the first four corners so that
+The record below comes from `make crossed JOBS=2`, stopped during the fourth corner so that
 scratch copies of the drivers deck could use a core, and continued as two `make crossed JOBS=1
 CROSSED_RUNS=...` lists side by side, each run once. The sampler bench, at about 600 to 900 s the
 longest, was left out at the corners marked not run in the CPU table.
@@ -241,7 +241,8 @@ every resistance is the switch at its weakest point of the phase. We see three c
   (doc/failures/drivers.md). The drawn core adds 40 fF of wiring to g_s3, 15 fF of it to g_s2s,
   so Cb / (Cb + load) falls. At ss_cold_lv_rclo g_s3 settles at 2.08 V with the schematic core and
   1.83 V with the extracted one (scratch copies of the deck with each core). It then crosses 1.8 V
-  only after 28 ns at the cold 1.62 V corners with cap low, and never at 85 C.
+  after 28 ns at the cold 1.62 V corners with cap low, after 2.6 ns at tt_cold_lv_rchi, and never
+  at 85 C.
 - **S2S dip at the S2F edge.** g_s2f and g_s2s run side by side in the core with 15.3 fF between
   them. When S2F opens, g_s2f falls by about 2.1 V and g_s2s dips from 2.08 to 1.82 V
   (locked ss_cold, extracted), then recovers most of it within 10 ns. The S2S booster's bottom
@@ -251,16 +252,17 @@ every resistance is the switch at its weakest point of the phase. We see three c
   corners. With R1 (about 3.7 kOhm with res high) and Cs of 4.46 pF that is 32 ns at the locked
   ss_cold, against the budget of a third of the 80 ns gap (26.7 ns, 19.8 ns with the schematic
   core in doc/switches.md). The dip also crosses 1.8 V, so the bench's S2S fall measure runs from
-  the S2F edge to the S2S edge and reads 80 ns. The S2S edge itself is under 1 ns.
+  the S2F edge to the S2S edge and reads 80 ns. The S2S edge itself falls from 2.0 V to 0.36 V in
+  about 0.5 ns in the scratch waveforms.
 - **Low lift and droop at 85 C.** vlift, a diode-connected 10/1 um NMOS, is 0.60 to 0.69 V at
   ff and 85 C against 0.78 V at ss and -20 C, and the boosted gates droop while high (g_s2s by
   157 to 200 mV over its 1.4 us, g_s3 by about 0.27 V over the 400 ns hold at ff_hot_lv_rchi with
-  the schematic core), as doc/switches.md notes for the pre-drive PMOS at ff_hot. The reset gate's lowest level is then
-  1.73 V at ff and 1.89 V at ss, so the reset switch (12/0.15 um, 0.93 V of gate-source) reads
-  317 to 327 Ohm at ff_hot_lv and 233 Ohm at ss_hot_lv_rclo against its 200 Ohm budget. The
-  schematic core gives the same 323 Ohm at ff_hot_lv_rchi, so this one is not the extraction.
-  With the dip on top of the droop S2S reaches 1.49 to 1.61 V (0.69 to 0.81 V of gate-source)
-  and 17 to 34 kOhm, and (R1 + Ron of S2S) Cs is 70 to 130 ns.
+  the schematic core), as doc/switches.md notes for the pre-drive PMOS at ff_hot. The reset gate's
+  lowest level is then 1.73 V at ff and 1.89 V at ss, so the reset switch (12/0.15 um, 0.93 V of
+  gate-source at ff) reads 317 to 327 Ohm at ff_hot_lv and 233 Ohm at ss_hot_lv_rclo against its
+  200 Ohm budget. The schematic core gives the same 323 Ohm at ff_hot_lv_rchi, so this one is not
+  the extraction. With the dip on top of the droop S2S reaches 1.49 to 1.61 V (0.69 to 0.81 V of
+  gate-source) and 17 to 34 kOhm, and (R1 + Ron of S2S) Cs is 70 to 130 ns.
 
 The locked ss_cold with the extracted core misses the edge budget as well (S3 rises in 4.1 ns),
 so the first two causes are not confined to the crossings. CI does not show them, because
