@@ -240,8 +240,10 @@ alone builds and runs the ramp bench at typical; `make bench BENCH=trim CORNER=s
 bench at one corner (SAMPLES=12 adds the mismatch samples), `make blocks` runs the block benches,
 which judge no row, at the three corners, `make layout-plot` redraws the layout picture, `make
 corners` runs the corner sweep
-outside CI ([doc/corners.md](doc/corners.md)), `make model-records` writes the model's records from
-finished model runs ([doc/model_records.md](doc/model_records.md)), and `make plots` redraws doc/plots from a finished
+outside CI and `make crossed` the block benches, stb and noise at crossed corners (both in
+[doc/corners.md](doc/corners.md)), `make split-records` runs the split switch against a single one,
+`make model-records` writes the model's records from finished model runs
+([doc/model_records.md](doc/model_records.md)), and `make plots` redraws doc/plots from a finished
 run's ramp table at typical (it needs matplotlib, which the checks do not).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
@@ -337,6 +339,6 @@ On a 2-core machine the same CPU would take about 112 minutes, close to CI's 120
 | ppgchannel/ | INL and settling measurement, trim search, noise combination, the behavioural model, the trim, noise, model, logic and flow bench commands |
 | scripts/ | netlist generators (sequencer cells, gate-stress measures), the layout picture, the CPU table, the model records, the datasheet plots |
 | signoff/ | the two configurations, the equal copy of the locked limits, the pending list |
-| sweep/ | the corner sweep's configuration and runner (`make corners`) |
+| sweep/ | the configurations of the corner sweep, the crossed corners and the split switch records, and the sweeps' runner (`make corners`, `make crossed`, `make split-records`) |
 | tests/ | pytest cases; tests/cases holds inputs written for them, tests/faults the planted faults, tests/logic the sequencer's testbench and reset test |
 | doc/ | design review table, switch table, corner sweep, design failures |
