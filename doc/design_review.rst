@@ -146,9 +146,14 @@ Second review
      - medium
      - The datasheet shows what the split buys where it acts, and the model carries the injection.
      - datasheet plot and the model's injection term
-     - partly met: the model carries the injection as a cubic in the held voltage, fitted on the
+     - met: the model carries the injection as a cubic in the held voltage, fitted on the
        extracted core with its drivers (c0 -0.17 uV, c1 -0.0136, c2 -2.1e-4 /V, c3 3.2e-4 /V2 at tt,
-       ``signoff sim signoff/ppgchannel.toml model --corner tt``); the datasheet plot is not drawn yet
+       ``signoff sim signoff/ppgchannel.toml model --corner tt``). The datasheet's split-switch plot
+       (``make split-records``, extracted core with S2S as drawn and with its gate tied to g_s2f) shows
+       the common-mode plate's step after release at -0.39 mV against -2.63 mV at tt, and the core's
+       three-level INL at 0.0008 / 0.0014 / 0.0006 % against 0.0072 / 0.0066 / 0.0079 % at tt /
+       ss_cold / ff_hot; over eight mismatch seeds at tt the INL is 0.0007 to 0.0009 % against 0.0072 %
+       and the held offset's spread 10.1 uV against 11.8 uV
    * - DR11
      - The CI budget leaves out the planted faults, both extractions, the start-up row's 20 us and a
        two-frame power deck; the real sum is about 17,300 s of CPU, 36 minutes on 8 cores.
