@@ -134,7 +134,7 @@ limit, and marks a figure that signoff missed or could not measure.
 
 The record below comes from `make crossed JOBS=2`, stopped during the fourth corner so that
 scratch copies of the drivers deck could use a core, and continued as two `make crossed JOBS=1
-CROSSED_RUNS=...` lists side by side, each run once. The sampler bench, at about 600 to 900 s the
+CROSSED_RUNS=...` lists side by side, each run once. The sampler bench, at about 600 to 1,000 s the
 longest, was left out at the corners marked not run in the CPU table.
 
 ### Figures
@@ -150,8 +150,8 @@ signoff missed is marked, and an empty cell is a run that was not made.
 | sweep_pm_dm | at least 55 | deg | 69.84 | 68.87 | 69.8 | 71.48 | 71.24 | 71.31 | 71.97 | 69.82 | 69.56 | 71.3 | 71.06 |
 | sweep_pm_cm | at least 55 | deg | 66.72 | 66.16 | 67.05 | 65.71 | 66.37 | 66.44 | 66.62 | 65.57 | 66.28 | 67.13 | 67.8 |
 | sweep_noise | at most 150 | uV | 77.33 | 82.48 | 100.5 | 92.76 | 98.05 | 74.01 | 94.27 | 76.75 | 82.14 | 94.19 | 100.7 |
-| sweep_sampler_inl | at most 0.1 | % | 0.001342 | 0.0007665 | 0.0008326 | 0.0007641 | 0.001032 | 0.001217 |  |  |  |  |  |
-| sweep_sampler_settle | at most 0.5 | mV | 0.0001 | 0.0022 | 0.0027 | 0.0097 | 0.0089 | 0.0002 |  |  |  |  |  |
+| sweep_sampler_inl | at most 0.1 | % | 0.001342 | 0.0007665 | 0.0008326 | 0.0007641 | 0.001032 | 0.001217 | 0.001086 | 0.0005791 | 0.0008604 |  | 0.00112 |
+| sweep_sampler_settle | at most 0.5 | mV | 0.0001 | 0.0022 | 0.0027 | 0.0097 | 0.0089 | 0.0002 | 0.0015 | 0.0005 | 0.001 |  | 0.0012 |
 | sweep_gain_mid | at least 75 | dB | 85.32 | 83.45 | 81.39 | 80.65 | 80.65 | 84.41 | 83 | 83.06 | 83.06 | 83.44 | 83.44 |
 | sweep_gain_low | at least 75 | dB | 84.38 | 81.52 | 76.76 | 76.24 | 76.25 | 83.53 | 80.96 | 81.17 | 81.18 | 81.53 | 81.53 |
 | sweep_gain_high | at least 75 | dB | 84.38 | 81.52 | 76.76 | 76.24 | 76.25 | 83.53 | 80.96 | 81.17 | 81.18 | 81.53 | 81.53 |
@@ -182,7 +182,7 @@ signoff missed is marked, and an empty cell is a run that was not made.
 | sweep_s1_on_low | none | Ohm | 79.95 | 110.6 | not measured | not measured | not measured | 50.06 | 96.65 | 89.61 | 92.91 | 97.99 | 99.99 |
 | sweep_s1_on_high | none | Ohm | 85.56 | 125.8 | not measured | not measured | not measured | 52.85 | 101.9 | 98.77 | 103.2 | 103.5 | 106.2 |
 | sweep_s2s_on | none | Ohm | 667.8 | 3423 | not measured | not measured | not measured | 551 | 1319 | 2530 | 2625 | 1301 | 1346 |
-| sweep_sampler_fs | none | mV | 334.2 | 305.7 | 305.7 | 334.5 | 306.1 | 334.5 |  |  |  |  |  |
+| sweep_sampler_fs | none | mV | 334.2 | 305.7 | 305.7 | 334.5 | 306.1 | 334.5 | 334.5 | 334.3 | 305.9 |  | 305.8 |
 | sweep_noise_reset | none | uV | 34.58 | 33.95 | 42.05 | 44.86 | 43.67 | 32.44 | 42.86 | 34.09 | 33.45 | 42.69 | 41.95 |
 
 Every run that failed did so because signoff missed a row or could not measure one:
@@ -309,16 +309,16 @@ CPU seconds of each run, from its status record in build/crossed/logs (one core 
 | biasgen_block | 3 | 3 | 2 | 2 | 3 | 3 | 3 | 3 | 3 | 4 | 3 | 32 |
 | trimdac_block | 26 | 26 | 21 | 25 | 30 | 29 | 28 | 30 | 29 | 27 | 27 | 299 |
 | drivers_block | 150 | 128 | 140 | 143 | 119 | 202 | 154 | 183 | 181 | 175 | 169 | 1,745 |
-| sampler_block | 871 | 711 | 626 | 596 | 778 | 898 | not run | not run | not run | not run | not run | 4,481 |
+| sampler_block | 871 | 711 | 626 | 596 | 778 | 898 | 780 | 999 | 899 | not run | 951 | 8,110 |
 | stb | 125 | 62 | 43 | 44 | 44 | 70 | 48 | 90 | 83 | 54 | 40 | 700 |
 | noise | 21 | 14 | 12 | 14 | 16 | 17 | 17 | 18 | 18 | 15 | 16 | 178 |
 
-The runs took 7,531 s of CPU in all.
+The runs took 11,160 s of CPU in all.
 
 Four scratch copies of the drivers deck, which the analysis above quotes, took another 461 s
 (92, 103, 149 and 117 s). The wall time is not a figure of the sweep, because the runs shared
 the machine with other work and ran one or two at a time.
 
-Not run: the sampler bench at ff_hot_hv_rchi, tt_cold_lv_rchi, tt_cold_lv_rclo, tt_hot_hv_rchi and tt_hot_hv_rclo, because of its 600 to 900 s of CPU each, and any
+Not run: the sampler bench at tt_hot_hv_rchi, because of its 600 to 1,000 s of CPU, and any
 whole-channel bench other than stb and noise (ramp, trim, startup, power) at the crossed corners.
 No mismatch samples ran.
