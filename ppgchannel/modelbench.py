@@ -100,14 +100,20 @@ def transfer_corners(text):
 
 # REPORT
 
-def parameter_lines(parameters, figures):
+def gain_lines(parameters, figures):
     lines = [f"cf_pf = {1e12 * parameters['cf']:.6f}",
              f"beta = {parameters['beta']:.5f}"]
     names = {"m2": "n560", "m1": "n280", "z0": "0", "p1": "p280", "p2": "p560"}
     for point, gain in zip(SWING_POINTS, parameters["gain_points"]):
         lines.append(f"ota_gain_db_{names[point]} = {20 * math.log10(gain):.3f}")
     lines += [f"ota_gain_min_db = {smallest_gain_db(parameters['gain_points']):.3f}",
-              f"out_reset_uv = {1e6 * parameters['out_reset'] + 0.0:.3f}",
+              f"gain_cm_err_mv = {figures['cm_err_mv']:.3f}"]
+    return lines
+
+
+def parameter_lines(parameters, figures):
+    lines = gain_lines(parameters, figures)[:-1]
+    lines += [f"out_reset_uv = {1e6 * parameters['out_reset'] + 0.0:.3f}",
               f"idark_na = {1e9 * parameters['idark']:.3f}",
               f"dac_unit_na = {1e9 * parameters['dac_unit']:.4f}",
               f"cs_pf = {1e12 * parameters['cs']:.5f}",
@@ -140,6 +146,7 @@ def main(argv=None):
     parser.add_argument("--noise-bodies", default="benches/noise")
     parser.add_argument("--transfer-corners", default="tt", help="comma-separated corners that run the whole-channel transfer")
     parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--gain-only", action="store_true", help="run the gain deck alone and print the OTA's gain over the swing")
     args = parser.parse_args(argv)
     try:
         folder, header, netlist, vdd, temperature = environment("VDD", "TEMP")
@@ -157,6 +164,9 @@ def main(argv=None):
         (folder / ".spiceinit").write_text(noisebench.SPICEINIT)
         log = simulate(compose(root, header, netlist, bodies / "gain.cir", folder), folder)
         parameters, gain_figures = integrator_parameters(log)
+        if args.gain_only:
+            print("\n".join(gain_lines(parameters, gain_figures)))
+            return 0
         parameters["idark"] = DARK_CURRENT
         parameters["temperature"] = temperature
 

@@ -235,30 +235,29 @@ The test command is
 
 It builds the sequencer for co-simulation (Icarus) and as kit cells (Yosys), writes the gate-stress
 measures, draws the sampler core (build/gds/sampler.gds), runs the Python tests, then runs
-`signoff run` on each configuration in signoff/. `make`
-alone builds and runs the ramp bench at typical; `make bench BENCH=trim CORNER=ss_cold` runs one
-bench at one corner (SAMPLES=12 adds the mismatch samples), `make blocks` runs the block benches,
-which judge no row, at the three corners, `make layout-plot` redraws the layout picture, `make
-corners` runs the corner sweep
-outside CI and `make crossed` the block benches, stb and noise at crossed corners (both in
-[doc/corners.md](doc/corners.md)), `make split-records` runs the split switch against a single one,
-`make model-records` writes the model's records from finished model runs
-([doc/model_records.md](doc/model_records.md)), and `make plots` redraws doc/plots from a finished
-run's ramp table at typical (it needs matplotlib, which the checks do not).
+`signoff run` on both configurations in signoff/ at once and prints each one's output whole when
+both have finished. `make` alone builds and runs the ramp bench at typical, and `make bench
+BENCH=trim CORNER=ss_cold` runs one bench at one corner (SAMPLES=12 adds the mismatch samples).
+These targets run outside CI:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make blocks` | the block benches, which judge no row, at the three corners | none |
+| `make corners` | the whole-channel benches at ss_hot and ff_cold, and the fast bench at every corner | [doc/corners.md](doc/corners.md) |
+| `make crossed` | the block benches, stb and noise at eleven crossed corners | [doc/corners.md](doc/corners.md) |
+| `make split-records` | the drawn core with the split switch and with S2S tied to S2F | [doc/datasheet.md](doc/datasheet.md) |
+| `make model-records` | the model with the parameters of finished model runs | [doc/model_records.md](doc/model_records.md) |
+| `make plots` | the datasheet's curves from a finished `make check` and `make split-records` | doc/plots |
+| `make layout-plot` | the picture of the drawn core | doc/plots |
+| `make logic`, `make flow` | the sequencer's testbench and reset test, and its OpenROAD flow | |
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice 45
 with XSPICE and its shared library, Icarus Verilog, Yosys with read_slang, KLayout's Python module,
 Magic and netgen (which signoff runs for DRC, LVS and extraction), OpenROAD and
-OpenROAD-flow-scripts under FLOW_HOME (the flow bench), and the SKY130 kit under PDK_ROOT. The Python code needs numpy, scipy, pytest and klayout (requirements.txt). `signoff run` ends with
-one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending.
-
-![Held transfer and INL at tt](doc/plots/held_transfer.png)
-![A full-scale frame at tt](doc/plots/frame.png)
-
-The two plots above were drawn from the ramp bench at 17 charge levels on the first landing's
-schematic, before the bench was cut to 9 levels, the boosters were redesigned and the sampler core
-was drawn; they have not been redrawn since.
+OpenROAD-flow-scripts under FLOW_HOME (the flow bench), and the SKY130 kit under PDK_ROOT. The
+Python code needs numpy, scipy, pytest, klayout and matplotlib (requirements.txt). `signoff run`
+ends with one verdict line; only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed stands in signoff/pending.
 
 ## CI time
 

@@ -1,0 +1,117 @@
+# OvalSense PPG channel: datasheet
+
+OvalSense is a charge-sampling receive channel for a photodiode on SKY130. It integrates the
+photocurrent of one LED pulse on a fully differential reset integrator (Cf = 4 pF per side), samples
+the result on a bottom-plate sampler (Cs = 4 pF per side) and shares it with the SAR ADC's 2 pF per
+side in hold, so 1 pC of photocharge gives about +330 mV of held differential output at 500 kS/s. A
+6-bit sign-magnitude trim DAC cancels dark current and offset. The sampler's common-mode plate is
+released by a split switch: a wide switch S2F opens first while a narrow switch S2S in series with a
+polysilicon resistor still holds the plate, and S2S then sets the sampling instant with little
+charge of its own.
+
+Ports, frame and blocks are in the [README](../README.md). The switch sizes and on-resistances are
+in [switches.md](switches.md), the corners beyond the three of CI in [corners.md](corners.md), and the
+model's records in [model_records.md](model_records.md).
+
+## Conditions
+
+Unless a row says otherwise, every figure below comes from one run of `make check` in a clean clone
+(commit COMMIT, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
+transistors, with the drawn sampler core's capacitance-only extraction and the other blocks as
+schematics with estimated wire loads. The three corners are those of the specification:
+
+| Corner | Process | vdd | Temperature | res and cap |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+Min and max are the least and greatest of the three corners, and typ is tt. The bench feeds vcm
+(0.8 V) through 100 Ohm, iref (10 uA) from an ideal bench source, the clock at 25 MHz through 50 Ohm
+with 0.5 ns edges, and loads each held output with 2 pF that is reset to vcm each frame. The
+photodiode is 4 pF with 20 nA of dark current.
+
+## Characteristics
+
+TABLE
+
+The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
+has no periodic noise analysis and its devices are silent in transient. The photodiode's own shot
+noise for 1 pC (PDSHOT uV at tt) belongs to the sensor and is not counted in it.
+
+## Typical curves
+
+### Held transfer and linearity
+
+![Held transfer and INL at the three corners](plots/transfer_corners.png)
+
+The ramp bench converts nine charge levels from 0 to 1 pC after one warm-up frame. The INL is the
+endpoint fit in % of each corner's own held full scale. Its bow is smooth and below 0.02 % at every
+corner, against the specification's 0.1 %.
+
+### One full-scale frame
+
+![Integrator output and held output over one 1 pC frame at tt](plots/frame.png)
+
+The integrator's differential output falls by about 0.5 V over the 1 us pulse and is reset from
+tick 39. The held output is valid from the hold edge (tick 39) for 400 ns.
+
+### Loop gain
+
+![Differential and common-mode loop gain of the worst switch state](plots/loop_gain.png)
+
+The stability bench measures both loops by Tian's method in every switch state of the frame with
+the photodiode's 4 pF. The plot shows the state with the least margin for each loop and corner.
+
+### Noise
+
+![Held-output noise terms at the three corners](plots/noise.png)
+
+### Trim
+
+![Trim search at tt, and offsets over twelve mismatch seeds](plots/trim.png)
+
+The search runs with the LED dark and 20 nA of dark current, one frame per bit after one warm-up
+frame, and takes the DAC's direction from two codes.
+
+### Split switch
+
+![Split switch against a single switch on the extracted core](plots/split_switch.png)
+
+The split records (`make split-records`, sweep/split.toml) run the drawn core alone with its drivers
+and S1 bootstraps, over a warm-up frame and three levels (0, half and full scale), once with S2S as
+designed and once with S2S's gate tied to g_s2f, so that the plate is released at S2F's edge with
+S2F's charge on it. On this symmetric bench the injection is common mode and mostly cancels between
+the sides. The split acts on what is left:
+
+| Figure | Switch | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Common-mode plate step after release, zero charge | split | -0.39 mV | -0.33 mV | -0.42 mV |
+| | tied | -2.63 mV | -2.12 mV | -2.97 mV |
+| Held INL of the core, three levels | split | 0.0008 % | 0.0014 % | 0.0006 % |
+| | tied | 0.0072 % | 0.0066 % | 0.0079 % |
+
+Over eight fixed mismatch seeds at tt the core's INL is 0.0007 to 0.0009 % with the split switch and
+0.0072 % with S2S tied, and the held offset at zero charge spreads by 10.1 uV and 11.8 uV (standard
+deviation). The plate's step with S2S tied is about 40 % larger at ff_hot than at ss_cold, and it
+moves by 0.08 mV between the sides at full scale, which is where the single switch's INL comes
+from.
+
+### Model against transistors
+
+![Model and transistor transfer at tt](plots/model_agreement.png)
+
+MODEL
+
+### Drawn sampler core
+
+![The drawn sampler core](plots/sampler_layout.png)
+
+The core holds Cs as sixteen 0.5 pF MIM units in a 4 x 4 common-centroid array in a ring of dummies,
+R1 of both sides interdigitated between dummy strips, and the two sides' switches mirrored. It has
+zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in
+LVS (signoff/sampler.toml).
+
+## What this datasheet does not cover
+
+LIMITS
