@@ -158,12 +158,15 @@ Second review
      - The CI budget leaves out the planted faults, both extractions, the start-up row's 20 us and a
        two-frame power deck; the real sum is about 17,300 s of CPU, 36 minutes on 8 cores.
      - medium
-     - Faults aimed at short benches (stb, the core's LVS); a trim mismatch sample runs no range frames;
-       the README records the measured CPU of every bench and corner and the wall time.
+     - Faults aimed at short benches (stb, the core's LVS, the model's gain deck, the logic bench); a
+       trim mismatch sample runs no range frames; the README records the measured CPU of every bench
+       and corner and the wall time.
      - README CPU table
-     - missed aim: 2,059 s (34.3 minutes) of wall time on 8 cores and 13,430 s of CPU in bench runs.
-       Each whole-channel frame costs about 2.3 times what it did before the boosters of R1, and the
-       twelve trim mismatch samples are 42 % of the CPU (README)
+     - missed aim: 3,131 s (52.2 minutes) of wall time on 8 cores and 25,789 s of CPU in bench runs
+       in the last recorded run, with the model, logic and flow benches and four faults. The same
+       benches took about twice the CPU of the run before on the same circuits (README). Each
+       whole-channel frame costs about 2.3 times what it did before the boosters of R1, and the
+       twelve trim mismatch samples are a third of the CPU
 
 Drawn sampler core
 ------------------
@@ -203,7 +206,7 @@ the extracted core (capacitance only), in the runs named in each row.
      - medium
      - The model bench prints its parameters, and a row of the project's own holds the integrator's DC
        gain over the swing to 75 dB at every corner; the model's circuit fault lowers that gain.
-     - model bench and the project's row ota_gain (model.ota_gain_min_db at least 75 dB at every
+     - model bench and the project's row ota_gain (gain.ota_gain_min_db, the model's gain deck, at least 75 dB at every
        corner); [[fault]] nmos_cascode_short_length in signoff/ppgchannel.toml
      - met in ``signoff sim signoff/ppgchannel.toml model`` runs: 83.0 / 82.2 / 82.2 dB at tt /
        ss_cold / ff_hot, 77.3 dB at ss_hot in the corner sweep. With the fault's 0.15 um NMOS

@@ -28,12 +28,15 @@ near-constant impedance. S2S then opens with little charge and sets the sampling
 
 ## Results
 
-Every figure below comes from one run of `make check` in a clean clone (`signoff run` on
-signoff/ppgchannel.toml, verdict SIGNOFF OPEN, and on signoff/sampler.toml, verdict SIGNOFF PASS).
-The whole-channel benches simulate the drawn sampler core's capacitance-only extraction with the
-other blocks as schematics; the source column says so (extracted core) or names the schematic where
-no drawn block takes part. Limits are the specification's, and rows that are not built yet stand in
-[signoff/pending](signoff/pending) with their reasons.
+Every figure below comes from one run of `make check` in a clean clone of commit 9bbcd99
+(`signoff run` on signoff/ppgchannel.toml and on signoff/sampler.toml, both SIGNOFF PASS). The
+whole-channel benches simulate the drawn sampler core's capacitance-only extraction with the other
+blocks as schematics; the source column says so (extracted core), names the schematic where no
+drawn block takes part, or names the model. Limits are the specification's. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the same figures as min, typ and max with the main
+curves. What is still open stands in [signoff/pending](signoff/pending) with its reason: the
+drivers' budgets at the crossed corners of [doc/corners.md](doc/corners.md), which no row of the
+specification judges.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -52,16 +55,23 @@ no drawn block takes part. Limits are the specification's, and rows that are not
 | Held noise estimate (noise) | 150 uV | 87.5 uV | 77.2 uV | 100.8 uV | extracted core | met |
 | Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.537 mW | | | extracted core | met |
 | Largest gate-source or gate-drain voltage (gate_stress, the project's own row) | 1.98 V | 1.799 V | 1.873 V | 1.961 V | extracted core | met |
-| Model against transistors (model_agree), model dynamic range (model_dr, stretch), OTA DC gain over the swing (ota_gain, the project's own row), logic bench and flow rows | | | | | | not in this run, see [Model](#model) and [Sequencer testbench and flow](#sequencer-testbench-and-flow) |
+| OTA DC gain, smallest over the swing (ota_gain, the project's own row) | 75 dB | 83.0 dB | 82.2 dB | 82.2 dB | schematic (gain bench) | met |
+| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.0595 % | | | model and extracted core | met |
+| Model dynamic range, full-scale sine (model_dr, stretch) | 62 dB at tt | 62.46 dB | | | model | met |
+| Sequencer testbench failures and reset-test unknowns (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus | met |
+| Sequencer routing violations (flow_drc) | 0 | 0 | | | OpenROAD flow, sky130hd | met |
+| Sequencer setup and hold slack, slow corner, 5 % derate (flow_setup_slow, flow_hold_slow) | 0 ns | 14.00 and 0.56 ns | | | OpenROAD flow, sky130hd | met |
+| Sequencer setup and hold slack, fast corner, 5 % derate (flow_setup_fast, flow_hold_fast) | 0 ns | 15.36 and 0.25 ns | | | OpenROAD flow, sky130hd | met |
 
 The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
 has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The photodiode's own
 shot noise for 1 pC is reported apart, as the sensor's: 132 uV at tt (noise bench). The sampler core
 alone (signoff/sampler.toml) has zero DRC errors in the kit's KLayout deck and in Magic's full rules
 and matches its schematic in LVS; its split path's time constant is 21.8 ns at ss_cold against the
-26.7 ns budget (sampler_ramp bench). The planted faults are caught: the cascode decoupling capacitor
-left out fails pm_cm at every corner (18.3 to 22.6 deg), and a dummy capacitor joined to Cs_p fails
-LVS. The corners beyond CI's three are in [doc/corners.md](doc/corners.md).
+26.7 ns budget (sampler_ramp bench). The four planted faults are caught in the same run: the
+cascode decoupling capacitor left out fails pm_cm, the integrator's NMOS cascodes at 0.15 um fail
+ota_gain, S2S and S2F's last ticks swapped in the sequencer fail logic_bench, and a dummy capacitor
+joined to Cs_p fails LVS. The corners beyond CI's three are in [doc/corners.md](doc/corners.md).
 
 ## Blocks
 
@@ -195,6 +205,11 @@ and 1 MS/s, and dr_db, and writes the parameters with their units and sources to
 in its run folder. `make model-records` runs the model with those files at five corners and writes
 [doc/model_records.md](doc/model_records.md).
 
+The project's row ota_gain holds the smallest OTA gain over the swing to the budget's 75 dB at every
+corner. Its figure comes from bench `gain`, which runs the model bench's gain deck alone
+(`python3 -m ppgchannel.modelbench --gain-only`, about 30 to 60 s a corner), so the model bench
+itself runs only at tt in `signoff run`, where its rows are judged.
+
 The figures below come from `signoff sim signoff/ppgchannel.toml model --corner C --samples 0`,
 with the extracted sampler core and the other blocks as schematics. CPU is user and system time of
 the whole `signoff sim` (GNU time) on a machine that ran six to eight single-threaded simulations
@@ -223,9 +238,8 @@ tests/faults/nmos_cascode_short_length.patch (the integrator's NMOS cascodes at 
 smallest gain to 72.24, 73.44 and 68.84 dB at tt, ss_cold and ff_hot, so ota_gain fails at each
 corner, while the channel still converts (321.17 mV of held full scale on transistors at tt) and
 agree_pct stays at 0.0596 %, because the model follows the faulty blocks. A fault reruns its row's
-bench at every corner, so in `signoff run` this one costs a whole model bench at each corner,
-about 1,200 s of CPU with the transfer at tt. The model carries no settling term, so its 1 MS/s
-figures differ from those at 500 kS/s only by the shorter dark window.
+bench at every corner, which is the gain bench for this one. The model carries no settling term, so
+its 1 MS/s figures differ from those at 500 kS/s only by the shorter dark window.
 
 ## Building and testing
 
@@ -261,8 +275,9 @@ that failed stands in signoff/pending.
 
 ## CI time
 
-`make check` must finish within 30 minutes of wall time on 8 cores, and within CI's 120 minutes on a
-2-core machine, which leaves about 13,000 s of CPU for the whole run. The first landing took
+`make check` aims at 30 minutes of wall time on 8 cores and must finish within CI's 120 minutes.
+On a 2-core machine that would leave about 13,000 s of CPU for the whole run, which the run below
+(25,789 s) does not fit. The first landing took
 45 minutes on 8 cores and about 16,000 s of CPU. Since then the block benches have moved to
 `make blocks`, the 1 MS/s stretch bench runs at tt alone (the corner sweep covers its other
 corners), and the whole-channel benches run fewer frames. Each cut was checked at tt against the
@@ -294,37 +309,44 @@ cm_err_mv from 0.83 to 0.41 mV, so the step stays.
 
 ### CPU table
 
-The whole `make check` of the results above took 2,059 s (34.3 minutes) of wall time on an 8-core
-machine, against the 30-minute aim. `signoff run signoff/ppgchannel.toml` took 1,660 s of it for
-its benches and 44 s for its fault, and `signoff run signoff/sampler.toml` 344 s for its bench and
-10 s for DRC, LVS, extraction and its fault. The bench runs took 13,430 s of CPU in all, printed by
-`python3 scripts/cpu_table.py build/signoff/*/report.json` from that run. Each figure is a run's
-time from the creation of its log to its last file, which is its CPU time because each run is one
-single-threaded simulation and the machine ran at most eight at once.
+The `make check` run of the results above took 3,131 s (52.2 minutes) of wall time on an 8-core
+machine, against the 30-minute aim and CI's 120-minute limit. `signoff run signoff/ppgchannel.toml`
+took 3,042 s for its benches and 77 s for its three faults, and `signoff run signoff/sampler.toml`,
+which runs beside it, 935 s for its bench and 28 s for DRC, LVS, extraction and its fault. The bench
+runs took 25,789 s of CPU in all, printed by `python3 scripts/cpu_table.py build/signoff/*/report.json`
+from that run. Each figure is a run's time from the creation of its log to its last file. The
+machine ran up to eleven single-threaded runs on eight cores while both configurations overlapped,
+so the first runs' figures are wall time more than CPU time.
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|
-| ramp | 597 | 659 | 705 | | 1,960 |
-| fast | 545 | | | | 545 |
-| startup | 646 | 564 | 657 | | 1,867 |
-| trim | 585 | 565 | 591 | 5,679 (12 samples) | 7,420 |
-| power | 514 | | | | 514 |
-| stb | 34 | 52 | 25 | | 110 |
-| noise | 9 | 10 | 9 | | 28 |
-| sampler_ramp (signoff/sampler.toml) | 343 | 306 | 337 | | 986 |
+| ramp | 1,400 | 1,346 | 1,514 | | 4,261 |
+| fast | 1,251 | | | | 1,251 |
+| startup | 1,431 | 1,248 | 1,340 | | 4,019 |
+| trim | 1,246 | 905 | 1,024 | 8,618 (12 samples) | 11,794 |
+| power | 642 | | | | 642 |
+| model | 697 | | | | 697 |
+| gain | 20 | 31 | 23 | | 75 |
+| stb | 88 | 118 | 70 | | 277 |
+| noise | 11 | 15 | 12 | | 38 |
+| logic | 0 | | | | 0 |
+| flow | 151 | | | | 151 |
+| sampler_ramp (signoff/sampler.toml) | 933 | 790 | 861 | | 2,585 |
+
+Every bench took about twice the CPU that the same bench took in the previous recorded run
+(13,430 s in all, ramp 597 s at tt), on the same circuits with the same printed figures. The
+stability bench alone at tt took 57 s on the idle machine against 34 s in that run, so the machine
+was slower, and the overlap of the two configurations added to the first runs. A first `make check`
+of this tree, with the crossed-corner sweep running beside it, stopped when the ramp runs and the
+start-up run at tt passed signoff's default 30 minutes, so the long benches now have `minutes = 60`.
 
 What holds the run above 30 minutes:
 
-- The drivers now make every boosted gate with a break-before-make booster cell and run their logic
-  on inset rails, to keep every device within 1.98 V (doc/switches.md). The channel has 531 MOSFETs
-  where it had 332, and a two-frame copy of the ramp deck took 204 s of CPU against 88 s before
-  with about the same number of time points (13,900 against 13,300), so every whole-channel frame
-  costs about 2.3 times what it did.
-- The twelve trim mismatch samples are 5,679 s, 42 % of the CPU.
-- The two configurations run one after the other, so the sampler core's three runs (about 340 s
-  each) use three of the eight cores for the last six minutes.
-
-On a 2-core machine the same CPU would take about 112 minutes, close to CI's 120-minute limit.
+- Every whole-channel frame costs about 2.3 times what it did before the boosters of doc/switches.md
+  (531 MOSFETs against 332).
+- The twelve trim mismatch samples are a third of the CPU.
+- The model bench's whole-channel transfer (six frames) runs at tt, and its fault runs on the gain
+  deck alone (about 25 s a corner), not on the whole model bench.
 
 ## Layout of the repository
 

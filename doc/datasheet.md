@@ -16,7 +16,7 @@ model's records in [model_records.md](model_records.md).
 ## Conditions
 
 Unless a row says otherwise, every figure below comes from one run of `make check` in a clean clone
-(commit COMMIT, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
+(commit 9bbcd99, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
 transistors, with the drawn sampler core's capacitance-only extraction and the other blocks as
 schematics with estimated wire loads. The three corners are those of the specification:
 
@@ -33,11 +33,39 @@ photodiode is 4 pF with 20 nA of dark current.
 
 ## Characteristics
 
-TABLE
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Supply voltage | | 1.62 | 1.80 | 1.98 | V | specification |
+| Held full scale | 0 to 1 pC at 500 kS/s | 298.8 | 321.4 | 346.0 | mV | ramp |
+| Held INL, endpoint fit | 9 levels, % of held full scale | | 0.0012 | 0.011 | % | ramp |
+| Held error 200 ns after the hold edge | worst level | | 0.0013 | 0.024 | mV | ramp |
+| Held INL at 1 MS/s | 0.5 us pulses up to 2 uA, tt | | 0.0011 | | % | fast |
+| Held INL of the sampler core alone | low-impedance source | | 0.0003 | 0.0007 | % | sampler_ramp |
+| Differential phase margin | worst switch state, 4 pF photodiode | 69.1 | 70.3 | 71.7 | deg | stb |
+| Common-mode phase margin | worst switch state, 4 pF photodiode | 65.5 | 66.7 | 67.3 | deg | stb |
+| OTA DC gain | smallest over 0.52 to 1.08 V per output | 82.2 | 83.0 | 83.0 | dB | gain |
+| Output common-mode error | 20 us after the supply ramp | | 0.83 | 3.63 | mV | startup |
+| Held offset before trim | LED dark, 20 nA dark current | 7.21 | 7.77 | 8.37 | mV | trim |
+| Held offset after trim | LED dark, 20 nA dark current | | 0.39 | 0.65 | mV | trim |
+| Held offset after trim, 12 mismatch seeds | tt | | | 0.71 | mV | trim |
+| Trim range at the integrator output | smaller end of the two | 72.7 | 88.6 | 104.3 | mV | trim |
+| Held noise, differential (estimate) | .noise of each phase | 77.2 | 87.5 | 100.8 | uVrms | noise |
+| Supply power | full scale at 500 kS/s, tt | | 0.537 | | mW | power |
+| Largest gate-source or gate-drain voltage | any MOSFET, over the ramp frames | | 1.799 | 1.961 | V | ramp |
+| Model against transistors | largest held difference, 5 levels, tt | | 0.0595 | | % | model |
+| Dynamic range of the model | 1,024-point full-scale sine, tt | | 62.5 | | dB | model |
+| Sequencer setup slack | 20 ns clock, slow corner, 5 % derate | | 14.0 | | ns | flow |
+| Sequencer hold slack | fast corner, 5 % derate | | 0.25 | | ns | flow |
+
+The bench named in the last column is the one in signoff/ppgchannel.toml (sampler_ramp in
+signoff/sampler.toml). The model's figures come from the behavioural model with parameters that its
+bench measured at tt; every other analog figure comes from transistors. The sequencer's testbench
+counted no failed check and its reset test no unknown output, and the routed sequencer has no
+routing violation.
 
 The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
 has no periodic noise analysis and its devices are silent in transient. The photodiode's own shot
-noise for 1 pC (PDSHOT uV at tt) belongs to the sensor and is not counted in it.
+noise for 1 pC (132 uV at tt) belongs to the sensor and is not counted in it.
 
 ## Typical curves
 
@@ -54,7 +82,8 @@ corner, against the specification's 0.1 %.
 ![Integrator output and held output over one 1 pC frame at tt](plots/frame.png)
 
 The integrator's differential output falls by about 0.5 V over the 1 us pulse and is reset from
-tick 39. The held output is valid from the hold edge (tick 39) for 400 ns.
+tick 39. The held output carries the previous frame's sample until the ADC load is reset to vcm at
+tick 36, and the new sample from the hold edge at tick 39 for 400 ns.
 
 ### Loop gain
 
@@ -101,7 +130,16 @@ from.
 
 ![Model and transistor transfer at tt](plots/model_agreement.png)
 
-MODEL
+The model (ppgchannel/model.py) takes every parameter from the model bench's own block decks at
+the same corner: the OTA's gain over the swing, Cf and the feedback factor from the integrator with
+its bias, Cs, Cp and a cubic injection term from the drawn core with its drivers, and the noise terms
+from the noise decks. It then runs what CI cannot afford on transistors: the 1 MS/s transfer, the
+dynamic range of a 1,024-point full-scale sine, and the records of
+[model_records.md](model_records.md). At tt it agrees with a six-frame whole-channel transfer within
+0.060 % of held full scale, against the specification's 0.15 %. The largest difference is at zero
+charge, where the model gives 0.20 mV more than the transistors; about half of it is the reset
+switch opening some 13 ns after its tick on transistors, which the model's 31-tick dark window
+does not carry.
 
 ### Drawn sampler core
 
@@ -114,4 +152,18 @@ LVS (signoff/sampler.toml).
 
 ## What this datasheet does not cover
 
-LIMITS
+- Only the sampler core is drawn. The integrator, bias generator, trim DAC, drivers and S1
+  bootstraps are schematics with estimated wire loads.
+- At 1.62 V the drivers miss three of their own budgets at corners that cross process, supply,
+  temperature and passives (doc/corners.md, Crossed corners): S3's boosted gate rises in up to 28 ns
+  with the drawn core's wiring on it, g_s2s dips when S2F opens, and at 85 C the reset switch reads
+  up to 327 Ohm against 200 Ohm. These stand open in signoff/pending. The whole channel was not run
+  at the crossed corners, and its rows hold at the three corners above and at ss_hot and ff_cold.
+- The 1 MS/s stretch row runs on transistors at tt in CI and at the other four corners in the
+  corner sweep. The model carries no settling term, so its 1 MS/s records differ from those at
+  500 kS/s only by the shorter dark window.
+- Mismatch runs are the twelve fixed seeds of the trim search and the eight of the split records,
+  both at tt. No skewed process corners (sf, fs) were run.
+- Power is simulated at tt alone, with the sequencer as kit cells from synthesis.
+- The noise figures are estimates from .noise, as said above, and the model's dynamic range draws
+  that estimate as white noise.
