@@ -41,3 +41,14 @@ trimmed offsets unchanged (0.3478 and 0.3477 mV at tt).
 The startup bench printed 0.028 mV at ff_cold in the corner sweep, and signoff refused the figure
 as not measured, because a figure that far below the 10 mV limit looks like a missing unit prefix.
 The bench now lists cm_err_mv in as_printed, in signoff/ppgchannel.toml and in the sweep.
+
+## Whole-channel runs past signoff's 30-minute time-out
+
+The first `make check` of the tree with the model, logic and flow benches ran both signoff
+configurations at once while the crossed-corner sweep ran two more simulations beside it, on a
+machine that was about 1.7 times slower per run than in the run before (the stability bench at tt
+took 57 s alone against 34 s). Up to thirteen single-threaded runs shared eight cores, and the three
+ramp runs and the start-up run at tt passed signoff's default 30 minutes of wall time, so their rows
+had no value and the run failed. The long benches (ramp, fast, startup, power, trim, model and the
+core's sampler_ramp) now have `minutes = 60`, and the next `make check` passed in 52 minutes with the
+longest run at 1,514 s (ramp at ff_hot).
