@@ -112,7 +112,7 @@ def gain_lines(parameters, figures):
 
 
 def parameter_lines(parameters, figures):
-    lines = gain_lines(parameters, figures)[:-1]
+    lines = gain_lines(parameters, figures)
     lines += [f"out_reset_uv = {1e6 * parameters['out_reset'] + 0.0:.3f}",
               f"idark_na = {1e9 * parameters['idark']:.3f}",
               f"dac_unit_na = {1e9 * parameters['dac_unit']:.4f}",
@@ -123,7 +123,6 @@ def parameter_lines(parameters, figures):
         lines.append(f"injection_c{index} = {coefficient:.6g}")
     for name in model.NOISE_TERMS:
         lines.append(f"noise_{name}_uvrms = {1e6 * math.sqrt(parameters['noise'][name]):.3f}")
-    lines.append(f"gain_cm_err_mv = {figures['cm_err_mv']:.3f}")
     return lines
 
 
