@@ -102,7 +102,8 @@ blocks: build
 # JOBS runs go at once, each on one core in its own folder under build/corners; a failed run is
 # recorded and the others go on, and the table step then fails.
 SWEEP_BENCHES := ramp fast stb noise startup trim model
-CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BENCHES))) fast.ss_cold fast.ff_hot
+CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BENCHES))) fast.ss_cold fast.ff_hot \
+  model.ss_cold model.ff_hot
 JOBS ?= 2
 
 corners: build layout
@@ -130,10 +131,10 @@ split-records: build layout
 	$(SIGNOFF) sim sweep/split.toml split tied --corner tt --samples 8 -j $(JOBS) --out build/split/seeds
 
 # MODEL RECORDS
-# The model at each corner with the parameters that finished model runs wrote: signoff run for the
-# three corners of signoff/ppgchannel.toml, the corner sweep (make corners) for ss_hot and ff_cold.
-MODEL_PARAMS ?= $(foreach corner,tt ss_cold ff_hot,build/signoff/ppgchannel/spec/model/$(corner)/model_params.json) \
-  $(foreach corner,ss_hot ff_cold,build/corners/model.$(corner)/spec/model/$(corner)/model_params.json)
+# The model at each corner with the parameters that finished model runs wrote: signoff run for tt,
+# where signoff/ppgchannel.toml runs the model bench, and the corner sweep (make corners) for the rest.
+MODEL_PARAMS ?= build/signoff/ppgchannel/spec/model/tt/model_params.json \
+  $(foreach corner,ss_cold ff_hot ss_hot ff_cold,build/corners/model.$(corner)/spec/model/$(corner)/model_params.json)
 
 model-records:
 	$(PYTHON) scripts/model_records.py $(MODEL_PARAMS) --out doc/model_records.md

@@ -13,8 +13,8 @@ extraction and the schematics of the other blocks.
 |---|---|---|---|---|---|
 | ss_hot | ss | 1.62 | 85 | high | ramp, fast, stb, noise, startup, trim, model |
 | ff_cold | ff | 1.98 | -20 | low | ramp, fast, stb, noise, startup, trim, model |
-| ss_cold | ss | 1.62 | -20 | high | fast |
-| ff_hot | ff | 1.98 | 85 | low | fast |
+| ss_cold | ss | 1.62 | -20 | high | fast, model |
+| ff_hot | ff | 1.98 | 85 | low | fast, model |
 
 ## Running it
 
@@ -28,8 +28,8 @@ the others go on. The last step, sweep/corners.py, gathers every run's figures i
 build/corners/table.md and fails if any run failed or left no figures. CORNER_RUNS picks a subset,
 for example `make corners CORNER_RUNS="stb.ss_hot stb.ff_cold"`.
 
-The model bench joined the sweep after the run recorded below, so the sweep is now 16 runs. The
-14 runs without it took 10,170 s of CPU and 34 minutes of wall time with JOBS=7 on an
+The model bench joined the sweep after the run recorded below, at all four corners, because
+`signoff run` runs it at tt alone, so the sweep is now 18 runs. The 14 runs without it took 10,170 s of CPU and 34 minutes of wall time with JOBS=7 on an
 8-core machine (the per-run table below).
 
 ## Figures
