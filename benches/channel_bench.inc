@@ -25,6 +25,8 @@ Rtrim0 trim0_src trim0 1k
 * Junction capacitance and dark current; the deck adds the photocurrent. Cathode on pd_p.
 Cpd pd_p pd_n 4p
 Idark pd_p pd_n {idark}
+Cpad_p pd_p 0 1p $ pad and protection
+Cpad_n pd_n 0 1p
 
 * ADC LOAD
 * 2 pF per side, reset to vcm through a transmission gate while adc_rst is high.

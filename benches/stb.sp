@@ -17,6 +17,8 @@ Xint vdd 0 vcm pd_p pd_n out_p out_n g_rst g_cm1 g_cm2 bias_tail bias_source bia
 Xboot vdd 0 s1 out_p out_n g1_p g1_n bootstrap
 Xsmp 0 vcm out_p out_n hold_p hold_n g1_p g1_n g_s2f g_s2s g_s3 g_s4 sampler
 Cpd pd_p pd_n 4p
+Cpad_p pd_p 0 1p $ pad and protection
+Cpad_n pd_n 0 1p
 Idc pd_p pd_n {idc}
 Rfeedback_p pd_p out_n 1G
 Rfeedback_n pd_n out_p 1G

@@ -42,6 +42,49 @@ class Term:
         return self.gain ** 2 * np.trapezoid(psd * weight, frequency)
 
 
+def _checked(name, frequency, *spectra):
+    frequency = np.asarray(frequency, dtype=float)
+    spectra = [np.asarray(psd, dtype=float) for psd in spectra]
+    Term(name, frequency, spectra[0]).variance()
+    for psd in spectra[1:]:
+        if psd.shape != frequency.shape:
+            raise ValueError(f"{name}: the spectra have different frequency points")
+        Term(name, frequency, psd).variance()
+    return frequency, spectra
+
+
+def frozen_spectrum(charge_gain_a, frequency, summing, output, drop):
+    """Density (V^2/Hz) of the charge that the reset release leaves on the summing nodes, over Cf.
+
+    Each island holds C_sum v(pd) + Cf (v(pd) - v(out)) at the release, so with the feedback capacitors
+    crossed the differential output later moves by (1 + a) x + y, with x the summing nodes' and y the
+    outputs' differential voltage in the reset state and a = C_sum/Cf. summing, output and drop are the
+    densities of x, y and x + y; the last gives the real part of their cross density.
+    """
+    if not (np.isfinite(charge_gain_a) and charge_gain_a > 0):
+        raise ValueError(f"the charge gain a must be positive, not {charge_gain_a}")
+    frequency, (summing, output, drop) = _checked("reset", frequency, summing, output, drop)
+    cross = (drop - summing - output) / 2
+    if np.any(np.abs(cross) > np.sqrt(summing * output) * (1 + 1e-6) + 1e-40):
+        raise ValueError("reset: the three spectra are not of two signals and their sum")
+    gain = 1 + charge_gain_a
+    frozen = gain ** 2 * summing + output + 2 * gain * cross
+    return np.clip(frozen, 0.0, None)
+
+
+def sampled_variance(frequency, sample, release, delay):
+    """Variance of s(t) - r(t - delay) for two views of one source: s as the sample sees it, r as the release
+    froze it, with their densities given. The two are taken as fully coherent and in phase, so the cross
+    term is 2 sqrt(sample release) cos(2 pi f delay): slow noise cancels, and noise well above 1/delay
+    adds as two independent terms.
+    """
+    frequency, (sample, release) = _checked("sampled", frequency, sample, release)
+    if not (np.isfinite(delay) and delay > 0):
+        raise ValueError(f"the delay must be positive, not {delay}")
+    density = sample + release - 2 * np.sqrt(sample * release) * np.cos(2 * np.pi * frequency * delay)
+    return float(np.trapezoid(np.clip(density, 0.0, None), frequency))
+
+
 def ktc(capacitance, temperature_c):
     """Variance of kT/C noise on one capacitor, in V^2."""
     if capacitance <= 0:

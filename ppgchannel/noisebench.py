@@ -19,18 +19,18 @@ ADC_LOAD = 2e-12
 FULL_SCALE_CHARGE = 1e-12
 DARK_CURRENT = 20e-9
 CM_LIMIT_MV = 5.0
-STATES = ("reset", "integrate", "hold")
+STATES = ("integrate", "reset", "hold")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 FAILURE_PATTERNS = (r"^\s*error", r"simulation\(s\) aborted", r"no such vector", r"timestep too small",
                     r"too many iterations", r"transient op")
 
 FIGURES = {
     "reset": ("cm_err_mv",),
-    "integrate": ("cm_err_mv", "charge_gain"),
+    "integrate": ("cm_err_mv", "charge_gain", "charge_gain_a"),
     "hold": ("cm_err_mv", "held_gain", "load_gain"),
 }
 SPECTRA = {
-    "reset": ("reset_noise.txt",),
+    "reset": ("reset_noise.txt", "reset_out_noise.txt", "reset_drop_noise.txt"),
     "integrate": ("integrate_noise.txt", "integrate_dac_noise.txt"),
     "hold": ("hold_noise.txt",),
 }
@@ -123,12 +123,18 @@ def simulate(deck, folder):
 # ESTIMATE
 # This is an estimate, not a noise simulation of the clocked channel. ngspice has no periodic noise
 # analysis, so each phase is solved as a linear circuit at its own operating point, and the noise
-# that the phase's closing switch freezes is carried to the held output by charge sharing. The OTA's
-# 1/f noise is integrated from 1 Hz in both the reset and the integrate term, with no credit for its
-# correlation between reset and sample, so the estimate is high at low frequency. Left out are the
-# switch drivers and their boosted gates (held by ideal sources here), charge injection, the kT/C of
-# the CMFB's own capacitors, the noise of the vcm and iref sources beyond the bench's 100 Ohm, the
-# ADC itself, and the photodiode's shot noise, which is printed apart.
+# that the phase's closing switch freezes is carried to the held output by charge sharing.
+#
+# The reset release freezes charge on the summing nodes, which lands on Cf once the loop pulls them
+# back, so the reset state's noise reaches the output through the charge gain a = C_sum/Cf. The OTA's
+# own noise is in both the frozen charge and the sample, with opposite signs, so the reset and
+# integrate spectra are combined as one source seen twice, 31 ticks apart: its slow part, 1/f above
+# all, cancels. The two spectra are taken as coherent and in phase at every frequency, which holds
+# where the OTA's input noise dominates both (below the loops' bandwidths); above 1/T the cross term
+# averages out. Left out are the switch drivers and their boosted gates (held by ideal sources
+# here), charge injection, the kT/C of the CMFB's own capacitors, the noise of the vcm and iref
+# sources beyond the bench's 100 Ohm, the ADC itself, and the photodiode's shot noise, which is
+# printed apart.
 
 def dac_spectrum(frequency, with_dac, without_dac):
     """The trim DAC's share of the integrate spectrum, from runs with its gate on and off."""
@@ -137,31 +143,46 @@ def dac_spectrum(frequency, with_dac, without_dac):
     return np.clip(np.asarray(with_dac) - np.asarray(without_dac), 0.0, None)
 
 
-def estimate(spectra, held_gain, load_gain, charge_gain, temperature_c):
-    """Variances (V^2) at the held output: the four estimate terms, their parts, and the photodiode apart.
+def same_grid(spectra, names):
+    frequency = spectra[names[0]][0]
+    for name in names[1:]:
+        if not np.array_equal(frequency, spectra[name][0]):
+            raise NoiseBenchError(f"the {names[0]} and {name} spectra have different frequency points")
+    return frequency
 
-    spectra maps reset, integrate, integrate_dac and hold to (frequency, psd). held_gain is
-    Cs/(Cs + CL + Cp), load_gain CL/(Cs + CL + Cp), charge_gain the differential volts across Cs
-    per coulomb of photocharge.
+
+def estimate(spectra, held_gain, load_gain, charge_gain, charge_gain_a, temperature_c):
+    """Variances (V^2) at the held output: the estimate's terms, their parts, and the photodiode apart.
+
+    spectra maps reset, reset_out, reset_drop, integrate, integrate_dac and hold to (frequency, psd).
+    held_gain is Cs/(Cs + CL + Cp), load_gain CL/(Cs + CL + Cp), charge_gain the differential volts
+    across Cs per coulomb of photocharge and charge_gain_a the summing nodes' capacitance over Cf.
     """
-    for name, value in (("held gain", held_gain), ("load gain", load_gain), ("charge gain", charge_gain)):
+    for name, value in (("held gain", held_gain), ("load gain", load_gain), ("charge gain", charge_gain),
+                        ("charge gain a", charge_gain_a)):
         if not (math.isfinite(value) and value > 0):
             raise NoiseBenchError(f"the {name} must be positive, not {value}")
-    frequency, ota = spectra["integrate"]
-    dac_frequency, with_dac = spectra["integrate_dac"]
-    if not np.array_equal(frequency, dac_frequency):
-        raise NoiseBenchError("the two integrate spectra have different frequency points")
+    frequency = same_grid(spectra, ("integrate", "integrate_dac", "reset", "reset_out", "reset_drop"))
+    ota, with_dac = spectra["integrate"][1], spectra["integrate_dac"][1]
+    try:
+        frozen = noise.frozen_spectrum(charge_gain_a, frequency, spectra["reset"][1], spectra["reset_out"][1],
+                                       spectra["reset_drop"][1])
+        sampled = held_gain ** 2 * noise.sampled_variance(frequency, ota, frozen, DARK_WINDOW)
+    except ValueError as error:
+        raise NoiseBenchError(str(error)) from None
 
     # The DAC's current reaches Cf only while its gate is on, so its share is weighted as the
     # difference of two samples one gate width apart, which is that window on the current.
     variances = {
-        "reset": noise.Term("reset", *spectra["reset"], gain=held_gain).variance(),
+        "reset": noise.Term("reset", frequency, frozen, gain=held_gain).variance(),
         "ota": noise.Term("integrate", frequency, ota, gain=held_gain).variance(),
         "dac": noise.Term("dac", frequency, dac_spectrum(frequency, with_dac, ota), gain=held_gain,
                           delay=DAC_GATE).variance(),
         "hold": noise.Term("hold", *spectra["hold"]).variance(),
         "adc_reset": 2 * noise.ktc(ADC_LOAD, temperature_c) * load_gain ** 2,
     }
+    variances["sampled"] = sampled
+    variances["correlation"] = sampled - variances["reset"] - variances["ota"]
     variances["integrate"] = variances["ota"] + variances["dac"]
     collected = FULL_SCALE_CHARGE + DARK_CURRENT * DARK_WINDOW
     variances["pd_shot"] = ELEMENTARY_CHARGE * collected * (charge_gain * held_gain) ** 2
@@ -169,15 +190,20 @@ def estimate(spectra, held_gain, load_gain, charge_gain, temperature_c):
 
 
 def report(variances, figures):
-    total, each = noise.combine({name: variances[name] for name in ("reset", "integrate", "hold", "adc_reset")})
-    lines = [f"noise_{name}_uvrms = {1e6 * each[name]:.3f}" for name in ("reset", "integrate", "hold", "adc_reset")]
-    lines += [f"held_est_uvrms = {1e6 * total:.3f}",
+    """The bench's printed lines. The total takes the reset and OTA terms together, as sampled."""
+    total, each = noise.combine({name: variances[name] for name in ("sampled", "dac", "hold", "adc_reset")})
+    lines = [f"noise_{name}_uvrms = {1e6 * math.sqrt(variances[name]):.3f}"
+             for name in ("reset", "integrate", "hold", "adc_reset")]
+    lines += [f"noise_sampled_uvrms = {1e6 * each['sampled']:.3f}",
+              f"noise_correlation_uv2 = {1e12 * variances['correlation']:.1f}",
+              f"held_est_uvrms = {1e6 * total:.3f}",
               f"pd_shot_uvrms = {1e6 * math.sqrt(variances['pd_shot']):.3f}",
               f"noise_ota_uvrms = {1e6 * math.sqrt(variances['ota']):.3f}",
               f"noise_dac_uvrms = {1e6 * math.sqrt(variances['dac']):.3f}",
               f"held_gain = {figures['held_gain']:.5f}",
               f"load_gain = {figures['load_gain']:.5f}",
               f"charge_gain_mv_per_pc = {1e-9 * figures['charge_gain']:.3f}",
+              f"charge_gain_a = {figures['charge_gain_a']:.4f}",
               f"cm_err_mv = {figures['cm_err_mv']:.3f}"]
     return lines
 
@@ -214,7 +240,8 @@ def main(argv=None):
 
     try:
         figures, spectra = run_phases(Path.cwd(), header, netlist, folder, args.bodies)
-        variances = estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"], temperature)
+        variances = estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"],
+                             figures["charge_gain_a"], temperature)
         lines = report(variances, figures)
     except (NoiseBenchError, BenchDeckError, ValueError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)

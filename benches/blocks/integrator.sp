@@ -15,6 +15,8 @@ Xint vdd_int 0 vcm pd_p pd_n out_p out_n g_rst g_cm1 g_cm2 bias_tail bias_source
 * PHOTODIODE
 * 1 uA over the integrate window (ticks 7 to 32) gives 1 pC.
 Cpd pd_p pd_n 4p
+Cpad_p pd_p 0 1p $ pad and protection
+Cpad_n pd_n 0 1p
 Ipd pd_p pd_n PULSE(0 1u 280n 1n 1n 999n 2u)
 
 * SAMPLER STAND-IN

@@ -18,6 +18,8 @@ Xbias vdd 0 iref ib_dac bias_tail bias_source bias_pcascode bias_ncascode bias_s
 Xint vdd 0 vcm pd_p pd_n out_p out_n 0 g_cm1 0 bias_tail bias_source bias_pcascode bias_ncascode bias_sink cmfb_ref ota_p ota_n integrator
 Xdac vdd 0 vcm pd_p pd_n ib_dac 0 0 0 0 0 0 0 trimdac
 Cpd pd_p pd_n 4p
+Cpad_p pd_p 0 1p $ pad and protection
+Cpad_n pd_n 0 1p
 
 * BENCH DC PATHS
 Ecopy_p copy_p 0 out_p 0 1

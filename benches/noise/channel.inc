@@ -36,6 +36,8 @@ Xsmp 0 vcm out_p out_n hold_p hold_n g1_p g1_n g_s2f g_s2s g_s3 g_s4 sampler
 * PHOTODIODE
 * Iin is the input source that .noise requires. It carries no DC and adds no noise.
 Cpd pd_p pd_n 4p
+Cpad_p pd_p 0 1p $ pad and protection
+Cpad_n pd_n 0 1p
 Iin pd_p pd_n dc 0 ac 1
 
 * ADC LOAD
