@@ -19,6 +19,7 @@ ADC_LOAD = 2e-12
 FULL_SCALE_CHARGE = 1e-12
 DARK_CURRENT = 20e-9
 CM_LIMIT_MV = 5.0
+CHARGE_GAIN_TOLERANCE = 0.10  # of the AC value
 STATES = ("integrate", "reset", "hold")
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 FAILURE_PATTERNS = (r"^\s*error", r"simulation\(s\) aborted", r"no such vector", r"timestep too small",
@@ -29,6 +30,7 @@ FIGURES = {
     "integrate": ("cm_err_mv", "charge_gain", "charge_gain_a"),
     "hold": ("cm_err_mv", "held_gain", "load_gain"),
 }
+STEP_FIGURES = tuple(f"{run}_{name}_mv" for run in ("step", "base") for name in ("x", "y", "end"))
 SPECTRA = {
     "reset": ("reset_noise.txt", "reset_out_noise.txt", "reset_drop_noise.txt"),
     "integrate": ("integrate_noise.txt", "integrate_dac_noise.txt"),
@@ -136,6 +138,46 @@ def simulate(deck, folder):
 # sources beyond the bench's 100 Ohm, the ADC itself, and the photodiode's shot noise, which is
 # printed apart.
 
+# CHARGE GAIN ON TRANSISTORS
+# The step deck holds the summing nodes a known step away in reset, releases the reset and then
+# takes the step off. Each island keeps C_sum v(pd) + Cf (v(pd) - v(out)), so with Cf crossed the
+# output's final value moves by (1 + a) dx + dy, with dx and dy the summing nodes' and outputs'
+# differential change at the release against the reference run. In reset dy is near -dx, so the
+# output first moves against the step and ends up with it.
+
+def step_charge_gain(figures):
+    """a = C_sum/Cf from the step deck's printed levels (mV), with the signs that the crossed Cf gives."""
+    missing = [name for name in STEP_FIGURES if name not in figures]
+    if missing:
+        raise NoiseBenchError(f"step deck: {', '.join(missing)} missing")
+    step_x = figures["step_x_mv"] - figures["base_x_mv"]
+    step_y = figures["step_y_mv"] - figures["base_y_mv"]
+    moved = figures["step_end_mv"] - figures["base_end_mv"]
+    if not abs(step_x) > 1e-3:
+        raise NoiseBenchError(f"step deck: the summing nodes moved by {step_x:.3g} mV, so there is no step to carry")
+    if step_y / step_x >= 0:
+        raise NoiseBenchError("step deck: in reset the outputs moved with the summing nodes, not against them "
+                              "as the crossed Cf holds them")
+    if moved / step_x <= 0:
+        raise NoiseBenchError("step deck: after the release the output moved against the step, not with it "
+                              "as the crossed Cf carries it")
+    charge_gain_a = (moved - step_y) / step_x - 1
+    if not charge_gain_a > 0:
+        raise NoiseBenchError(f"step deck: the charge gain a is {charge_gain_a:.4g}, not positive")
+    return charge_gain_a, step_x
+
+
+def check_charge_gains(ac, step, tolerance=CHARGE_GAIN_TOLERANCE):
+    """Fails unless the step deck's a is within tolerance of the AC value, as a share of the AC value."""
+    for name, value in (("charge_gain_a", ac), ("charge_gain_a_step", step)):
+        if value is None or not (math.isfinite(value) and value > 0):
+            raise NoiseBenchError(f"{name} must be a positive number, not {value}")
+    if abs(step - ac) > tolerance * ac:
+        raise NoiseBenchError(f"charge_gain_a_step = {step:.4f} differs from charge_gain_a = {ac:.4f} "
+                              f"by more than {100 * tolerance:g} % of it")
+    return step - ac
+
+
 def dac_spectrum(frequency, with_dac, without_dac):
     """The trim DAC's share of the integrate spectrum, from runs with its gate on and off."""
     if len(frequency) != len(with_dac) or len(with_dac) != len(without_dac):
@@ -204,6 +246,8 @@ def report(variances, figures):
               f"load_gain = {figures['load_gain']:.5f}",
               f"charge_gain_mv_per_pc = {1e-9 * figures['charge_gain']:.3f}",
               f"charge_gain_a = {figures['charge_gain_a']:.4f}",
+              f"charge_gain_a_step = {figures['charge_gain_a_step']:.4f}",
+              f"step_mv = {figures['step_mv']:.4f}",
               f"cm_err_mv = {figures['cm_err_mv']:.3f}"]
     return lines
 
@@ -228,6 +272,13 @@ def run_phases(root, header, netlist, folder, bodies):
     return figures, spectra
 
 
+def run_step(root, header, netlist, folder, bodies):
+    """Run the step deck in folder: a on transistors and the summing nodes' step (mV)."""
+    deck = compose(root, header, netlist, Path(root) / bodies / "step.cir", folder)
+    log = simulate(deck, folder)
+    return step_charge_gain(read_figures(log, STEP_FIGURES, source=f"{deck.stem}.log"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Held-output noise estimate from .noise runs of each phase")
     parser.add_argument("--bodies", default="benches/noise")
@@ -240,6 +291,8 @@ def main(argv=None):
 
     try:
         figures, spectra = run_phases(Path.cwd(), header, netlist, folder, args.bodies)
+        figures["charge_gain_a_step"], figures["step_mv"] = run_step(Path.cwd(), header, netlist, folder, args.bodies)
+        check_charge_gains(figures["charge_gain_a"], figures["charge_gain_a_step"])
         variances = estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"],
                              figures["charge_gain_a"], temperature)
         lines = report(variances, figures)

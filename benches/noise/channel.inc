@@ -4,18 +4,6 @@ Iref vdd iref 10u
 Vcm vcm_source 0 0.8
 Rcm vcm_source vcm 100
 
-* SWITCH GATES
-* Boosted gates are held at their high level by DC sources. S1 gets its logic input, and its
-* bootstrap capacitor gets a DC path below.
-Vg_rst g_rst 0 {boost*rst_on}
-Vg_cm1 g_cm1 0 {boost*cm1_on}
-Vg_cm2 g_cm2 0 {boost*cm2_on}
-Vg_s2f g_s2f 0 {boost*s2f_on}
-Vg_s2s g_s2s 0 {boost*s2s_on}
-Vg_s3 g_s3 0 {boost*hold_on}
-Vg_s4 g_s4 0 {boost*hold_on}
-Vs1 s1 0 {vdd*s1_on}
-
 * TRIM AND LED
 * Typical code: five units, sign 0.
 Vled led 0 {vdd*led_on}
@@ -57,11 +45,6 @@ XMadc_pn hold_n adc_rst_b vcm vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as
 * capacitors it bridges.
 Rfeedback_p pd_p out_n 1G noisy=0
 Rfeedback_n pd_n out_p 1G noisy=0
-
-* The DAC units return their DC current through these inductors. Through 1 GOhm alone the
-* five units would drive the outputs 58 V apart. 10 GH crosses 1 GOhm at 0.016 Hz.
-Lfeedback_p pd_p out_n 10G
-Lfeedback_n pd_n out_p 10G
 
 * Sense caps hold vcm - cmfb_ref, the charge the refresh leaves there
 Rsense_p out_p sense_p 100Meg noisy=0

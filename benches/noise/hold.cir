@@ -3,6 +3,7 @@ OvalSense noise: hold state while the ADC samples
 
 * The photodiode port has no path to the held node in hold, so .noise takes this source as input.
 Ihold hold_p hold_n dc 0 ac 0
+.include $ROOT/benches/noise/phase.inc
 .include $ROOT/benches/noise/channel.inc
 
 .control

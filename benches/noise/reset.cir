@@ -1,5 +1,6 @@
 OvalSense noise: reset state at the release of the integrator
 .param boost=2.3 rst_on=1 cm1_on=1 cm2_on=0 s1_on=1 s2f_on=1 s2s_on=1 hold_on=0 led_on=0
+.include $ROOT/benches/noise/phase.inc
 .include $ROOT/benches/noise/channel.inc
 
 * SWITCH DROP
