@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import noise
 from .measure import endpoint_inl
 from .noise import BOLTZMANN
 
@@ -15,7 +16,10 @@ DARK_TICKS = 31  # reset release to the sampling instant
 GATE_TICKS = 25  # led and the DAC gate, ticks 7 to 32
 HELD_FULL_SCALE = 1 / 3  # V, 1 pC through 2/Cf and Cs/(Cs + CL)
 FULL_SCALE_CHARGE = 1e-12
-NOISE_TERMS = ("reset", "ota_thermal", "ota_flicker", "cs_sampling", "hold", "adc_reset", "dac")
+NOISE_TERMS = ("sampled", "dac", "hold", "adc_reset")  # the root sum
+NOISE_PARTS = ("reset", "ota", "cs_sampling")  # inside sampled
+MEASURED_NOISE = ("dac", "hold", "adc_reset")
+NOISE_SPECTRA = ("frequency", "summing", "output", "drop", "integrate")
 
 
 class ModelError(ValueError):
@@ -33,7 +37,7 @@ class Parameter:
 # name: (unit, the simulation it comes from, the sign it must have: +1 positive, 0 any)
 SCHEMA = {
     "cf": ("F", "gain deck: feedback capacitance from the closed-loop charge gain at 100 kHz", 1),
-    "beta": ("1", "gain deck: feedback factor with the photodiode and input capacitance at 100 kHz", 1),
+    "charge_gain_a": ("1", "noise integrate deck: summing nodes' capacitance over Cf, current probe into the outputs at 100 kHz", 1),
     "gain_swing": ("V", "gain deck: differential output of each swing point", 0),
     "gain_points": ("V/V", "gain deck: OTA DC gain at each swing point, 1 Hz", 1),
     "out_reset": ("V", "gain deck: differential output with no photocurrent (integrator offset)", 0),
@@ -43,7 +47,8 @@ SCHEMA = {
     "cl": ("F", "bench ADC load per side", 1),
     "cp": ("F", "noise hold deck: parasitic capacitance of the held node", 1),
     "injection": ("V, 1, 1/V, 1/V^2", "sampler deck: held error against Cs/(Cs + CL + Cp), cubic in the held voltage", 0),
-    "noise": ("V^2", "noise decks and estimate, each term at the held output", 1),
+    "noise": ("V^2", "noise decks and estimate: the DAC, hold loop and ADC reset terms at the held output", 1),
+    "noise_spectra": ("Hz, V^2/Hz", "noise reset deck: summing nodes, outputs and their sum; integrate deck: across Cs", 0),
     "temperature": ("C", "corner", 0),
 }
 
@@ -54,6 +59,9 @@ def check(parameters):
         if name not in parameters:
             raise ModelError(f"parameter {name} is missing")
         value = parameters[name].value if isinstance(parameters[name], Parameter) else parameters[name]
+        if name == "noise_spectra":
+            check_spectra(value)
+            continue
         values = list(value.values()) if isinstance(value, dict) else np.atleast_1d(value).tolist()
         if not values:
             raise ModelError(f"parameter {name} is empty")
@@ -62,16 +70,31 @@ def check(parameters):
                 raise ModelError(f"parameter {name} is not a finite number: {item!r}")
             if sign > 0 and item <= 0:
                 raise ModelError(f"parameter {name} must be positive, not {item}")
-    if not parameters_value(parameters, "beta") < 1:
-        raise ModelError("the feedback factor must be below 1")
     swing, points = parameters_value(parameters, "gain_swing"), parameters_value(parameters, "gain_points")
     if len(swing) != len(points) or len(swing) < 3:
         raise ModelError("the gain table needs three or more swing points, each with one gain")
     if len(parameters_value(parameters, "injection")) != 4:
         raise ModelError("the injection polynomial needs four coefficients")
-    missing = set(NOISE_TERMS) - set(parameters_value(parameters, "noise"))
+    missing = set(MEASURED_NOISE) - set(parameters_value(parameters, "noise"))
     if missing:
         raise ModelError(f"noise terms missing: {', '.join(sorted(missing))}")
+
+
+def check_spectra(spectra):
+    if not isinstance(spectra, dict):
+        raise ModelError("parameter noise_spectra is not a table of spectra")
+    missing = set(NOISE_SPECTRA) - set(spectra)
+    if missing:
+        raise ModelError(f"noise spectra missing: {', '.join(sorted(missing))}")
+    for name in NOISE_SPECTRA:
+        values = spectra[name]
+        if isinstance(values, np.ndarray):
+            values = values.tolist()
+        if not isinstance(values, list) or len(values) != len(spectra["frequency"]) or len(values) < 2:
+            raise ModelError(f"noise spectrum {name} is not a list as long as the frequencies")
+        for item in values:
+            if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item):
+                raise ModelError(f"noise spectrum {name} holds {item!r}, not a finite number")
 
 
 def parameters_value(parameters, name):
@@ -86,12 +109,16 @@ class Model:
         check(parameters)
         self.parameters = {name: parameters_value(parameters, name) for name in SCHEMA}
         value = self.parameters
-        self.cf, self.beta = float(value["cf"]), float(value["beta"])
+        self.cf, self.charge_gain_a = float(value["cf"]), float(value["charge_gain_a"])
+        self.beta = 1 / (1 + self.charge_gain_a)  # Cf/(Cf + C_sum)
         self.idark, self.dac_unit = float(value["idark"]), float(value["dac_unit"])
         self.cs, self.cl, self.cp = float(value["cs"]), float(value["cl"]), float(value["cp"])
         self.out_reset = float(value["out_reset"])
         self.injection_coefficients = np.array(value["injection"], dtype=float)
         self.inverse_gain_coefficients = fit_inverse_gain(value["gain_swing"], value["gain_points"])
+        self.spectra = {name: np.asarray(value["noise_spectra"][name], dtype=float) for name in NOISE_SPECTRA}
+        self.temperature = float(value["temperature"])
+        self.noise_variances()
 
     # INTEGRATOR
 
@@ -156,17 +183,44 @@ class Model:
         return endpoint_inl(np.arange(levels), self.transfer(charges, rate))
 
     # NOISE
+    # The reset release leaves (1 + a) x + y on the summing nodes' islands, x and y being the summing
+    # nodes' and outputs' voltages in reset, and it reaches the output once the loop pulls the nodes
+    # back. The OTA's noise is in that and in the sample T later, with opposite signs.
 
-    def noise_terms(self):
-        """rms of each term at the held output (V)."""
-        return {name: math.sqrt(self.parameters["noise"][name]) for name in NOISE_TERMS}
+    def frozen_density(self):
+        """Density of (1 + a) x + y at the integrator output (V^2/Hz)."""
+        spectrum = self.spectra
+        return noise.frozen_spectrum(self.charge_gain_a, spectrum["frequency"], spectrum["summing"],
+                                     spectrum["output"], spectrum["drop"])
 
-    def noise_total(self):
-        return math.sqrt(sum(self.parameters["noise"][name] for name in NOISE_TERMS))
+    def noise_variances(self, rate=500e3):
+        """Every term and part at the held output (V^2); the correlation is sampled less reset and ota."""
+        share = self.held_share() ** 2
+        frequency, integrate = self.spectra["frequency"], self.spectra["integrate"]
+        try:
+            frozen = self.frozen_density()
+            reset = share * noise.Term("reset", frequency, frozen).variance()
+            ota = share * noise.Term("integrate", frequency, integrate).variance()
+            sampled = share * noise.sampled_variance(frequency, integrate, frozen, DARK_TICKS * tick_of(rate))
+        except ValueError as error:
+            raise ModelError(str(error)) from None
+        variances = {name: float(self.parameters["noise"][name]) for name in MEASURED_NOISE}
+        variances.update(reset=reset, ota=ota, sampled=sampled, correlation=sampled - reset - ota,
+                         cs_sampling=sampling_noise(self.cs, self.held_share(), self.temperature))
+        return variances
+
+    def noise_terms(self, rate=500e3):
+        """rms of each term of the total and of each part of sampled, at the held output (V)."""
+        variances = self.noise_variances(rate)
+        return {name: math.sqrt(variances[name]) for name in NOISE_TERMS + NOISE_PARTS}
+
+    def noise_total(self, rate=500e3):
+        variances = self.noise_variances(rate)
+        return math.sqrt(sum(variances[name] for name in NOISE_TERMS))
 
     def dynamic_range(self, seed, points=1024, cycles=67, rate=500e3):
         """dr_db of a full-scale sine of photocharge, 0 to 1 pC, with the noise total drawn from seed."""
-        return dynamic_range(self.transfer, self.noise_total(), seed, points, cycles, rate)
+        return dynamic_range(self.transfer, self.noise_total(rate), seed, points, cycles, rate)
 
 
 # EQUATION HELPERS
@@ -224,18 +278,6 @@ def sampling_noise(cs, share, temperature_c):
     return 2 * BOLTZMANN * (temperature_c + 273.15) / cs * share ** 2
 
 
-def split_flicker(frequency, psd, corner=100e3):
-    """Share of a spectrum above its white level below the corner: the 1/f part, V^2 at its node.
-    The white level is the median density from the corner to ten times it."""
-    frequency, psd = np.asarray(frequency, dtype=float), np.asarray(psd, dtype=float)
-    band = (frequency >= corner) & (frequency <= 10 * corner)
-    if not band.any():
-        raise ModelError("the spectrum has no point between the flicker corner and ten times it")
-    white = float(np.median(psd[band]))
-    low = frequency <= corner
-    return float(np.trapezoid(np.clip(psd[low] - white, 0, None), frequency[low]))
-
-
 def dynamic_range(transfer, noise_rms, seed, points=1024, cycles=67, rate=500e3):
     """20 log10 of the sine's rms over the rms of everything else, after a fit at the known frequency."""
     if math.gcd(points, cycles) != 1:
@@ -261,6 +303,8 @@ def save(parameters, path, run):
         value = parameters_value(parameters, name)
         if isinstance(value, np.ndarray):
             value = value.tolist()
+        if isinstance(value, dict):
+            value = {key: item.tolist() if isinstance(item, np.ndarray) else item for key, item in value.items()}
         record["parameters"][name] = {"value": value, "unit": unit, "source": source}
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
 

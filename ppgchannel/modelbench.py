@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, noisebench, ramp
+from . import model, noise, noisebench, ramp
 from .benchdeck import BenchDeckError, compose, environment
 from .noisebench import NoiseBenchError, read_figures, simulate
 from .waveform import WaveformError, read_table
@@ -34,7 +34,8 @@ class ModelBenchError(RuntimeError):
 # BLOCK SIMULATIONS
 
 def integrator_parameters(log):
-    """Gain table, feedback factor, Cf, offset and DAC unit from the gain deck's log."""
+    """Gain table, Cf, offset and DAC unit from the gain deck's log. Its own feedback factor, read with
+    the loop closed, serves only its Cf and stays among the figures."""
     names = ["cm_err_mv", "dac_unit_na"]
     for point in SWING_POINTS:
         names += [f"ota_gain_db_{point}", f"beta_{point}", f"cf_pf_{point}", f"swing_{point}"]
@@ -46,7 +47,6 @@ def integrator_parameters(log):
     return {
         "gain_swing": swing,
         "gain_points": gains,
-        "beta": figures["beta_z0"],
         "cf": 1e-12 * figures["cf_pf_z0"],
         "out_reset": figures["swing_z0"],
         "dac_unit": 1e-9 * figures["dac_unit_na"],
@@ -60,15 +60,14 @@ def injection_parameters(table, vdd, share):
 
 
 def noise_parameters(variances, spectra, held_gain, cs, temperature):
-    """The budget's terms (V^2 at the held output) from the noise estimate's variances."""
+    """The measured noise terms (V^2 at the held output) and the spectra that the model weights itself."""
     sampling = model.sampling_noise(cs, held_gain, temperature)
-    ota = variances["ota"] - sampling
-    if ota <= 0:
+    if variances["ota"] <= sampling:
         raise model.ModelError(f"the integrate term ({variances['ota']:.3g} V^2) is below the Cs sampling noise alone")
-    flicker = min(model.split_flicker(*spectra["integrate"]) * held_gain ** 2, ota)
-    return {"reset": variances["reset"], "ota_thermal": ota - flicker, "ota_flicker": flicker,
-            "cs_sampling": sampling, "hold": variances["hold"], "adc_reset": variances["adc_reset"],
-            "dac": variances["dac"]}
+    frequency = noisebench.same_grid(spectra, ("integrate", "reset", "reset_out", "reset_drop"))
+    measured = {name: variances[name] for name in model.MEASURED_NOISE}
+    return measured, {"frequency": frequency, "summing": spectra["reset"][1], "output": spectra["reset_out"][1],
+                      "drop": spectra["reset_drop"][1], "integrate": spectra["integrate"][1]}
 
 
 def agreement(model_held, transistor_held):
@@ -102,7 +101,7 @@ def transfer_corners(text):
 
 def gain_lines(parameters, figures):
     lines = [f"cf_pf = {1e12 * parameters['cf']:.6f}",
-             f"beta = {parameters['beta']:.5f}"]
+             f"loop_beta = {figures['beta_z0']:.5f}"]
     names = {"m2": "n560", "m1": "n280", "z0": "0", "p1": "p280", "p2": "p560"}
     for point, gain in zip(SWING_POINTS, parameters["gain_points"]):
         lines.append(f"ota_gain_db_{names[point]} = {20 * math.log10(gain):.3f}")
@@ -121,8 +120,15 @@ def parameter_lines(parameters, figures):
               f"cp_pf = {1e12 * parameters['cp']:.5f}"]
     for index, coefficient in enumerate(parameters["injection"]):
         lines.append(f"injection_c{index} = {coefficient:.6g}")
-    for name in model.NOISE_TERMS:
-        lines.append(f"noise_{name}_uvrms = {1e6 * math.sqrt(parameters['noise'][name]):.3f}")
+    return lines
+
+
+def noise_lines(channel):
+    variances = channel.noise_variances()
+    lines = [f"charge_gain_a = {channel.charge_gain_a:.4f}",
+             f"beta = {channel.beta:.5f}"]
+    lines += [f"noise_{name}_uvrms = {1e6 * math.sqrt(variances[name]):.3f}" for name in model.NOISE_TERMS + model.NOISE_PARTS]
+    lines.append(f"noise_correlation_uv2 = {1e12 * variances['correlation']:.1f}")
     return lines
 
 
@@ -173,8 +179,11 @@ def main(argv=None):
         figures, spectra = noisebench.run_phases(root, header, netlist, folder, args.noise_bodies)
         parameters["cl"] = ADC_LOAD
         parameters["cs"], parameters["cp"] = model.capacitances(figures["held_gain"], figures["load_gain"], ADC_LOAD)
-        variances = noisebench.estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"], temperature)
-        parameters["noise"] = noise_parameters(variances, spectra, figures["held_gain"], parameters["cs"], temperature)
+        variances = noisebench.estimate(spectra, figures["held_gain"], figures["load_gain"], figures["charge_gain"],
+                                        figures["charge_gain_a"], temperature)
+        parameters["charge_gain_a"] = figures["charge_gain_a"]
+        parameters["noise"], parameters["noise_spectra"] = noise_parameters(variances, spectra, figures["held_gain"],
+                                                                            parameters["cs"], temperature)
 
         # Sampler core
         (folder / "sampler.tsv").unlink(missing_ok=True)
@@ -184,7 +193,9 @@ def main(argv=None):
 
         channel = model.Model(parameters)
         model.save(parameters, folder / PARAMETER_FILE, f"model bench at {corner} in {os.path.relpath(folder, root)}")
-        lines = parameter_lines(parameters, gain_figures)
+        lines = parameter_lines(parameters, gain_figures) + noise_lines(channel)
+        estimate, _ = noise.combine({name: variances[name] for name in model.NOISE_TERMS})
+        lines.append(f"held_est_uvrms = {1e6 * estimate:.3f}")
         lines += [f"sampler_held{index}_mv = {1e3 * value:.4f}" for index, value in enumerate(sampler_held)]
         lines += record_lines(channel, args.seed)
 

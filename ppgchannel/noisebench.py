@@ -122,22 +122,6 @@ def simulate(deck, folder):
     return log
 
 
-# ESTIMATE
-# This is an estimate, not a noise simulation of the clocked channel. ngspice has no periodic noise
-# analysis, so each phase is solved as a linear circuit at its own operating point, and the noise
-# that the phase's closing switch freezes is carried to the held output by charge sharing.
-#
-# The reset release freezes charge on the summing nodes, which lands on Cf once the loop pulls them
-# back, so the reset state's noise reaches the output through the charge gain a = C_sum/Cf. The OTA's
-# own noise is in both the frozen charge and the sample, with opposite signs, so the reset and
-# integrate spectra are combined as one source seen twice, 31 ticks apart: its slow part, 1/f above
-# all, cancels. The two spectra are taken as coherent and in phase at every frequency, which holds
-# where the OTA's input noise dominates both (below the loops' bandwidths); above 1/T the cross term
-# averages out. Left out are the switch drivers and their boosted gates (held by ideal sources
-# here), charge injection, the kT/C of the CMFB's own capacitors, the noise of the vcm and iref
-# sources beyond the bench's 100 Ohm, the ADC itself, and the photodiode's shot noise, which is
-# printed apart.
-
 # CHARGE GAIN ON TRANSISTORS
 # The step deck holds the summing nodes a known step away in reset, releases the reset and then
 # takes the step off. Each island keeps C_sum v(pd) + Cf (v(pd) - v(out)), so with Cf crossed the
@@ -177,6 +161,22 @@ def check_charge_gains(ac, step, tolerance=CHARGE_GAIN_TOLERANCE):
                               f"by more than {100 * tolerance:g} % of it")
     return step - ac
 
+
+# ESTIMATE
+# This is an estimate, not a noise simulation of the clocked channel. ngspice has no periodic noise
+# analysis, so each phase is solved as a linear circuit at its own operating point, and the noise
+# that the phase's closing switch freezes is carried to the held output by charge sharing.
+#
+# The reset release freezes charge on the summing nodes, which lands on Cf once the loop pulls them
+# back, so the reset state's noise reaches the output through the charge gain a = C_sum/Cf. The OTA's
+# own noise is in both the frozen charge and the sample, with opposite signs, so the reset and
+# integrate spectra are combined as one source seen twice, 31 ticks apart: its slow part, 1/f above
+# all, cancels. The two spectra are taken as coherent and in phase at every frequency, which holds
+# where the OTA's input noise dominates both (below the loops' bandwidths); above 1/T the cross term
+# averages out. Left out are the switch drivers and their boosted gates (held by ideal sources
+# here), charge injection, the kT/C of the CMFB's own capacitors, the noise of the vcm and iref
+# sources beyond the bench's 100 Ohm, the ADC itself, and the photodiode's shot noise, which is
+# printed apart.
 
 def dac_spectrum(frequency, with_dac, without_dac):
     """The trim DAC's share of the integrate spectrum, from runs with its gate on and off."""

@@ -56,24 +56,29 @@ def document(results):
             held = " | ".join(f"{1e3 * value:.3f}" for value in result[label]["held"])
             lines.append(f"| {result['corner']} | {label} | {held} | {result[label]['inl']:.5f} |")
 
+    names = model.NOISE_PARTS + model.NOISE_TERMS
     lines += ["", "## Noise and dynamic range", "",
-              "rms at the held output in uV. dr_db is 20 log10 of the rms of a 1,024-point full-scale sine",
-              "of photocharge (0 to 1 pC, 67 cycles at 500 kS/s) over the rms of everything else, with the",
-              f"total noise drawn as white Gaussian noise from numpy's default_rng({SEED}).", "",
-              "| Corner | " + " | ".join(model.NOISE_TERMS) + " | total | dr_db |",
-              "|---|" + "---|" * (len(model.NOISE_TERMS) + 2)]
+              "rms at the held output in uV at 500 kS/s. The total is the root sum of sampled, dac, hold and",
+              "adc_reset. sampled holds the reset release's frozen charge, carried by a, and the integrate",
+              "state's noise at the sampling instant, 31 ticks later, as one source; reset, ota and",
+              "cs_sampling are its parts taken alone. dr_db is 20 log10 of the rms of a 1,024-point full-scale",
+              "sine of photocharge (0 to 1 pC, 67 cycles at 500 kS/s) over the rms of everything else, with",
+              f"the total noise drawn as white Gaussian noise from numpy's default_rng({SEED}).", "",
+              "| Corner | " + " | ".join(names) + " | total | a | dr_db |",
+              "|---|" + "---|" * (len(names) + 3)]
     for result in results:
         terms = result["channel"].noise_terms()
-        cells = " | ".join(f"{1e6 * terms[name]:.1f}" for name in model.NOISE_TERMS)
-        lines.append(f"| {result['corner']} | {cells} | {1e6 * result['channel'].noise_total():.1f} | {result['dr_db']:.2f} |")
+        cells = " | ".join(f"{1e6 * terms[name]:.1f}" for name in names)
+        lines.append(f"| {result['corner']} | {cells} | {1e6 * result['channel'].noise_total():.1f} | "
+                     f"{result['channel'].charge_gain_a:.3f} | {result['dr_db']:.2f} |")
 
     lines += ["", "## Parameters", "",
-              "| Corner | Cf (pF) | beta | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) |",
+              "| Corner | Cf (pF) | beta = 1/(1 + a) | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         value, channel = result["value"], result["channel"]
         c0, c1, c2, c3 = value["injection"]
-        lines.append(f"| {result['corner']} | {1e12 * value['cf']:.4f} | {value['beta']:.4f} | "
+        lines.append(f"| {result['corner']} | {1e12 * value['cf']:.4f} | {channel.beta:.4f} | "
                      f"{20 * np.log10(min(value['gain_points'])):.2f} | {1e12 * value['cs']:.4f} | "
                      f"{1e12 * value['cp']:.4f} | {channel.held_share():.5f} | {1e6 * c0:.2f} | {c1:.5f} | "
                      f"{c2:.2e} | {c3:.2e} | {1e9 * value['dac_unit']:.3f} |")

@@ -20,7 +20,7 @@ from ppgchannel.waveform import column, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-NOISE_TERMS = ("reset", "integrate", "hold", "adc_reset")
+NOISE_TERMS = ("reset", "integrate", "sampled", "hold", "adc_reset")
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 DPI = 80
 
@@ -158,7 +158,7 @@ def noise(spec, out, label):
         values.append(need(figures, "held_est_uvrms", folder))
         axis.bar(positions + (index - 1) * width, values, width, label=corner)
     axis.axhline(150, color="red", linestyle="--", linewidth=0.8)
-    axis.set_xticks(positions, [*NOISE_TERMS, "root sum"], fontsize=8)
+    axis.set_xticks(positions, [*NOISE_TERMS, "estimate"], fontsize=8)
     axis.set_ylabel("held noise (uVrms, differential)")
     axis.set_title(f"Held-output noise estimate from .noise, {label}", fontsize=9)
     axis.legend(fontsize=8)

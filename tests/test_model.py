@@ -12,13 +12,21 @@ TICK = 40e-9
 DARK = 20e-9 * 31 * TICK  # 24.8 fC
 
 
+def spectra(summing=0.0, output=0.0, drop=0.0, integrate=0.0, frequency=(0.0, 1e9)):
+    """Flat densities (V^2/Hz) over the frequency points."""
+    frequency = list(frequency)
+    return {"frequency": frequency, "summing": [summing] * len(frequency), "output": [output] * len(frequency),
+            "drop": [drop] * len(frequency), "integrate": [integrate] * len(frequency)}
+
+
 def parameters(**changes):
-    """Cf = Cs = 4 pF, CL = 2 pF, Cp = 0.2 pF, an OTA gain of 1e12, no injection."""
+    """Cf = Cs = 4 pF, CL = 2 pF, Cp = 0.2 pF, a = 3 (beta 0.25), an OTA gain of 1e12, no injection,
+    silent reset and integrate states."""
     values = {
-        "cf": 4e-12, "beta": 0.25, "gain_swing": [-0.56, 0.0, 0.56], "gain_points": [1e12, 1e12, 1e12],
+        "cf": 4e-12, "charge_gain_a": 3.0, "gain_swing": [-0.56, 0.0, 0.56], "gain_points": [1e12, 1e12, 1e12],
         "out_reset": 0.0, "idark": 20e-9, "dac_unit": 11.6e-9, "cs": 4e-12, "cl": 2e-12, "cp": 0.2e-12,
         "injection": [0.0, 0.0, 0.0, 0.0], "temperature": 27.0,
-        "noise": {name: 1e-9 for name in model.NOISE_TERMS},
+        "noise": {name: 1e-9 for name in model.MEASURED_NOISE}, "noise_spectra": spectra(),
     }
     values.update(changes)
     return values
@@ -55,6 +63,10 @@ def test_a_feedback_capacitor_twice_or_half_as_large_moves_the_step_by_two(cf):
     step = np.diff(Model(parameters(cf=cf)).transfer([0.0, 1e-12]))[0]
     assert step == pytest.approx(0.5 * SHARE * 4e-12 / cf, rel=1e-9)
     assert abs(step - 0.5 * SHARE) > 0.1
+
+
+def test_feedback_factor_is_one_over_one_plus_a():
+    assert Model(parameters(charge_gain_a=2.874)).beta == pytest.approx(1 / 3.874)
 
 
 def test_finite_gain_takes_one_over_a_beta():
@@ -115,7 +127,7 @@ def test_a_diverging_equation_fails():
 
 # PARAMETERS
 
-@pytest.mark.parametrize("name", ["cf", "beta", "cs", "injection", "noise", "gain_points"])
+@pytest.mark.parametrize("name", ["cf", "charge_gain_a", "cs", "injection", "noise", "noise_spectra", "gain_points"])
 def test_missing_parameter_fails(name):
     values = parameters()
     del values[name]
@@ -123,17 +135,17 @@ def test_missing_parameter_fails(name):
         Model(values)
 
 
-@pytest.mark.parametrize("changes", [{"cf": -4e-12}, {"cs": 0.0}, {"cp": float("nan")}, {"beta": 1.2},
-                                     {"gain_points": [1e4, -1e4, 1e4]}, {"idark": float("inf")},
+@pytest.mark.parametrize("changes", [{"cf": -4e-12}, {"cs": 0.0}, {"cp": float("nan")}, {"charge_gain_a": 0.0},
+                                     {"charge_gain_a": -0.5}, {"gain_points": [1e4, -1e4, 1e4]}, {"idark": float("inf")},
                                      {"injection": [0.0, 0.0, 0.0]}, {"gain_swing": [0.0, 0.5]},
-                                     {"noise": {"reset": 1e-9}}, {"cl": "2p"}])
+                                     {"noise": {"hold": 1e-9}}, {"cl": "2p"}])
 def test_wrong_parameters_fail(changes):
     with pytest.raises(ModelError):
         Model(parameters(**changes))
 
 
 def test_negative_noise_variance_fails():
-    noise = {name: 1e-9 for name in model.NOISE_TERMS}
+    noise = {name: 1e-9 for name in model.MEASURED_NOISE}
     noise["hold"] = -1e-9
     with pytest.raises(ModelError, match="positive"):
         Model(parameters(noise=noise))
@@ -190,32 +202,72 @@ def test_sampling_noise_is_two_kt_over_cs_carried_by_the_share():
     assert math.sqrt(expected) == pytest.approx(29.1e-6, rel=0.01)
 
 
-def test_flicker_share_of_a_known_spectrum():
-    frequency = np.logspace(0, 9, 901)
-    white, k = 1e-15, 1e-12
-    psd = white + k / frequency
-    # The white level read from 100 kHz to 1 MHz holds a little of the 1/f part.
-    found = model.split_flicker(frequency, psd)
-    assert found == pytest.approx(k * math.log(1e5), rel=0.03)
-
-
-def test_flicker_split_needs_its_band():
-    with pytest.raises(ModelError):
-        model.split_flicker([1.0, 10.0, 100.0], [1e-12, 1e-13, 1e-14])
-
-
 # NOISE AND DYNAMIC RANGE
 
-def test_noise_total_is_the_root_sum():
-    noise = dict(zip(model.NOISE_TERMS, [1e-9, 4e-9, 0.0, 4e-9, 1e-9, 2e-9, 4e-9]))
-    noise["ota_flicker"] = 1e-30
-    channel = Model(parameters(noise=noise))
-    assert channel.noise_total() == pytest.approx(math.sqrt(16e-9))
-    assert channel.noise_terms()["ota_thermal"] == pytest.approx(math.sqrt(4e-9))
+WHITE = np.linspace(0.0, 1e9, 100001).tolist()
+
+
+def test_reset_term_is_carried_by_a():
+    # Output exactly minus the summing node in reset: (1 + a) x + y = a x.
+    channel = Model(parameters(noise_spectra=spectra(summing=1e-18, output=1e-18, frequency=WHITE)))
+    expected = SHARE ** 2 * 3.0 ** 2 * 1e-18 * 1e9
+    assert channel.noise_variances()["reset"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_ota_noise_through_the_correlated_weighting():
+    # The OTA's noise S as (1 + a) S at the sample and a S at the release, 31 ticks apart: the integral
+    # of |(1 + a) - a exp(-j 2 pi f T)|^2 S, which for white S to F has a closed form.
+    a, density, top = 3.0, 1e-18, 1e9
+    found = Model(parameters(noise_spectra=spectra(summing=density, output=density,
+                                                   integrate=(1 + a) ** 2 * density, frequency=WHITE)))
+    for rate, delay in ((500e3, 31 * 40e-9), (1e6, 31 * 20e-9)):
+        expected = density * (((1 + a) ** 2 + a ** 2) * top
+                               - 2 * a * (1 + a) * np.sin(2 * np.pi * top * delay) / (2 * np.pi * delay))
+        variances = found.noise_variances(rate)
+        assert variances["sampled"] == pytest.approx(SHARE ** 2 * expected, rel=1e-6)
+        assert variances["correlation"] == pytest.approx(variances["sampled"] - variances["reset"] - variances["ota"])
+
+
+def test_slow_noise_keeps_one_part_in_both_views():
+    # 1/f density at the summing node with gains (1 + a) and a: well below 1/T only the difference, one
+    # part of the density, stays.
+    frequency = np.logspace(0, 4, 20001)
+    density = (1e-12 / frequency).tolist()
+    table = {"frequency": frequency.tolist(), "summing": density, "output": density, "drop": [0.0] * len(density),
+             "integrate": (16 * 1e-12 / frequency).tolist()}
+    variances = Model(parameters(noise_spectra=table)).noise_variances()
+    assert variances["sampled"] == pytest.approx(SHARE ** 2 * 1e-12 * math.log(1e4), rel=1e-3)
+    assert variances["sampled"] < (variances["reset"] + variances["ota"]) / 20
+
+
+def test_noise_total_is_the_root_sum_of_sampled_and_the_measured_terms():
+    noise = {"dac": 1e-9, "hold": 4e-9, "adc_reset": 2e-9}
+    channel = Model(parameters(noise=noise, noise_spectra=spectra(summing=1e-18, output=1e-18, integrate=16e-18,
+                                                                  frequency=WHITE)))
+    sampled = channel.noise_variances()["sampled"]
+    assert channel.noise_total() == pytest.approx(math.sqrt(sampled + 7e-9))
+    assert channel.noise_terms()["hold"] == pytest.approx(math.sqrt(4e-9))
+    assert channel.noise_terms()["cs_sampling"] == pytest.approx(math.sqrt(model.sampling_noise(4e-12, SHARE, 27.0)))
+
+
+@pytest.mark.parametrize("change", [
+    lambda table: table.pop("drop"),
+    lambda table: table["integrate"].pop(),
+    lambda table: table["summing"].__setitem__(0, "1e-18"),
+    lambda table: table["output"].__setitem__(1, float("nan")),
+    lambda table: table["summing"].__setitem__(1, -1e-18),
+    lambda table: table["frequency"].reverse(),
+    lambda table: table["drop"].__setitem__(0, 9e-18),
+])
+def test_garbled_noise_spectra_fail(change):
+    table = spectra(summing=1e-18, output=1e-18, integrate=1e-18)
+    change(table)
+    with pytest.raises(ModelError):
+        Model(parameters(noise_spectra=table))
 
 
 def test_dynamic_range_of_a_noisy_sine():
-    noise = {name: (50e-6) ** 2 / len(model.NOISE_TERMS) for name in model.NOISE_TERMS}
+    noise = {name: (50e-6) ** 2 / 3 for name in model.MEASURED_NOISE}
     channel = Model(parameters(noise=noise))
     signal = 0.25 * SHARE / math.sqrt(2)  # 0.5 pC amplitude
     expected = 20 * math.log10(signal / 50e-6)
@@ -224,8 +276,10 @@ def test_dynamic_range_of_a_noisy_sine():
 
 
 def test_twice_the_noise_takes_six_decibels():
-    quiet = Model(parameters(noise={name: 1e-9 for name in model.NOISE_TERMS}))
-    loud = Model(parameters(noise={name: 4e-9 for name in model.NOISE_TERMS}))
+    quiet = Model(parameters(noise={name: 1e-9 for name in model.MEASURED_NOISE},
+                             noise_spectra=spectra(summing=1e-18, output=1e-18, integrate=1e-18)))
+    loud = Model(parameters(noise={name: 4e-9 for name in model.MEASURED_NOISE},
+                            noise_spectra=spectra(summing=4e-18, output=4e-18, integrate=4e-18)))
     assert quiet.dynamic_range(seed=3) - loud.dynamic_range(seed=3) == pytest.approx(6.02, abs=0.01)
 
 

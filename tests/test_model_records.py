@@ -28,3 +28,13 @@ def test_the_corner_comes_from_the_run_folder():
 @pytest.mark.parametrize("name", ["model_params_garbled.json", "no_such_params.json"])
 def test_a_bad_parameter_file_fails(tmp_path, name):
     assert model_records.main([str(CASES / name), "--out", str(tmp_path / "records.md")]) == 1
+
+
+def test_noise_row_of_a_known_parameter_set(tmp_path):
+    out = tmp_path / "records.md"
+    assert model_records.main([str(PARAMS), "--out", str(out)]) == 0
+    # Flat 1e-18 V^2/Hz to 1 GHz at the summing node and output, a = 3: reset a^2, ota 16 units, through 4/6.2
+    row = next(line for line in out.read_text().splitlines() if line.startswith("| tt | 61.2 |"))
+    assert row.startswith("| tt | 61.2 | 81.6 | 29.4 |")
+    assert "| 3.000 |" in row
+    assert "| tt | 4.0000 | 0.2500 |" in out.read_text()

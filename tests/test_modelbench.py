@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from ppgchannel import model, modelbench
+from ppgchannel import model, modelbench, noisebench
 from ppgchannel.modelbench import ModelBenchError, agreement, integrator_parameters, smallest_gain_db
 from ppgchannel.noisebench import NoiseBenchError
 
@@ -14,7 +14,8 @@ LOG = (CASES / "model_gain.log").read_text()
 def test_gain_deck_figures_become_parameters():
     parameters, figures = integrator_parameters(LOG)
     assert parameters["cf"] == pytest.approx(4.005149e-12)
-    assert parameters["beta"] == pytest.approx(0.1777872)
+    assert "beta" not in parameters
+    assert figures["beta_z0"] == pytest.approx(0.1777872)
     assert parameters["dac_unit"] == pytest.approx(11.48082e-9)
     assert parameters["gain_points"][2] == pytest.approx(10 ** (84.45401 / 20))
     assert parameters["gain_swing"][0] == pytest.approx(-0.56, abs=1e-4)
@@ -77,23 +78,60 @@ def test_levels_that_do_not_pair_fail(model_held, transistor_held):
 
 # NOISE TERMS
 
-def _spectrum():
-    frequency = np.logspace(0, 9, 181)
-    return frequency, 1e-15 + 1e-12 / frequency
+FREQUENCY = np.linspace(0.0, 2e9, 200001)
 
 
-def test_noise_terms_keep_the_estimate_total():
-    variances = {"reset": 1.4e-9, "ota": 3.4e-9, "dac": 2.5e-10, "hold": 2.2e-9, "adc_reset": 4.3e-10}
-    terms = modelbench.noise_parameters(variances, {"integrate": _spectrum()}, 0.652, 4e-12, 27.0)
-    assert sum(terms.values()) == pytest.approx(sum(variances.values()))
-    assert terms["cs_sampling"] == pytest.approx(model.sampling_noise(4e-12, 0.652, 27.0))
-    assert terms["ota_flicker"] == pytest.approx(model.split_flicker(*_spectrum()) * 0.652 ** 2)
+def _spectra():
+    """Flat reset and integrate spectra, the reset state's output exactly minus its summing node."""
+    flat = np.full_like(FREQUENCY, 1e-18)
+    return {"reset": (FREQUENCY, flat), "reset_out": (FREQUENCY, flat), "reset_drop": (FREQUENCY, 0 * flat),
+            "integrate": (FREQUENCY, 12 * flat), "integrate_dac": (FREQUENCY, 13 * flat),
+            "hold": (FREQUENCY, flat)}
+
+
+def _channel(measured, table, charge_gain_a):
+    """A model with the held node of the estimate's gains (Cs/(Cs + CL + Cp) = 0.652) and the given noise."""
+    cs, cp = model.capacitances(0.652, 0.322, 2e-12)
+    return model.Model({
+        "cf": 4e-12, "charge_gain_a": charge_gain_a, "gain_swing": [-0.56, 0.0, 0.56], "gain_points": [1e4] * 3,
+        "out_reset": 0.0, "idark": 20e-9, "dac_unit": 11.6e-9, "cs": cs, "cl": 2e-12, "cp": cp,
+        "injection": [0.0] * 4, "temperature": 27.0, "noise": measured, "noise_spectra": table})
+
+
+def test_the_model_keeps_the_estimate_total_and_terms():
+    variances = noisebench.estimate(_spectra(), 0.652, 0.322, 5e11, 2.874, 27.0)
+    cs, _ = model.capacitances(0.652, 0.322, 2e-12)
+    measured, table = modelbench.noise_parameters(variances, _spectra(), 0.652, cs, 27.0)
+    channel = _channel(measured, table, 2.874)
+    total = np.sqrt(sum(variances[name] for name in ("sampled", "dac", "hold", "adc_reset")))
+    assert channel.noise_total() == pytest.approx(total, rel=1e-9)
+    found = channel.noise_variances()
+    for name in ("reset", "ota", "sampled", "correlation", "dac", "hold", "adc_reset"):
+        assert found[name] == pytest.approx(variances[name], rel=1e-9)
 
 
 def test_integrate_term_below_the_sampling_noise_fails():
     variances = {"reset": 1e-9, "ota": 1e-10, "dac": 1e-10, "hold": 1e-9, "adc_reset": 1e-10}
     with pytest.raises(model.ModelError):
-        modelbench.noise_parameters(variances, {"integrate": _spectrum()}, 0.652, 4e-12, 27.0)
+        modelbench.noise_parameters(variances, _spectra(), 0.652, 4e-12, 27.0)
+
+
+def test_noise_spectra_on_unequal_grids_fail():
+    variances = {"reset": 1e-9, "ota": 1e-8, "dac": 1e-10, "hold": 1e-9, "adc_reset": 1e-10}
+    spectra = _spectra()
+    spectra["reset_drop"] = (FREQUENCY[:-1], spectra["reset_drop"][1][:-1])
+    with pytest.raises(NoiseBenchError, match="frequency points"):
+        modelbench.noise_parameters(variances, spectra, 0.652, 4e-12, 27.0)
+
+
+def test_noise_lines_print_a_and_beta():
+    variances = noisebench.estimate(_spectra(), 0.652, 0.322, 5e11, 2.874, 27.0)
+    cs, _ = model.capacitances(0.652, 0.322, 2e-12)
+    lines = "\n".join(modelbench.noise_lines(_channel(*modelbench.noise_parameters(variances, _spectra(), 0.652, cs,
+                                                                                   27.0), 2.874)))
+    printed = noisebench.read_figures(lines, ("charge_gain_a", "beta", "noise_sampled_uvrms", "noise_reset_uvrms"))
+    assert printed["beta"] == pytest.approx(1 / 3.874, abs=1e-5)
+    assert printed["noise_sampled_uvrms"] == pytest.approx(1e6 * np.sqrt(variances["sampled"]), abs=1e-3)
 
 
 # COMMAND

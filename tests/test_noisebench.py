@@ -1,4 +1,5 @@
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -326,3 +327,19 @@ def test_a_missing_or_garbled_reset_spectrum_fails(tmp_path, monkeypatch, capsys
     assert _bench(tmp_path, monkeypatch, spectra=spectra) == 1
     error = capsys.readouterr().err
     assert name in error and message in error
+
+
+def test_every_noise_figure_that_a_configuration_names_is_printed():
+
+    variances = {name: 1e-9 for name in ("reset", "integrate", "sampled", "dac", "hold", "adc_reset", "pd_shot", "ota")}
+    variances["correlation"] = -1e-10
+    figures = {"held_gain": 0.65, "load_gain": 0.32, "charge_gain": 5e11, "charge_gain_a": 2.87,
+               "charge_gain_a_step": 2.87, "step_mv": 2.47, "cm_err_mv": 0.1}
+    printed = {line.split(" = ")[0] for line in noisebench.report(variances, figures)}
+    named = set()
+    for path in [*(ROOT / "signoff").glob("*.toml"), *(ROOT / "sweep").glob("*.toml")]:
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            bench, _, figure = spec.get("figure", "").partition(".")
+            if bench == "noise":
+                named.add(figure)
+    assert named and named <= printed

@@ -14,9 +14,9 @@ Vg_s4 g_s4 0 0
 Vs1 s1 0 {vdd}
 
 * STEP CURRENT
-* The OTA sinks this current through its own input, so in reset the summing nodes sit a step of
-* istep/gm away. It is taken off 100 ns after the release, and the nodes' return lands C_sum times
-* the step on Cf. A run with istep=0 takes off the release's own injection.
+* The OTA must sink this current, so in reset its input, the summing nodes, sits about istep/gm
+* away. The current is taken off 100 ns after the release, and the nodes' return then lands C_sum
+* times the step on Cf. A second run with istep=0 cancels the release's own injection.
 Istep out_p out_n PWL(0 {istep} 200n {istep} 210n 0)
 
 .control

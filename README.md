@@ -64,7 +64,10 @@ specification judges.
 | Sequencer setup and hold slack, fast corner, 5 % derate (flow_setup_fast, flow_hold_fast) | 0 ns | 15.36 and 0.25 ns | | | OpenROAD flow, sky130hd | met |
 
 The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
-has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The photodiode's own
+has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The reset term
+reaches the output through the charge gain a = C_sum/Cf, which the bench measures twice, with an AC
+probe and with a step released from reset on transistors (benches/noise/step.cir), and it fails when
+the two differ by more than 10 %. The photodiode's own
 shot noise for 1 pC is reported apart, as the sensor's: 132 uV at tt (noise bench). The sampler core
 alone (signoff/sampler.toml) has zero DRC errors in the kit's KLayout deck and in Magic's full rules
 and matches its schematic in LVS; its split path's time constant is 21.8 ns at ss_cold against the
@@ -178,9 +181,13 @@ integrator's differential output by -2Q/Cf, less the charge that the summing nod
 step is -2Q/Cf (1 - 1/(A(v) beta)). 1/A(v) is an even polynomial fitted to the OTA's DC gain at five
 points of the output swing. Dark current adds its charge over the 31 ticks from reset release to
 the sampling instant, and the trim DAC its units over the 25 ticks of its gate. The sampler takes
--Cs/(Cs + CL + Cp) of the output and adds its injection, a cubic in the held voltage. The noise
-terms of the budget (reset, OTA thermal and 1/f, Cs sampling, hold loop, ADC reset, DAC) add as a
-root sum. A parameter that is missing, not finite or of the wrong sign stops the model.
+-Cs/(Cs + CL + Cp) of the output and adds its injection, a cubic in the held voltage. beta is
+Cf/(Cf + C_sum) = 1/(1 + a), with a = C_sum/Cf the charge gain from the summing nodes to the output.
+The reset release leaves (1 + a) x + y on the summing nodes' islands (x and y are the summing nodes'
+and the outputs' noise in reset), and the OTA's noise reaches both that charge and the sample 31
+ticks later, with opposite signs, so the model weights the reset and integrate spectra as one source
+through |(1 + a) - a exp(-j 2 pi f T)|^2. That term (sampled), the hold loop, the ADC reset and
+the DAC add as a root sum. A parameter that is missing, not finite or of the wrong sign stops the model.
 
 The model bench (`python3 -m ppgchannel.modelbench`, bench `model`) measures every parameter at the
 corner that signoff gives, with decks that it composes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
@@ -190,11 +197,11 @@ the bodies in benches/model and benches/noise:
 |---|---|---|
 | A(v) at -0.56, -0.28, 0, 0.28 and 0.56 V differential | benches/model/gain.cir | integrator, bias generator and trim DAC, outputs held apart by 10 GH paths with series sources; closed-loop vo/vi at 1 Hz |
 | Cf | gain.cir | closed-loop charge gain at 100 Hz, with the loop-gain term taken off |
-| beta | gain.cir | summing node over output with the loop probed at the OTA drains, 100 kHz; an estimate that enters only the 1/(A beta) term |
+| a, and beta = 1/(1 + a) | benches/noise/integrate.cir | AC current into the outputs at 100 kHz: the outputs move by 1 + a times the summing nodes |
 | DAC unit current | gain.cir | code 31 into a vcm-level source, divided by 31 |
 | Cs and Cp (CL is the bench's 2 pF) | benches/noise/hold.cir | the held node's gains from vcm and from the load's far plate |
 | injection c0 to c3 | benches/model/sampler.cir | drawn core with the drivers and S1 bootstraps, five levels of 0 to -0.5 V from a 10 Ohm source, 16-tick frames; held value less -Cs/(Cs + CL + Cp) times the input, fitted as a cubic in the held value |
-| noise terms | benches/noise | the noise bench's decks and estimate; Cs sampling is 2kT/Cs carried to the held node, and the OTA's 1/f part is its spectrum above the white level below 100 kHz |
+| noise spectra and terms | benches/noise | the reset deck's spectra of the summing nodes, the outputs and their sum, the integrate deck's spectrum across Cs, and the DAC, hold and ADC reset terms of the noise bench's estimate; Cs sampling, 2kT/Cs carried to the held node, is printed as a part of the integrate term |
 
 At tt the bench also runs the whole channel (benches/model/channel.cir, the ramp bench's channel at
 five levels of 0 to 1 pC after one warm-up frame) and compares absolute held values, offset
