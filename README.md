@@ -67,14 +67,22 @@ The noise figure is an estimate from .noise of each phase solved as a linear cir
 has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The reset term
 reaches the output through the charge gain a = C_sum/Cf, which the bench measures twice, with an AC
 probe and with a step released from reset on transistors (benches/noise/step.cir), and it fails when
-the two differ by more than 10 %. The photodiode's own
-shot noise for 1 pC is reported apart, as the sensor's: 132 uV at tt (noise bench). The sampler core
+the two differ by more than 10 %. The photodiode's own shot noise for 1 pC is reported apart, as
+the sensor's: 132 uV at tt (noise bench). The sampler core
 alone (signoff/sampler.toml) has zero DRC errors in the kit's KLayout deck and in Magic's full rules
 and matches its schematic in LVS; its split path's time constant is 21.8 ns at ss_cold against the
 26.7 ns budget (sampler_ramp bench). The four planted faults are caught in the same run: the
 cascode decoupling capacitor left out fails pm_cm, the integrator's NMOS cascodes at 0.15 um fail
 ota_gain, S2S and S2F's last ticks swapped in the sequencer fail logic_bench, and a dummy capacitor
 joined to Cs_p fails LVS. The corners beyond CI's three are in [doc/corners.md](doc/corners.md).
+
+The noise and model_dr rows above predate the correction of the estimate in
+[doc/failures/noise.md](doc/failures/noise.md), which carries the reset term through a and weights
+the OTA's noise as one source at release and sample. With it,
+`signoff sim signoff/ppgchannel.toml noise --corner C --samples 0` (extracted core) gives 114.97 uV
+at tt, 97.94 uV at ss_cold and 136.25 uV at ff_hot, and the model bench at tt gives dr_db = 60.09 dB,
+which misses the 62 dB stretch, and agree_pct = 0.0614 %. The model's figures further down are
+from before the correction too, and doc/model_records.md has the corrected ones.
 
 ## Blocks
 

@@ -13,9 +13,9 @@ the ticks of 20 ns change.
 
 | Corner | Parameter file | Run |
 |---|---|---|
-| tt | build/model_tt2/spec/model/tt/model_params.json | model bench at tt in build/model_tt2/spec/model/tt |
-| ss_cold | build/model_ss_cold2/spec/model/ss_cold/model_params.json | model bench at ss_cold in build/model_ss_cold2/spec/model/ss_cold |
-| ff_hot | build/model_ff_hot2/spec/model/ff_hot/model_params.json | model bench at ff_hot in build/model_ff_hot2/spec/model/ff_hot |
+| tt | build/signoff/ppgchannel.sim.model/spec/model/tt/model_params.json | model bench at tt in build/signoff/ppgchannel.sim.model/spec/model/tt |
+| ss_cold | build/corners/model.ss_cold/spec/model/ss_cold/model_params.json | model bench at ss_cold in build/corners/model.ss_cold/spec/model/ss_cold |
+| ff_hot | build/corners/model.ff_hot/spec/model/ff_hot/model_params.json | model bench at ff_hot in build/corners/model.ff_hot/spec/model/ff_hot |
 | ss_hot | build/corners/model.ss_hot/spec/model/ss_hot/model_params.json | model bench at ss_hot in build/corners/model.ss_hot/spec/model/ss_hot |
 | ff_cold | build/corners/model.ff_cold/spec/model/ff_cold/model_params.json | model bench at ff_cold in build/corners/model.ff_cold/spec/model/ff_cold |
 
@@ -26,37 +26,40 @@ current and trim code 0, and the endpoint-fit INL of a 17-level ramp in % of its
 
 | Corner | Rate | 0 pC (mV) | 0.25 pC (mV) | 0.5 pC (mV) | 0.75 pC (mV) | 1 pC (mV) | INL (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 500 kS/s | 7.969 | 88.297 | 168.623 | 248.948 | 329.271 | 0.00094 |
-| tt | 1 MS/s | 3.984 | 84.312 | 164.639 | 244.964 | 325.287 | 0.00095 |
-| ss_cold | 500 kS/s | 7.411 | 82.116 | 156.818 | 231.518 | 306.217 | 0.00153 |
-| ss_cold | 1 MS/s | 3.705 | 78.411 | 153.113 | 227.813 | 302.511 | 0.00157 |
-| ff_hot | 500 kS/s | 8.582 | 95.100 | 181.615 | 268.128 | 354.638 | 0.00135 |
-| ff_hot | 1 MS/s | 4.291 | 90.809 | 177.324 | 263.837 | 350.347 | 0.00134 |
-| ss_hot | 500 kS/s | 7.409 | 82.100 | 156.786 | 231.470 | 306.150 | 0.00218 |
-| ss_hot | 1 MS/s | 3.704 | 78.395 | 153.082 | 227.766 | 302.446 | 0.00217 |
-| ff_cold | 500 kS/s | 8.584 | 95.117 | 181.649 | 268.179 | 354.708 | 0.00078 |
-| ff_cold | 1 MS/s | 4.292 | 90.825 | 177.357 | 263.888 | 350.417 | 0.00078 |
+| tt | 500 kS/s | 7.969 | 88.306 | 168.641 | 248.974 | 329.307 | 0.00078 |
+| tt | 1 MS/s | 3.985 | 84.321 | 164.656 | 244.990 | 325.323 | 0.00080 |
+| ss_cold | 500 kS/s | 7.412 | 82.124 | 156.833 | 231.540 | 306.246 | 0.00139 |
+| ss_cold | 1 MS/s | 3.706 | 78.418 | 153.127 | 227.835 | 302.541 | 0.00143 |
+| ff_hot | 500 kS/s | 8.583 | 95.111 | 181.637 | 268.162 | 354.684 | 0.00102 |
+| ff_hot | 1 MS/s | 4.292 | 90.820 | 177.346 | 263.870 | 350.393 | 0.00102 |
+| ss_hot | 500 kS/s | 7.410 | 82.111 | 156.808 | 231.503 | 306.196 | 0.00165 |
+| ss_hot | 1 MS/s | 3.705 | 78.406 | 153.103 | 227.798 | 302.491 | 0.00167 |
+| ff_cold | 500 kS/s | 8.585 | 95.126 | 181.666 | 268.205 | 354.743 | 0.00066 |
+| ff_cold | 1 MS/s | 4.292 | 90.834 | 177.374 | 263.912 | 350.450 | 0.00067 |
 
 ## Noise and dynamic range
 
-rms at the held output in uV. dr_db is 20 log10 of the rms of a 1,024-point full-scale sine
-of photocharge (0 to 1 pC, 67 cycles at 500 kS/s) over the rms of everything else, with the
-total noise drawn as white Gaussian noise from numpy's default_rng(20261).
+rms at the held output in uV at 500 kS/s. The total is the root sum of sampled, dac, hold and
+adc_reset. sampled holds the reset release's frozen charge, carried by a, and the integrate
+state's noise at the sampling instant, 31 ticks later, as one source; reset, ota and
+cs_sampling are its parts taken alone. dr_db is 20 log10 of the rms of a 1,024-point full-scale
+sine of photocharge (0 to 1 pC, 67 cycles at 500 kS/s) over the rms of everything else, with
+the total noise drawn as white Gaussian noise from numpy's default_rng(20261).
 
-| Corner | reset | ota_thermal | ota_flicker | cs_sampling | hold | adc_reset | dac | total | dr_db |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 37.7 | 48.0 | 15.2 | 29.5 | 46.4 | 20.7 | 15.8 | 87.5 | 62.46 |
-| ss_cold | 34.6 | 38.7 | 13.9 | 26.5 | 43.1 | 17.6 | 14.2 | 77.2 | 62.92 |
-| ff_hot | 42.1 | 59.8 | 16.9 | 32.8 | 50.3 | 24.5 | 17.6 | 100.8 | 61.88 |
-| ss_hot | 42.8 | 48.9 | 15.6 | 31.6 | 52.6 | 20.9 | 14.3 | 94.2 | 61.19 |
-| ff_cold | 31.7 | 47.7 | 15.2 | 27.6 | 36.8 | 20.6 | 17.9 | 79.8 | 63.91 |
+| Corner | reset | ota | cs_sampling | sampled | dac | hold | adc_reset | total | a | dr_db |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 84.4 | 60.8 | 29.5 | 101.9 | 15.8 | 46.4 | 20.7 | 115.0 | 2.874 | 60.09 |
+| ss_cold | 70.6 | 50.9 | 26.5 | 85.0 | 14.2 | 43.1 | 17.6 | 97.9 | 2.574 | 60.85 |
+| ff_hot | 101.5 | 73.2 | 32.8 | 123.0 | 17.6 | 50.3 | 24.5 | 136.3 | 3.232 | 59.26 |
+| ss_hot | 85.9 | 62.7 | 31.6 | 104.4 | 14.2 | 52.6 | 20.9 | 119.6 | 2.553 | 59.12 |
+| ff_cold | 82.1 | 59.6 | 27.6 | 99.2 | 17.9 | 36.8 | 20.6 | 109.2 | 3.257 | 61.18 |
 
 ## Parameters
 
-| Corner | Cf (pF) | beta | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) |
+| Corner | Cf (pF) | beta = 1/(1 + a) | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.0051 | 0.1778 | 83.02 | 4.0550 | 0.1603 | -0.65242 | -0.17 | -0.01358 | -2.12e-04 | 3.23e-04 | 11.481 |
-| ss_cold | 4.4847 | 0.1962 | 82.21 | 4.5674 | 0.1645 | -0.67847 | -0.16 | -0.01220 | -4.30e-04 | 6.36e-04 | 10.519 |
-| ff_hot | 3.5495 | 0.1623 | 82.19 | 3.5736 | 0.1557 | -0.62374 | -0.22 | -0.01515 | -1.68e-04 | 2.42e-04 | 12.064 |
-| ss_hot | 4.4847 | 0.1887 | 77.32 | 4.5674 | 0.1657 | -0.67836 | -0.28 | -0.01212 | -4.56e-04 | 8.17e-04 | 11.045 |
-| ff_cold | 3.5495 | 0.1678 | 84.38 | 3.5736 | 0.1549 | -0.62383 | -0.09 | -0.01519 | -1.03e-04 | 1.13e-04 | 11.754 |
+| tt | 4.0052 | 0.2582 | 83.02 | 4.0550 | 0.1603 | -0.65242 | -0.17 | -0.01358 | -2.12e-04 | 3.23e-04 | 11.481 |
+| ss_cold | 4.4847 | 0.2798 | 82.21 | 4.5674 | 0.1645 | -0.67847 | -0.16 | -0.01220 | -4.30e-04 | 6.36e-04 | 10.519 |
+| ff_hot | 3.5495 | 0.2363 | 82.19 | 3.5736 | 0.1557 | -0.62374 | -0.22 | -0.01515 | -1.68e-04 | 2.42e-04 | 12.064 |
+| ss_hot | 4.4847 | 0.2814 | 77.32 | 4.5674 | 0.1657 | -0.67836 | -0.28 | -0.01212 | -4.56e-04 | 8.17e-04 | 11.045 |
+| ff_cold | 3.5495 | 0.2349 | 84.38 | 3.5736 | 0.1549 | -0.62383 | -0.09 | -0.01519 | -1.03e-04 | 1.13e-04 | 11.754 |

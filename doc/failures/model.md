@@ -60,3 +60,13 @@ the held levels by -0.7, -19, +0.4, -56 and -5 uV, unevenly from level to level,
 0.017 % of held full scale on a figure judged against 0.15 %. The step stays at 0.5 ns, as in the
 ramp bench, and the overrun stands. Shown by a copy of the tt run's channel deck with `.tran 0.5n
 ... 0 2n`, run beside the bench's own run.
+
+## Dynamic range stretch missed once the noise was corrected
+
+With the reset term carried by a and the OTA's noise weighted as one source (doc/failures/noise.md),
+the model's noise total at tt is 114.97 uV, the same as the noise bench's estimate, and dr_db falls
+from 62.46 dB to 60.09 dB against the 62 dB stretch row (`signoff sim signoff/ppgchannel.toml model
+--corner tt --samples 0`, model with parameters from the schematic blocks and the extracted sampler
+core). The corner sweep's model runs give 60.85 dB at ss_cold, 59.26 dB at ff_hot, 59.12 dB at
+ss_hot and 61.18 dB at ff_cold (doc/model_records.md). The row needs about 93 uV. It stays missed
+until the design lowers the reset term and the noise gain 1 + a. No circuit was changed here.
