@@ -222,3 +222,122 @@ the extracted core (capacitance only), in the runs named in each row.
      - sampler_ramp bench (split_tau_ns, the decay of the common-mode plate after S2F opens)
      - met: 21.8 ns at ss_cold against 26.7 ns (a third of the 80 ns from S2F to S2S); 18.2 ns at tt,
        15.2 ns at ff_hot (``signoff run signoff/sampler.toml``, extracted core)
+
+Third review
+------------
+
+After the whole specification was signed off, the landed channel was reviewed again by running its
+noise, stability and drivers benches and reading its circuits and measurement code, and the plan's
+new sections (noise budget, CI budget, ambient mode) were read by one more reviewer by hand
+calculation. R4 to R10 concern the landed channel and DR15 to DR19 the plan. Entries that belong to
+work not yet built say so in the status column; their parts stand in signoff/pending where the
+specification names them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R4
+     - The noise estimate carried the noise frozen at the reset release with a gain of one. The
+       summing node's charge lands on Cf once the loop pulls the node back, so the output moves by a
+       times the frozen voltage, a = C_sum/Cf (about 2.9 at tt with the pads). The landed 87.5 uV at
+       tt and 100.8 uV at ff_hot were low.
+     - high
+     - The estimate carries the frozen charge through a, measured at each corner, and takes the
+       OTA's noise as one source seen at release and at sample (doc/noise.md). A transient step
+       deck checks a. The integrator's sources and sinks run at about half their transconductance
+       and 2.6 pF across the outputs narrows the reset loop's bandwidth.
+     - noise bench (noise row; charge_gain_a and charge_gain_a_step printed, the bench fails when
+       they differ by more than 10 %); noise at ss_hot, ff_cold and the crossed corners
+       (``make corners``, ``make crossed``)
+     - STATUS_R4
+   * - R5
+     - Gate stress was measured from 2.14 us on in the ramp deck only, so power-up and rst_n low were
+       never measured and the sequencer's kit cells never.
+     - medium
+     - The start-up deck measures every MOSFET of the analog blocks from time zero, held by the
+       project's row gate_stress_startup; the power deck measures the sequencer's kit cells.
+     - startup bench (gate_stress_startup); power bench (seq_stress_v, printed)
+     - STATUS_R5
+   * - R6
+     - The drivers miss their own budgets at every 1.62 V crossing of the ranges: S3's booster with
+       the drawn core's wiring, g_s2s dipping when S2F opens, and the lift falling with the NMOS
+       threshold at 85 C.
+     - high
+     - Boosted levels that track the switch threshold, g_s2s shielded in the core, S3's booster sized
+       for its wiring, the whole channel run at the crossings.
+     - not covered yet: the drivers' redesign is the next piece of work
+     - open: crossed_s3_boost, crossed_s2s_dip and crossed_reset_lift in signoff/pending
+   * - R7
+     - A 2 us whole-channel frame costs 125 to 137 s of CPU, so CI needs about 26,000 s, about 3.6
+       hours on a 2-core machine.
+     - high
+     - A frame at most 40 s of CPU at tt and CI at most 12,000 s, with user and system time in the
+       CPU table.
+     - not covered yet: comes with the drivers' redesign
+     - open: the README's CPU table gives the present figures
+   * - R8
+     - The ss_cold INL of 0.011 % is one frame's outlier, not a bow, and the INL is printed finer than
+       the simulator has been shown to resolve.
+     - medium
+     - Find the outlier's cause and record the held value's resolution with tighter tolerances.
+     - not covered yet
+     - open
+   * - R9
+     - The trim range with iref 20 % low at ss_cold and a trim taken at 27 C and kept over -20 to 85 C
+       were never run.
+     - medium
+     - Both recorded in the corner sweep.
+     - not covered yet
+     - open
+   * - R10
+     - On a fresh machine ``make`` failed until requirements.txt was installed by hand, the README had
+       no quick start, and ``make`` printed nothing for 23 minutes.
+     - medium
+     - The README's two commands do all the set-up, and ``make`` prints progress and a short result.
+     - not covered yet
+     - open
+   * - DR15
+     - In the ambient frame the photocurrent biases the diode whichever way the chopper points, so
+       each connection from park takes charge from the first window: 1.6 mV held at 0.8 uA, six times
+       the ambient rejection row.
+     - high
+     - Two connections a frame, one beginning straight and one crossed, windows bounded by the
+       opening edges.
+     - not covered yet: the ambient mode is not built
+     - open
+   * - DR16
+     - Parking the photodiode removes 9 pF per side from the summing nodes and leaves the reset loop
+       with almost no margin in the parked hold ticks.
+     - high
+     - A capacitor of the diode's size replaces it while parked; the stb bench lists every chopper
+       state.
+     - not covered yet: the ambient mode is not built
+     - open
+   * - DR17
+     - The chopper's edges reach the output through 2 C_d/Cf to 4 C_d/Cf, so the ambient frame's
+       estimate comes to 130 to 160 uV at ff_hot.
+     - medium-high
+     - The budget carries the edges at these gains, and the main frame must first reach its target.
+     - noise bench; the ambient frame's own estimate is not built yet
+     - open: the main frame's estimate is STATUS_DR17
+   * - DR18
+     - The CI budget left out the ambient bench, the model's ambient run and an ambient fault:
+       16,400 to 17,500 s of CPU.
+     - medium
+     - A frame at most 40 s of CPU, the ambient runs and fault counted, CI at most 12,000 s.
+     - not covered yet
+     - open
+   * - DR19
+     - amb is taken at a frame boundary but the trim code drives the DAC at once, so a host that
+       writes both in mid-frame gives a frame with two codes.
+     - low-medium
+     - The sequencer loads amb and the trim code at the same frame boundary.
+     - not covered yet: the ambient mode is not built
+     - open
