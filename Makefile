@@ -16,6 +16,7 @@ all: build ramp
 
 # LOGIC
 build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice build/stress.inc build/stress_save.inc \
+  build/stress_startup.inc build/stress_seq.inc build/stress_seq_save.inc \
   build/stress_drivers.inc build/stress_bootstrap.inc build/stress_sampler.inc
 
 build/rtl/ppg_seq_cosim.vvp: $(RTL) benches/cosim/ppg_seq_cosim.sv
@@ -58,11 +59,26 @@ layout-plot: build/gds/sampler.gds scripts/plot_layout.py
 BENCH_NETS := vdd,0,iref,vcm,pd_p,pd_n,hold_p,hold_n,trim5,trim4,trim3,trim2,trim1,trim0,clk,rst_n,led,hold,adc_rst
 BLOCKS := $(addprefix circuits/,biasgen.spice integrator.spice trimdac.spice drivers.spice bootstrap.spice sampler.spice)
 
-# The ramp deck saves only the nodes that the measures read (stress_save.inc), not every node.
+# The sequencer runs as RTL through d_cosim in these decks, so it is left outside. The ramp and
+# start-up decks save only the nodes that the measures read (stress_save.inc), not every node.
 build/stress.inc build/stress_save.inc &: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.py
 	@mkdir -p build
 	$(PYTHON) scripts/stress_measures.py build/stress.inc circuits/ppg_channel.spice $(BLOCKS) --nets $(BENCH_NETS) \
-	  --save build/stress_save.inc
+	  --outside ppg_seq --save build/stress_save.inc
+
+# The start-up deck has no post script, so its measures print their own largest value.
+build/stress_startup.inc: circuits/ppg_channel.spice $(BLOCKS) scripts/stress_measures.py
+	@mkdir -p $(@D)
+	$(PYTHON) scripts/stress_measures.py $@ circuits/ppg_channel.spice $(BLOCKS) --nets $(BENCH_NETS) \
+	  --outside ppg_seq --worst gate_stress_v
+
+# The power deck runs the sequencer as kit cells; these measures cover their MOSFETs alone.
+SEQ_NETS := vdd,0,clk,rst_n,xdut.rst_int,led,xdut.s1,xdut.s2s,xdut.s2f,hold,adc_rst
+
+build/stress_seq.inc build/stress_seq_save.inc &: build/rtl/ppg_seq_gates.spice scripts/stress_measures.py
+	@mkdir -p build
+	$(PYTHON) scripts/stress_measures.py build/stress_seq.inc $< $(SC_HD)/spice/sky130_fd_sc_hd.spice --top ppg_seq \
+	  --instance xdut.xseq --nets $(SEQ_NETS) --worst seq_stress_v --save build/stress_seq_save.inc
 
 # The drivers block bench measures its three blocks alone, on its own nets.
 build/stress_drivers.inc: circuits/drivers.spice scripts/stress_measures.py

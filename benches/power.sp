@@ -14,7 +14,11 @@ Bph pd_p pd_n I = {q_full/t_led} * v(led)/{vdd}
 .include $ROOT/benches/channel_bench.inc
 .include $ROOT/build/rtl/ppg_seq_gates.spice
 
+* SAVED NODES
+* The supply current and every node that the kit cells' gate-stress measures read.
 .save i(vdd)
+.include $ROOT/build/stress_seq_save.inc
+
 .tran 0.5n {t_first + 2*frame}
 
 * The first frame settles the bias and the CMFB; the second is averaged.
@@ -22,3 +26,15 @@ Bph pd_p pd_n I = {q_full/t_led} * v(led)/{vdd}
 .meas tran power_mw param='-supply_avg*vdd*1e3'
 .meas tran supply_ua param='-supply_avg*1e6'
 .meas tran frames param='2'
+
+.control
+run
+
+* GATE STRESS
+* Every MOSFET of the sequencer's kit cells over both frames, from time zero.
+let stress_from = 0
+.include $ROOT/build/stress_seq.inc
+
+* Quit here, because batch mode would otherwise run the whole transient again for the .meas lines.
+quit
+.endc

@@ -11,7 +11,11 @@ Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
 .include $ROOT/benches/channel_bench.inc
 .include $ROOT/benches/cosim/ppg_seq_cosim.spice
 
+* SAVED NODES
+* The figures' vectors and every node that the gate-stress measures read, nothing else.
 .save v(xdut.out_p) v(xdut.out_n) v(vcm) i(vdd)
+.include $ROOT/build/stress_save.inc
+
 .tran 1n 20.2u uic
 
 .meas tran out_p_20u find v(xdut.out_p) at=20u
@@ -21,3 +25,15 @@ Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
 .meas tran cm_err_10u_mv find par('abs((v(xdut.out_p) + v(xdut.out_n))/2 - v(vcm))*1000') at=10u
 .meas tran supply_ua find par('-i(vdd)*1e6') at=20u
 .meas tran frames param='20.2u/(50*tick)'
+
+.control
+run
+
+* GATE STRESS
+* Every MOSFET of the analog blocks from time zero, through the supply ramp and the reset.
+let stress_from = 0
+.include $ROOT/build/stress_startup.inc
+
+* Quit here, because batch mode would otherwise run the whole transient again for the .meas lines.
+quit
+.endc
