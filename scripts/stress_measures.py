@@ -72,6 +72,8 @@ def mosfets(circuits, top, instance, top_nets, outside=()):
             raise NetlistError(f"{instance}.{words[0]} in {top} has no nodes")
         name, nodes, model = words[0], words[1:-1], words[-1]
         inner = [nets.get(node, f"{instance}.{node}") for node in nodes]
+        if model in outside:
+            continue
         if MOSFET.match(model):
             if len(nodes) != 4:
                 raise NetlistError(f"{instance}.{name} in {top} has {len(nodes)} nodes, not a MOSFET's 4")
@@ -80,7 +82,7 @@ def mosfets(circuits, top, instance, top_nets, outside=()):
             if len(nodes) != len(circuits[model][0]):
                 raise NetlistError(f"{instance}.{name} gives {len(nodes)} nodes for the {len(circuits[model][0])} ports of {model}")
             yield from mosfets(circuits, model, f"{instance}.{name}", inner, outside)
-        elif not PASSIVE.match(model) and model not in outside:
+        elif not PASSIVE.match(model):
             raise NetlistError(f"{instance}.{name} in {top} is a {model}, which no given file defines")
 
 
