@@ -22,12 +22,18 @@ Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
 .meas tran out_n_20u find v(xdut.out_n) at=20u
 .meas tran vcm_20u find v(vcm) at=20u
 .meas tran cm_err_mv param='abs((out_p_20u + out_n_20u)/2 - vcm_20u)*1000'
-.meas tran cm_err_10u_mv find par('abs((v(xdut.out_p) + v(xdut.out_n))/2 - v(vcm))*1000') at=10u
-.meas tran supply_ua find par('-i(vdd)*1e6') at=20u
 .meas tran frames param='20.2u/(50*tick)'
 
 .control
 run
+
+* EXPRESSION MEASURES
+* A .meas line with par() reads a vector that the .save lines leave out once a control block runs
+* the deck, so these two are measured here.
+let cm_err = abs((v(xdut.out_p) + v(xdut.out_n))/2 - v(vcm))*1000
+meas tran cm_err_10u_mv find cm_err at=10u
+let supply = -i(vdd)*1e6
+meas tran supply_ua find supply at=20u
 
 * GATE STRESS
 * Every MOSFET of the analog blocks from time zero, through the supply ramp and the reset.
