@@ -1,0 +1,42 @@
+# Gate stress from power-up and on the sequencer's cells: failures met
+
+## Start-up figures lost once the deck ran from a control block
+
+The first start-up run with the gate-stress measures printed no cm_err_10u_mv and no supply_ua
+("no such vector as v(pa_00)"), and signoff voids a run on any ngspice error, so the startup row was
+not measured. ngspice turns each par()
+expression of a .meas line into a hidden vector (pa_00, pa_01). A plain batch run kept those beside
+the deck's .save lines, but the run started from the control block did not. The two measures are
+now control-block lines (let, then meas on the vector). The control block also made batch mode run
+the whole transient a second time for the .meas lines, so the block ends with quit. Shown by `signoff sim signoff/ppgchannel.toml startup --corner tt --samples 0`
+before and after the change, and by a 1 us scratch deck with one .meas line, which ran its
+transient twice without quit and once with it.
+
+## Sequencer's kit cells above 1.98 V
+
+The power bench, which runs the sequencer as kit cells (build/rtl/ppg_seq_gates.spice and the kit's
+sky130_fd_sc_hd netlists), printed seq_stress_v = 2.109 V at tt and 2.156 V at ff_hot. Both come
+from `signoff sim signoff/ppgchannel.toml power --corner C --samples 0` on the kit's cell netlists,
+which carry no wiring.
+
+At tt four measures pass 1.98 V. The largest is gate to drain of X5 in x31, the nor3_1 that makes
+_abc_1043_new_n51. Its PMOS stack runs from the supply through X2 (input A, _abc_1043_new_n31), X5
+(B, _abc_1043_new_n37) and X4 (C, _abc_1043_new_n46) to the output. A is high for most of the
+frame, so X2 is off and the two stack nodes are joined to no rail. At the clock edge at 460 ns, B
+rises while C falls, and the gate overlap of X5 lifts both nodes to 2.28 V. With X2's gate at the
+supply, a node above it is discharged only by the leakage of the hvt PMOS, so the nodes were still
+at 2.05 V at 1.72 us. At the edge at 1.740 us, B was near 0 V against 2.05 V on the lower stack node
+(a_109_297#), which gives the 2.109 V. The kit's cell netlists give their MOSFETs no diffusion area,
+so the nodes hold only overlap and gate capacitance. A scratch copy of the deck with ad, as, pd and
+ps of W x 0.29 um on every cell MOSFET brought the figure down to 2.027 V, which is still above the
+limit. The next largest at tt is 2.002 V on X0 of x19 (o22ai_1) at 4.06 us.
+
+At ff_hot the rails alone are 1.98 V apart, so the ordinary overshoot of every edge takes all 1,198
+measures (599 MOSFETs) above 1.98 V. The largest, 2.156 V, is _abc_1043_new_n37 itself at 1.701 us,
+on the gate of x31's NMOS X1.
+
+No circuit is changed. The channel's own logic keeps its gates within the limit by running on rails
+inset from the supply, and the sequencer would need the same, or the limit that the kit's cells are
+held to would need to be settled. Both are larger than a local change. The figure stays printed by
+the power bench, and signoff/pending records it as seq_gate_stress. Shown by the two power runs
+above and by scratch copies of the tt deck cut to 1.8 us, with and without diffusion areas.
