@@ -12,6 +12,13 @@ the whole transient a second time for the .meas lines, so the block ends with qu
 before and after the change, and by a 1 us scratch deck with one .meas line, which ran its
 transient twice without quit and once with it.
 
+The change moved cm_err_mv at tt from 0.854 to 0.598 mV (0.983 mV at ff_hot after it). ngspice had
+simulated the two par() expressions as behavioural sources in the circuit, which took part in the
+time-step control (43,929 time points against 43,939 without them). A scratch copy of the new deck
+with the two sources written back gave 0.854344 mV again, and one of the old deck with the
+gate-stress nodes saved also gave 0.854344 mV, so the saved nodes move nothing. The figure at 20 us
+moves by some tenths of a millivolt with the time steps alone, against its 10 mV limit.
+
 ## Sequencer's kit cells above 1.98 V
 
 The power bench, which runs the sequencer as kit cells (build/rtl/ppg_seq_gates.spice and the kit's
