@@ -2,15 +2,15 @@
 
 ## Start-up figures lost once the deck ran from a control block
 
-The first start-up run with the gate-stress measures printed no cm_err_10u_mv and no supply_ua
-("no such vector as v(pa_00)"), and signoff voids a run on any ngspice error, so the startup row was
-not measured. ngspice turns each par()
-expression of a .meas line into a hidden vector (pa_00, pa_01). A plain batch run kept those beside
-the deck's .save lines, but the run started from the control block did not. The two measures are
-now control-block lines (let, then meas on the vector). The control block also made batch mode run
-the whole transient a second time for the .meas lines, so the block ends with quit. Shown by `signoff sim signoff/ppgchannel.toml startup --corner tt --samples 0`
-before and after the change, and by a 1 us scratch deck with one .meas line, which ran its
-transient twice without quit and once with it.
+The first start-up run with the gate-stress measures printed no cm_err_10u_mv and no supply_ua ("no
+such vector as v(pa_00)"), and signoff voids a run on any ngspice error, so the startup row was not
+measured. ngspice turns each par() expression of a .meas line into a hidden vector (pa_00, pa_01). A
+plain batch run kept those beside the deck's .save lines, but the run started from the control block
+did not. The two measures are now control-block lines (let, then meas on the vector). The control
+block also made batch mode run the whole transient a second time for the .meas lines, so the block
+ends with quit. Shown by `signoff sim signoff/ppgchannel.toml startup --corner tt --samples 0`
+before and after the change, and by a 1 us scratch deck with one .meas line, which ran its transient
+twice without quit and once with it.
 
 The change moved cm_err_mv at tt from 0.854 to 0.598 mV (0.983 mV at ff_hot after it). ngspice had
 simulated the two par() expressions as behavioural sources in the circuit, which took part in the
@@ -28,11 +28,11 @@ which carry no wiring.
 
 At tt four measures pass 1.98 V. The largest is gate to drain of X5 in x31, the nor3_1 that makes
 _abc_1043_new_n51. Its PMOS stack runs from the supply through X2 (input A, _abc_1043_new_n31), X5
-(B, _abc_1043_new_n37) and X4 (C, _abc_1043_new_n46) to the output. A is high for most of the
-frame, so X2 is off and the two stack nodes are joined to no rail. At the clock edge at 460 ns, B
-rises while C falls, and the gate overlap of X5 lifts both nodes to 2.28 V. With X2's gate at the
-supply, a node above it is discharged only by the leakage of the hvt PMOS, so the nodes were still
-at 2.05 V at 1.72 us. At the edge at 1.740 us, B was near 0 V against 2.05 V on the lower stack node
+(B, _abc_1043_new_n37) and X4 (C, _abc_1043_new_n46) to the output. A is high for most of the frame,
+so X2 is off and the two stack nodes are joined to no rail. At the clock edge at 460 ns, B rises
+while C falls, and the gate overlap of X5 lifts both nodes to 2.28 V. With X2's gate at the supply,
+a node above it is discharged only by the leakage of the hvt PMOS, so the nodes were still at 2.05 V
+at 1.72 us. At the edge at 1.740 us, B was near 0 V against 2.05 V on the lower stack node
 (a_109_297#), which gives the 2.109 V. The kit's cell netlists give their MOSFETs no diffusion area,
 so the nodes hold only overlap and gate capacitance. A scratch copy of the deck with ad, as, pd and
 ps of W x 0.29 um on every cell MOSFET brought the figure down to 2.027 V, which is still above the
