@@ -42,6 +42,13 @@ XM23 refresh_ctl_n g_cm2 cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.2
 * 5 uA, so without this cap the CM loop has a pole near 10 MHz and 21 degrees of margin.
 XC7 bias_pcascode vdd sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 m=1 $ 2 pF
 
+* DIFFERENTIAL OUTPUT LOAD
+* The reset release freezes the summing nodes' noise, and C_sum/Cf carries it to the output about
+* three times over. This noiseless load sets the reset loop's last bandwidth, so the sources and
+* sinks add less to that noise. Placed across the outputs, it leaves the common-mode loop as it was.
+XC8 out_p out_n sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ 5.2 pF, half the 10.5 pF across the outputs
+XC9 out_n out_p sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ matches XC8, crossed so each output carries one bottom plate
+
 * WIRE LOADS
 C_out_p out_p vss 40f $ 200 um to the sampler
 C_out_n out_n vss 40f $ 200 um to the sampler
