@@ -23,6 +23,13 @@ XC2 pd_n out_p sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 m=1 $ matches XC1
 XM14 out_n g_rst pd_p vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 $ under 200 Ohm at ss_cold with a 2.42 V gate
 XM15 out_p g_rst pd_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 $ matches XM14
 
+* DIFFERENTIAL OUTPUT LOAD
+* The reset release freezes the summing nodes' noise, and C_sum/Cf carries it to the output about
+* three times over. This noiseless load sets the reset loop's last bandwidth, so the sources and
+* sinks add less to that noise. Placed across the outputs, it leaves the common-mode loop as it was.
+XC8 out_p out_n sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ 5.2 pF, half the 10.5 pF across the outputs
+XC9 out_n out_p sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ matches XC8, crossed so each output carries one bottom plate
+
 * SWITCHED-CAPACITOR CMFB
 XC3 cmfb out_p sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 m=1 $ Cc 1 pF, about twice the controlled gates
 XC4 cmfb out_n sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 m=1 $ matches XC3
@@ -41,13 +48,6 @@ XM23 refresh_ctl_n g_cm2 cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.2
 * The cascode gates move together with the common mode and the bias line behind them is
 * 5 uA, so without this cap the CM loop has a pole near 10 MHz and 21 degrees of margin.
 XC7 bias_pcascode vdd sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 m=1 $ 2 pF
-
-* DIFFERENTIAL OUTPUT LOAD
-* The reset release freezes the summing nodes' noise, and C_sum/Cf carries it to the output about
-* three times over. This noiseless load sets the reset loop's last bandwidth, so the sources and
-* sinks add less to that noise. Placed across the outputs, it leaves the common-mode loop as it was.
-XC8 out_p out_n sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ 5.2 pF, half the 10.5 pF across the outputs
-XC9 out_n out_p sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ matches XC8, crossed so each output carries one bottom plate
 
 * WIRE LOADS
 C_out_p out_p vss 40f $ 200 um to the sampler
