@@ -6,16 +6,16 @@ XM2 fold_p pd_n tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=800 nf=8 ad=232 as=232 
 XM3 tail bias_tail vss vss sky130_fd_pr__nfet_01v8 L=1 W=300 nf=16 ad=87 as=87 pd=600.58 ps=600.58 m=1 $ 16 fingers, each a copy of the replica tail in biasgen
 
 * FOLDED CASCODE
-XM4 fold_p bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=244 nf=8 ad=70.76 as=70.76 pd=488.58 ps=488.58 m=1 $ about 80 uA fixed share, L=2 for output resistance, wide for a low Vdsat at ss and 1.62 V
-XM5 fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ about 30 uA under CMFB control, a quarter of the source so the CM loop stays slow
-XM6 fold_n bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=244 nf=8 ad=70.76 as=70.76 pd=488.58 ps=488.58 m=1 $ matches XM4
-XM7 fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ matches XM5
+XM4 fold_p bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ 80 uA at gm/Id near 7 for a low noise current, 16 fingers of the source reference in biasgen
+XM5 fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=64 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=1 $ about 30 uA under CMFB control, source fingers so the replica tracks
+XM6 fold_n bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ matches XM4
+XM7 fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=64 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=1 $ matches XM5
 XM8 ota_p bias_pcascode fold_p fold_p sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ 40 uA, wide for a low Vdsat at the 1.08 V swing end, own well against body effect
 XM9 ota_n bias_pcascode fold_n fold_n sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ matches XM8
 XM10 ota_p bias_ncascode sink_p vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 40 uA, wide for a low Vdsat at the 0.52 V swing end
-XM11 sink_p bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=8 ad=21.75 as=21.75 pd=150.58 ps=150.58 m=1 $ 225 um2 for 1/f noise and a low Vdsat, eight fingers of the sink reference
+XM11 sink_p bias_sink vss vss sky130_fd_pr__nfet_01v8 L=8 W=56 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1 $ gm/Id near 9 for a low noise current, eight fingers of the sink reference
 XM12 ota_n bias_ncascode sink_n vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ matches XM10
-XM13 sink_n bias_sink vss vss sky130_fd_pr__nfet_01v8 L=3 W=75 nf=8 ad=21.75 as=21.75 pd=150.58 ps=150.58 m=1 $ matches XM11
+XM13 sink_n bias_sink vss vss sky130_fd_pr__nfet_01v8 L=8 W=56 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1 $ matches XM11
 
 * FEEDBACK AND RESET
 XC1 pd_p out_n sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 m=1 $ 4 pF, top plate on the summing node
@@ -25,10 +25,12 @@ XM15 out_p g_rst pd_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.
 
 * DIFFERENTIAL OUTPUT LOAD
 * The reset release freezes the summing nodes' noise, and C_sum/Cf carries it to the output about
-* three times over. This noiseless load sets the reset loop's last bandwidth, so the sources and
-* sinks add less to that noise. Placed across the outputs, it leaves the common-mode loop as it was.
-XC8 out_p out_n sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ 5.2 pF, half the 10.5 pF across the outputs
-XC9 out_n out_p sky130_fd_pr__cap_mim_m3_1 W=51.2 L=51.2 m=1 $ matches XC8, crossed so each output carries one bottom plate
+* three times over. This noiseless load narrows the reset loop's last bandwidth. It also slows the
+* integrate loop, whose unity-gain frequency must stay at 4 MHz or more for the output to settle
+* by the sampling instant, and ss_hot is the slowest corner. Placed across the outputs, it leaves
+* the common-mode loop as it was.
+XC8 out_p out_n sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 m=1 $ 1.3 pF, half the 2.6 pF across the outputs
+XC9 out_n out_p sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 m=1 $ matches XC8, crossed so each output carries one bottom plate
 
 * SWITCHED-CAPACITOR CMFB
 XC3 cmfb out_p sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 m=1 $ Cc 1 pF, about twice the controlled gates
