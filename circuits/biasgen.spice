@@ -14,8 +14,8 @@ XM2 bias_source iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9
 XM3 src_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ one finger of the integrator sources
 XM4 bias_source bias_pcascode src_mid src_mid sky130_fd_pr__pfet_01v8 L=1 W=13.34 nf=1 ad=3.8686 as=3.8686 pd=27.26 ps=27.26 m=1 $ about the current density of the integrator PMOS cascode, own well
 XM5 bias_pcascode iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the PMOS cascode diode
-XM30 pcas_mid0 bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1 $ in triode, the pair's drop sets the sources' Vds
-XM31 pcas_top bias_pcascode pcas_mid0 vdd sky130_fd_pr__pfet_01v8 L=4 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=1 $ matches XM30
+XM30 pcas_mid0 bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8.75 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 m=1 $ in triode, the pair's drop sets the sources' Vds
+XM31 pcas_top bias_pcascode pcas_mid0 vdd sky130_fd_pr__pfet_01v8 L=4 W=8.75 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 m=1 $ matches XM30
 XM6 bias_pcascode bias_pcascode pcas_top pcas_top sky130_fd_pr__pfet_01v8 L=1 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=1 $ one finger of the integrator PMOS cascode, own well
 
 * NMOS CASCODE AND SINK BIAS
