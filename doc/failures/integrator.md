@@ -67,3 +67,112 @@ The three channel corners come from `signoff sim signoff/ppgchannel.toml stb --c
 and ff_cold from `signoff sim sweep/ppgchannel_sweep.toml stb --corner X`. The swing states are
 symmetric, so gain_high_db equals gain_low_db at every corner. The phase margins fell by 2 to 3
 degrees with the larger devices on the folding node.
+
+## Held noise above its 125 uV target
+
+With the corrected estimate (doc/failures/noise.md) the landed integrator gave 114.97 uV at tt,
+97.94 uV at ss_cold and 136.25 uV at ff_hot. The budget asks for at most 110 uV at tt and 125 uV at
+every corner, with the integrate loop's unity-gain frequency at 4 MHz or more so that the output
+has settled at the sampling instant. The OTA's sources and sinks carried about 40 % of its noise:
+at tt the fixed sources ran at gm/Id 12 (0.99 mS), the CMFB sources at 0.36 mS and the sinks at
+gm/Id 15 (0.61 mS), against 1.68 mS in the input pair.
+
+The fix has two parts. The sources and sinks now run at the same currents with about half their gm
+(gm/Id near 7 for the sources and 9 for the sinks at tt), which leaves the integrate loop's speed
+alone. A smaller 2.6 pF across the outputs then narrows the reset loop's bandwidth as far as the
+4 MHz rule allows at ss_hot, the slowest corner.
+
+| Attempt (noise bench, schematic blocks, extracted core) | tt | ss_cold | ff_hot | Outcome |
+|---|---|---|---|---|
+| 10.5 pF across the outputs (84a6a70) | 97.66 | 84.88 | 113.70 | integrate loop at 2.25 MHz at tt, model_agree missed (0.655 %) |
+| 3.5 pF across the outputs | 105.93 | | | integrate loop under 4 MHz at ff_hot and ss_hot |
+| sources and sinks at half gm, 3.5 pF across | 99.89 | | 116.76 | integrate loop at 3.64 MHz at ss_hot |
+| as above, 10.5 pF switched onto the outputs in reset in place of the 3.5 pF | 99.44 | | 116.62 | no gain, not kept |
+| sources and sinks at half gm, 2.6 pF across (b3493fa) | 101.12 | 87.32 | 118.50 | kept |
+
+Every figure is held_est_uvrms in uV from `signoff sim signoff/ppgchannel.toml noise --corner C
+--samples 0`. The first row is from the run of commit 84a6a70, the last from b3493fa, and the
+others from scratch copies of the tree with the change named. Empty cells were not run.
+
+The reset-phase load hung 10.5 pF on the outputs through two NMOS switches whose gate followed
+g_rst through 50 kOhm and 0.2 pF, so that it stayed on until the reset switches were off. It cut
+the reset term from 71.2 to 66.5 uV at tt, but the integrate loop, free of the load, had its wide
+noise bandwidth back, and the OTA term rose from 49.4 to 55.0 uV. The fixed load lowers both
+terms, because the OTA's noise is one source seen at release and at sample.
+
+The final design, `signoff sim CONFIG noise --corner C --samples 0` on b3493fa:
+
+| Corner | held_est_uvrms | Corner | held_est_uvrms |
+|---|---|---|---|
+| tt | 101.12 | ff_hot_lv_rchi | 105.89 |
+| ss_cold | 87.32 | ff_hot_lv_rclo | 117.94 |
+| ff_hot | 118.50 | ff_cold_hv_rchi | 84.12 |
+| ss_hot | 105.92 | ff_hot_hv_rchi | 106.25 |
+| ff_cold | 94.51 | tt_cold_lv_rchi | 87.09 |
+| ss_cold_hv_rchi | 87.33 | tt_cold_lv_rclo | 97.11 |
+| ss_cold_lv_rclo | 97.25 | tt_hot_hv_rchi | 106.03 |
+| ss_hot_lv_rclo | 118.03 | tt_hot_hv_rclo | 118.23 |
+
+CONFIG is signoff/ppgchannel.toml for the first three, sweep/ppgchannel_sweep.toml for ss_hot and
+ff_cold, and sweep/crossed.toml for the rest. Every corner meets 125 uV, and the worst four (the
+hot corners with low capacitance) sit within 0.5 uV of 118 uV. The two measures of the charge gain
+a agree within 0.25 % at every corner.
+
+## Integrate loop under 4 MHz at the hot corners
+
+With 3.5 pF across the outputs the stb bench gave ugf_dm_integrate = 4.62 MHz at ss_cold, and
+with the quieter sources and sinks as well 4.65 MHz at ss_cold, 3.85 MHz at ff_hot and 3.64 MHz at
+ss_hot (scratch copies, schematic blocks, extracted core). The input pair sits
+in weak inversion, where its gm falls with temperature, and ss_hot also has the high MIM corner.
+The slowest corner is ss_hot, not ss_cold. At 2.6 pF the stb bench gives 4.81, 5.19, 4.34 and 4.10
+MHz at tt, ss_cold, ff_hot and ss_hot (`signoff sim CONFIG stb --corner C --samples 0`, b3493fa).
+At 2.8 pF a scratch run gave 3.99 MHz at ss_hot.
+
+## Replica currents off with narrow fingers
+
+The first quieter sizes used 4 um source fingers and 3 um sink fingers, with the biasgen
+references as single fingers. A scratch operating point at ss_cold put the output common mode 28
+mV below vcm, and the fixed sources carried 71.5 uA instead of 80. The kit's model bins go by a
+device's total width, so a 4 um finger alone and sixteen of them in one device fall in different
+bins: at equal bias, W=64 nf=16 carried 4.4 % less than sixteen 4 um devices, and W=24 nf=8 (NMOS,
+L=4) 14 % more than eight 3 um devices. At 8 um (PMOS) and 7 um (NMOS) the two agree within 0.4 %,
+so the sources are sixteen 8/4 um fingers and the sinks eight 7/8 um fingers, and every reference
+and replica in biasgen is one or two whole fingers. The common-mode error of the frame states is
+now at most 2.0 mV (stb bench, ss_cold), where the landed sizes gave 1.2 mV.
+
+## Cascode headroom moved with temperature and the resistor corner
+
+With the sources' Vdsat near 0.21 V at ss_cold and 0.26 V at ss_hot, the plain diodes that set the
+cascode gates could not serve both corners: sized for the sources at ss_cold, they left the PMOS
+cascode 6 mV from triode at ss_hot in the swing state (scratch operating point, out_n at 1.08 V).
+A resistor in series with a cascode-finger diode tracked temperature, but its own corner moved the
+sinks to 38 mV of margin at ff_hot, where the stb bench gave 76.6 dB of full-swing gain.
+
+Each cascode gate now sits one cascode-finger Vgs beyond a stack of source or sink devices in
+triode (two PMOS of 8.75/4 um, four NMOS of 7/8 um). Their drop scales with the devices' own
+overdrive, so the sources' and sinks' Vds follows their Vdsat. The stb bench gives at least 73 mV of
+margin at both swing ends at tt, ss_cold, ff_hot and ss_hot (margin_low_end_mv and
+margin_high_end_mv, b3493fa).
+
+## Gain deck's operating point on a latched solution
+
+The first run of the model bench at tt stopped in its gain deck with the output common mode 283 mV
+off vcm. At the two full-swing points the operating point had one output at -0.45 V and its summing
+node at -0.73 V. There the reset switch conducts with its gate at 0 V, and the bench's ideal feedback
+source holds the summing node below ground, so the state holds itself. Which solution ngspice
+reaches after gmin stepping depends on small changes in the netlist: of eight widths of the PMOS
+triode pair from 7.5 to 10 um, seven reached the latched state at one or more of tt, ss_cold,
+ff_hot, ss_hot and ff_cold, and 8.75 um reached the circuit's own solution at all five (scratch runs of the gain deck's
+operating point). The pair is 8.75 um. The landed design reached the right solution at the three
+corners that were tried. Because the outcome rests on the solver's path, a later change to the
+integrator or biasgen can bring the latched state back, and the gain deck's log then shows swing_m2
+near +1.9 V.
+
+## Full-swing gain at ss_hot, open
+
+The stb bench at ss_hot gives gain_low_db = 71.6 dB, where the landed design gave 76.8 dB
+(`signoff sim sweep/ppgchannel_sweep.toml stb --corner ss_hot --samples 0`, b3493fa). The quieter
+sources and sinks have lower output resistance for their higher Vdsat, and the 0.54 V at each swing
+end leaves about 75 mV of margin per device at ss_hot. No row judges the gain at ss_hot. At the
+three corners of the ota_gain row the gain bench gives 81.94, 79.85 and 80.79 dB (landed 83.0,
+82.2 and 82.2 dB).
