@@ -118,6 +118,21 @@ ff_cold, and sweep/crossed.toml for the rest. Every corner meets 125 uV, and the
 hot corners with low capacitance) sit within 0.5 uV of 118 uV. The two measures of the charge gain
 a agree within 0.25 % at every corner.
 
+The stb and gain benches on b3493fa, against the landed design (schematic blocks, extracted core).
+The landed figures are the README's, from the `make check` run of 9bbcd99, and at ss_hot those of
+the table in the section on full-swing gain.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| pm_dm_deg (stb), landed | 70.3 | 69.1 | 71.7 | 70.0 |
+| pm_dm_deg (stb) | 75.6 | 74.8 | 76.4 | 75.7 |
+| pm_cm_deg (stb), landed | 66.7 | 65.5 | 67.3 | 66.3 |
+| pm_cm_deg (stb) | 79.8 | 78.6 | 80.4 | 79.8 |
+| ugf_dm_integrate, MHz (stb) | 4.81 | 5.19 | 4.34 | 4.10 |
+| tail_margin_mv (stb) | 149.2 | 110.4 | 188.3 | 155.4 |
+| ota_gain_min_db (gain), landed | 83.0 | 82.2 | 82.2 | |
+| ota_gain_min_db (gain) | 81.94 | 79.85 | 80.79 | |
+
 ## Integrate loop under 4 MHz at the hot corners
 
 With 3.5 pF across the outputs the stb bench gave ugf_dm_integrate = 4.62 MHz at ss_cold, and
