@@ -120,7 +120,7 @@ a agree within 0.25 % at every corner.
 
 The stb and gain benches on b3493fa, against the landed design (schematic blocks, extracted core).
 The landed figures are the README's, from the `make check` run of 9bbcd99, and at ss_hot those of
-the table in the section on full-swing gain.
+the table under "Full-swing gain at ss_hot" above.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
