@@ -133,6 +133,13 @@ the table under "Full-swing gain at ss_hot" above.
 | ota_gain_min_db (gain), landed | 83.0 | 82.2 | 82.2 | |
 | ota_gain_min_db (gain) | 81.94 | 79.85 | 80.79 | |
 
+The model bench at tt on b3493fa (`signoff sim signoff/ppgchannel.toml model --corner tt --samples 0`,
+model and schematic blocks with the extracted core) gives agree_pct = 0.0942 %, against 0.0614 % for
+the landed design and 0.655 % for the 10.5 pF load. The transistors' held span is 321.30 mV and the
+model's 321.33 mV, so the loop has settled by the sampling instant, and what is left is a near-constant
+0.29 to 0.31 mV between the two at every level. The same run gives dr_db = 61.21 dB, still short of
+the 62 dB stretch row (60.09 dB for the landed design with the corrected estimate).
+
 ## Integrate loop under 4 MHz at the hot corners
 
 With 3.5 pF across the outputs the stb bench gave ugf_dm_integrate = 4.62 MHz at ss_cold, and
