@@ -37,7 +37,7 @@ XM15 dac_mid iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.64 nf=1 ad=0.7656 as=0
 
 * CMFB REFERENCE REPLICA
 XM16 replica_fold bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ replica of one integrator half at 1/8, whole fingers each
-XM17 replica_fold cmfb_ref vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ controlled share, its gate is the CMFB reference
+XM17 replica_fold cmfb_ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 m=1 $ controlled share, its gate is the CMFB reference
 XM18 cmfb_ref bias_pcascode replica_fold replica_fold sky130_fd_pr__pfet_01v8 L=1 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=1 $ 1/8
 XM19 cmfb_ref bias_ncascode replica_sink vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ 1/8
 XM20 replica_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 L=8 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 $ 1/8

@@ -7,9 +7,9 @@ XM3 tail bias_tail vss vss sky130_fd_pr__nfet_01v8 L=1 W=300 nf=16 ad=87 as=87 p
 
 * FOLDED CASCODE
 XM4 fold_p bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ 80 uA at gm/Id near 7 for a low noise current, 16 fingers of the source reference in biasgen
-XM5 fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=64 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=1 $ about 30 uA under CMFB control, source fingers so the replica tracks
+XM5 fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ about 30 uA under CMFB control, short and wide so cmfb stays high enough for the CMFB switches' gates
 XM6 fold_n bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ matches XM4
-XM7 fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=64 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=1 $ matches XM5
+XM7 fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ matches XM5
 XM8 ota_p bias_pcascode fold_p fold_p sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ 40 uA, wide for a low Vdsat at the 1.08 V swing end, own well against body effect
 XM9 ota_n bias_pcascode fold_n fold_n sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ matches XM8
 XM10 ota_p bias_ncascode sink_p vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 40 uA, wide for a low Vdsat at the 0.52 V swing end
