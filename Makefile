@@ -178,7 +178,7 @@ signoff: build layout
 	for config in $(CONFIGS); do name=$$(basename $$config .toml); echo "== $(SIGNOFF) run $$config"; \
 	  cat build/logs/signoff_$$name.log; rc=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo missing); \
 	  echo "== $$config: exit $$rc"; [ "$$rc" = 0 ] || status=1; \
-	done; exit $$status
+	done; echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
 check: build layout test signoff
 

@@ -2,7 +2,10 @@
 * The deck sets tick, t_release, the reference levels and the trim parameters, and feeds vdd and iref.
 Vcm vcm_src 0 PWL(0 {vcm_start} {vcm_rise} {vcm_level})
 Rcm vcm_src vcm 100
-Vclk clk_src 0 PULSE(0 {vdd} {tick/2} 0.5n 0.5n {tick/2-0.5n} {tick})
+* The clock's driver sits on the channel's supply, so its level follows vdd, which the start-up
+* deck ramps from zero. A full clock on an unpowered channel put 1.98 V across the clock inverter.
+Vclk clk_unit 0 PULSE(0 1 {tick/2} 0.5n 0.5n {tick/2-0.5n} {tick})
+Bclk clk_src 0 V = v(clk_unit)*v(vdd)
 Rclk clk_src clk 50
 Vrst rst_src 0 PWL(0 0 {t_release} 0 {t_release+0.5n} {vdd})
 Rrst rst_src rst_n 50

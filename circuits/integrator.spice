@@ -48,7 +48,7 @@ XM23 refresh_ctl_n g_cm2 cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.2
 
 * CASCODE GATE DECOUPLING
 * The cascode gates move together with the common mode and the bias line behind them is
-* 5 uA, so without this cap the CM loop has a pole near 10 MHz and 21 degrees of margin.
+* 5 uA. Without this cap the CM loop keeps only 55.3 degrees at ss_cold (stb bench).
 XC7 bias_pcascode vdd sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 m=1 $ 2 pF
 
 * WIRE LOADS
