@@ -73,26 +73,29 @@ degrees with the larger devices on the folding node.
 With the corrected estimate (doc/failures/noise.md) the landed integrator gave 114.97 uV at tt,
 97.94 uV at ss_cold and 136.25 uV at ff_hot. The budget asks for at most 110 uV at tt and 125 uV at
 every corner, with the integrate loop's unity-gain frequency at 4 MHz or more so that the output
-has settled at the sampling instant. The OTA's sources and sinks carried about 40 % of its noise:
-at tt the fixed sources ran at gm/Id 12 (0.99 mS), the CMFB sources at 0.36 mS and the sinks at
-gm/Id 15 (0.61 mS), against 1.68 mS in the input pair.
+has settled at the sampling instant. The OTA's sources and sinks added almost as much noise
+current as its input pair: in a scratch operating point at ss_cold each fixed source ran at gm/Id
+13.5 (1.07 mS), each CMFB source at 0.41 mS and each sink at gm/Id 17 (0.66 mS), against 1.87 mS in
+each input device.
 
-The fix has two parts. The sources and sinks now run at the same currents with about half their gm
-(gm/Id near 7 for the sources and 9 for the sinks at tt), which leaves the integrate loop's speed
-alone. A smaller 2.6 pF across the outputs then narrows the reset loop's bandwidth as far as the
-4 MHz rule allows at ss_hot, the slowest corner.
+The fix has two parts. The fixed sources and the sinks now run at the same currents with about half
+their gm (gm/Id near 7 for the sources and 9 for the sinks at tt in a scratch operating point),
+which leaves the integrate loop's speed alone. A smaller 2.6 pF across the outputs then narrows
+the reset loop's bandwidth as far as the 4 MHz rule allows at ss_hot, the slowest corner. The CMFB sources keep their landed size (see
+"CMFB switches' gate stress" below).
 
 | Attempt (noise bench, schematic blocks, extracted core) | tt | ss_cold | ff_hot | Outcome |
 |---|---|---|---|---|
 | 10.5 pF across the outputs (84a6a70) | 97.66 | 84.88 | 113.70 | integrate loop at 2.25 MHz at tt, model_agree missed (0.655 %) |
 | 3.5 pF across the outputs | 105.93 | | | integrate loop under 4 MHz at ff_hot and ss_hot |
-| sources and sinks at half gm, 3.5 pF across | 99.89 | | 116.76 | integrate loop at 3.64 MHz at ss_hot |
+| all sources and sinks at half gm, 3.5 pF across | 99.89 | | 116.76 | integrate loop at 3.64 MHz at ss_hot |
 | as above, 10.5 pF switched onto the outputs in reset in place of the 3.5 pF | 99.44 | | 116.62 | no gain, not kept |
-| sources and sinks at half gm, 2.6 pF across (b3493fa) | 101.12 | 87.32 | 118.50 | kept |
+| all sources and sinks at half gm, 2.6 pF across (b3493fa) | 101.12 | 87.32 | 118.50 | gate_stress missed at ss_cold (1.992 V) |
+| CMFB sources back at their landed size (c6be812) | 101.82 | 87.93 | 119.30 | kept |
 
 Every figure is held_est_uvrms in uV from `signoff sim signoff/ppgchannel.toml noise --corner C
---samples 0`. The first row is from the run of commit 84a6a70, the last from b3493fa, and the
-others from scratch copies of the tree with the change named. Empty cells were not run.
+--samples 0`. The first row is from the run of commit 84a6a70, the last two from the commits named,
+and the others from scratch copies of the tree with the change named. Empty cells were not run.
 
 The reset-phase load hung 10.5 pF on the outputs through two NMOS switches whose gate followed
 g_rst through 50 kOhm and 0.2 pF, so that it stayed on until the reset switches were off. It cut
@@ -100,45 +103,46 @@ the reset term from 71.2 to 66.5 uV at tt, but the integrate loop, free of the l
 noise bandwidth back, and the OTA term rose from 49.4 to 55.0 uV. The fixed load lowers both
 terms, because the OTA's noise is one source seen at release and at sample.
 
-The final design, `signoff sim CONFIG noise --corner C --samples 0` on b3493fa:
+The final design, `signoff sim CONFIG noise --corner C --samples 0` on c6be812:
 
 | Corner | held_est_uvrms | Corner | held_est_uvrms |
 |---|---|---|---|
-| tt | 101.12 | ff_hot_lv_rchi | 105.89 |
-| ss_cold | 87.32 | ff_hot_lv_rclo | 117.94 |
-| ff_hot | 118.50 | ff_cold_hv_rchi | 84.12 |
-| ss_hot | 105.92 | ff_hot_hv_rchi | 106.25 |
-| ff_cold | 94.51 | tt_cold_lv_rchi | 87.09 |
-| ss_cold_hv_rchi | 87.33 | tt_cold_lv_rclo | 97.11 |
-| ss_cold_lv_rclo | 97.25 | tt_hot_hv_rchi | 106.03 |
-| ss_hot_lv_rclo | 118.03 | tt_hot_hv_rclo | 118.23 |
+| tt | 101.82 | ff_hot_lv_rchi | 106.55 |
+| ss_cold | 87.93 | ff_hot_lv_rclo | 118.80 |
+| ff_hot | 119.30 | ff_cold_hv_rchi | 84.68 |
+| ss_hot | 106.60 | ff_hot_hv_rchi | 106.86 |
+| ff_cold | 95.26 | tt_cold_lv_rchi | 87.70 |
+| ss_cold_hv_rchi | 87.90 | tt_cold_lv_rclo | 97.93 |
+| ss_cold_lv_rclo | 98.07 | tt_hot_hv_rchi | 106.65 |
+| ss_hot_lv_rclo | 118.94 | tt_hot_hv_rclo | 119.06 |
 
 CONFIG is signoff/ppgchannel.toml for the first three, sweep/ppgchannel_sweep.toml for ss_hot and
-ff_cold, and sweep/crossed.toml for the rest. Every corner meets 125 uV, and the worst four (the
-hot corners with low capacitance) sit within 0.5 uV of 118 uV. The two measures of the charge gain
-a agree within 0.25 % at every corner.
+ff_cold, and sweep/crossed.toml for the rest. Every corner meets 125 uV. The worst four are the hot
+corners with low capacitance, at 118.8 to 119.3 uV, about 1 uV above the 118 uV that was aimed for.
+The two measures of the charge gain a agree within 0.25 % at every corner.
 
-The stb and gain benches on b3493fa, against the landed design (schematic blocks, extracted core).
+The stb and gain benches on c6be812, against the landed design (schematic blocks, extracted core).
 The landed figures are the README's, from the `make check` run of 9bbcd99, and at ss_hot those of
 the table under "Full-swing gain at ss_hot" above.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
 | pm_dm_deg (stb), landed | 70.3 | 69.1 | 71.7 | 70.0 |
-| pm_dm_deg (stb) | 75.6 | 74.8 | 76.4 | 75.7 |
+| pm_dm_deg (stb) | 75.7 | 74.9 | 76.4 | 75.7 |
 | pm_cm_deg (stb), landed | 66.7 | 65.5 | 67.3 | 66.3 |
-| pm_cm_deg (stb) | 79.8 | 78.6 | 80.4 | 79.8 |
-| ugf_dm_integrate, MHz (stb) | 4.81 | 5.19 | 4.34 | 4.10 |
-| tail_margin_mv (stb) | 149.2 | 110.4 | 188.3 | 155.4 |
+| pm_cm_deg (stb) | 74.5 | 73.2 | 75.1 | 74.2 |
+| ugf_dm_integrate, MHz (stb) | 4.82 | 5.21 | 4.35 | 4.11 |
+| tail_margin_mv (stb) | 149.2 | 111.2 | 187.9 | 156.0 |
+| cm_err_mv (stb) | 0.16 | 0.95 | 1.40 | 0.86 |
 | ota_gain_min_db (gain), landed | 83.0 | 82.2 | 82.2 | |
-| ota_gain_min_db (gain) | 81.94 | 79.85 | 80.79 | |
+| ota_gain_min_db (gain) | 82.22 | 80.31 | 80.92 | |
 
-The model bench at tt on b3493fa (`signoff sim signoff/ppgchannel.toml model --corner tt --samples 0`,
-model and schematic blocks with the extracted core) gives agree_pct = 0.0942 %, against 0.0614 % for
+The model bench at tt on c6be812 (`signoff sim signoff/ppgchannel.toml model --corner tt --samples 0`,
+model and schematic blocks with the extracted core) gives agree_pct = 0.0941 %, against 0.0614 % for
 the landed design and 0.655 % for the 10.5 pF load. The transistors' held span is 321.30 mV and the
-model's 321.33 mV, so the loop has settled by the sampling instant, and what is left is a near-constant
-0.29 to 0.31 mV between the two at every level. The same run gives dr_db = 61.21 dB, still short of
-the 62 dB stretch row (60.09 dB for the landed design with the corrected estimate).
+model's 321.33 mV, so the loop has settled by the sampling instant, and what is left is a
+near-constant 0.28 to 0.31 mV between the two at every level. The same run gives dr_db = 61.15 dB,
+still short of the 62 dB stretch row (60.09 dB for the landed design with the corrected estimate).
 
 ## Integrate loop under 4 MHz at the hot corners
 
@@ -146,8 +150,8 @@ With 3.5 pF across the outputs the stb bench gave ugf_dm_integrate = 4.62 MHz at
 with the quieter sources and sinks as well 4.65 MHz at ss_cold, 3.85 MHz at ff_hot and 3.64 MHz at
 ss_hot (scratch copies, schematic blocks, extracted core). The input pair sits
 in weak inversion, where its gm falls with temperature, and ss_hot also has the high MIM corner.
-The slowest corner is ss_hot, not ss_cold. At 2.6 pF the stb bench gives 4.81, 5.19, 4.34 and 4.10
-MHz at tt, ss_cold, ff_hot and ss_hot (`signoff sim CONFIG stb --corner C --samples 0`, b3493fa).
+The slowest corner is ss_hot, not ss_cold. At 2.6 pF the stb bench gives 4.82, 5.21, 4.35 and 4.11
+MHz at tt, ss_cold, ff_hot and ss_hot (`signoff sim CONFIG stb --corner C --samples 0`, c6be812).
 At 2.8 pF a scratch run gave 3.99 MHz at ss_hot.
 
 ## Replica currents off with narrow fingers
@@ -159,8 +163,7 @@ device's total width, so a 4 um finger alone and sixteen of them in one device f
 bins: at equal bias, W=64 nf=16 carried 4.4 % less than sixteen 4 um devices, and W=24 nf=8 (NMOS,
 L=4) 14 % more than eight 3 um devices. At 8 um (PMOS) and 7 um (NMOS) the two agree within 0.4 %,
 so the sources are sixteen 8/4 um fingers and the sinks eight 7/8 um fingers, and every reference
-and replica in biasgen is one or two whole fingers. The common-mode error of the frame states is
-now at most 2.0 mV (stb bench, ss_cold), where the landed sizes gave 1.2 mV.
+and replica in biasgen is one or two whole fingers.
 
 ## Cascode headroom moved with temperature and the resistor corner
 
@@ -174,7 +177,7 @@ Each cascode gate now sits one cascode-finger Vgs beyond a stack of source or si
 triode (two PMOS of 8.75/4 um, four NMOS of 7/8 um). Their drop scales with the devices' own
 overdrive, so the sources' and sinks' Vds follows their Vdsat. The stb bench gives at least 73 mV of
 margin at both swing ends at tt, ss_cold, ff_hot and ss_hot (margin_low_end_mv and
-margin_high_end_mv, b3493fa).
+margin_high_end_mv, c6be812).
 
 ## Gain deck's operating point on a latched solution
 
@@ -185,16 +188,28 @@ source holds the summing node below ground, so the state holds itself. Which sol
 reaches after gmin stepping depends on small changes in the netlist: of eight widths of the PMOS
 triode pair from 7.5 to 10 um, seven reached the latched state at one or more of tt, ss_cold,
 ff_hot, ss_hot and ff_cold, and 8.75 um reached the circuit's own solution at all five (scratch runs of the gain deck's
-operating point). The pair is 8.75 um. The landed design reached the right solution at the three
+operating point). The pair is 8.75 um, and the same check passed again at all five once the CMFB
+sources were back at their landed size. The landed design reached the right solution at the three
 corners that were tried. Because the outcome rests on the solver's path, a later change to the
 integrator or biasgen can bring the latched state back, and the gain deck's log then shows swing_m2
 near +1.9 V.
 
+## CMFB switches' gate stress
+
+With the CMFB sources as eight 8/4 um fingers, the ramp bench at ss_cold gave gate_stress_v =
+1.99165 V against the 1.98 V limit (`signoff sim signoff/ppgchannel.toml ramp --corner ss_cold
+--samples 0`, b3493fa, schematic blocks with the extracted core), on the Vgs of XM19 and XM23, the
+CMFB switches on cmfb. The longer sources need about 0.12 V more gate drive for their 30 uA, so
+cmfb and cmfb_ref sat lower under the boosted CMFB phases (landed figure 1.873 V at ss_cold). The
+CMFB sources and their replica XM17 went back to the landed 100/2 and 12.5/2 um, which put 0.8 uV
+back on the estimate at ff_hot (118.50 to 119.30 uV).The same run on c6be812 gives 1.880 V, still on XM23, with a held full
+scale of 298.745 mV, an INL of 0.0023 % and a settling error of 0.00013 mV.
+
 ## Full-swing gain at ss_hot, open
 
-The stb bench at ss_hot gives gain_low_db = 71.6 dB, where the landed design gave 76.8 dB
-(`signoff sim sweep/ppgchannel_sweep.toml stb --corner ss_hot --samples 0`, b3493fa). The quieter
+The stb bench at ss_hot gives gain_low_db = 71.9 dB, where the landed design gave 76.8 dB
+(`signoff sim sweep/ppgchannel_sweep.toml stb --corner ss_hot --samples 0`, c6be812). The quieter
 sources and sinks have lower output resistance for their higher Vdsat, and the 0.54 V at each swing
 end leaves about 75 mV of margin per device at ss_hot. No row judges the gain at ss_hot. At the
-three corners of the ota_gain row the gain bench gives 81.94, 79.85 and 80.79 dB (landed 83.0,
+three corners of the ota_gain row the gain bench gives 82.22, 80.31 and 80.92 dB (landed 83.0,
 82.2 and 82.2 dB).
