@@ -83,7 +83,8 @@ First review
      - Sign-magnitude DAC with unselected units dumped to vcm; large pair and sinks; corrected budget;
        photodiode shot noise reported apart.
      - noise bench, term by term
-     - met: estimate 87.5 uV at tt, 100.8 uV at ff_hot
+     - met with the estimate corrected under R4: 101.8 uV at tt and 119.3 uV at ff_hot (the
+       landed 87.5 and 100.8 uV carried the reset term with a gain of one)
    * - DR9
      - A trim search that restarts from power-up for every bit costs about 1,300 frames in CI.
      - high
@@ -256,7 +257,10 @@ specification names them.
      - noise bench (noise row; charge_gain_a and charge_gain_a_step printed, the bench fails when
        they differ by more than 10 %); noise at ss_hot, ff_cold and the crossed corners
        (``make corners``, ``make crossed``)
-     - STATUS_R4
+     - met: 101.8, 87.9 and 119.3 uV at tt, ss_cold and ff_hot (``make check`` run of 3952115;
+       115.0, 97.9 and 136.3 uV for the landed integrator with the corrected estimate), at most
+       119.3 uV over ss_hot, ff_cold and the eleven crossed corners (``signoff sim`` runs of
+       c6be812, the same circuits); a is 2.875 from the AC probe and 2.874 from the step at tt
    * - R5
      - Gate stress was measured from 2.14 us on in the ramp deck only, so power-up and rst_n low were
        never measured and the sequencer's kit cells never.
@@ -264,7 +268,11 @@ specification names them.
      - The start-up deck measures every MOSFET of the analog blocks from time zero, held by the
        project's row gate_stress_startup; the power deck measures the sequencer's kit cells.
      - startup bench (gate_stress_startup); power bench (seq_stress_v, printed)
-     - STATUS_R5
+     - open: gate_stress_startup gives 1.872, 1.987 and 1.961 V at tt, ss_cold and ff_hot
+       (``make check`` run of 3952115), missed at ss_cold on a CMFB refresh switch and pending
+       (doc/failures/gate_stress.md); the sequencer's cells give 2.109 V at tt and 2.156 V at
+       ff_hot (power bench, ``signoff sim``), open in signoff/pending; the 1.94 V bound over the
+       sweep and the crossings belongs to the drivers' redesign
    * - R6
      - The drivers miss their own budgets at every 1.62 V crossing of the ranges: S3's booster with
        the drawn core's wiring, g_s2s dipping when S2F opens, and the lift falling with the NMOS
@@ -326,7 +334,8 @@ specification names them.
      - medium-high
      - The budget carries the edges at these gains, and the main frame must first reach its target.
      - noise bench; the ambient frame's own estimate is not built yet
-     - open: the main frame's estimate is STATUS_DR17
+     - open: the main frame's estimate is 101.8 uV at tt and 119.3 uV at ff_hot, against the
+       95 uV that the ambient frame's budget assumes
    * - DR18
      - The CI budget left out the ambient bench, the model's ambient run and an ambient fault:
        16,400 to 17,500 s of CPU.

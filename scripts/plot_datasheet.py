@@ -20,7 +20,7 @@ from ppgchannel.waveform import column, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-NOISE_TERMS = ("reset", "integrate", "sampled", "hold", "adc_reset")
+NOISE_TERMS = ("reset", "integrate", "sampled", "dac", "hold", "adc_reset")
 FIGURE = re.compile(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 DPI = 80
 

@@ -28,68 +28,83 @@ near-constant impedance. S2S then opens with little charge and sets the sampling
 
 ## Results
 
-Every figure below comes from one run of `make check` in a clean clone of commit 9bbcd99
-(`signoff run` on signoff/ppgchannel.toml and on signoff/sampler.toml, both SIGNOFF PASS). The
-whole-channel benches simulate the drawn sampler core's capacitance-only extraction with the other
-blocks as schematics; the source column says so (extracted core), names the schematic where no
-drawn block takes part, or names the model. Limits are the specification's. The datasheet,
+Every figure below comes from one run of `make check` in a clean clone of commit 3952115
+(`signoff run` on signoff/ppgchannel.toml and on signoff/sampler.toml), unless the row names another
+run. The sampler configuration signed off with SIGNOFF PASS. The channel's configuration ended
+with SIGNOFF FAIL in that run, because the new start-up gate-stress row missed at ss_cold (below),
+and nothing else failed. With that row now in signoff/pending, the same failure reads SIGNOFF OPEN.
+The whole-channel benches simulate the drawn sampler core's capacitance-only extraction with the other blocks as
+schematics; the source column says so (extracted core), names the schematic where no drawn block
+takes part, or names the model. Limits are the specification's. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the same figures as min, typ and max with the main
-curves. What is still open stands in [signoff/pending](signoff/pending) with its reason: the
-drivers' budgets at the crossed corners of [doc/corners.md](doc/corners.md), which no row of the
-specification judges.
+curves. What is still open stands in [signoff/pending](signoff/pending) with its reason, and `make
+check` prints that list at its end.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 321.4 mV | 298.8 mV | 346.0 mV | extracted core | met |
-| Held INL, endpoint fit (inl) | 0.1 % | 0.0012 % | 0.011 % | 0.0018 % | extracted core | met |
-| Held error 200 ns after the hold edge (settle) | 0.5 mV | 0.0013 mV | 0.0001 mV | 0.024 mV | extracted core | met |
+| Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 321.3 mV | 298.7 mV | 346.0 mV | extracted core | met |
+| Held INL, endpoint fit (inl) | 0.1 % | 0.0009 % | 0.0014 % | 0.0022 % | extracted core | met |
+| Held error 200 ns after the hold edge (settle) | 0.5 mV | 0.0014 mV | 0.0001 mV | 0.024 mV | extracted core | met |
 | Held INL of the sampler core alone (sampler_inl) | 0.1 % | 0.0003 % | 0.0007 % | 0.0003 % | extracted core | met |
-| Held INL at 1 MS/s, 0.5 us and 2 uA (inl_1msps, stretch) | 0.1 % | 0.0011 % | | | extracted core | met |
-| Differential phase margin, worst state (pm_dm) | 55 deg | 70.3 deg | 69.1 deg | 71.7 deg | extracted core | met |
-| Common-mode phase margin, worst state (pm_cm) | 55 deg | 66.7 deg | 65.5 deg | 67.3 deg | extracted core | met |
-| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.83 mV | 3.63 mV | 1.13 mV | extracted core | met |
-| Held offset after trim (offset_trimmed) | 3 mV | 0.39 mV | 0.65 mV | 0.04 mV | extracted core | met |
-| Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.71 mV worst | | | extracted core | met |
-| Trim range at the integrator output (trim_range) | 60 mV | 88.6 mV | 72.7 mV | 104.3 mV | extracted core | met |
-| Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.77 mV | 7.21 mV | 8.37 mV | extracted core | reported |
-| Held noise estimate (noise) | 150 uV | 87.5 uV | 77.2 uV | 100.8 uV | extracted core | met |
-| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.537 mW | | | extracted core | met |
-| Largest gate-source or gate-drain voltage (gate_stress, the project's own row) | 1.98 V | 1.799 V | 1.873 V | 1.961 V | extracted core | met |
-| OTA DC gain, smallest over the swing (ota_gain, the project's own row) | 75 dB | 83.0 dB | 82.2 dB | 82.2 dB | schematic (gain bench) | met |
-| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.0595 % | | | model and extracted core | met |
-| Model dynamic range, full-scale sine (model_dr, stretch) | 62 dB at tt | 62.46 dB | | | model | met |
+| Held INL at 1 MS/s, 0.5 us and 2 uA (inl_1msps, stretch) | 0.1 % | 0.0026 % | | | extracted core | met |
+| Differential phase margin, worst state (pm_dm) | 55 deg | 75.7 deg | 74.9 deg | 76.4 deg | extracted core | met |
+| Common-mode phase margin, worst state (pm_cm) | 55 deg | 74.5 deg | 73.2 deg | 75.1 deg | extracted core | met |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.78 mV | 3.27 mV | 0.94 mV | extracted core | met |
+| Held offset after trim (offset_trimmed) | 3 mV | 0.22 mV | 0.78 mV | 0.20 mV | extracted core | met |
+| Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.86 mV worst | | | extracted core | met |
+| Trim range at the integrator output (trim_range) | 60 mV | 89.6 mV | 73.2 mV | 106.2 mV | extracted core | met |
+| Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.69 mV | 7.14 mV | 8.27 mV | extracted core | reported |
+| Held noise estimate (noise) | 150 uV | 101.8 uV | 87.9 uV | 119.3 uV | extracted core | met [1] |
+| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.535 mW | | | extracted core | met |
+| Largest gate-source or gate-drain voltage over the ramp frames (gate_stress, the project's own row) | 1.98 V | 1.799 V | 1.881 V | 1.964 V | extracted core | met |
+| The same from power-up, through the supply ramp and the reset (gate_stress_startup, the project's own row) | 1.98 V | 1.872 V | 1.987 V | 1.961 V | extracted core | missed at ss_cold, pending |
+| OTA DC gain, smallest over the swing (ota_gain, the project's own row) | 75 dB | 82.2 dB | 80.3 dB | 80.9 dB | schematic (gain bench) | met |
+| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.094 % | | | model and extracted core | met |
+| Model dynamic range, full-scale sine (model_dr, stretch) | 62 dB at tt | 61.15 dB | | | model | missed (stretch) |
 | Sequencer testbench failures and reset-test unknowns (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus | met |
 | Sequencer routing violations (flow_drc) | 0 | 0 | | | OpenROAD flow, sky130hd | met |
 | Sequencer setup and hold slack, slow corner, 5 % derate (flow_setup_slow, flow_hold_slow) | 0 ns | 14.00 and 0.56 ns | | | OpenROAD flow, sky130hd | met |
 | Sequencer setup and hold slack, fast corner, 5 % derate (flow_setup_fast, flow_hold_fast) | 0 ns | 15.36 and 0.25 ns | | | OpenROAD flow, sky130hd | met |
 
-The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
-has no periodic noise analysis (ppgchannel/noisebench.py says what it leaves out). The reset term
-reaches the output through the charge gain a = C_sum/Cf, which the bench measures twice, with an AC
-probe and with a step released from reset on transistors (benches/noise/step.cir), and it fails when
-the two differ by more than 10 %. The photodiode's own shot noise for 1 pC is reported apart, as
-the sensor's: 132 uV at tt (noise bench). The sampler core
-alone (signoff/sampler.toml) has zero DRC errors in the kit's KLayout deck and in Magic's full rules
-and matches its schematic in LVS; its split path's time constant is 21.8 ns at ss_cold against the
-26.7 ns budget (sampler_ramp bench). The four planted faults are caught in the same run: the
-cascode decoupling capacitor left out fails pm_cm, the integrator's NMOS cascodes at 0.15 um fail
-ota_gain, S2S and S2F's last ticks swapped in the sequencer fail logic_bench, and a dummy capacitor
-joined to Cs_p fails LVS. The corners beyond CI's three are in [doc/corners.md](doc/corners.md).
+[1] The landed figures, 87.5 uV at tt and 100.8 uV at ff_hot, left out the charge gain of the reset
+term, and the same integrator gives 115.0 and 136.3 uV with the corrected estimate and the 1 pF
+pads ([doc/noise.md](doc/noise.md)).
 
-The noise and model_dr rows above predate the correction of the estimate in
-[doc/failures/noise.md](doc/failures/noise.md), which carries the reset term through a and weights
-the OTA's noise as one source at release and sample. With it,
-`signoff sim signoff/ppgchannel.toml noise --corner C --samples 0` (extracted core) gives 114.97 uV
-at tt, 97.94 uV at ss_cold and 136.25 uV at ff_hot, and the model bench at tt gives dr_db = 60.09 dB,
-which misses the 62 dB stretch, and agree_pct = 0.0614 %. The model's figures further down are
-from before the correction too, and doc/model_records.md has the corrected ones.
+The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
+has no periodic noise analysis ([doc/noise.md](doc/noise.md) derives its terms and says what it leaves
+out). When the reset switch opens, the summing nodes' noise is frozen as charge and lands on Cf, so
+it reaches the output through the charge gain a = C_sum/Cf, 2.875 at tt and 3.234 at ff_hot. The
+bench measures a twice, with an AC probe and with a step released from reset in a transient deck,
+and fails when the two differ by more than 10 %. The OTA's own noise is taken as one source seen at
+the release and at the sample. The photodiode's own shot noise for 1 pC is reported apart, as the
+sensor's: 132 uV at tt. Every bench's photodiode now has 1 pF from each pin to ground for its pad
+and protection. The estimate is at most 119.3 uV over the three corners, ss_hot, ff_cold and the
+eleven crossed corners ([doc/corners.md](doc/corners.md)); the integrator's sources and sinks run at
+half their former transconductance and 2.6 pF across the outputs narrows the reset loop's
+bandwidth, at no cost in power.
+
+The start-up deck now measures every MOSFET of the analog blocks from time zero. At ss_cold one of
+the CMFB refresh switches sees 1.987 V from gate to drain 1.5 us after the reset is released,
+because its capacitor's floating plate is kicked low while the boosted CMFB phase rises; that row is
+pending with its cause. The power deck measures the sequencer's kit cells, which pass 1.98 V (2.105 V
+at tt, seq_stress_v), because they run on the full supply; no row holds them yet and
+signoff/pending records them.
+
+The sampler core alone (signoff/sampler.toml) has zero DRC errors in the kit's KLayout deck and in
+Magic's full rules and matches its schematic in LVS; its split path's time constant is 21.8 ns at
+ss_cold against the 26.7 ns budget (sampler_ramp bench). The four planted faults are caught in the
+same run: Cf drawn at about 2 pF fails the noise row, the integrator's NMOS cascodes at 0.15 um fail
+ota_gain, S2S and S2F's last ticks swapped in the sequencer fail logic_bench, and a dummy capacitor
+joined to Cs_p fails LVS. The earlier circuit fault, the cascode decoupling capacitor left out, now
+leaves 55.3 deg of common-mode margin at ss_cold, which the 55 deg row does not fail; it stays in
+tests/faults as a listed miss. The corners beyond CI's three are in [doc/corners.md](doc/corners.md).
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| integrator | circuits/integrator.spice | NMOS-input folded-cascode OTA, SC CMFB, Cf = 4 pF MIM per side, boosted reset switches |
-| biasgen | circuits/biasgen.spice | wide-swing cascode bias from the 10 uA iref, the CMFB reference from a replica, the DAC reference |
+| integrator | circuits/integrator.spice | NMOS-input folded-cascode OTA with low-gm sources and sinks, SC CMFB, Cf = 4 pF MIM per side, 2.6 pF across the outputs, boosted reset switches |
+| biasgen | circuits/biasgen.spice | wide-swing cascode bias from the 10 uA iref, cascode gates set over triode stacks of source and sink fingers, the CMFB reference from a replica, the DAC reference |
 | trimdac | circuits/trimdac.spice | 31 units of 11.6 nA, sign-magnitude, gated with led, idle units steered to vcm; one unit cell and one group decoder cell |
 | drivers | circuits/drivers.spice | break-before-make boosted gate drives from one booster cell, CMFB phases from clk, logic on rails inset from the supply |
 | bootstrap | circuits/bootstrap.spice | S1's two bootstrapped gate drives and their phase buffer (schematic) |
@@ -291,8 +306,8 @@ that failed stands in signoff/pending.
 ## CI time
 
 `make check` aims at 30 minutes of wall time on 8 cores and must finish within CI's 120 minutes.
-On a 2-core machine that would leave about 13,000 s of CPU for the whole run, which the run below
-(25,789 s) does not fit. The first landing took
+On a 2-core machine that would leave about 12,000 s of CPU for the whole run, which the run below
+(28,485 s) does not fit; cutting the frame's cost is the next piece of work. The first landing took
 45 minutes on 8 cores and about 16,000 s of CPU. Since then the block benches have moved to
 `make blocks`, the 1 MS/s stretch bench runs at tt alone (the corner sweep covers its other
 corners), and the whole-channel benches run fewer frames. Each cut was checked at tt against the
@@ -324,36 +339,35 @@ cm_err_mv from 0.83 to 0.41 mV, so the step stays.
 
 ### CPU table
 
-The `make check` run of the results above took 3,131 s (52.2 minutes) of wall time on an 8-core
-machine, against the 30-minute aim and CI's 120-minute limit. `signoff run signoff/ppgchannel.toml`
-took 3,042 s for its benches and 77 s for its three faults, and `signoff run signoff/sampler.toml`,
-which runs beside it, 935 s for its bench and 28 s for DRC, LVS, extraction and its fault. The bench
-runs took 25,789 s of CPU in all, printed by `python3 scripts/cpu_table.py build/signoff/*/report.json`
-from that run. Each figure is a run's time from the creation of its log to its last file. The
-machine ran up to eleven single-threaded runs on eight cores while both configurations overlapped,
-so the first runs' figures are wall time more than CPU time.
+The `make check` run of the results above (`bash .ci/run` in a clean clone of 3952115, HOME empty,
+under GNU time) took 4,108 s (68.5 minutes) of wall time and 28,485 s of CPU (user 28,332 s and
+system 153 s) on an 8-core machine, against the 30-minute aim and CI's 120-minute limit. Other
+simulations ran on the same machine beside it for most of that time (two to four single-threaded
+runs), so the wall time is longer than the run alone would take. The table below is printed by
+`python3 scripts/cpu_table.py build/signoff/*/report.json` from that run. Each figure is a run's
+time from the creation of its log to its last file, so with up to eleven single-threaded runs on
+eight cores it is wall time more than CPU time; the GNU time total above is the CPU.
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|
-| ramp | 1,400 | 1,346 | 1,514 | | 4,261 |
-| fast | 1,251 | | | | 1,251 |
-| startup | 1,431 | 1,248 | 1,340 | | 4,019 |
-| trim | 1,246 | 905 | 1,024 | 8,618 (12 samples) | 11,794 |
-| power | 642 | | | | 642 |
-| model | 697 | | | | 697 |
-| gain | 20 | 31 | 23 | | 75 |
-| stb | 88 | 118 | 70 | | 277 |
-| noise | 11 | 15 | 12 | | 38 |
-| logic | 0 | | | | 0 |
-| flow | 151 | | | | 151 |
-| sampler_ramp (signoff/sampler.toml) | 933 | 790 | 861 | | 2,585 |
+| ramp | 1,623 | 1,582 | 1,765 | | 4,970 |
+| fast | 1,473 | | | | 1,473 |
+| startup | 1,664 | 1,492 | 1,569 | | 4,725 |
+| trim | 1,455 | 1,233 | 1,461 | 12,355 (12 samples) | 16,504 |
+| power | 918 | | | | 918 |
+| model | 1,037 | | | | 1,037 |
+| gain | 28 | 30 | 29 | | 87 |
+| stb | 83 | 66 | 78 | | 228 |
+| noise | 34 | 36 | 34 | | 103 |
+| logic | 1 | | | | 1 |
+| flow | 198 | | | | 198 |
+| sampler_ramp (signoff/sampler.toml) | 942 | 870 | 900 | | 2,712 |
 
-Every bench took about twice the CPU that the same bench took in the previous recorded run
-(13,430 s in all, ramp 597 s at tt), on the same circuits with the same printed figures. The
-stability bench alone at tt took 57 s on the idle machine against 34 s in that run, so the machine
-was slower, and the overlap of the two configurations added to the first runs. A first `make check`
-of this tree, with the crossed-corner sweep running beside it, stopped when the ramp runs and the
-start-up run at tt passed signoff's default 30 minutes, so the long benches now have `minutes = 60`.
+The faults took 50 s (three, in signoff/ppgchannel.toml) and 5 s (the layout fault). The noise
+bench costs about 35 s a corner against 11 to 15 s before, because it now runs three .noise
+analyses in the reset state and the transient step deck. The start-up and power decks now carry the
+gate-stress measures; on the start-up deck at tt that moved the CPU from 1,422 to 1,414 s (`signoff
+sim`, GNU time, with the same load beside it), within the run-to-run spread.
 
 What holds the run above 30 minutes:
 

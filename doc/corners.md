@@ -16,6 +16,30 @@ extraction and the schematics of the other blocks.
 | ss_cold | ss | 1.62 | -20 | high | fast, model |
 | ff_hot | ff | 1.98 | 85 | low | fast, model |
 
+## Noise and stability after the noise change
+
+The noise figures further down (the sweep's noise row and the crossed corners' sweep_noise row)
+come from the landed integrator and the estimate that carried the reset term with a gain of one.
+With the corrected estimate (doc/noise.md) and the integrator of the noise change, `signoff sim
+CONFIG noise --corner C --samples 0` on commit c6be812 (the same circuits as 3952115) gives, in uV
+held, with the extracted sampler core and the other blocks as schematics:
+
+| Corner | Noise | Corner | Noise | Corner | Noise |
+|---|---|---|---|---|---|
+| tt | 101.8 | ss_cold_hv_rchi | 87.9 | ff_hot_hv_rchi | 106.9 |
+| ss_cold | 87.9 | ss_cold_lv_rclo | 98.1 | tt_cold_lv_rchi | 87.7 |
+| ff_hot | 119.3 | ss_hot_lv_rclo | 118.9 | tt_cold_lv_rclo | 97.9 |
+| ss_hot | 106.6 | ff_hot_lv_rchi | 106.6 | tt_hot_hv_rchi | 106.7 |
+| ff_cold | 95.3 | ff_hot_lv_rclo | 118.8 | tt_hot_hv_rclo | 119.1 |
+| | | ff_cold_hv_rchi | 84.7 | | |
+
+CONFIG is signoff/ppgchannel.toml for tt, ss_cold and ff_hot, sweep/ppgchannel_sweep.toml for
+ss_hot and ff_cold, and sweep/crossed.toml for the rest. The stb bench on the same commit gives
+75.7 and 74.2 deg of differential and common-mode margin at ss_hot, and 71.9 dB of loop gain at the
+ends of the swing there, below the budget's 75 dB (76.8 dB before the change). No row judges the
+gain at ss_hot, and signoff/pending records it. Ramp, trim and start-up were not rerun at ss_hot,
+ff_cold or the crossed corners after the change.
+
 ## Running it
 
     make corners JOBS=4

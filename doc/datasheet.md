@@ -16,7 +16,7 @@ model's records in [model_records.md](model_records.md).
 ## Conditions
 
 Unless a row says otherwise, every figure below comes from one run of `make check` in a clean clone
-(commit 9bbcd99, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
+(commit 3952115, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
 transistors, with the drawn sampler core's capacitance-only extraction and the other blocks as
 schematics with estimated wire loads. The three corners are those of the specification:
 
@@ -29,31 +29,33 @@ schematics with estimated wire loads. The three corners are those of the specifi
 Min and max are the least and greatest of the three corners, and typ is tt. The bench feeds vcm
 (0.8 V) through 100 Ohm, iref (10 uA) from an ideal bench source, the clock at 25 MHz through 50 Ohm
 with 0.5 ns edges, and loads each held output with 2 pF that is reset to vcm each frame. The
-photodiode is 4 pF with 20 nA of dark current.
+photodiode is 4 pF with 20 nA of dark current, with 1 pF from each of its pins to ground for the
+pad and its protection.
 
 ## Characteristics
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply voltage | | 1.62 | 1.80 | 1.98 | V | specification |
-| Held full scale | 0 to 1 pC at 500 kS/s | 298.8 | 321.4 | 346.0 | mV | ramp |
-| Held INL, endpoint fit | 9 levels, % of held full scale | | 0.0012 | 0.011 | % | ramp |
-| Held error 200 ns after the hold edge | worst level | | 0.0013 | 0.024 | mV | ramp |
-| Held INL at 1 MS/s | 0.5 us pulses up to 2 uA, tt | | 0.0011 | | % | fast |
+| Held full scale | 0 to 1 pC at 500 kS/s | 298.7 | 321.3 | 346.0 | mV | ramp |
+| Held INL, endpoint fit | 9 levels, % of held full scale | | 0.0009 | 0.0022 | % | ramp |
+| Held error 200 ns after the hold edge | worst level | | 0.0014 | 0.024 | mV | ramp |
+| Held INL at 1 MS/s | 0.5 us pulses up to 2 uA, tt | | 0.0026 | | % | fast |
 | Held INL of the sampler core alone | low-impedance source | | 0.0003 | 0.0007 | % | sampler_ramp |
-| Differential phase margin | worst switch state, 4 pF photodiode | 69.1 | 70.3 | 71.7 | deg | stb |
-| Common-mode phase margin | worst switch state, 4 pF photodiode | 65.5 | 66.7 | 67.3 | deg | stb |
-| OTA DC gain | smallest over 0.52 to 1.08 V per output | 82.2 | 83.0 | 83.0 | dB | gain |
-| Output common-mode error | 20 us after the supply ramp | | 0.83 | 3.63 | mV | startup |
-| Held offset before trim | LED dark, 20 nA dark current | 7.21 | 7.77 | 8.37 | mV | trim |
-| Held offset after trim | LED dark, 20 nA dark current | | 0.39 | 0.65 | mV | trim |
-| Held offset after trim, 12 mismatch seeds | tt | | | 0.71 | mV | trim |
-| Trim range at the integrator output | smaller end of the two | 72.7 | 88.6 | 104.3 | mV | trim |
-| Held noise, differential (estimate) | .noise of each phase | 77.2 | 87.5 | 100.8 | uVrms | noise |
-| Supply power | full scale at 500 kS/s, tt | | 0.537 | | mW | power |
-| Largest gate-source or gate-drain voltage | any MOSFET, over the ramp frames | | 1.799 | 1.961 | V | ramp |
-| Model against transistors | largest held difference, 5 levels, tt | | 0.0595 | | % | model |
-| Dynamic range of the model | 1,024-point full-scale sine, tt | | 62.5 | | dB | model |
+| Differential phase margin | worst switch state, 4 pF photodiode | 74.9 | 75.7 | 76.4 | deg | stb |
+| Common-mode phase margin | worst switch state, 4 pF photodiode | 73.2 | 74.5 | 75.1 | deg | stb |
+| OTA DC gain | smallest over 0.52 to 1.08 V per output | 80.3 | 82.2 | 82.2 | dB | gain |
+| Output common-mode error | 20 us after the supply ramp | | 0.78 | 3.27 | mV | startup |
+| Held offset before trim | LED dark, 20 nA dark current | 7.14 | 7.69 | 8.27 | mV | trim |
+| Held offset after trim | LED dark, 20 nA dark current | | 0.22 | 0.78 | mV | trim |
+| Held offset after trim, 12 mismatch seeds | tt | | | 0.86 | mV | trim |
+| Trim range at the integrator output | smaller end of the two | 73.2 | 89.6 | 106.2 | mV | trim |
+| Held noise, differential (estimate) [1] | .noise of each phase | 87.9 | 101.8 | 119.3 | uVrms | noise |
+| Supply power | full scale at 500 kS/s, tt | | 0.535 | | mW | power |
+| Largest gate-source or gate-drain voltage | any MOSFET, over the ramp frames | | 1.799 | 1.964 | V | ramp |
+| Largest gate-source or gate-drain voltage from power-up | any MOSFET of the analog blocks, supply ramp and reset included | | 1.872 | 1.987 [2] | V | startup |
+| Model against transistors | largest held difference, 5 levels, tt | | 0.094 | | % | model |
+| Dynamic range of the model | 1,024-point full-scale sine, tt | | 61.1 [3] | | dB | model |
 | Sequencer setup slack | 20 ns clock, slow corner, 5 % derate | | 14.0 | | ns | flow |
 | Sequencer hold slack | fast corner, 5 % derate | | 0.25 | | ns | flow |
 
@@ -63,9 +65,19 @@ bench measured at tt; every other analog figure comes from transistors. The sequ
 counted no failed check and its reset test no unknown output, and the routed sequencer has no
 routing violation.
 
-The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
-has no periodic noise analysis and its devices are silent in transient. The photodiode's own shot
-noise for 1 pC (132 uV at tt) belongs to the sensor and is not counted in it.
+[1] The noise figure is an estimate from .noise of each phase solved as a linear circuit, because
+ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). It
+carries the frozen reset charge through the charge gain a = C_sum/Cf (2.875 at tt) and takes the
+OTA's noise as one source seen at the release and at the sample. The figure of earlier datasheets
+(87.5 uV at tt, 100.8 uV at ff_hot) left out that charge gain. The photodiode's own shot noise for
+1 pC (132 uV at tt) belongs to the sensor and is not counted in it.
+
+[2] Over the 1.98 V limit at ss_cold, on a CMFB refresh switch 1.5 us after the reset is released;
+open in signoff/pending (doc/failures/gate_stress.md). The sequencer's kit cells, measured in the
+power deck, reach 2.105 V at tt.
+
+[3] Below the 62 dB stretch row, which gates nothing. The architecture's noise budget puts 62 dB at
+93 uV of held noise, which needs a correlated double sample of the reset level.
 
 ## Typical curves
 
@@ -95,6 +107,11 @@ the photodiode's 4 pF. The plot shows the state with the least margin for each l
 ### Noise
 
 ![Held-output noise terms at the three corners](plots/noise.png)
+
+The bars are the frozen reset charge, the OTA's noise at the sample, the two taken together as one
+source (sampled), the trim DAC, the hold loop and the ADC load reset, and the estimate is the root
+sum of the last four. The reset and integrate bars overstate the sampled one alone, because their
+slow noise cancels between the release and the sample.
 
 ### Trim
 

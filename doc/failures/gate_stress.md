@@ -47,3 +47,24 @@ inset from the supply, and the sequencer would need the same, or the limit that 
 held to would need to be settled. Both are larger than a local change. The figure stays printed by
 the power bench, and signoff/pending records it as seq_gate_stress. Shown by the two power runs
 above and by scratch copies of the tt deck cut to 1.8 us, with and without diffusion areas.
+
+## Start-up stress at ss_cold on a CMFB refresh switch
+
+With the start-up deck's clock following the supply (benches/channel_bench.inc), the `make check`
+run of 3952115 gave gate_stress_v of 1.872 V at tt, 1.987 V at ss_cold and 1.961 V at ff_hot, so
+the new row misses at ss_cold. The worst measure is gate to drain of XM17 in the integrator, the
+switch that joins the refresh capacitor's control plate (refresh_ctl_p) to cmfb_ref while g_cm1 is
+high, at 6.50 us, 1.5 us after rst_n rises. A 7 us scratch copy of that deck, with g_cm1,
+refresh_ctl_p, cmfb_ref and cmfb written out, shows the cause. At ss_cold cmfb_ref and cmfb sit at
+0.39 and 0.42 V, so the CMFB sources run with about 1.2 V from source to gate. In the gap between
+the two CMFB phases the control plate floats, the falling phase kicks it down to 0.12 V, and g_cm1
+meets it at 2.10 V on its way to 2.25 V. Over the ramp bench's frames, which start at 2.14 us, the
+same switches reach 1.881 V at ss_cold.
+
+Before the clock change the start-up figure at ff_hot was 1.980 V, on the drivers' clock inverter
+at 60 ns, where the bench's clock swung the full 1.98 V while the supply had reached 0.12 V. The
+bench's clock now follows vdd, as its driver would on the chip, and that figure is 1.961 V.
+
+The mend sets the boosted CMFB phases against what those switches need, and raises cmfb_ref at
+ss_cold. Both touch the drivers' booster cell, whose levels the drivers' redesign sets again across
+the supply and temperature range, so it is not done here and signoff/pending holds the row.
