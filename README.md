@@ -240,36 +240,41 @@ corner. Its figure comes from bench `gain`, which runs the model bench's gain de
 (`python3 -m ppgchannel.modelbench --gain-only`, about 30 to 60 s a corner), so the model bench
 itself runs only at tt in `signoff run`, where its rows are judged.
 
-The figures below come from `signoff sim signoff/ppgchannel.toml model --corner C --samples 0`,
-with the extracted sampler core and the other blocks as schematics. CPU is user and system time of
-the whole `signoff sim` (GNU time) on a machine that ran six to eight single-threaded simulations
-at once; the same bench took 129 s at ss_hot and 155 s at ff_cold in the corner sweep, with fewer
-runs beside it.
+The tt column below comes from the model bench in the `make check` run of 3952115, and the ss_cold
+and ff_hot columns from `make corners CORNER_RUNS="model.ss_cold model.ff_hot"` on the same tree
+(sweep/ppgchannel_sweep.toml, which runs the same bench), with the extracted sampler core and the
+other blocks as schematics. CPU at tt is the run's time from its log's creation to its last file, as
+in the CPU table, and at the other corners the user and system time that sweep/corners.py records;
+only the tt run simulates the whole-channel transfer.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| agree_pct (model_agree, at most 0.15 %) | 0.0595 % | | |
-| held at 0 pC, model and transistors | 7.969 and 7.770 mV | | |
-| held at 1 pC, model and transistors | 329.271 and 329.122 mV | | |
-| OTA DC gain, smallest over the swing (ota_gain, at least 75 dB) | 83.02 dB | 82.21 dB | 82.19 dB |
-| Cf | 4.0051 pF | 4.4847 pF | 3.5495 pF |
-| held full scale from the model | 321.30 mV | 298.81 mV | 346.06 mV |
-| model INL, 17 levels, 500 kS/s and 1 MS/s | 0.00094 and 0.00095 % | 0.00153 and 0.00157 % | 0.00135 and 0.00134 % |
-| dr_db (model_dr, stretch, at least 62 dB) | 62.46 dB | 62.92 dB | 61.88 dB |
-| CPU | 883 s | 195 s | 187 s |
+| agree_pct (model_agree, at most 0.15 %) | 0.094 % | | |
+| held at 0 pC, model and transistors | 7.969 and 7.686 mV | | |
+| held at 1 pC, model and transistors | 329.304 and 328.991 mV | | |
+| OTA DC gain, smallest over the swing (ota_gain, at least 75 dB) | 82.22 dB | 80.31 dB | 80.92 dB |
+| Cf | 4.0052 pF | 4.4847 pF | 3.5495 pF |
+| a and beta = 1/(1 + a) | 2.875 and 0.2581 | 2.576 and 0.2797 | 3.234 and 0.2362 |
+| held full scale from the model | 321.33 mV | 298.83 mV | 346.10 mV |
+| model INL, 17 levels, 500 kS/s and 1 MS/s | 0.00093 and 0.00094 % | 0.00159 and 0.00162 % | 0.00178 and 0.00174 % |
+| held noise from the model, the estimate's terms | 101.8 uV | 87.9 uV | 119.3 uV |
+| dr_db (model_dr, stretch, at least 62 dB) | 61.15 dB | 61.79 dB | 60.42 dB |
+| CPU | 1,037 s | 163 s | 155 s |
 
-The largest difference at tt is at zero charge, where the model's 24.8 fC of dark charge gives 0.20
-mV more than the transistors. About half of it is the dark window: on transistors the integrator
-output falls by 12.24 mV from its reset level to tick 37 against the model's 12.38 mV, because the
-reset opens some 13 ns after its tick. The rest was not traced. Over full scale the two agree
-within 49 uV. The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run,
-which the model carries as the injection's linear term (doc/failures/model.md). The planted fault
+At tt the model reads 0.28 to 0.31 mV more than the transistors at every level, nearly a
+constant offset: 0.28 mV at zero charge, where only the 24.8 fC of dark charge acts, and 0.31 mV at
+1 pC, which sets agree_pct. The two held spans agree within 30 uV. The landed design showed 0.20 mV there, and part of it was
+traced to the dark window (the reset opens some 13 ns after its tick); the rest was not traced.
+The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run, which the
+model carries as the injection's linear term (doc/failures/model.md). The planted fault
 tests/faults/nmos_cascode_short_length.patch (the integrator's NMOS cascodes at 0.15 um) takes the
-smallest gain to 72.24, 73.44 and 68.84 dB at tt, ss_cold and ff_hot, so ota_gain fails at each
-corner, while the channel still converts (321.17 mV of held full scale on transistors at tt) and
-agree_pct stays at 0.0596 %, because the model follows the faulty blocks. A fault reruns its row's
-bench at every corner, which is the gain bench for this one. The model carries no settling term, so
-its 1 MS/s figures differ from those at 500 kS/s only by the shorter dark window.
+smallest gain from 82.2 to 73.7 dB at tt, so ota_gain fails; a fault reruns its row's bench at every
+corner, which is the gain bench for this one. The model's dynamic range is 61.15 dB, short of the
+62 dB stretch row, now that the estimate carries the reset term's charge gain; signoff prints that
+miss and refuses a pending row for a stretch row, so signoff/pending lists it as a comment. The
+model carries no settling term, so the integrate loop is held at 4 MHz or more, where the output has
+settled at the sampling instant (doc/failures/integrator.md). Its 1 MS/s figures differ from those
+at 500 kS/s only by the shorter dark window.
 
 ## Building and testing
 
@@ -280,7 +285,7 @@ The test command is
 It builds the sequencer for co-simulation (Icarus) and as kit cells (Yosys), writes the gate-stress
 measures, draws the sampler core (build/gds/sampler.gds), runs the Python tests, then runs
 `signoff run` on both configurations in signoff/ at once and prints each one's output whole when
-both have finished. `make` alone builds and runs the ramp bench at typical, and `make bench
+both have finished, then the open items of signoff/pending. `make` alone builds and runs the ramp bench at typical, and `make bench
 BENCH=trim CORNER=ss_cold` runs one bench at one corner (SAMPLES=12 adds the mismatch samples).
 These targets run outside CI:
 
