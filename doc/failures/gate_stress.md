@@ -59,7 +59,11 @@ refresh_ctl_p, cmfb_ref and cmfb written out, shows the cause. At ss_cold cmfb_r
 0.39 and 0.42 V, so the CMFB sources run with about 1.2 V from source to gate. In the gap between
 the two CMFB phases the control plate floats, the falling phase kicks it down to 0.12 V, and g_cm1
 meets it at 2.10 V on its way to 2.25 V. Over the ramp bench's frames, which start at 2.14 us, the
-same switches reach 1.881 V at ss_cold.
+same switches reach 1.881 V at ss_cold. The integrator before the noise change misses too: the
+start-up bench on the gate-stress branch (the landed integrator and bias generator, the bench clock
+still at full swing) gives 1.981 V at ss_cold (`signoff sim signoff/ppgchannel.toml startup --corner
+ss_cold --samples 0`) on the same switch, XM17. The miss was there before the noise change, which
+widened it from 1.981 to 1.987 V.
 
 Before the clock change the start-up figure at ff_hot was 1.980 V, on the drivers' clock inverter
 at 60 ns, where the bench's clock swung the full 1.98 V while the supply had reached 0.12 V. The
