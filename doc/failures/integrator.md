@@ -213,3 +213,30 @@ sources and sinks have lower output resistance for their higher Vdsat, and the 0
 end leaves about 75 mV of margin per device at ss_hot. No row judges the gain at ss_hot. At the
 three corners of the ota_gain row the gain bench gives 82.22, 80.31 and 80.92 dB (landed 83.0,
 82.2 and 82.2 dB).
+
+The two notes below are attempts made on the first round's 10.5 pF load, before it was dropped for
+model_agree; figures from `signoff sim signoff/ppgchannel.toml noise --corner C --samples 0` on
+scratch copies of 84a6a70 with the change named.
+
+## Charge gain up with a stronger input pair
+
+To lower the OTA's noise factor we moved current from the sinks to the pair: the tail as 20
+fingers (about 89 uA a side) and the sinks at 20 uA, with the replica scaled. The charge gain a
+rose from 2.874 to 3.039 at tt, because the pair's gate capacitance grows as it leaves weak
+inversion, and most of the gain in noise went with it: 95.56, 83.37 and 110.73 uV at tt, ss_cold
+and ff_hot with 10.5 pF across the outputs, against 97.66, 84.88 and 113.70. The output common
+mode also sat 4.38 mV from vcm at ss_cold (next note). Not kept.
+
+## Output common mode 4.8 mV off vcm with half-current sinks
+
+With the pair as it was, the fixed PMOS sources at 62 uA (184.5 um) and the sinks at 20 uA as four
+fingers of 9.375 um, the replica sink in biasgen had to be 4.6875 um, half a finger. The noise
+bench's operating point put the output common mode 3.14, 4.79 and 0.94 mV from vcm at tt, ss_cold
+and ff_hot, against 0.12, 1.17 and 1.51 mV before, close to the 5 mV at which the noise and stb
+benches stop. The half-width replica falls in another bin of the kit's model, so it no longer
+copies the sinks. With the sinks as eight fingers of 4.6875 um, and the sink reference as two such
+fingers, the error came back to 0.13, 1.12 and 1.50 mV.
+
+That version gave 95.48, 83.28 and 110.68 uV, 2 to 3 uV below the load alone. It halves the current
+that pulls an output down, and with 10.5 pF across the outputs a hand estimate has the reset at
+1 MS/s slewing for about 280 of its 340 ns after a full-scale frame, so it was not kept.
