@@ -214,11 +214,13 @@ end leaves about 75 mV of margin per device at ss_hot. No row judges the gain at
 three corners of the ota_gain row the gain bench gives 82.22, 80.31 and 80.92 dB (landed 83.0,
 82.2 and 82.2 dB).
 
+## Attempts on the 10.5 pF load
+
 The two notes below are attempts made on the first round's 10.5 pF load, before it was dropped for
 model_agree; figures from `signoff sim signoff/ppgchannel.toml noise --corner C --samples 0` on
 scratch copies of 84a6a70 with the change named.
 
-## Charge gain up with a stronger input pair
+### Charge gain up with a stronger input pair
 
 To lower the OTA's noise factor we moved current from the sinks to the pair: the tail as 20
 fingers (about 89 uA a side) and the sinks at 20 uA, with the replica scaled. The charge gain a
@@ -227,7 +229,7 @@ inversion, and most of the gain in noise went with it: 95.56, 83.37 and 110.73 u
 and ff_hot with 10.5 pF across the outputs, against 97.66, 84.88 and 113.70. The output common
 mode also sat 4.38 mV from vcm at ss_cold (next note). Not kept.
 
-## Output common mode 4.8 mV off vcm with half-current sinks
+### Output common mode 4.8 mV off vcm with half-current sinks
 
 With the pair as it was, the fixed PMOS sources at 62 uA (184.5 um) and the sinks at 20 uA as four
 fingers of 9.375 um, the replica sink in biasgen had to be 4.6875 um, half a finger. The noise
