@@ -127,8 +127,10 @@ fell to 2.25 MHz and the held span lost 0.5 %, so the model and the transistors 
 After the change the estimate is at most 119.3 uV over the three corners, ss_hot, ff_cold and the
 eleven crossed corners (doc/failures/integrator.md gives each), against the aim of 110 uV at tt and 125 uV everywhere. The
 worst corners are the hot ones with low capacitance (118.8 to 119.3 uV). The currents are
-unchanged, so the power is unchanged (power bench at tt). Both phase margins rose, and the
-smallest OTA gain over the swing fell by 1 to 2 dB (the README's results table).
+unchanged, so the power is unchanged (0.535 mW against 0.537 mW, power bench at tt). Both phase
+margins rose by 5 to 8 degrees, and the smallest OTA gain over the swing fell by 1 to 2 dB at the
+three corners (the README's results table) and to 72.3 dB at ss_hot, below the budget's 75 dB
+(doc/corners.md).
 
 ## What the estimate leaves out
 
