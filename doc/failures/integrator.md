@@ -144,6 +144,20 @@ model's 321.33 mV, so the loop has settled by the sampling instant, and what is 
 near-constant 0.28 to 0.31 mV between the two at every level. The same run gives dr_db = 61.15 dB,
 still short of the 62 dB stretch row (60.09 dB for the landed design with the corrected estimate).
 
+The ramp bench on c6be812 (`signoff sim signoff/ppgchannel.toml ramp --corner C --samples 0`,
+schematic blocks with the extracted core), against the README's landed figures:
+
+| Figure | ss_cold | ff_hot |
+|---|---|---|
+| held_fs_mv, landed | 298.8 | 346.0 |
+| held_fs_mv | 298.745 | 345.954 |
+| inl_pct, landed | 0.011 | 0.0018 |
+| inl_pct | 0.0023 | 0.0022 |
+| settle_mv, landed | 0.0001 | 0.024 |
+| settle_mv | 0.00013 | 0.0235 |
+| gate_stress_v, landed | 1.873 | 1.961 |
+| gate_stress_v | 1.880 | 1.964 |
+
 ## Integrate loop under 4 MHz at the hot corners
 
 With 3.5 pF across the outputs the stb bench gave ugf_dm_integrate = 4.62 MHz at ss_cold, and
