@@ -147,16 +147,16 @@ still short of the 62 dB stretch row (60.09 dB for the landed design with the co
 The ramp bench on c6be812 (`signoff sim signoff/ppgchannel.toml ramp --corner C --samples 0`,
 schematic blocks with the extracted core), against the README's landed figures:
 
-| Figure | ss_cold | ff_hot |
-|---|---|---|
-| held_fs_mv, landed | 298.8 | 346.0 |
-| held_fs_mv | 298.745 | 345.954 |
-| inl_pct, landed | 0.011 | 0.0018 |
-| inl_pct | 0.0023 | 0.0022 |
-| settle_mv, landed | 0.0001 | 0.024 |
-| settle_mv | 0.00013 | 0.0235 |
-| gate_stress_v, landed | 1.873 | 1.961 |
-| gate_stress_v | 1.880 | 1.964 |
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| held_fs_mv, landed | 321.4 | 298.8 | 346.0 |
+| held_fs_mv | 321.304 | 298.745 | 345.954 |
+| inl_pct, landed | 0.0012 | 0.011 | 0.0018 |
+| inl_pct | 0.0008 | 0.0023 | 0.0022 |
+| settle_mv, landed | 0.0013 | 0.0001 | 0.024 |
+| settle_mv | 0.0016 | 0.00013 | 0.0235 |
+| gate_stress_v, landed | 1.799 | 1.873 | 1.961 |
+| gate_stress_v | 1.799 | 1.880 | 1.964 |
 
 ## Integrate loop under 4 MHz at the hot corners
 
