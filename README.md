@@ -77,11 +77,12 @@ it reaches the output through the charge gain a = C_sum/Cf, 2.875 at tt and 3.23
 bench measures a twice, with an AC probe and with a step released from reset in a transient deck,
 and fails when the two differ by more than 10 %. The OTA's own noise is taken as one source seen at
 the release and at the sample. The photodiode's own shot noise for 1 pC is reported apart, as the
-sensor's: 132 uV at tt. Every bench's photodiode now has 1 pF from each pin to ground for its pad
-and protection. The estimate is at most 119.3 uV over the three corners, ss_hot, ff_cold and the
+sensor's: 132 uV at tt. Every bench that carries the photodiode now has 1 pF from each of its pins to
+ground for the pad and its protection. The estimate is at most 119.3 uV over the three corners, ss_hot, ff_cold and the
 eleven crossed corners ([doc/corners.md](doc/corners.md)); the integrator's sources and sinks run at
-half their former transconductance and 2.6 pF across the outputs narrows the reset loop's
-bandwidth, at no cost in power.
+about half their former transconductance and 2.6 pF across the outputs narrows the reset loop's
+bandwidth, at no cost in power. The OTA's gain at the ends of the swing falls to 72 dB at ss_hot, a
+corner of the sweep, below the budget's 75 dB; signoff/pending records it.
 
 The start-up deck now measures every MOSFET of the analog blocks from time zero. At ss_cold one of
 the CMFB refresh switches sees 1.987 V from gate to drain 1.5 us after the reset is released,
