@@ -10,9 +10,31 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all build layout layout-plot logic flow ramp bench blocks corners crossed split-records model-records plots test check signoff clean
+.PHONY: all setup build layout layout-plot logic flow ramp bench blocks corners crossed split-records model-records plots test check signoff clean
 
-all: build ramp
+# QUICK START
+# `make` sets up what it needs on a fresh machine and runs the ramp bench at tt; each stage prints a
+# line as it starts, the bench's log goes to build/logs/ramp_tt.log and its rows end the output.
+all:
+	@echo "make: [1/4] Python packages of requirements.txt"
+	@$(MAKE) -s setup
+	@echo "make: [2/4] sequencer for co-simulation and as kit cells, gate-stress measures"
+	@$(MAKE) -s build
+	@echo "make: [3/4] sampler core layout"
+	@$(MAKE) -s layout
+	@echo "make: [4/4] ramp bench at tt on the extracted core, one warm-up and nine charge levels"
+	@mkdir -p build/logs
+	@$(SIGNOFF) sim signoff/ppgchannel.toml ramp --corner tt --samples 0 --out build/ramp > build/logs/ramp_tt.log 2>&1 \
+	  || { tail -n 20 build/logs/ramp_tt.log; echo "make: the ramp bench failed, see build/logs/ramp_tt.log"; exit 1; }
+	@$(PYTHON) scripts/ramp_summary.py build/ramp
+
+# The stamp is remade when requirements.txt changes.
+setup: build/.requirements
+
+build/.requirements: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r $<
+	@touch $@
 
 # LOGIC
 build: build/rtl/ppg_seq_cosim.vvp build/rtl/ppg_seq_gates.spice build/stress.inc build/stress_save.inc \
@@ -98,10 +120,10 @@ build/stress_sampler.inc: circuits/sampler.spice scripts/stress_measures.py
 
 # BENCHES
 # SAMPLES=12 adds the trim bench's mismatch samples, which run eight at a time.
-ramp: build layout
+ramp: setup build layout
 	$(SIGNOFF) sim signoff/ppgchannel.toml ramp --corner $(CORNER)
 
-bench: build layout
+bench: setup build layout
 	$(SIGNOFF) sim signoff/ppgchannel.toml $(BENCH) --corner $(CORNER) --samples $(SAMPLES)
 
 # BLOCK BENCHES
@@ -109,7 +131,7 @@ bench: build layout
 BLOCK_BENCHES := integrator_block biasgen_block trimdac_block drivers_block sampler_block
 BLOCK_CORNERS := tt ss_cold ff_hot
 
-blocks: build
+blocks: setup build layout
 	@for bench in $(BLOCK_BENCHES); do for corner in $(BLOCK_CORNERS); do \
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
@@ -142,7 +164,7 @@ crossed: build layout
 # SPLIT SWITCH RECORDS
 # Outside CI: the drawn core with the split switch and with S2S tied to S2F (sweep/split.toml), at the
 # three corners and over eight fixed mismatch seeds at typical. doc/datasheet.md shows the result.
-split-records: build layout
+split-records: setup build layout
 	$(SIGNOFF) sim sweep/split.toml split tied --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/split/corners
 	$(SIGNOFF) sim sweep/split.toml split tied --corner tt --samples 8 -j $(JOBS) --out build/split/seeds
 
@@ -152,7 +174,7 @@ split-records: build layout
 MODEL_PARAMS ?= build/signoff/ppgchannel/spec/model/tt/model_params.json \
   $(foreach corner,ss_cold ff_hot ss_hot ff_cold,build/corners/model.$(corner)/spec/model/$(corner)/model_params.json)
 
-model-records:
+model-records: setup
 	$(PYTHON) scripts/model_records.py $(MODEL_PARAMS) --out doc/model_records.md
 
 # DATASHEET PLOTS
@@ -161,11 +183,11 @@ model-records:
 PLOT_SPEC ?= build/signoff/ppgchannel/spec
 PLOT_LABEL ?= make check run
 
-plots:
+plots: setup
 	$(PYTHON) scripts/plot_datasheet.py --spec $(PLOT_SPEC) --split build/split --label "$(PLOT_LABEL)"
 
 # CHECKS
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run at once, because the sampler's three short runs would otherwise leave
@@ -180,7 +202,7 @@ signoff: build layout
 	  echo "== $$config: exit $$rc"; [ "$$rc" = 0 ] || status=1; \
 	done; echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
 
-check: build layout test signoff
+check: setup build layout test signoff
 
 clean:
 	rm -rf build
