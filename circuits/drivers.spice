@@ -1,151 +1,110 @@
 * ONE BOOSTED GATE
-* Cb is charged to vddl while the gate is low. When on rises, the pull-down lets go (dn falls) and
-* Mpre drives the gate to about vddl. After the slow inverter's delay, up joins Cb to the gate and
-* lifts its bottom plate to vlift, so the boost adds about vlift Cb / (Cb + load). When on falls,
-* up lets go first and dn then pulls the gate down. No device of the cell sees much more than vddl
-* across its gate on any edge.
-.subckt booster vss vddl vssl vlift on off gate cb=18 wpass=2 wpull=2 wpre=2
-
-* PHASES
-* dn = nor(on, up), up = nor(off, dn delayed)
-XMdn_na dn on vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMdn_nb dn up vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMdn_pa dn_mid on vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMdn_pb dn up dn_mid vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-Xdelay vddl vssl vss dn dn_slow slow_inverter length=0.25
-XMlate_p dn_late dn_slow vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMlate_n dn_late dn_slow vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMup_na up off vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMup_nb up dn_late vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMup_pa up_mid off vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMup_pb up dn_late up_mid vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* the bottom plate is held until Mpass is on, then handed from Mbot to Mlift
-XMup_invp up_b up vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMup_invn up_b up vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMup_bufp lift up_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMup_bufn lift up_b vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-
-* PRE-DRIVE
-* Mpre drives the gate to vddl between dn falling and up rising, so Cb then shares little charge.
-XMpre_na pre_b on pre_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMpre_nb pre_mid dn_late vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMpre_pa pre_b on vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMpre_pb pre_b dn_late vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMpre gate pre_b vddl top sky130_fd_pr__pfet_01v8 L=0.15 W={wpre} nf=1 ad={0.29*wpre} as={0.29*wpre} pd={2*wpre+0.58} ps={2*wpre+0.58} m=1 ; well on the top plate, which never falls below the gate
+* Cb is charged to vreg while the gate is low, then joins the gate while Mlift lifts its bottom
+* plate to vreg, so the gate settles near vreg (1 + Cb / (Cb + load)) whatever the supply.
+* On: enb releases the pull-down, en turns Mpass on while Mbot still holds the plate, and liftb
+* then hands the plate from Mbot to Mlift. Off: enb starts the pull-down while Mpass is still on,
+* so the gate and both plates fall together, and Mpass turns itself off once the top plate is
+* down near vreg.
+.subckt booster vss vddl vssl vreg enb gate cb=18 wpass=2 wlift=2 wpull=2
+XMen_p en enb vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; en and liftb swing to vreg only, so Mxdn stays within the oxide limit when the plate dips below vss
+XMen_n en enb vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMliftb_p liftb en vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 ; prompt, so the plate returns to vss before Mpass lets go
+XMliftb_n liftb en vssl vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; slow, so Mbot holds the plate until Cb has shared its charge
 
 * BOOST
 XCb top bot sky130_fd_pr__cap_mim_m3_1 W={cb} L={cb} m=1
-XMchg vddl gate top top sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; recharges Cb in a tick
-XMpass top pgate gate top sky130_fd_pr__pfet_01v8 L=0.15 W={wpass} nf=1 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58} m=1
-XMlift vlift lift bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMbot bot up_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMxup pgate up vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMxdn pgate up bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; keeps Vgs of Mpass within vddl
-XMcas gate vddl pull vss sky130_fd_pr__nfet_01v8 L=0.15 W={wpull} nf=1 ad={0.29*wpull} as={0.29*wpull} pd={2*wpull+0.58} ps={2*wpull+0.58} m=1 ; keeps Vds of Mdn below vddl
-XMdn pull dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wpull} nf=1 ad={0.29*wpull} as={0.29*wpull} pd={2*wpull+0.58} ps={2*wpull+0.58} m=1
+XMchg vreg gate top top sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; small, because it returns charge to vreg while the gate lags the top plate
+XMpass gate pgate top top sky130_fd_pr__pfet_01v8 L=0.15 W={wpass} nf=1 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58} m=1
+XMxup pgate en vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; parks pgate at vreg, not vddl, to keep Vgd of Mpass low
+XMxdn pgate en bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* A PMOS lift has all of vreg from gate to source with no body effect, and holds the plate
+* stiffly when a neighbour kicks the gate.
+XMlift bot liftb vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W={wlift} nf=1 ad={0.29*wlift} as={0.29*wlift} pd={2*wlift+0.58} ps={2*wlift+0.58} m=1
+XMbot bot liftb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wlift/2} nf=1 ad={0.145*wlift} as={0.145*wlift} pd={wlift+0.58} ps={wlift+0.58} m=1 ; holds the plate while Cb first shares its charge
+
+* PULL-DOWN
+XMcas gate vreg pull vss sky130_fd_pr__nfet_01v8 L=0.15 W={wpull} nf=1 ad={0.29*wpull} as={0.29*wpull} pd={2*wpull+0.58} ps={2*wpull+0.58} m=1 ; gate on vreg, not vddl, because a neighbour can kick the low gate below vss
+XMdn pull enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wpull} nf=1 ad={0.29*wpull} as={0.29*wpull} pd={2*wpull+0.58} ps={2*wpull+0.58} m=1
 Cw_gate gate vss 4f ; 20 um from booster to block edge
 .ends booster
 
-* SLOW INVERTER
-* The long devices sit between the input devices and the output with their gates on the rails, so
-* the input edge does not couple into the slow output node.
-.subckt slow_inverter vddl vssl vss in out length=1
-XMp in_p in vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMpl out vssl in_p vddl sky130_fd_pr__pfet_01v8 L={length} W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMnl out vddl in_n vss sky130_fd_pr__nfet_01v8 L={length} W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMn in_n in vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-.ends slow_inverter
-
 .subckt drivers vdd vss vcm clk rst_int s1 s2s s2f hold g_rst g_cm1 g_cm2 g_s2f g_s2s g_s3 g_s4
 
-* LOGIC RAILS AND LIFT REFERENCE
-* At ff the supply is at the 1.98 V oxide limit, so a logic node that overshoots a rail by a few mV
-* would put its fan-out over the limit. The logic therefore runs between vddl and vssl, which sit
-* inside the supply by the drop of the lift reference current across Rtop and Rbot. Every booster
-* lifts its bottom plate to vlift rather than to vcm, so the lift charge is not drawn from the vcm pin.
-XRtop vdd vddl vss sky130_fd_pr__res_high_po W=0.35 L=6.2 m=1 ; about 6.5 kOhm
-XRlift vddl vlift vss sky130_fd_pr__res_high_po W=0.35 L=80 m=1 ; about 13 uA at tt, well above the lift current of the CMFB boosters
-XMlift_ref vlift vlift vssl vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 ; wide, so the CMFB load current moves vlift by little
-XRbot vssl vss vss sky130_fd_pr__res_high_po W=0.35 L=6.2 m=1 ; about 6.5 kOhm
-XClift vlift vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 m=1 ; 3.2 pF reservoir for the lift charge
-XCddl vddl vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 m=1 ; 5 pF, holds vddl while the boosters draw their charge
+* LOGIC RAILS
+* At 1.98 V a logic node that overshoots a rail would put its fan-out over the oxide limit, so the
+* logic runs between vddl and vssl, inside the supply by the bleed across Rtop and Rbot.
+XRtop vdd vddl vss sky130_fd_pr__res_high_po W=0.35 L=15 m=1 ; about 14 kOhm
+XRbleed vddl vssl vss sky130_fd_pr__res_high_po W=0.35 L=260 m=1 ; about 240 kOhm, 6 uA
+XRbot vssl vss vss sky130_fd_pr__res_high_po W=0.35 L=12 m=1 ; about 11 kOhm
+XCddl vddl vss sky130_fd_pr__cap_mim_m3_1 W=50 L=50 m=1 ; 5 pF
 XCssl vssl vss sky130_fd_pr__cap_mim_m3_1 W=40 L=40 m=1 ; 3.2 pF
 
+* BOOST REFERENCE
+* vreg = vcm (1 + Rfb1 / Rfb2), about 1.3 V at every corner. The boosters charge and lift from it,
+* so their level follows neither the supply nor a threshold. vcm only sees an input pair's gate.
+XRfb1 vreg vfb vss sky130_fd_pr__res_high_po W=0.35 L=54 m=1
+XRfb2 vfb vss vss sky130_fd_pr__res_high_po W=0.35 L=86 m=1 ; 10 uA, a standing load that keeps the output pole above the loop's crossover
+XMin_fb amp_d vfb amp_tail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; long pair for offset
+XMin_ref amp_out vcm amp_tail vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
+XMload_d amp_d amp_d vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMload_o amp_out amp_d vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XRtail amp_tail vss vss sky130_fd_pr__res_high_po W=0.35 L=120 m=1 ; about 3 uA
+XMreg vreg amp_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 ; carries the boosters' average charge
+XCmiller vreg amp_out sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1 ; splits the poles against Creg
+XCreg vreg vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 m=1 ; 7 pF, a CMFB edge moves vreg by about 20 mV
+
 * PHASE LOGIC
-* Hold is withheld while s1 or s2s is still asserted, and the sampling switches while hold is.
-XMhold_invp hold_b hold vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMhold_invn hold_b hold vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMclearpa clear_mid s1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMclearpb track_off s2s clear_mid vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMclearna track_off s1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMclearnb track_off s2s vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMhold_gatepa enb_hold hold vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMhold_gatepb enb_hold track_off vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMhold_gatena enb_hold hold hold_gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMhold_gatenb hold_gate_mid track_off vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMhold_bufp en_hold enb_hold vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMhold_bufn en_hold enb_hold vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMs2f_gatepa enb_s2f s2f vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2f_gatepb enb_s2f hold_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2f_gatena enb_s2f s2f s2f_gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2f_gatenb s2f_gate_mid hold_b vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2f_bufp en_s2f enb_s2f vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2f_bufn en_s2f enb_s2f vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMs2s_gatepa enb_s2s s2s vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2s_gatepb enb_s2s hold_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2s_gatena enb_s2s s2s s2s_gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2s_gatenb s2s_gate_mid hold_b vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2s_bufp en_s2s enb_s2s vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMs2s_bufn en_s2s enb_s2s vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMrst_invp enb_rst rst_int vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMrst_invn enb_rst rst_int vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMrst_bufp en_rst enb_rst vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMrst_bufn en_rst enb_rst vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* Each booster takes its enable low-active. Hold is withheld while s1 is asserted, and S2F and S2S
+* while the hold enable is.
+XMrst_p enb_rst rst_int vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMrst_n enb_rst rst_int vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMs1_p s1_b s1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs1_n s1_b s1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMhold_pa enb_hold hold vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMhold_pb enb_hold s1_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMhold_na enb_hold hold hold_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMhold_nb hold_mid s1_b vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2f_pa enb_s2f s2f vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2f_pb enb_s2f enb_hold vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2f_na enb_s2f s2f s2f_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2f_nb s2f_mid enb_hold vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2s_pa enb_s2s s2s vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2s_pb enb_s2s enb_hold vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2s_na enb_s2s s2s s2s_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMs2s_nb s2s_mid enb_hold vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * CMFB PHASES
-* ph1 = clk or not rst_int. The cross-coupled NOR pair gives the dead time.
-XMclk_invp clk_b clk vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMclk_invn clk_b clk vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMph1_gatepa ph1 clk_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMph1_gatepb ph1 rst_int vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMph1_gatena ph1 clk_b ph1_gate_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMph1_gatenb ph1_gate_mid rst_int vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMph1_invp ph1_b ph1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMph1_invn ph1_b ph1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMnov1pa nov1_mid ph1_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMnov1pb nov1_out late_cm2 nov1_mid vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMnov1na nov1_out ph1_b vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMnov1nb nov1_out late_cm2 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMnov2pa nov2_mid ph1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMnov2pb nov2_out late_cm1 nov2_mid vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XMnov2na nov2_out ph1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMnov2nb nov2_out late_cm1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMcm1_invp enb_cm1 nov1_out vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMcm1_invn enb_cm1 nov1_out vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMcm1_bufp en_cm1 enb_cm1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMcm1_bufn en_cm1 enb_cm1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMcm2_invp enb_cm2 nov2_out vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMcm2_invn enb_cm2 nov2_out vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-XMcm2_bufp en_cm2 enb_cm2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMcm2_bufn en_cm2 enb_cm2 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-* a slow inverter in each feedback path sets the dead time
-Xdly1 vddl vssl vss en_cm1 dly_cm1 slow_inverter length=1
-XMlate1_p late_cm1 dly_cm1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMlate1_n late_cm1 dly_cm1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
-Xdly2 vddl vssl vss en_cm2 dly_cm2 slow_inverter length=1
-XMlate2_p late_cm2 dly_cm2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
-XMlate2_n late_cm2 dly_cm2 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+* ph1 = clk or not rst_int. Each phase waits for the other's enable to have been high for an RC
+* delay, which covers the other gate's fall and sets the dead time.
+XMph1b_pa ph1b_mid clk vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMph1b_pb ph1_b enb_rst ph1b_mid vddl sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMph1b_na ph1_b clk vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMph1b_nb ph1_b enb_rst vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMph1_p ph1 ph1_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMph1_n ph1 ph1_b vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMcm1_pa enb_cm1 ph1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMcm1_pb enb_cm1 off_cm2 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMcm1_na enb_cm1 ph1 cm1_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMcm1_nb cm1_mid off_cm2 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMcm2_pa enb_cm2 ph1_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMcm2_pb enb_cm2 off_cm1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMcm2_na enb_cm2 ph1_b cm2_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMcm2_nb cm2_mid off_cm1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XRdly1 enb_cm1 off_cm1 vss sky130_fd_pr__res_high_po W=0.35 L=70 m=1 ; about 65 kOhm
+XCdly1 off_cm1 vssl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1 ; 1.4 ns with the gate load
+XRdly2 enb_cm2 off_cm2 vss sky130_fd_pr__res_high_po W=0.35 L=70 m=1
+XCdly2 off_cm2 vssl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 
 * BOOSTERS
-* Cb is about nine times the load it drives, internal parasitics included.
-Xb_rst vss vddl vssl vlift en_rst enb_rst g_rst booster cb=30 wpass=4 wpull=4 wpre=8 ; 1.8 pF for two reset switches and their route, rise within 2 ns at ss_cold
-Xb_cm1 vss vddl vssl vlift en_cm1 enb_cm1 g_cm1 booster cb=18 wpass=2 wpull=2 ; 0.65 pF for the CMFB switches and route
-Xb_cm2 vss vddl vssl vlift en_cm2 enb_cm2 g_cm2 booster cb=18 wpass=2 wpull=2 ; 0.65 pF for the CMFB switches and route
-Xb_s2f vss vddl vssl vlift en_s2f enb_s2f g_s2f booster cb=18 wpass=2 wpull=2 ; 0.65 pF for two 10 um S2F and route
-Xb_s2s vss vddl vssl vlift en_s2s enb_s2s g_s2s booster cb=14 wpass=2 wpull=2 ; 0.4 pF for two 2 um S2S and route
-Xb_s3 vss vddl vssl vlift en_hold enb_hold g_s3 booster cb=9 wpass=2 wpull=2 ; 0.16 pF for two 8 um S3 and route, a lower boost
-Xb_s4 vss vddl vssl vlift en_hold enb_hold g_s4 booster cb=17 wpass=2 wpull=2 ; 0.58 pF for two 8 um S4 and route
+* Cb is several times each load, wiring of the drawn core included.
+Xb_rst vss vddl vssl vreg enb_rst g_rst booster cb=23 wpass=12 wlift=16 wpull=6 ; 230 fF of reset switches and route
+Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=12 wpass=4 wlift=6 wpull=2 ; four 1 um refresh switches and route
+Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=12 wpass=4 wlift=6 wpull=2
+Xb_s2f vss vddl vssl vreg enb_s2f g_s2f booster cb=12 wpass=6 wlift=8 wpull=3 ; two 10 um S2F and route
+Xb_s2s vss vddl vssl vreg enb_s2s g_s2s booster cb=12 wpass=6 wlift=8 wpull=3 ; large against the 15 fF from g_s2f in the core
+Xb_s3 vss vddl vssl vreg enb_hold g_s3 booster cb=14 wpass=6 wlift=8 wpull=3 ; two 8 um S3 and the core's 40 fF of wiring
+Xb_s4 vss vddl vssl vreg enb_hold g_s4 booster cb=14 wpass=6 wlift=8 wpull=3 ; two 8 um S4 and route
 
 * WIRING
-Cw_vlift vlift vss 20f ; 100 um rail to the seven boosters
+Cw_vreg vreg vss 20f ; 100 um rail to the seven boosters
 .ends drivers

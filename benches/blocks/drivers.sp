@@ -138,29 +138,32 @@ let g_s2s_droop_mv = 1000*(s2s_early - s2s_late)
 print g_cm1_droop_mv g_s2s_droop_mv
 
 * EDGES
-* 0.2 to 1.8 V, first edges of the second frame
-meas tran rise_rst trig v(g_rst) val=0.2 td=2.1u rise=1 targ v(g_rst) val=1.8 td=2.1u rise=1
-meas tran fall_rst trig v(g_rst) val=1.8 td=2.1u fall=1 targ v(g_rst) val=0.2 td=2.1u fall=1
-meas tran rise_cm1 trig v(g_cm1) val=0.2 td=3.5u rise=1 targ v(g_cm1) val=1.8 td=3.5u rise=1
-meas tran fall_cm1 trig v(g_cm1) val=1.8 td=3.5u fall=1 targ v(g_cm1) val=0.2 td=3.5u fall=1
-meas tran rise_cm2 trig v(g_cm2) val=0.2 td=3.5u rise=1 targ v(g_cm2) val=1.8 td=3.5u rise=1
-meas tran fall_cm2 trig v(g_cm2) val=1.8 td=3.5u fall=1 targ v(g_cm2) val=0.2 td=3.5u fall=1
-meas tran rise_s2f trig v(g_s2f) val=0.2 td=2u rise=1 targ v(g_s2f) val=1.8 td=2u rise=1
-meas tran fall_s2f trig v(g_s2f) val=1.8 td=2u fall=1 targ v(g_s2f) val=0.2 td=2u fall=1
-meas tran rise_s2s trig v(g_s2s) val=0.2 td=2u rise=1 targ v(g_s2s) val=1.8 td=2u rise=1
-meas tran fall_s2s trig v(g_s2s) val=1.8 td=2u fall=1 targ v(g_s2s) val=0.2 td=2u fall=1
-meas tran rise_s3 trig v(g_s3) val=0.2 td=2u rise=1 targ v(g_s3) val=1.8 td=2u rise=1
-meas tran fall_s3 trig v(g_s3) val=1.8 td=2u fall=1 targ v(g_s3) val=0.2 td=2u fall=1
-meas tran rise_s4 trig v(g_s4) val=0.2 td=2u rise=1 targ v(g_s4) val=1.8 td=2u rise=1
-meas tran fall_s4 trig v(g_s4) val=1.8 td=2u fall=1 targ v(g_s4) val=0.2 td=2u fall=1
-meas tran rise_s1 trig v(g1_p) val=0.2 td=2u rise=1 targ v(g1_p) val=1.8 td=2u rise=1
-meas tran fall_s1 trig v(g1_p) val=1.8 td=2u fall=1 targ v(g1_p) val=0.2 td=2u fall=1
+* 10 to 90 % of the supply, first edges of the second frame
+meas tran vdd_level avg v(vdd) from=2u to=6u
+let edge_lo = 0.1*vdd_level
+let edge_hi = 0.9*vdd_level
+meas tran rise_rst trig v(g_rst) val=$&edge_lo td=2.1u rise=1 targ v(g_rst) val=$&edge_hi td=2.1u rise=1
+meas tran fall_rst trig v(g_rst) val=$&edge_hi td=2.1u fall=1 targ v(g_rst) val=$&edge_lo td=2.1u fall=1
+meas tran rise_cm1 trig v(g_cm1) val=$&edge_lo td=3.5u rise=1 targ v(g_cm1) val=$&edge_hi td=3.5u rise=1
+meas tran fall_cm1 trig v(g_cm1) val=$&edge_hi td=3.5u fall=1 targ v(g_cm1) val=$&edge_lo td=3.5u fall=1
+meas tran rise_cm2 trig v(g_cm2) val=$&edge_lo td=3.5u rise=1 targ v(g_cm2) val=$&edge_hi td=3.5u rise=1
+meas tran fall_cm2 trig v(g_cm2) val=$&edge_hi td=3.5u fall=1 targ v(g_cm2) val=$&edge_lo td=3.5u fall=1
+meas tran rise_s2f trig v(g_s2f) val=$&edge_lo td=2u rise=1 targ v(g_s2f) val=$&edge_hi td=2u rise=1
+meas tran fall_s2f trig v(g_s2f) val=$&edge_hi td=2u fall=1 targ v(g_s2f) val=$&edge_lo td=2u fall=1
+meas tran rise_s2s trig v(g_s2s) val=$&edge_lo td=2u rise=1 targ v(g_s2s) val=$&edge_hi td=2u rise=1
+meas tran fall_s2s trig v(g_s2s) val=$&edge_hi td=2u fall=1 targ v(g_s2s) val=$&edge_lo td=2u fall=1
+meas tran rise_s3 trig v(g_s3) val=$&edge_lo td=2u rise=1 targ v(g_s3) val=$&edge_hi td=2u rise=1
+meas tran fall_s3 trig v(g_s3) val=$&edge_hi td=2u fall=1 targ v(g_s3) val=$&edge_lo td=2u fall=1
+meas tran rise_s4 trig v(g_s4) val=$&edge_lo td=2u rise=1 targ v(g_s4) val=$&edge_hi td=2u rise=1
+meas tran fall_s4 trig v(g_s4) val=$&edge_hi td=2u fall=1 targ v(g_s4) val=$&edge_lo td=2u fall=1
+meas tran rise_s1 trig v(g1_p) val=$&edge_lo td=2u rise=1 targ v(g1_p) val=$&edge_hi td=2u rise=1
+meas tran fall_s1 trig v(g1_p) val=$&edge_hi td=2u fall=1 targ v(g1_p) val=$&edge_lo td=2u fall=1
 let edge_rise_max_ns = 1e9*max(max(max(max(max(max(max(rise_rst, rise_cm1), rise_cm2), rise_s2f), rise_s2s), rise_s3), rise_s4), rise_s1)
 let edge_fall_max_ns = 1e9*max(max(max(max(max(max(max(fall_rst, fall_cm1), fall_cm2), fall_s2f), fall_s2s), fall_s3), fall_s4), fall_s1)
 print edge_rise_max_ns edge_fall_max_ns
-* dead time of the CMFB phases, both directions
-meas tran dead_12 trig v(g_cm1) val=0.2 td=3.5u fall=1 targ v(g_cm2) val=0.2 td=3.5u rise=1
-meas tran dead_21 trig v(g_cm2) val=0.2 td=3.5u fall=1 targ v(g_cm1) val=0.2 td=3.5u rise=1
+* dead time of the CMFB phases at 10 % of the supply, both directions
+meas tran dead_12 trig v(g_cm1) val=$&edge_lo td=3.5u fall=1 targ v(g_cm2) val=$&edge_lo td=3.5u rise=1
+meas tran dead_21 trig v(g_cm2) val=$&edge_lo td=3.5u fall=1 targ v(g_cm1) val=$&edge_lo td=3.5u rise=1
 let cm_dead_min_ns = 1e9*min(dead_12, dead_21)
 print cm_dead_min_ns
 
@@ -239,7 +242,6 @@ meas tran drv_vddl_max max v(xdrv.vddl) from=2u to=6u
 meas tran drv_vssl_min min v(xdrv.vssl) from=2u to=6u
 meas tran boot_vddl_max max v(xboot.vddl) from=2u to=6u
 meas tran boot_vssl_min min v(xboot.vssl) from=2u to=6u
-meas tran vdd_level avg v(vdd) from=2u to=6u
 let rail_inset_top_mv = 1000*(vdd_level - max(drv_vddl_max, boot_vddl_max))
 let rail_inset_bottom_mv = 1000*min(drv_vssl_min, boot_vssl_min)
 print rail_inset_top_mv rail_inset_bottom_mv
