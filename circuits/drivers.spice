@@ -51,7 +51,7 @@ XMload_o amp_out amp_d vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as
 XRtail amp_tail vss vss sky130_fd_pr__res_high_po W=0.35 L=120 m=1 ; about 3 uA
 XMreg vreg amp_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 ; carries the boosters' average charge
 XCmiller vreg amp_out sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1 ; splits the poles against Creg
-XCreg vreg vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 m=1 ; 7 pF, a CMFB edge moves vreg by about 20 mV
+XCreg vreg vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 m=1 ; 7 pF reservoir for the boosters' charge
 
 * PHASE LOGIC
 * Each booster takes its enable low-active. Hold is withheld while s1 is asserted, and S2F and S2S
@@ -96,12 +96,13 @@ XRdly2 enb_cm2 off_cm2 vss sky130_fd_pr__res_high_po W=0.35 L=70 m=1
 XCdly2 off_cm2 vssl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 
 * BOOSTERS
-* Cb is several times each load, wiring of the drawn core included.
+* Cb is about twice each load, wiring of the drawn core included, so every gate settles near
+* 1.7 vreg.
 Xb_rst vss vddl vssl vreg enb_rst g_rst booster cb=23 wpass=12 wlift=16 wpull=6 ; 230 fF of reset switches and route
-Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=12 wpass=4 wlift=6 wpull=2 ; four 1 um refresh switches and route
-Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=12 wpass=4 wlift=6 wpull=2
+Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=12 wpass=6 wlift=10 wpull=2 ; four 1 um refresh switches and route
+Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=12 wpass=6 wlift=10 wpull=2
 Xb_s2f vss vddl vssl vreg enb_s2f g_s2f booster cb=12 wpass=6 wlift=8 wpull=3 ; two 10 um S2F and route
-Xb_s2s vss vddl vssl vreg enb_s2s g_s2s booster cb=12 wpass=6 wlift=8 wpull=3 ; large against the 15 fF from g_s2f in the core
+Xb_s2s vss vddl vssl vreg enb_s2s g_s2s booster cb=12 wpass=6 wlift=8 wpull=3 ; Mlift holds the plate, so the 15 fF from g_s2f in the core moves the gate by little
 Xb_s3 vss vddl vssl vreg enb_hold g_s3 booster cb=14 wpass=6 wlift=8 wpull=3 ; two 8 um S3 and the core's 40 fF of wiring
 Xb_s4 vss vddl vssl vreg enb_hold g_s4 booster cb=14 wpass=6 wlift=8 wpull=3 ; two 8 um S4 and route
 
