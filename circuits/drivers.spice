@@ -101,7 +101,7 @@ XCdly2 off_cm2 vssl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 Xb_rst vss vddl vssl vreg enb_rst g_rst booster cb=23 wpass=12 wlift=16 wpull=6 ; 230 fF of reset switches and route
 Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=12 wpass=6 wlift=10 wpull=2 ; four 1 um refresh switches and route
 Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=12 wpass=6 wlift=10 wpull=2
-Xb_s2f vss vddl vssl vreg enb_s2f g_s2f booster cb=12 wpass=6 wlift=8 wpull=3 ; two 10 um S2F and route
+Xb_s2f vss vddl vssl vreg enb_s2f g_s2f booster cb=12 wpass=6 wlift=8 wpull=1 ; two 10 um S2F and route, a slow fall so that g_s2s dips little through the core's 15 fF
 Xb_s2s vss vddl vssl vreg enb_s2s g_s2s booster cb=12 wpass=6 wlift=8 wpull=3 ; Mlift holds the plate, so the 15 fF from g_s2f in the core moves the gate by little
 Xb_s3 vss vddl vssl vreg enb_hold g_s3 booster cb=14 wpass=6 wlift=8 wpull=3 ; two 8 um S3 and the core's 40 fF of wiring
 Xb_s4 vss vddl vssl vreg enb_hold g_s4 booster cb=14 wpass=6 wlift=8 wpull=3 ; two 8 um S4 and route
