@@ -5,7 +5,7 @@
 * then hands the plate from Mbot to Mlift. Off: enb starts the pull-down while Mpass is still on,
 * so the gate and both plates fall together, and Mpass turns itself off once the top plate is
 * down near vreg.
-.subckt booster vss vddl vssl vreg enb gate cb=18 wpass=2 wlift=2 wpull=2
+.subckt booster vss vddl vssl vreg enb gate cb=18 wpass=2 wlift=2 wpull=2 wchg=0.5
 XMen_p en enb vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; en and liftb swing to vreg only, so Mxdn stays within the oxide limit when the plate dips below vss
 XMen_n en enb vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMliftb_p liftb en vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 ; prompt, so the plate returns to vss before Mpass lets go
@@ -13,7 +13,7 @@ XMliftb_n liftb en vssl vss sky130_fd_pr__nfet_01v8 L=0.35 W=1 nf=1 ad=0.29 as=0
 
 * BOOST
 XCb top bot sky130_fd_pr__cap_mim_m3_1 W={cb} L={cb} m=1
-XMchg vreg gate top top sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; small, because it returns charge to vreg while the gate lags the top plate
+XMchg vreg gate top top sky130_fd_pr__pfet_01v8 L=0.15 W={wchg} nf=1 ad={0.29*wchg} as={0.29*wchg} pd={2*wchg+0.58} ps={2*wchg+0.58} m=1 ; small, because it returns charge to vreg while the gate lags the top plate
 XMpass gate pgate top top sky130_fd_pr__pfet_01v8 L=0.15 W={wpass} nf=1 ad={0.29*wpass} as={0.29*wpass} pd={2*wpass+0.58} ps={2*wpass+0.58} m=1
 XMxup pgate en vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 ; parks pgate at vreg, not vddl, to keep Vgd of Mpass low
 XMxdn pgate en bot vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
@@ -51,7 +51,7 @@ XMload_o amp_out amp_d vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=2 nf=1 ad=0.58 as
 XRtail amp_tail vss vss sky130_fd_pr__res_high_po W=0.35 L=120 m=1 ; about 3 uA
 XMreg vreg amp_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 ; carries the boosters' average charge
 XCmiller vreg amp_out sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1 ; splits the poles against Creg
-XCreg vreg vss sky130_fd_pr__cap_mim_m3_1 W=60 L=60 m=1 ; 7 pF reservoir for the boosters' charge
+XCreg vreg vss sky130_fd_pr__cap_mim_m3_1 W=85 L=85 m=1 ; 14 pF reservoir for the boosters' charge
 
 * PHASE LOGIC
 * Each booster takes its enable low-active. Hold is withheld while s1 is asserted, and S2F and S2S
@@ -99,8 +99,12 @@ XCdly2 off_cm2 vssl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 * Cb is about twice each load, wiring of the drawn core included, so every gate settles near
 * 1.7 vreg.
 Xb_rst vss vddl vssl vreg enb_rst g_rst booster cb=23 wpass=12 wlift=16 wpull=6 ; 230 fF of reset switches and route
-Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=12 wpass=6 wlift=10 wpull=2 ; four 1 um refresh switches and route
-Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=12 wpass=6 wlift=10 wpull=2
+Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=14 wpass=8 wlift=12 wpull=3 wchg=2 ; four 1 um refresh switches, route and Cfix, Cb recharged within a half tick
+Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=14 wpass=8 wlift=12 wpull=3 wchg=2
+* The four refresh switches on each CMFB gate are only about 10 fF, so the route would set the
+* level. A fixed load on each gate keeps the level within about 0.2 V for any route up to 50 fF.
+XCfix_cm1 g_cm1 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 m=1 ; 80 fF
+XCfix_cm2 g_cm2 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 m=1
 Xb_s2f vss vddl vssl vreg enb_s2f g_s2f booster cb=12 wpass=6 wlift=8 wpull=1 ; two 10 um S2F and route, a slow fall so that g_s2s dips little through the core's 15 fF
 Xb_s2s vss vddl vssl vreg enb_s2s g_s2s booster cb=12 wpass=6 wlift=8 wpull=3 ; Mlift holds the plate, so the 15 fF from g_s2f in the core moves the gate by little
 Xb_s3 vss vddl vssl vreg enb_hold g_s3 booster cb=14 wpass=6 wlift=8 wpull=3 ; two 8 um S3 and the core's 40 fF of wiring
