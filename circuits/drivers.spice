@@ -102,8 +102,8 @@ Xb_rst vss vddl vssl vreg enb_rst g_rst booster cb=23 wpass=12 wlift=16 wpull=6 
 Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=14 wpass=8 wlift=12 wpull=3 wchg=2 ; four 1 um refresh switches, route and Cfix, Cb recharged within a half tick
 Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=14 wpass=8 wlift=12 wpull=3 wchg=2
 * The four refresh switches on each CMFB gate are only about 10 fF, so the route would set the
-* level. A fixed load on each gate keeps the level within about 0.2 V for any route up to 50 fF.
-XCfix_cm1 g_cm1 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 m=1 ; 80 fF
+* level. A fixed load on each gate narrows the spread between the bare switches and a long route.
+XCfix_cm1 g_cm1 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 m=1 ; 40 fF
 XCfix_cm2 g_cm2 vss sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 m=1
 Xb_s2f vss vddl vssl vreg enb_s2f g_s2f booster cb=12 wpass=6 wlift=8 wpull=1 ; two 10 um S2F and route, a slow fall so that g_s2s dips little through the core's 15 fF
 Xb_s2s vss vddl vssl vreg enb_s2s g_s2s booster cb=12 wpass=6 wlift=8 wpull=3 ; Mlift holds the plate, so the 15 fF from g_s2f in the core moves the gate by little

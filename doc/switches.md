@@ -16,117 +16,207 @@ beside the sampler core. All gate nets are shared by the p and n sides.
 | S3 | sampler | 8 / 0.15 | common-mode plate to hold_p | g_s3 | 39 to 49 |
 | S4 | sampler | 8 / 0.15 | signal plate to vcm | g_s4 | 39 to 49 |
 
-The drivers gate their inputs so that S3 and S4 cannot close while s1 or s2s is asserted,
-and S2F and S2S cannot close while hold is. g_cm1 and g_cm2 come from a cross-coupled NOR
-pair with a slow inverter in each feedback path, so they never overlap.
+The drivers gate their inputs so that S3 and S4 cannot close while s1 is asserted, and S2F and
+S2S cannot close while the hold enable is. s1 covers s2f and s2s in the frame, so the hold enable
+also waits for both.
 
-## Logic rails
+## Boost reference
 
-At ff the supply is 1.98 V, which is also the gate-oxide limit that the project holds every
-MOSFET to. Any CMOS edge overshoots its rail by a few mV to a few tens of mV, so a fan-out on
-full-rail logic would see more than 1.98 V. The logic of the drivers, the S1 bootstrap and the
-trim DAC therefore runs between vddl and vssl, which each block makes from a bleed current
-through res_high_po resistors from vdd and to vss. In the drivers the bleed is the lift
-reference current, in the bootstrap and trim DAC a long res_high_po between the two rails. The
-rails sit about 60 to 110 mV inside the supply, more while the boosters draw their charge. The
-block inputs (clk, rst_int, s1, s2s, s2f, hold, led and the trim pins) arrive at full swing and
-are received by gates on these rails.
+Every booster charges its capacitor from vreg and lifts its bottom plate to vreg, so a boosted
+gate settles near vreg (1 + Cb / (Cb + load)). vreg is regulated from the vcm pin:
+
+    vreg = vcm (1 + Rfb1 / Rfb2) = 1.3 V
+
+An NMOS pair compares the divided vreg with vcm, and a PMOS from vdd feeds vreg, with a Miller
+capacitor from vreg to its gate and 14 pF on vreg. The divider draws 10 uA as a standing load, so
+the output pole stays above the loop's crossover at light load. vcm only sees a gate, and the
+boosters' charge comes from vdd. The loop is slow against the boosters' charge: with 7 pF on
+vreg it fell to 1.22 V at ss_cold when the reset, S3 and S4 boosters fired together and rose to
+1.38 V after the reset phase (scratch copy of the drivers bench), and a high gate follows vreg
+through its lift.
+
+The boosted level is therefore roughly supply-independent rather than tracking the switch
+threshold. The two limits it serves are both absolute: the oxide limit (1.94 V from gate to source
+or drain at the crossings) and the switches' on-resistance at the slowest corner. With about
+2.0 to 2.25 V at every corner, the reset switch holds 200 Ohm at ff and 85 C, where the old diode
+lift fell with the threshold, and S3 stays within the oxide limit at 1.98 V and -20 C. The old
+lift also moved with the supply through vddl, which is why S3's booster once had to be made
+weaker than the others (doc/failures/drivers.md).
 
 ## Boosting
 
 Each boosted net has its own booster, an instance of one cell (booster in
-circuits/drivers.spice) with its Cb and device widths as parameters. A MIM capacitor Cb is
-charged to vddl while the gate is low. Each cell makes three phases from its enable:
+circuits/drivers.spice, 12 MOSFETs) with its Cb and device widths as parameters. The cell takes
+one low-active enable, enb, and makes two phases from it with two inverters on vreg:
 
-1. dn, the cascoded pull-down, lets go of the gate.
-2. Mpre drives the gate to vddl for the delay of a slow inverter, while Cb stays isolated and
-   its bottom plate stays on vss.
-3. up turns the pass PMOS on, so Cb joins the gate, and one gate delay later the bottom plate
-   is handed from Mbot to Mlift, which lifts it to vlift.
+1. enb falls and releases the cascoded pull-down (Mcas, Mdn).
+2. en rises and turns Mpass on through Mxdn, which pulls its gate (pgate) to the bottom plate.
+   Cb, charged to vreg, shares its charge with the gate while Mbot still holds the bottom plate.
+3. liftb falls one slow inverter later and hands the bottom plate from Mbot to Mlift, a PMOS from
+   vreg, which lifts the plate, the top plate and the gate by vreg.
 
-The gate then settles near vddl + vlift Cb / (Cb + load), because Cb only adds the lift on top
-of a gate that is already at vddl. On turn-off, up falls first, the bottom plate returns to vss
-while the gate is isolated, and only then does dn pull the gate down. In this order the bottom
-plate never floats while Cb gives or takes charge, so every device of the cell keeps about vddl
-or less across its gate. The pass PMOS has its gate on the bottom plate while the gate is
-boosted, and the pull-down has a cascode NMOS with its gate on vddl.
+On turn-off, enb turns on the pull-down while Mpass is still on, and liftb returns the bottom
+plate to vss. The gate and both plates fall together, and Mpass turns itself off once the top
+plate is near vreg, since its gate is then parked at vreg by Mxup. Mchg, whose gate is the
+boosted output, recharges Cb from vreg while the gate is low.
 
-vlift is a 10/1 um diode-connected NMOS on the lift reference current. The lift charge
-therefore does not come from the vcm pin. The S3 booster has a smaller Cb than S4, because
-S3's drain (the common-mode plate) drops by up to a quarter of a volt when S4 closes on the
-same edge, and with the full boost S3 saw 1.98 V from gate to drain at ff_cold.
+The cell keeps every device within about vddl:
 
-Mpre sits between vddl and the boosted gate with its own gate at vddl, so at ff_hot it leaks
-while the gate is high and the boosted levels fall by up to 150 mV over a long high phase
-(g_s2s_droop_mv). They stay above 2.2 V there.
+- en and liftb swing between vssl and vreg, so Mxdn and Mbot see at most vreg plus the few tenths
+  of a volt by which the bottom plate dips while Cb first shares its charge.
+- pgate is parked at vreg, not vddl, so Mpass sees at most vreg from gate to drain when the gate
+  is low.
+- The cascode's gate is on vreg, because a neighbour's edge in the drawn core can kick a low gate
+  below vss.
 
-S1's bootstrap uses the same order with its bottom plate lifted onto out_p (out_n) through an
-NMOS whose gate is the boosted output. It has no pre-drive, because its gate rises up to the
-input plus vddl. Instead the charge PMOS feeds most of the gate charge from vddl while the
-bottom plate is still held, so S1's gate-source voltage stays near vddl over the 0.52 to
-1.08 V output range.
+While the gate is high, Mlift holds the bottom plate on vreg, so a kick on the gate is taken by
+Cb against a stiff plate. S2F's booster also has a weak pull-down (1 um), so g_s2f falls in about
+1 ns. When S2F opens, its 15.3 fF to g_s2s in the drawn core then moves g_s2s down by 108 mV
+at ss_cold, against 188 mV with a 0.35 ns fall and 0.26 V with the old cell (scratch copies of
+the drivers bench at ss_cold, extracted core). The boosted node has no DC path, so g_s2s stays
+that much lower until S2S opens 80 ns later, and this step is most of the bench's g_s2s droop.
+S2S's lowest gate level is 2.06 V at ss_cold against 1.78 V with the old drivers.
+
+The cell has no pre-drive PMOS, so no device conducts from a high gate back to a lower rail, and
+the level follows vreg while the gate is high.
+
+The S3 booster carries the core's 40 fF of wiring on g_s3 with a Cb of 14 um a side, and its
+level is within 0.1 V of the others at every corner.
+
+## CMFB phases
+
+ph1 = clk or not rst_int, so g_cm1 and g_cm2 alternate on every clock edge while rst_int is
+asserted (the reset phase) and g_cm1 stays closed otherwise. Each phase's enable is a NAND of
+ph1 (or its inverse) and the other phase's enable delayed by an RC (65 kOhm res_high_po and a
+3 um MIM). The delay covers the other gate's fall, so the phases never overlap. The CMFB path that
+toggles every tick is the NOR for ph1_b, one inverter, the two NANDs and the two booster cells,
+38 MOSFETs in all.
+
+The refresh switches pass vcm, cmfb_ref (about 0.4 to 0.7 V), the outputs and the CMFB node onto
+0.5 pF and 1 pF. Their eight gates are only about 10 fF per phase, against the bench's 60 fF for
+switches and route, and a booster's level rises towards 2 vreg as its load shrinks. With the
+bench's load in mind alone, g_cm1 reached 2.51 V in the channel and a refresh switch 2.00 V
+(doc/failures/drivers.md). Each CMFB gate therefore carries a fixed 40 fF MIM load inside the
+drivers, and its booster has a 2 um Mchg that recharges Cb within a half tick. 
+
+## Logic rails
+
+At 1.98 V a CMOS edge that overshoots its rail by a few mV would put its fan-out past the oxide
+limit. The logic of the drivers therefore runs between vddl and vssl, inside the supply by a
+6 uA bleed (Rbleed) across Rtop and Rbot, and the two inverters in each booster run between vssl
+and vreg. The block inputs (clk, rst_int, s1, s2s, s2f, hold) arrive at full swing and are
+received by gates on vddl and vssl. The receiver of s1 then sets the drivers' largest stress,
+1.89 V at 1.98 V.
+
+## S1 bootstrap
+
+S1's bootstrap (circuits/bootstrap.spice, not changed here) charges its capacitor to its own vddl
+and lifts the bottom plate onto out_p (out_n) through an NMOS whose gate is the boosted output. It
+has no pre-drive, because its gate rises up to the input plus vddl. Instead the charge PMOS feeds
+most of the gate charge from vddl while the bottom plate is still held, so S1's gate-source
+voltage stays near vddl over the 0.52 to 1.08 V output range.
+
+## Device count
+
+The drivers block has 119 MOSFETs: seven booster cells of 12, 30 in the phase and CMFB logic and
+5 in the boost reference, against 217 before. The 38 of the CMFB path switch on every tick of the
+reset phase, and the other boosters once or twice a frame.
 
 ## Results
 
-Figures from `signoff sim benches/blocks/blocks.toml drivers_block --corner X` after `make
-build`, schematic, with the configuration's integration method (gear, from the [spice]
-options). On-resistance is measured on replicas of each switch whose gate is set to the lowest
-high level seen in the transient, with the node at 0.52, 0.80 and 1.08 V (the reset switch at
-0.80 V only). S1 replicas take their own bootstrap's gate-source voltage at each level. The
-stress figures are the largest gate-source or gate-drain voltage of any MOSFET of each block,
-booster internals included, from the second frame on.
+Figures from `signoff sim benches/blocks/blocks.toml drivers_block --corner tt,ss_cold,ff_hot -j 3
+--samples 0` on commit 7dff22d after `make build layout`, with the drawn sampler core's
+capacitance-only extraction (benches/blocks/blocks.toml now names its layout, as
+signoff/ppgchannel.toml does) and the drivers and bootstrap as schematics. The bench's edges are
+taken from 10 to 90 % of its supply, and the CMFB dead time at 10 %. On-resistance is measured on
+replicas of each switch whose gate is set to the lowest high level seen in the transient, with
+the node at 0.52, 0.80 and 1.08 V (the reset switch at 0.80 V only). S1 replicas take their own
+bootstrap's gate-source voltage at each level. The stress figures are the largest gate-source or
+gate-drain voltage of any MOSFET of each block, booster internals included, from the second frame
+on.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| g_rst high (V) | 2.298 | 2.156 | 2.370 |
-| g_cm1 / g_cm2 high (V) | 2.268 / 2.268 | 2.131 / 2.124 | 2.359 / 2.359 |
-| g_s2f / g_s2s high (V) | 2.252 / 2.255 | 2.154 / 2.147 | 2.327 / 2.333 |
-| g_s3 / g_s4 high (V) | 2.217 / 2.336 | 2.107 / 2.201 | 2.294 / 2.432 |
-| S1 gate high, absolute (V) | 2.648 | 2.507 | 2.744 |
-| S1 gate-source at 0.52 / 0.80 / 1.08 V (V) | 1.575 / 1.574 / 1.567 | 1.431 / 1.431 / 1.424 | 1.684 / 1.674 / 1.656 |
-| g_s2s droop over its high phase (mV) | 102 | -11 | 148 |
-| vgs_max_v, all switches (V) | 1.594 | 1.498 | 1.713 |
-| vgd_max_v, all switches (V) | 1.637 | 1.498 | 1.765 |
-| drivers_stress_v, every MOSFET of the drivers (V) | 1.750 | 1.703 | 1.910 |
-| bootstrap_stress_v (V) | 1.758 | 1.616 | 1.912 |
-| sampler_stress_v (V) | 1.637 | 1.498 | 1.765 |
-| logic rail inset, top / bottom, least (mV) | 84 / 71 | 69 / 64 | 107 / 73 |
-| slowest rise, 0.2 to 1.8 V (ns) | 0.87 | 1.76 | 0.52 |
-| slowest fall, 1.8 to 0.2 V (ns) | 0.45 | 0.80 | 0.38 |
-| CMFB dead time, least (ns) | 1.25 | 2.50 | 0.72 |
-| ron_s1 lo / mid / hi (Ohm) | 92 / 95 / 99 | 104 / 110 / 116 | 98 / 100 / 103 |
-| ron_s2f lo / mid / hi (Ohm) | 90 / 123 / 271 | 89 / 133 / 416 | 105 / 145 / 324 |
-| ron_s2s lo / mid / hi (Ohm) | 484 / 711 / 1895 | 470 / 730 / 2720 | 528 / 780 / 2133 |
-| ron_s3 lo / mid / hi (Ohm) | 116 / 168 / 451 | 114 / 177 / 677 | 137 / 199 / 553 |
-| ron_s4 lo / mid / hi (Ohm) | 111 / 150 / 316 | 108 / 155 / 400 | 130 / 176 / 371 |
-| S3 + S4, worst level (Ohm) | 767 | 1077 | 924 |
-| ron_rst at 0.80 V (Ohm) | 104 | 109 | 125 |
-| average supply current, drivers, bootstrap and sampler (uA) | 25.4 | 20.6 | 32.9 |
+| g_rst high (V) | 2.179 | 2.219 | 2.129 |
+| g_cm1 / g_cm2 high (V) | 2.099 / 2.058 | 2.129 / 2.080 | 2.059 / 2.030 |
+| g_s2f / g_s2s high (V) | 2.144 / 2.189 | 2.193 / 2.235 | 2.075 / 2.123 |
+| g_s3 / g_s4 high (V) | 2.148 / 2.177 | 2.183 / 2.211 | 2.095 / 2.127 |
+| g_s2s lowest over its high phase (V) | 2.022 | 2.059 | 1.946 |
+| g_s3 lowest in hold (V) | 2.060 | 2.109 | 2.017 |
+| g_rst lowest (V) | 2.082 | 2.126 | 2.045 |
+| g_s2s droop over its high phase (mV) | 81 | 63 | 99 |
+| slowest rise, 10 to 90 % of vdd (ns) | 1.01 | 1.60 | 0.81 |
+| slowest fall, 90 to 10 % of vdd (ns) | 1.05 | 1.19 | 0.94 |
+| CMFB dead time, least (ns) | 1.59 | 2.67 | 1.05 |
+| ron_rst at 0.80 V (Ohm) | 111 | 108 | 125 |
+| ron_s2f lo / mid / hi (Ohm) | 95 / 140 / 418 | 89 / 135 / 450 | 110 / 162 / 469 |
+| ron_s2s lo / mid / hi (Ohm) | 522 / 837 / 3542 | 496 / 825 / 4823 | 570 / 918 / 3946 |
+| ron_s3 lo / mid / hi (Ohm) | 118 / 174 / 520 | 111 / 168 / 538 | 136 / 196 / 525 |
+| ron_s4 lo / mid / hi (Ohm) | 116 / 166 / 434 | 109 / 160 / 447 | 133 / 186 / 442 |
+| S3 + S4, worst level (Ohm) | 954 | 985 | 967 |
+| ron_s1 lo / mid / hi (Ohm) | 93 / 97 / 100 | 106 / 112 / 119 | 98 / 101 / 104 |
+| vgs_max_v / vgd_max_v, all switches (V) | 1.567 / 1.612 | 1.569 / 1.569 | 1.695 / 1.738 |
+| drivers_stress_v (V) | 1.728 | 1.704 | 1.892 |
+| bootstrap_stress_v (V) | 1.753 | 1.593 | 1.929 |
+| sampler_stress_v (V) | 1.612 | 1.569 | 1.738 |
+| logic rail inset, top / bottom, least (mV) | 95 / 78 | 86 / 71 | 107 / 89 |
+| average supply current, drivers, bootstrap and sampler (uA) | 35.8 | 33.1 | 40.6 |
 
-The vcm-side switches (S2F, S2S, S4) only conduct with their node at vcm, so their 1.08 V
-column is a bound and not an operating point. At ss_cold S2S sees 730 Ohm at vcm, which
-with R1 of about 3.7 kOhm (res high) and Cs of 4.46 pF gives a 19.8 ns time constant against
-the 26.7 ns budget (a third of the 80 ns from S2F to S2S). R1 at the resistor corners was taken
-from its tt value and the 14% corner spread, not printed by the bench. S3 plus S4 stays under
-5 kOhm and the reset switch under 200 Ohm at every corner in the table, and every boosted gate
-rises within 2 ns at ss_cold.
+At every corner the reset switch is under 200 Ohm, S3 plus S4 under 5 kOhm, every driven edge
+within 2 ns and the CMFB phases apart by at least 1.05 ns. The vcm-side switches (S2F, S2S, S4)
+only conduct with their node at vcm, so their 1.08 V column is a bound and not an operating point.
+S2S's figure includes the dip when S2F opens. With R1 of about 3.7 kOhm at res high and Cs of
+4.46 pF, (R1 + Ron of S2S) Cs is 20.2 ns at ss_cold against the 26.7 ns budget (a third of the 80
+ns from S2F to S2S). R1 at the resistor corners is its tt value and the 14 % corner spread, not a
+figure of the bench.
 
-On the whole channel the ramp bench gives the largest gate-source or gate-drain voltage of any
-MOSFET (gate_stress_v) as follows, schematic, each from `signoff sim signoff/ppgchannel.toml ramp
---corner X` after `make build`. The ss_hot and ff_cold runs used a copy of
-sweep/ppgchannel_sweep.toml with the ramp bench of signoff/ppgchannel.toml added. The last column
-is the figure with the earlier drivers: ff_hot from the same bench run here on them (2.617 V),
-the others as the earlier ramp runs recorded them.
+### Crossed corners
 
-| Corner | gate_stress_v (V) | Largest on | Landed drivers (V) |
-|---|---|---|---|
-| tt | 1.790 | gate-source of the s2s booster's delay inverter | 2.43 |
-| ss_cold | 1.876 | gate-source of a CMFB switch (XM23) | 2.21 |
-| ff_hot | 1.916 | gate-source of Mpass in the S1 bootstrap | 2.62 |
-| ss_hot | 1.646 | gate-drain of a CMFB switch (XM17) | 2.17 |
-| ff_cold | 1.926 | gate-source of Mpass in the S1 bootstrap | 2.62 |
+Figures from `signoff sim sweep/crossed.toml drivers_block --corner ss_cold_hv_rchi,ss_cold_lv_rclo,
+ss_hot_lv_rclo,ff_hot_lv_rchi,ff_hot_lv_rclo,ff_cold_hv_rchi,ff_hot_hv_rchi,tt_cold_lv_rchi,
+tt_cold_lv_rclo,tt_hot_hv_rchi,tt_hot_hv_rclo -j 3 --samples 0` on the same commit, with the drawn
+core extracted. signoff met every row of the drivers bench there (sweep_edge_fall,
+sweep_cmfb_dead_time, sweep_reset_switch, sweep_s3_s4 and the three stress rows at 1.98 V) except
+sweep_edge_rise at ss_cold_hv_rchi: g_cm1 rises in 2.67 ns and g_cm2 in 2.11 ns there. At 1.98 V
+the 90 % threshold is 1.78 V, and the CMFB gates settle at about 2.09 V in the bench during the
+reset phase, so the last part of their rise counts. The other gates rise within 1.61 ns there.
 
-With the drawn sampler core extracted, the `make check` run of the README gives 1.799 V at tt,
-1.873 V at ss_cold and 1.961 V at ff_hot (the latter two on a CMFB switch and on Mchg of the S2F
-booster), and the corner sweep 1.637 V at ss_hot and 1.979 V at ff_cold, on Mchg of the S2F
-booster (doc/corners.md).
+| Figure | ss_cold_hv_rchi | ss_cold_lv_rclo | ss_hot_lv_rclo | ff_hot_lv_rchi | ff_hot_lv_rclo | ff_cold_hv_rchi | ff_hot_hv_rchi | tt_cold_lv_rchi | tt_cold_lv_rclo | tt_hot_hv_rchi | tt_hot_hv_rclo |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| g_rst high (V) | 2.222 | 2.130 | 2.127 | 2.221 | 2.128 | 2.224 | 2.223 | 2.221 | 2.132 | 2.224 | 2.129 |
+| g_cm1 / g_cm2 high (V) | 2.131 / 2.087 | 2.052 / 2.019 | 2.064 / 2.026 | 2.137 / 2.086 | 2.060 / 2.027 | 2.127 / 2.086 | 2.136 / 2.090 | 2.128 / 2.082 | 2.051 / 2.021 | 2.142 / 2.089 | 2.062 / 2.028 |
+| g_s2f / g_s2s high (V) | 2.195 / 2.236 | 2.080 / 2.125 | 2.087 / 2.131 | 2.193 / 2.238 | 2.077 / 2.126 | 2.191 / 2.237 | 2.193 / 2.237 | 2.192 / 2.237 | 2.077 / 2.126 | 2.198 / 2.241 | 2.081 / 2.126 |
+| g_s3 / g_s4 high (V) | 2.188 / 2.215 | 2.100 / 2.132 | 2.096 / 2.128 | 2.179 / 2.206 | 2.093 / 2.125 | 2.189 / 2.217 | 2.183 / 2.210 | 2.186 / 2.213 | 2.100 / 2.133 | 2.184 / 2.211 | 2.097 / 2.130 |
+| g_s2s lowest over its high phase (V) | 2.059 | 1.952 | 1.963 | 2.058 | 1.951 | 2.066 | 2.059 | 2.064 | 1.953 | 2.064 | 1.958 |
+| g_s3 lowest in hold (V) | 2.112 | 2.025 | 2.009 | 2.102 | 2.014 | 2.110 | 2.105 | 2.107 | 2.024 | 2.105 | 2.015 |
+| g_rst lowest (V) | 2.129 | 2.048 | 2.033 | 2.124 | 2.042 | 2.131 | 2.127 | 2.126 | 2.049 | 2.125 | 2.041 |
+| g_s2s droop over its high phase (mV) | 68 | 87 | 90 | 73 | 97 | 71 | 78 | 66 | 89 | 74 | 94 |
+| slowest rise, 10 to 90 % of vdd (ns) | 2.67 | 1.59 | 0.85 | 0.59 | 0.55 | 1.21 | 0.90 | 1.19 | 1.10 | 0.96 | 1.00 |
+| slowest fall, 90 to 10 % of vdd (ns) | 1.16 | 1.20 | 1.43 | 0.98 | 0.98 | 0.83 | 0.96 | 0.98 | 1.01 | 1.16 | 1.15 |
+| CMFB dead time, least (ns) | 2.24 | 1.66 | 1.26 | 2.07 | 1.19 | 1.84 | 1.79 | 2.44 | 1.46 | 1.83 | 1.06 |
+| ron_rst at 0.80 V (Ohm) | 107 | 126 | 162 | 111 | 125 | 58 | 111 | 88 | 101 | 120 | 137 |
+| ron_s2f lo / mid / hi (Ohm) | 89 / 134 / 436 | 97 / 166 / 1193 | 130 / 207 / 826 | 104 / 140 / 294 | 110 / 162 / 470 | 53 / 73 / 171 | 103 / 139 / 287 | 78 / 111 / 307 | 84 / 133 / 718 | 108 / 151 / 344 | 116 / 177 / 584 |
+| ron_s2s lo / mid / hi (Ohm) | 496 / 825 / 4813 | 562 / 1145 / 29001 | 745 / 1313 / 9072 | 513 / 738 / 1778 | 567 / 908 / 3762 | 378 / 561 / 1652 | 513 / 736 / 1766 | 432 / 677 / 2664 | 487 / 903 / 11735 | 586 / 870 / 2394 | 650 / 1090 / 5730 |
+| ron_s3 lo / mid / hi (Ohm) | 111 / 167 / 526 | 120 / 201 / 1256 | 162 / 258 / 997 | 129 / 172 / 346 | 136 / 197 / 535 | 66 / 90 / 207 | 128 / 171 / 343 | 97 / 137 / 371 | 103 / 161 / 755 | 134 / 186 / 407 | 143 / 216 / 671 |
+| ron_s4 lo / mid / hi (Ohm) | 109 / 159 / 438 | 117 / 187 / 865 | 157 / 242 / 782 | 127 / 166 / 314 | 133 / 187 / 449 | 66 / 87 / 183 | 127 / 165 / 311 | 95 / 131 / 318 | 101 / 151 / 551 | 131 / 179 / 365 | 140 / 204 / 551 |
+| S3 + S4, worst level (Ohm) | 964 | 2121 | 1779 | 661 | 984 | 390 | 654 | 689 | 1306 | 773 | 1222 |
+| ron_s1 lo / mid / hi (Ohm) | 80 / 83 / 85 | 110 / 117 / 125 | 145 / 153 / 163 | 119 / 124 / 130 | 123 / 129 / 137 | 50 / 52 / 53 | 97 / 99 / 102 | 90 / 94 / 99 | 93 / 97 / 103 | 98 / 101 / 104 | 100 / 103 / 106 |
+| vgs_max_v / vgd_max_v, all switches (V) | 1.740 / 1.771 | 1.470 / 1.470 | 1.466 / 1.466 | 1.565 / 1.565 | 1.463 / 1.463 | 1.742 / 1.775 | 1.732 / 1.786 | 1.572 / 1.572 | 1.471 / 1.471 | 1.740 / 1.791 | 1.699 / 1.740 |
+| drivers_stress_v (V) | 1.898 | 1.688 | 1.609 | 1.563 | 1.561 | 1.894 | 1.893 | 1.657 | 1.639 | 1.898 | 1.896 |
+| bootstrap_stress_v (V) | 1.924 | 1.569 | 1.578 | 1.573 | 1.574 | 1.962 | 1.930 | 1.617 | 1.578 | 1.940 | 1.938 |
+| sampler_stress_v (V) | 1.771 | 1.470 | 1.466 | 1.565 | 1.463 | 1.775 | 1.786 | 1.572 | 1.471 | 1.791 | 1.740 |
+| logic rail inset, top / bottom, least (mV) | 105 / 87 | 86 / 71 | 86 / 70 | 87 / 73 | 87 / 72 | 105 / 86 | 107 / 90 | 86 / 71 | 86 / 71 | 105 / 87 | 105 / 87 |
+| average supply current, drivers, bootstrap and sampler (uA) | 35.8 | 39.2 | 38.0 | 31.6 | 37.1 | 34.0 | 34.3 | 32.4 | 38.4 | 34.0 | 40.5 |
+
+The worst S2S case for the time constant is ss_cold_hv_rchi: (3.7 + 0.83) kOhm x 4.46 pF =
+20.2 ns. At the res and cap low corners, where S2S reads up to 1.31 kOhm, R1 is about 2.8 kOhm
+and Cs about 3.5 pF, which gives 15 ns.
+
+The drivers hold 1.94 V at every corner and crossing (1.898 V at most, on the s1 receiver). The
+S1 bootstrap does not: at the 1.98 V crossings it reaches 1.924 to 1.962 V, and 1.929 V at the
+locked ff_hot, on the gate-source pair of its Mpass at the first S1 edge of a frame, where its
+pgate overshoots the bootstrap's vddl while S1's gate is kicked below vss. With the old drivers
+the crossed row read 1.915 V at ff_cold_hv_rchi. The figure moves by tens of mV with the timing
+of the S2F and S2S edges that start on the same clock edge (doc/failures/drivers.md), but the
+overshoot is the bootstrap's own, and it stays open against the 1.94 V aim.
+

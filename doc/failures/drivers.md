@@ -130,5 +130,85 @@ schematic core does not have:
 At 1.62 V and 85 C a third cause adds to these, with either core: vlift falls to 0.6 to 0.7 V at
 ff and the boosted gates droop by 0.15 to 0.3 V while high, so the reset switch reads 233 to
 327 Ohm against its 200 Ohm budget. The same deck at the locked ss_cold with the extracted core
-also misses the edge budget (S3 rises in 4.1 ns). No circuit has been changed for this yet. The
-crossed rows stay in sweep/crossed.toml as the test of a fix.
+also misses the edge budget (S3 rises in 4.1 ns).
+
+The drivers were redesigned for all three causes (doc/switches.md). Every booster now charges and
+lifts from vreg, a reference regulated from vcm, so the boosted level no longer moves with the
+supply or the NMOS threshold. A PMOS lift holds each bottom plate at vreg while the gate is high,
+which keeps g_s2s within about 0.1 V when S2F opens, and Mpre, which leaked at 85 C, is gone. The
+attempts on the way are below.
+
+## Self-timed lift too weak
+
+The first cell of the redesign lifted the bottom plate with an NMOS whose gate was the boosted
+output, as in S1's bootstrap, and released Mbot on the same enable that turned Mpass on. The lift
+device then had only the voltage across Cb (about 0.9 V) from gate to source, with its source
+raised to vreg, so the gates rose in 4 to 7 ns at tt. While Cb first shared its charge with the
+load, nothing held the plate, and it fell to -0.56 V, which put 2.25 V across Mxdn
+(scratch copy of benches/blocks/drivers.sp at tt, extracted core). The lift is now a PMOS from
+vreg, which has all of vreg from gate to source and no body effect.
+
+## Lift and hold on the same enable
+
+With the PMOS lift and Mbot both on enb, the plate still dipped to -0.3 to -0.5 V while Cb shared
+its charge, and Mxdn, whose gate was at vddl, saw 2.17 V at tt. Giving the lift a head start
+instead (en on vreg, lift on enb) let the plate rise before Mxdn had pulled pgate down, so Mpass
+stayed off, g_rst never rose and Mchg saw 2.0 V. The order is now fixed by two inverters in the
+cell: en turns Mpass on while Mbot still holds the plate, and liftb, one slow inverter later, hands
+the plate to Mlift. Both inverters run from vreg, so Mxdn and Mbot see at most vreg plus the small
+dip that remains (drivers_stress_v 1.70 V at ss_cold and 1.89 V at ff_hot, where the s1 receiver
+sets it).
+
+## Charge fed back through Mchg
+
+With Mpass at 2 um for the CMFB boosters the gate lagged the top plate by up to 0.9 V during the
+lift. Mchg, whose gate is the boosted output, then conducted from the top plate back into vreg,
+and the CMFB gates rose in 3 ns at tt. Mchg is now 0.5 um, since it only has to recharge Cb within
+a tick, and Mpass and the lift are wider.
+
+## Regulator rang after the reset phase
+
+The first reference had a 3 uA divider and a 1.5 uA error amplifier. vreg fell by 70 mV while the
+CMFB boosters toggled and then rang between 1.07 and 1.21 V over a microsecond, because the output
+pole sat close to the loop's crossover at light load. The divider now draws 10 uA, which keeps the
+pass device's transconductance and the output pole up, and the amplifier's tail 3 uA.
+
+## Cascode gate on vddl
+
+When S2S opens, the core's wiring kicks g_s3, which is low, a few tens of mV below vss. The pull-down
+cascode, whose gate was on vddl, then saw 1.915 V from gate to drain at ff_hot. Its gate is now on
+vreg.
+
+## S2F and S2S delayed or slowed
+
+At ss_cold_hv_rchi the S1 bootstrap reached 1.985 V (bootstrap_stress_v) at the first S1 edge of
+the frame, on the gate-source pair of its Mpass, whose pgate overshoots its vddl while S1's gate is
+kicked below vss. Two changes to the S2F and S2S boosters were tried and reverted:
+
+- An RC delay of about 2 ns on s2f and s2s raised the same figure at the locked ff_hot from 1.916
+  to 1.951 V and at tt from 1.752 to 1.808 V.
+- Halving the lift and pass widths of the two boosters lowered it to 1.949 V at ss_cold_hv_rchi,
+  but S2F then rose in 2.9 ns there.
+
+The two changes moved the figure by tens of mV in opposite directions at different corners. The
+overshoot belongs to the bootstrap, so the drivers keep their edges and the figure stays open
+there (doc/switches.md).
+
+## g_s2s stepped down when S2F opened
+
+With the stiff PMOS lift alone, g_s2s still fell by 188 mV at ss_cold when S2F opened (scratch copy
+of the drivers bench, extracted core), because g_s2f fell in 0.35 ns across the core's 15.3 fF and
+the boosted node has no DC path to recover. S2F's pull-down is now 1 um wide, so g_s2f falls in
+about 1 ns and g_s2s moves by 108 mV. The core's layout, which could shield the two nets, was not
+changed.
+
+## CMFB level set by the bench's load
+
+The CMFB boosters were first sized against the drivers bench's 60 fF on each CMFB gate. The
+integrator's eight refresh switches are 1/0.15 um, about 10 fF per phase, so in the channel the
+boost ratio rose towards 2 and g_cm1 reached 2.51 V. A 3 us copy of benches/startup.sp at ss_cold
+then gave 2.004 V on the refresh switches XM17 and XM21 (gate to source, with cmfb_ref still low),
+against 1.98 V. Each CMFB gate now carries a fixed 40 fF MIM inside the drivers, with Cb of 14 um a
+side, a 2 um Mchg so that Cb is recharged within a half tick, and 14 pF on vreg. In the bench the
+CMFB level is then about 2.03 to 2.13 V, and at 1.98 V the bench's 90 % threshold (1.78 V) sits
+close to it, so the CMFB rise is the slowest edge there.
