@@ -97,7 +97,16 @@ The refresh switches pass vcm, cmfb_ref (about 0.4 to 0.7 V), the outputs and th
 switches and route, and a booster's level rises towards 2 vreg as its load shrinks. With the
 bench's load in mind alone, g_cm1 reached 2.51 V in the channel and a refresh switch 2.00 V
 (doc/failures/drivers.md). Each CMFB gate therefore carries a fixed 40 fF MIM load inside the
-drivers, and its booster has a 2 um Mchg that recharges Cb within a half tick. 
+drivers, and its booster has a 2 um Mchg that recharges Cb within a half tick.
+
+From power-up, a 3 us copy of benches/startup.sp (supply and vcm ramped from zero over 1 us,
+extracted core, run with `signoff sim` from a scratch configuration on commit 7dff22d) gives
+g_cm1 at most 2.29 V at ss_cold, 2.31 V at tt and 2.34 V at ff_hot. vreg rises with vcm and
+peaks at 1.32 to 1.35 V, so no booster passes its level while the supply comes up. The largest
+gate-source or gate-drain voltage from time zero is then 1.758 V in the integrator (a refresh
+switch, ss_cold) and 1.878 V in the drivers (the rst_int receiver, ff_hot). The copy stops at
+3 us, before the ADC load's first reset and the release of rst_n, so it does not cover the vcm
+dip of that reset.
 
 ## Logic rails
 
@@ -165,10 +174,15 @@ on.
 At every corner the reset switch is under 200 Ohm, S3 plus S4 under 5 kOhm, every driven edge
 within 2 ns and the CMFB phases apart by at least 1.05 ns. The vcm-side switches (S2F, S2S, S4)
 only conduct with their node at vcm, so their 1.08 V column is a bound and not an operating point.
-S2S's figure includes the dip when S2F opens. With R1 of about 3.7 kOhm at res high and Cs of
+S2S's figure includes the step when S2F opens. With R1 of about 3.7 kOhm at res high and Cs of
 4.46 pF, (R1 + Ron of S2S) Cs is 20.2 ns at ss_cold against the 26.7 ns budget (a third of the 80
 ns from S2F to S2S). R1 at the resistor corners is its tt value and the 14 % corner spread, not a
 figure of the bench.
+
+The three blocks draw 35.8 uA at tt against 25.4 uA with the old drivers, over the 30 uA of the
+power budget for drivers, boosters and switches. Most of the rise is the boost reference's
+standing 10 uA divider and 3 uA amplifier, which replaced a 13 uA lift bias that also fed the
+logic rails, plus the rails' own 6 uA bleed and the CMFB gates' fixed load.
 
 ### Crossed corners
 

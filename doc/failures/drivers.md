@@ -163,8 +163,17 @@ sets it).
 
 With Mpass at 2 um for the CMFB boosters the gate lagged the top plate by up to 0.9 V during the
 lift. Mchg, whose gate is the boosted output, then conducted from the top plate back into vreg,
-and the CMFB gates rose in 3 ns at tt. Mchg is now 0.5 um, since it only has to recharge Cb within
-a tick, and Mpass and the lift are wider.
+and the CMFB gates rose in 3 ns at tt. Mchg is 0.5 um by default, and Mpass and the lift are
+wider. The CMFB boosters, whose Cb must be recharged within a half tick, later took a 2 um Mchg
+(below).
+
+## Inverters on a 1.2 V vreg too slow at ss_cold
+
+With vreg at 1.2 V and Cb about nine times each load, the two inverters of each cell ran from
+1.2 V against thresholds near 0.7 V at ss_cold, and the lift PMOS had only 1.1 V from gate to
+source. The gates rose in 2.9 ns (reset) and 3.6 ns (CMFB) at ss_cold. vreg was raised to 1.3 V
+and Cb cut to about twice each load, which keeps the level near 2.2 V, and the edges at ss_cold
+came down to 1.25 ns.
 
 ## Regulator rang after the reset phase
 
@@ -212,3 +221,20 @@ against 1.98 V. Each CMFB gate now carries a fixed 40 fF MIM inside the drivers,
 side, a 2 um Mchg so that Cb is recharged within a half tick, and 14 pF on vreg. In the bench the
 CMFB level is then about 2.03 to 2.13 V, and at 1.98 V the bench's 90 % threshold (1.78 V) sits
 close to it, so the CMFB rise is the slowest edge there.
+
+## CMFB rise at ss_cold_hv_rchi
+
+With the fixed load, the crossed corner ss_cold_hv_rchi (ss, 1.98 V, -20 C, res and cap high)
+misses the edge row: g_cm1 rises in 2.67 ns and g_cm2 in 2.11 ns from 10 to 90 % of the supply,
+against 2 ns (`signoff sim sweep/crossed.toml drivers_block --corner ...`, commit 7dff22d). The
+rise there is a ramp of about 0.55 V/ns up to the 1.78 V threshold. Three changes were tried in
+scratch copies of that run and none passed:
+
+- Cb of 19 um a side, 80 fF of fixed load, a 3 um Mchg and wider pass and lift devices raised the
+  CMFB level in the bench to 2.27 V, and g_cm1 still rose in 2.67 ns.
+- Sizing the slow inverter that drives liftb with the lift gave 2.65 ns.
+- Halving the RC of the dead-time delay, which sharpens the CMFB enables, gave 2.55 ns and cut
+  the dead time at ff_hot to 0.54 ns.
+
+The edge stays open at that corner. At the 1.62 V corners, at the locked corners and at the other
+1.98 V crossings the CMFB gates rise within 1.6 ns.
