@@ -234,3 +234,22 @@ the crossed row read 1.915 V at ff_cold_hv_rchi. The figure moves by tens of mV 
 of the S2F and S2S edges that start on the same clock edge (doc/failures/drivers.md), but the
 overshoot is the bootstrap's own, and it stays open against the 1.94 V aim.
 
+### Whole channel
+
+`signoff sim signoff/ppgchannel.toml ramp --corner tt --samples 0` on commit 7dff22d (extracted
+core) meets every row of the ramp bench: convert_tt 321.2 mV, INL 0.0015 %, settling 0.0018 mV
+and gate_stress 1.864 V. The last is on the gate-drain pair of a reset switch (XM15) at the start
+of reset. In the channel the reset gate carries two 12/0.15 um switches and no route, far less
+than the bench's 200 fF, so g_rst settles nearer 2 vreg than in the bench. The drivers' own
+largest figure there is 1.766 V (the s2s receiver). The ramp was not run at the other corners.
+The stb and noise benches at tt (`signoff sim signoff/ppgchannel.toml stb --corner tt --samples 0`
+and the same for noise) do not simulate the drivers, and they read as before: pm_cm 74.5 deg,
+pm_dm 75.7 deg and 101.8 uV.
+
+A two-frame copy of benches/ramp.sp (warmup=1 steps=1, 4.24 us, in /tmp, run with `signoff sim`
+from a scratch configuration at tt) took 276.7 s of ngspice analysis time with the old drivers
+and 155.2 s with these (commit b0b5355, before the CMFB gates' fixed load), both run side by side
+on the same machine: 130 and 73 s per 2 us frame. Accepted time points went from 12,440 to
+11,907 and iterations from 47,368 to 40,716. An earlier pair, not run side by side (the old
+drivers, and commit d5b966a of these), gave 252.4 and 116.5 s. The frame is still above the 40 s aim: the deck's 0.5 ns step limit alone sets
+about 8,500 of the time points, and the channel still has about 430 MOSFETs.
