@@ -241,7 +241,13 @@ core) meets every row of the ramp bench: convert_tt 321.2 mV, INL 0.0015 %, sett
 and gate_stress 1.864 V. The last is on the gate-drain pair of a reset switch (XM15) at the start
 of reset. In the channel the reset gate carries two 12/0.15 um switches and no route, far less
 than the bench's 200 fF, so g_rst settles nearer 2 vreg than in the bench. The drivers' own
-largest figure there is 1.766 V (the s2s receiver). The ramp was not run at the other corners.
+largest figure there is 1.766 V (the s2s receiver).
+
+The same bench at ff_hot and ss_cold (same commit) gives INL 0.0021 % and 0.0121 %, settling
+0.0015 mV at both, and gate_stress 1.915 V (ff_hot, the S2F booster's Mdn from gate to drain) and
+1.944 V (ss_cold, the CMFB refresh switch XM17 from gate to source, with cmfb_ref low and g_cm1
+at the channel's level of about 2.3 V). The ss_cold figure meets the 1.98 V row but not the
+1.94 V aim, and the INL there is higher than the landed 0.0014 %, though far inside 0.1 %.
 The stb and noise benches at tt (`signoff sim signoff/ppgchannel.toml stb --corner tt --samples 0`
 and the same for noise) do not simulate the drivers, and they read as before: pm_cm 74.5 deg,
 pm_dm 75.7 deg and 101.8 uV.
