@@ -128,8 +128,9 @@ corners: build layout
 	$(PYTHON) sweep/corners.py table $(CORNER_RUNS) --out build/corners/table.md
 
 # CROSSED CORNERS
-# Outside CI: the block benches, stb and noise of sweep/crossed.toml at every corner there, run and
-# tabulated as the corner sweep is, in build/crossed.
+# Outside CI: the block benches, stb and noise of sweep/crossed.toml at every corner there, and its
+# ramp, trim and start-up benches at the corners that their rows name, run and tabulated as the
+# corner sweep is, in build/crossed.
 CROSSED_RUNS ?= $(shell $(PYTHON) sweep/corners.py list --config sweep/crossed.toml)
 
 crossed: build layout

@@ -31,6 +31,10 @@ class Sweep:
     benches: list
     limits: dict
     units: dict
+    bench_corners: dict = None
+
+    def corners_of(self, bench):
+        return (self.bench_corners or {}).get(bench, self.corners)
 
 
 def limit_text(spec):
@@ -42,6 +46,23 @@ def limit_text(spec):
     return " and ".join(words) or "none"
 
 
+def bench_corners(specs, benches, corners):
+    """Corners of each bench whose every row names its corners; the others run at every corner."""
+    named = {}
+    for spec in specs:
+        bench = spec["figure"].partition(".")[0]
+        if bench not in benches:
+            continue
+        if "corners" not in spec:
+            named[bench] = None
+        elif named.get(bench, ()) is not None:
+            unknown = set(spec["corners"]) - set(corners)
+            if unknown:
+                raise ValueError(f"row {spec['name']} names corners outside the sweep: {sorted(unknown)}")
+            named[bench] = set(named.get(bench, ())) | set(spec["corners"])
+    return {bench: [corner for corner in corners if corner in chosen] for bench, chosen in named.items() if chosen}
+
+
 def read_config(config=CONFIG):
     """Corners, benches and each row's limit, in the order of the configuration."""
     try:
@@ -49,25 +70,28 @@ def read_config(config=CONFIG):
             text = tomllib.load(handle)
         corners = [corner["name"] for corner in text["corner"]]
         benches = [bench["name"] for bench in text["bench"]]
-        limits = {spec["name"]: limit_text(spec) for spec in text.get("spec", [])}
-        units = {spec["name"]: spec.get("unit", "") for spec in text.get("spec", [])}
+        specs = text.get("spec", [])
+        limits = {spec["name"]: limit_text(spec) for spec in specs}
+        units = {spec["name"]: spec.get("unit", "") for spec in specs}
+        by_bench = bench_corners(specs, benches, corners)
     except OSError as error:
         raise SweepError(f"{config}: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise SweepError(f"{config}: not a sweep configuration ({error!r})") from None
     if not corners or not benches:
         raise SweepError(f"{config}: no corners or no benches")
-    return Sweep(str(config), corners, benches, limits, units)
+    return Sweep(str(config), corners, benches, limits, units, by_bench)
 
 
 def runs(sweep):
-    return [f"{bench}.{corner}" for corner in sweep.corners for bench in sweep.benches]
+    return [f"{bench}.{corner}" for corner in sweep.corners for bench in sweep.benches
+            if corner in sweep.corners_of(bench)]
 
 
 def split_run(name, sweep=None):
     sweep = sweep or read_config()
     bench, _, corner = name.partition(".")
-    if bench not in sweep.benches or corner not in sweep.corners:
+    if bench not in sweep.benches or corner not in sweep.corners_of(bench):
         raise SweepError(f"{name!r} is not BENCH.CORNER with a bench and a corner of {sweep.config}")
     return bench, corner
 

@@ -65,12 +65,58 @@ def test_crossed_configuration_is_read_in_its_order():
     assert CROSSED.limits["sweep_s2s_on"] == "none"
 
 
-def test_every_bench_runs_at_every_crossed_corner():
+WHOLE_CHANNEL_CROSSINGS = ["ss_cold_lv_rclo", "ss_hot_lv_rclo", "ff_hot_lv_rchi", "ff_hot_lv_rclo", "tt_cold_lv_rclo"]
+
+
+def test_block_benches_run_at_every_crossed_corner_and_the_channel_at_five():
     names = corners.runs(CROSSED)
-    assert len(names) == len(set(names)) == 7 * 11
+    assert len(names) == len(set(names)) == 7 * 11 + 3 * 5
     assert "sampler_block.ff_hot_lv_rclo" in names and "noise.tt_hot_hv_rchi" in names
+    for bench in ("ramp", "trim", "startup"):
+        assert CROSSED.corners_of(bench) == WHOLE_CHANNEL_CROSSINGS
+        assert [name for name in names if name.startswith(bench + ".")] == \
+            [f"{bench}.{corner}" for corner in WHOLE_CHANNEL_CROSSINGS]
     for name in names:
         corners.split_run(name, CROSSED)
+
+
+@pytest.mark.parametrize("name", ["ramp.ss_cold_hv_rchi", "startup.tt_hot_hv_rclo", "trim.ff_cold_hv_rchi"])
+def test_channel_bench_outside_its_rows_corners_is_not_a_run(name):
+    with pytest.raises(corners.SweepError):
+        corners.split_run(name, CROSSED)
+
+
+def test_crossed_channel_rows_carry_the_specification_limits():
+    assert CROSSED.limits["sweep_held_fs"] == "at least 283.3 and at most 383.3"
+    assert CROSSED.limits["sweep_inl"] == "at most 0.1"
+    assert CROSSED.limits["sweep_settle"] == "at most 0.5"
+    assert CROSSED.limits["sweep_startup_cm"] == "at most 10"
+    assert CROSSED.limits["sweep_offset_trimmed"] == "at most 3"
+    assert CROSSED.limits["sweep_trim_range_channel"] == "at least 60"
+    assert CROSSED.limits["sweep_gate_stress"] == CROSSED.limits["sweep_gate_stress_startup"] == "at most 1.94"
+
+
+def test_whole_channel_benches_of_both_sweeps_set_their_own_minutes():
+    for config, benches in (("sweep/crossed.toml", ("ramp", "trim", "startup")),
+                            (corners.CONFIG, ("ramp", "fast", "startup", "trim", "model"))):
+        with open(corners.ROOT / config, "rb") as handle:
+            text = corners.tomllib.load(handle)
+        minutes = {bench["name"]: bench.get("minutes", 30) for bench in text["bench"]}
+        assert all(minutes[bench] > 30 for bench in benches), (config, minutes)
+
+
+def test_bench_with_a_row_at_every_corner_runs_everywhere():
+    specs = [{"name": "a", "figure": "ramp.x", "corners": ["c1"]}, {"name": "b", "figure": "ramp.y"},
+             {"name": "c", "figure": "trim.z", "corners": ["c2", "c1"]}, {"name": "d", "figure": "trim.w", "corners": ["c2"]}]
+    by_bench = corners.bench_corners(specs, ["ramp", "trim", "stb"], ["c1", "c2", "c3"])
+    assert by_bench == {"trim": ["c1", "c2"]}
+
+
+def test_row_naming_a_corner_outside_the_sweep_fails(tmp_path):
+    text = (corners.ROOT / "sweep/crossed.toml").read_text().replace('corners = ["ss_cold_lv_rclo",', 'corners = ["tt",', 1)
+    (tmp_path / "crossed.toml").write_text(text)
+    with pytest.raises(corners.SweepError, match="outside the sweep"):
+        corners.read_config(tmp_path / "crossed.toml")
 
 
 def test_crossed_command_names_its_configuration(tmp_path):

@@ -124,7 +124,8 @@ The locked corners pair slow transistors with the low supply and high passives, 
 with the high supply and low passives, and the sweep above only moves the temperature. The crossed
 corners pull these apart within the specification's ranges, to show whether a block stops working
 where the pairing breaks. Every block bench of benches/blocks/blocks.toml runs once at each crossing, with
-the two short whole-channel benches that hold rows, stb and noise. The configuration is
+the two short whole-channel benches that hold rows, stb and noise, and the ramp, trim and start-up
+benches run at five of them (below). The configuration is
 sweep/crossed.toml, outside signoff/, so CI never runs it. Like signoff/ppgchannel.toml it
 simulates the drawn sampler core's capacitance-only extraction, here in the block benches too
 (`make blocks` uses the core's schematic). Every run's cells.spice holds the core's wiring
@@ -153,13 +154,36 @@ gate edges within 2 ns, reset switch under 200 Ohm, S3 plus S4 at most 5 kOhm, g
 currents are reported without a limit, because their budgets hold at typical. signoff judges each
 row at its corner and exits non-zero when one is missed or cannot be measured.
 
+The ramp, trim and start-up benches are those of signoff/ppgchannel.toml (9 charge levels) and run
+at ss_cold_lv_rclo, tt_cold_lv_rclo, ss_hot_lv_rclo, ff_hot_lv_rclo and ff_hot_lv_rchi, the
+crossings of a low supply with low passives or with fast transistors. Their rows carry the
+specification's limits:
+
+| Row | Figure | Limit |
+|---|---|---|
+| sweep_held_fs | ramp.held_fs_mv | 283.3 to 383.3 mV |
+| sweep_inl | ramp.inl_pct | 0.1 % |
+| sweep_settle | ramp.settle_mv | 0.5 mV |
+| sweep_gate_stress | ramp.gate_stress_v | 1.94 V |
+| sweep_startup_cm | startup.cm_err_mv | 10 mV |
+| sweep_gate_stress_startup | startup.gate_stress_v | 1.94 V |
+| sweep_offset_trimmed | trim.offset_after_mv | 3 mV |
+| sweep_trim_range_channel | trim.range_mv | 60 mV |
+
+Each of these rows names its five corners, and sweep/corners.py runs a bench only at the corners
+of its rows when every row of the bench names them. A bench with a row that names none, as every
+block bench has, runs at every crossing. The three benches set their own `minutes` (90 for the
+ramp, 60 for the others), because a 2 us frame costs 125 to 146 s of CPU at tt and the ramp's 10
+frames pass signoff's 30 minutes on a loaded machine. The whole-channel benches of the corner
+sweep do the same (120 minutes for the 17-level ramp).
+
 ### Running it
 
     make crossed JOBS=2
 
 Each bench runs at one corner on one core through sweep/corners.py, as in the corner sweep, into
 build/crossed/BENCH.CORNER with its log and status record in build/crossed/logs. CROSSED_RUNS
-picks a subset (`python3 sweep/corners.py list --config sweep/crossed.toml` prints all 77). The
+picks a subset (`python3 sweep/corners.py list --config sweep/crossed.toml` prints all 92). The
 table step writes build/crossed/table.md with every run's status and every row against its
 limit, and marks a figure that signoff missed or could not measure.
 
