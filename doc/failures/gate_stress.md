@@ -52,23 +52,109 @@ above and by scratch copies of the tt deck cut to 1.8 us, with and without diffu
 
 With the start-up deck's clock following the supply (benches/channel_bench.inc), the `make check`
 run of 3952115 gave gate_stress_v of 1.872 V at tt, 1.987 V at ss_cold and 1.961 V at ff_hot, so
-the new row misses at ss_cold. The worst measure is gate to drain of XM17 in the integrator, the
-switch that joins the refresh capacitor's control plate (refresh_ctl_p) to cmfb_ref while g_cm1 is
-high, at 6.50 us, 1.5 us after rst_n rises. A 7 us scratch copy of that deck, with g_cm1,
-refresh_ctl_p, cmfb_ref and cmfb written out, shows the cause. At ss_cold cmfb_ref and cmfb sit at
-0.39 and 0.42 V, so the CMFB sources run with about 1.2 V from source to gate. In the gap between
-the two CMFB phases the control plate floats, the falling phase kicks it down to 0.12 V, and g_cm1
-meets it at 2.10 V on its way to 2.25 V. Over the ramp bench's frames, which start at 2.14 us, the
-same switches reach 1.881 V at ss_cold. The integrator before the noise change misses too: the
-start-up bench on the gate-stress branch (the landed integrator and bias generator, the bench clock
-still at full swing) gives 1.981 V at ss_cold (`signoff sim signoff/ppgchannel.toml startup --corner
-ss_cold --samples 0`) on the same switch, XM17. The miss was there before the noise change, which
-widened it from 1.981 to 1.987 V.
+the row missed at ss_cold. The worst measure is gate to drain of XM17 in the integrator, the switch
+that joins the refresh capacitor's control plate (refresh_ctl_p) to cmfb_ref while g_cm1 is high,
+at 6.502 us. The integrator before the noise change gave 1.981 V there on the same switch.
 
 Before the clock change the start-up figure at ff_hot was 1.980 V, on the drivers' clock inverter
 at 60 ns, where the bench's clock swung the full 1.98 V while the supply had reached 0.12 V. The
 bench's clock now follows vdd, as its driver would on the chip, and that figure is 1.961 V.
 
-The mend sets the boosted CMFB phases against what those switches need, and raises cmfb_ref at
-ss_cold. Both touch the drivers' booster cell, whose levels the drivers' redesign sets again across
-the supply and temperature range, so it is not done here and signoff/pending holds the row.
+### Cause
+
+This note first put the cause in the gap between the CMFB phases. The waveforms do not bear that
+out. A 7 us copy of the start-up deck at ss_cold, with vcm, cmfb_ref, refresh_ctl_p, g_cm1, adc_rst
+and hold_p written out, shows g_cm1 steady near 2.18 V from 6.2 to 6.6 us. At 6.5018 us adc_rst
+rises for the first time while hold_p and hold_n still sit at 0.017 V, because the deck starts every
+node at zero. The bench's ADC load then joins 2 x 2 pF to vcm through its transmission gates, which
+asks for 4 pF x 0.78 V = 3.1 pC. The channel's vcm pin had no local decoupling, only wiring, gates
+and the switches' junctions, so the 100 Ohm source and the gates form a divider:
+
+- vcm falls from 0.800 to 0.417 V within 0.25 ns, which puts the two gates together near 105 Ohm.
+- It is back within 5 mV of 0.8 V after 4 ns, about five times (100 + 105 Ohm) x 4 pF.
+
+With g_cm1 high, XM16 and XM17 (and XM20, XM21 on the other side) hold each 0.5 pF refresh
+capacitor between vcm and cmfb_ref. cmfb_ref is the bias generator's replica output with about
+0.25 pF of its own, so it follows most of the dip (0.389 to 0.133 V), and refresh_ctl_p with it
+(0.116 V). g_cm1 is pulled down to 2.10 V at the same instant, which leaves 1.987 V from gate to
+drain on XM17. The phase gap plays no part in this event. Every switch that joins a node to vcm
+moves the reference in the same way, so the mend is on vcm itself.
+
+### Sizing the decoupling
+
+The charges that reach the vcm pin are listed below for one side, at the specification's largest
+held span (383.3 mV, so 0.19 V per side) and the integrator's 0.25 V per side at 1 pC.
+
+| Event | Switches | Charge per side | Net charge on vcm |
+|---|---|---|---|
+| First ADC reset after power-up | the bench's load | 1.57 pC | 3.1 pC, one sign |
+| Common-mode plate back to vcm (tick 0) | S2F, S2S | Cs x 0.19 V = 0.77 pC | opposite signs, Cs x 2 x held common-mode error |
+| Signal plate to vcm (tick 39) | S4 | 4 pF in series with 2 pF, x 0.25 V = 0.33 pC | opposite signs |
+| ADC reset every frame (ticks 36 to 38) | the bench's load | 2 pF x 0.19 V = 0.38 pC | opposite signs |
+| CMFB refresh, every tick of reset | XM16, XM20 | 0.5 pF x the output's common-mode error | a few fC |
+| Integrator reset | XM14, XM15 | none, they join the outputs to the summing nodes | none |
+| Gate edges of S2F, S2S, S4, XM16, XM20 | overlap and channel charge | about 10 fC for S2F | under 50 fC, one sign |
+
+The trim DAC's unselected units add a steady 0.36 uA, which the source carries with 36 uV of drop.
+In a frame the two sides dump opposite charges at the same edge, so only the difference in their
+switches' speed and the held common-mode error reach vcm. The first reset has no such partner and
+sets the size. A capacitor Cd on the pin shares the 3.1 pC within the gates' 0.4 ns, and the source
+refills it with 100 Ohm x (Cd + 4 pF):
+
+- dip = 3.1 pC / (Cd + 4 pF), so Cd = 40 pF gives 71 mV, and 79 mV at cap low (35.4 pF);
+- the refill time constant is 4.4 ns, so vcm is back within 1 mV in about 20 ns;
+- a whole sampler side's 0.77 pC with no partner would move vcm by 22 mV at cap low.
+
+The limit on the dip comes from the refresh switches. At ss_cold g_cm1 sits near 2.18 V and
+cmfb_ref at 0.389 V, so XM17 sees 1.79 V without a dip, and 1.94 V leaves about 0.15 V of fall on
+refresh_ctl_p, roughly 0.2 V on vcm. 40 pF keeps the dip below half of that.
+
+### Fix
+
+The integrator holds 40 pF of MIM from vcm to vss (XCvcm, ten cells of Cf's 44.6 um size, about
+20,000 um2 of MIM that can sit over the OTA's devices). The top level only wires vcm, and the
+integrator's CMFB and reset share the pin with the sampler, so the capacitor sits in the
+integrator's file. No gate level and no bench was changed.
+
+### Runs
+
+Both 7 us runs are a scratch copy of benches/startup.sp cut to 7 us, with the 20 us measures taken
+out and the six nodes written out, run with `signoff sim` at ss_cold (schematic blocks, extracted
+sampler core). Before is commit 885373a, after is 533ccd7.
+
+| Figure at ss_cold, 7 us copy | Before | After |
+|---|---|---|
+| vcm, lowest at the first ADC reset | 0.417 V | 0.749 V |
+| vcm, back within 5 mV of 0.8 V after | 4.1 ns | 12.6 ns |
+| cmfb_ref, lowest around 6.5 us | 0.133 V | 0.345 V |
+| refresh_ctl_p at the dip | 0.116 V | 0.346 V |
+| g_cm1 at the dip | 2.100 V | 2.168 V |
+| XM17 gate to drain, largest | 1.987 V at 6.502 us | 1.875 V at 4.561 us |
+| gate_stress_v over 0 to 7 us | 1.987 V (XM17 gate to drain) | 1.900 V (XM19 gate to source, 6.701 us) |
+
+The dip came out at 51 mV rather than the 64 mV that the hand figure gives with cap high (44.6 pF),
+because the source already returns charge while the load's gates share it. The largest stress
+after the fix is on XM19 and XM23, the g_cm2 switches, 1.900 V before and after, at 6.701 us. It is
+g_cm2's boosted level, about 2.25 V, against refresh_ctl_p and cmfb at 0.355 V at the end of the
+g_cm2 phase, so it follows the drivers' level and the low cmfb_ref at ss_cold. In the gap that
+follows, the floating control plate is kicked to -0.002 V, but g_cm1 rises 2 ns later and meets it
+below 0.9 V, so the gap adds no stress here.
+
+The whole start-up bench, `signoff sim signoff/ppgchannel.toml startup --corner ss_cold --samples 0`
+on 533ccd7 (schematic blocks, extracted sampler core), gives:
+
+| Figure at ss_cold, start-up bench | 3952115, `make check` | 533ccd7 |
+|---|---|---|
+| gate_stress_v | 1.987 V (XM17 gate to drain) | 1.900 V (XM19 gate to source) |
+| cm_err_mv | 3.27 mV | 3.16 mV |
+
+So gate_stress_startup is met at ss_cold with 80 mV of margin, and within the 1.94 V that the
+sweep and the crossings ask.
+
+At ff_hot the same bench on 533ccd7 gives 1.961 V, as before the fix (1.961 V in the `make check`
+run of 3952115), and cm_err_mv of 0.90 mV (0.94 mV before). That figure is the gate to source of
+the charge PMOS in the drivers' S2F booster at 14.54 us, with the S3 and S4 boosters within 4 mV
+of it, so it meets the 1.98 V row and misses the 1.94 V that the sweep and the crossings ask. It
+is not a vcm event, and the integrator's CMFB switches reach 1.838 V there (XM22, gate to source).
+The boosters' levels belong to the drivers' redesign, so they are not changed here. The start-up
+bench at tt was not rerun after the fix (1.872 V before it).
