@@ -118,6 +118,51 @@ sweep does not run at that corner.
   62 dB is judged at tt alone). These figures come from the model with parameters from the
   schematic blocks and the extracted sampler core.
 
+## Resolution of the held value
+
+The held values are transient results, so they move with the simulator's time steps. Two runs
+show how far. Both are the ramp bench at tt (benches/ramp.sp with the post of
+signoff/ppgchannel.toml, 9 levels) on commit 885373a, the tree before the vcm decoupling, with
+the schematic blocks and the extracted sampler core. Each is `signoff sim CONFIG ramp --corner tt
+--samples 0` with a scratch configuration outside signoff/ that holds only this bench. The default
+run has the [spice] options of signoff/ppgchannel.toml (xtrtol=7 method=gear), and the other adds
+reltol=1e-4 to them.
+
+| Charge (pC) | Held, default (mV) | Held, reltol=1e-4 (mV) | Moved (uV) | INL, default (uV) | INL, reltol=1e-4 (uV) |
+|---|---|---|---|---|---|
+| 0 | 7.6860 | 7.6848 | -1.2 | 0 | 0 |
+| 0.125 | 47.8499 | 47.8415 | -8.4 | 1.0 | 1.5 |
+| 0.25 | 88.0134 | 87.9976 | -15.8 | 1.6 | 2.5 |
+| 0.375 | 128.1771 | 128.1527 | -24.4 | 2.4 | 2.4 |
+| 0.5 | 168.3405 | 168.3102 | -30.3 | 2.9 | 4.8 |
+| 0.625 | 208.5032 | 208.4655 | -37.7 | 2.7 | 4.9 |
+| 0.75 | 248.6661 | 248.6180 | -48.1 | 2.7 | 2.2 |
+| 0.875 | 288.8284 | 288.7772 | -51.2 | 2.1 | 6.3 |
+| 1 | 328.9892 | 328.9261 | -63.1 | 0 | 0 |
+
+| Figure | Default | reltol=1e-4 |
+|---|---|---|
+| Held full scale | 321.303 mV | 321.241 mV |
+| INL, endpoint fit | 0.00088 % | 0.00195 % |
+| Held error 200 ns after the hold edge | 0.0014 mV | 0.0012 mV |
+| Time points written (ramp.tsv) | 58,765 | 102,314 |
+| Wall time, one core of a loaded 8-core machine | 1,364 s | 2,566 s |
+
+Every level moves by 1 to 63 uV, almost in proportion to the charge, so the tighter tolerance
+mostly lowers the gain, by 0.019 % of full scale. A straight line through the moves leaves at most
+2.6 uV, and the INL of a level moves by up to 4.2 uV (0.0013 % of full scale). We read the held
+values as follows:
+
+- The full scale is resolved to about 0.1 mV, which is far inside the specification's 283.3 to
+  383.3 mV.
+- INL is resolved to about 5 uV, 0.0015 % of full scale. The 0.0009 % at tt (2.9 uV) and the
+  0.0019 % with the tighter tolerance are the same result, and only the first significant digit of
+  an INL figure above about 0.003 % (10 uV) can be compared between runs. The specification's
+  0.1 % is 60 times that.
+- The settling figure (microvolts against 0.5 mV) is unaffected.
+
+OUTLIER
+
 ## Crossed corners
 
 The locked corners pair slow transistors with the low supply and high passives, and fast ones

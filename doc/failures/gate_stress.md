@@ -140,8 +140,8 @@ g_cm2 phase, so it follows the drivers' level and the low cmfb_ref at ss_cold. I
 follows, the floating control plate is kicked to -0.002 V, but g_cm1 rises 2 ns later and meets it
 below 0.9 V, so the gap adds no stress here.
 
-The whole start-up bench, `signoff sim signoff/ppgchannel.toml startup --corner ss_cold --samples 0`
-on 533ccd7 (schematic blocks, extracted sampler core), gives:
+The whole start-up bench, `signoff sim signoff/ppgchannel.toml startup --corner ss_cold --samples
+0` on the circuits of 533ccd7 (schematic blocks, extracted sampler core), gives:
 
 | Figure at ss_cold, start-up bench | 3952115, `make check` | 533ccd7 |
 |---|---|---|
@@ -151,8 +151,8 @@ on 533ccd7 (schematic blocks, extracted sampler core), gives:
 So gate_stress_startup is met at ss_cold with 80 mV of margin, and within the 1.94 V that the
 sweep and the crossings ask.
 
-At ff_hot the same bench on 533ccd7 gives 1.961 V, as before the fix (1.961 V in the `make check`
-run of 3952115), and cm_err_mv of 0.90 mV (0.94 mV before). That figure is the gate to source of
+At ff_hot the same bench on the circuits of 533ccd7 gives 1.961 V, as before the fix (1.961 V in
+the `make check` run of 3952115), and cm_err_mv of 0.90 mV (0.94 mV before). That figure is the gate to source of
 the charge PMOS in the drivers' S2F booster at 14.54 us, with the S3 and S4 boosters within 4 mV
 of it, so it meets the 1.98 V row and misses the 1.94 V that the sweep and the crossings ask. It
 is not a vcm event, and the integrator's CMFB switches reach 1.838 V there (XM22, gate to source).
