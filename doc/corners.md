@@ -158,10 +158,31 @@ values as follows:
 - INL is resolved to about 5 uV, 0.0015 % of full scale. The 0.0009 % at tt (2.9 uV) and the
   0.0019 % with the tighter tolerance are the same result, and only the first significant digit of
   an INL figure above about 0.003 % (10 uV) can be compared between runs. The specification's
-  0.1 % is 60 times that.
+  0.1 % is far above that.
 - The settling figure (microvolts against 0.5 mV) is unaffected.
 
-OUTLIER
+An earlier 17-level ramp at ss_cold gave 0.011 % of INL, all from one level, 0.75 pC at -33 uV
+from the endpoint line, against 0.0014 % for the 9 levels of the `make check` run of 3952115 at
+ss_cold. To see whether that level stands off its neighbours in the circuit, a scratch copy of the
+ramp deck at ss_cold runs one warm-up frame and then three levels of the 17-level ramp (0.6875,
+0.75 and 0.8125 pC), with the post's INL over the three. The runs are `signoff sim CONFIG ramp
+--corner ss_cold --samples 0` on 885373a, with scratch configurations outside signoff/ as above.
+
+| Run | 0.6875 pC (mV) | 0.75 pC (mV) | 0.8125 pC (mV) | 0.75 pC from its neighbours' chord | Time points |
+|---|---|---|---|---|---|
+| default options | 212.5240 | 231.1922 | 249.8624 | -1.0 uV | 23,347 |
+| reltol=1e-4 | 212.5281 | 231.1915 | 249.8705 | -7.8 uV | 42,240 |
+| default, photocurrent through a 0 V sense source | 212.5240 | 231.1922 | 249.8624 | -1.0 uV | 23,359 |
+
+The third run integrates the bench's photocurrent over each frame, which gives 0.687438, 0.749933
+and 0.812427 pC. These lie on a straight line within 1 aC (0.3 uV held), so the charge that the
+bench delivers has no kink at 0.75 pC. The level does not stand off its neighbours in the circuit
+either, and the -33 uV is a property of that run rather than of the channel at that charge. The
+one mechanism that these runs show is the time-step sequence. The tighter tolerance moves the
+three levels by +4.1, -0.7 and +8.1 uV at ss_cold, and the middle one's distance from the chord
+by 6.8 uV. A single 33 uV error is four times the largest movement seen here, and the
+17-level run itself was not repeated (about 2,400 s of CPU), so what made that one frame's error
+was not pinned down. A 17-level INL below about 0.01 % at ss_cold should be read with this in mind.
 
 ## Crossed corners
 
