@@ -51,13 +51,6 @@ XM23 refresh_ctl_n g_cm2 cmfb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.2
 * 5 uA. Without this cap the CM loop keeps only 55.3 degrees at ss_cold (stb bench).
 XC7 bias_pcascode vdd sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 m=1 $ 2 pF
 
-* VCM DECOUPLING
-* vcm arrives through 100 Ohm with little else on it, so the ADC load's first reset (2 x 2 pF from
-* 0 V, 3.1 pC) pulled it from 0.80 to 0.42 V, and the closed refresh switches carried the dip to
-* cmfb_ref. 40 pF holds that dip under 80 mV at cap low, and a sampler side's whole dump (0.77 pC)
-* near 20 mV. The plates can sit over the OTA's devices.
-XCvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 m=10 $ 40 pF, ten cells of Cf's size
-
 * WIRE LOADS
 C_out_p out_p vss 40f $ 200 um to the sampler
 C_out_n out_n vss 40f $ 200 um to the sampler
@@ -66,4 +59,11 @@ C_pd_n pd_n vss 30f $ 150 um to the photodiode pad
 C_fold_p fold_p vss 10f $ 50 um
 C_fold_n fold_n vss 10f $ 50 um
 C_cmfb cmfb vss 10f $ 50 um
+
+* VCM DECOUPLING
+* vcm arrives through 100 Ohm with little else on it, so the ADC load's first reset (2 x 2 pF from
+* 0 V, 3.1 pC) pulled it from 0.80 to 0.42 V, and the closed refresh switches carried the dip to
+* cmfb_ref. 40 pF holds that dip under 80 mV at cap low, and a sampler side's whole dump (0.77 pC)
+* near 20 mV. The plates can sit over the OTA's devices.
+XCvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 m=10 $ 40 pF, ten cells of Cf's size
 .ends
