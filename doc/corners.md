@@ -243,6 +243,12 @@ ramp, 60 for the others), because a 2 us frame costs 125 to 146 s of CPU at tt a
 frames pass signoff's 30 minutes on a loaded machine. The whole-channel benches of the corner
 sweep do the same (120 minutes for the 17-level ramp).
 
+One of these runs has been made, to try the configuration: `make crossed
+CROSSED_RUNS=startup.ss_cold_lv_rclo JOBS=1` on commit 0108171 (with the vcm decoupling of
+533ccd7), schematic blocks and extracted sampler core. It gave sweep_startup_cm 2.90 mV and
+sweep_gate_stress_startup 1.925 V, both met, in 1,374 s of CPU. The other 14 wait for the drivers'
+redesign and cheaper frames.
+
 ### Running it
 
     make crossed JOBS=2
