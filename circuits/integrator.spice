@@ -59,4 +59,11 @@ C_pd_n pd_n vss 30f $ 150 um to the photodiode pad
 C_fold_p fold_p vss 10f $ 50 um
 C_fold_n fold_n vss 10f $ 50 um
 C_cmfb cmfb vss 10f $ 50 um
+
+* VCM DECOUPLING
+* vcm arrives through 100 Ohm with little else on it, so the ADC load's first reset (2 x 2 pF from
+* 0 V, 3.1 pC) pulled it from 0.80 to 0.42 V, and the closed refresh switches carried the dip to
+* cmfb_ref. 40 pF holds that dip under 80 mV at cap low, and a sampler side's whole dump (0.77 pC)
+* near 20 mV. The plates can sit over the OTA's devices.
+XCvcm vcm vss sky130_fd_pr__cap_mim_m3_1 W=44.6 L=44.6 m=10 $ 40 pF, ten cells of Cf's size
 .ends

@@ -118,13 +118,80 @@ sweep does not run at that corner.
   62 dB is judged at tt alone). These figures come from the model with parameters from the
   schematic blocks and the extracted sampler core.
 
+## Resolution of the held value
+
+The held values are transient results, so they move with the simulator's time steps. Two runs
+show how far. Both are the ramp bench at tt (benches/ramp.sp with the post of
+signoff/ppgchannel.toml, 9 levels) on commit 885373a, the tree before the vcm decoupling, with
+the schematic blocks and the extracted sampler core. Each is `signoff sim CONFIG ramp --corner tt
+--samples 0` with a scratch configuration outside signoff/ that holds only this bench. The default
+run has the [spice] options of signoff/ppgchannel.toml (xtrtol=7 method=gear), and the other adds
+reltol=1e-4 to them.
+
+| Charge (pC) | Held, default (mV) | Held, reltol=1e-4 (mV) | Moved (uV) | INL, default (uV) | INL, reltol=1e-4 (uV) |
+|---|---|---|---|---|---|
+| 0 | 7.6860 | 7.6848 | -1.2 | 0 | 0 |
+| 0.125 | 47.8499 | 47.8415 | -8.4 | 1.0 | 1.5 |
+| 0.25 | 88.0134 | 87.9976 | -15.8 | 1.6 | 2.5 |
+| 0.375 | 128.1771 | 128.1527 | -24.4 | 2.4 | 2.4 |
+| 0.5 | 168.3405 | 168.3102 | -30.3 | 2.9 | 4.8 |
+| 0.625 | 208.5032 | 208.4655 | -37.7 | 2.7 | 4.9 |
+| 0.75 | 248.6661 | 248.6180 | -48.1 | 2.7 | 2.2 |
+| 0.875 | 288.8284 | 288.7772 | -51.2 | 2.1 | 6.3 |
+| 1 | 328.9892 | 328.9261 | -63.1 | 0 | 0 |
+
+| Figure | Default | reltol=1e-4 |
+|---|---|---|
+| Held full scale | 321.303 mV | 321.241 mV |
+| INL, endpoint fit | 0.00088 % | 0.00195 % |
+| Held error 200 ns after the hold edge | 0.0014 mV | 0.0012 mV |
+| Time points written (ramp.tsv) | 58,765 | 102,314 |
+| Wall time, one core of a loaded 8-core machine | 1,364 s | 2,566 s |
+
+Every level moves by 1 to 63 uV, almost in proportion to the charge, so the tighter tolerance
+mostly lowers the gain, by 0.019 % of full scale. A straight line through the moves leaves at most
+2.6 uV, and the INL of a level moves by up to 4.2 uV (0.0013 % of full scale). We read the held
+values as follows:
+
+- The full scale is resolved to about 0.1 mV, which is far inside the specification's 283.3 to
+  383.3 mV.
+- INL is resolved to about 5 uV, 0.0015 % of full scale. The 0.0009 % at tt (2.9 uV) and the
+  0.0019 % with the tighter tolerance are the same result, and only the first significant digit of
+  an INL figure above about 0.003 % (10 uV) can be compared between runs. The specification's
+  0.1 % is far above that.
+- The settling figure (microvolts against 0.5 mV) is unaffected.
+
+An earlier 17-level ramp at ss_cold gave 0.011 % of INL, all from one level, 0.75 pC at -33 uV
+from the endpoint line, against 0.0014 % for the 9 levels of the `make check` run of 3952115 at
+ss_cold. To see whether that level stands off its neighbours in the circuit, a scratch copy of the
+ramp deck at ss_cold runs one warm-up frame and then three levels of the 17-level ramp (0.6875,
+0.75 and 0.8125 pC), with the post's INL over the three. The runs are `signoff sim CONFIG ramp
+--corner ss_cold --samples 0` on 885373a, with scratch configurations outside signoff/ as above.
+
+| Run | 0.6875 pC (mV) | 0.75 pC (mV) | 0.8125 pC (mV) | 0.75 pC from its neighbours' chord | Time points |
+|---|---|---|---|---|---|
+| default options | 212.5240 | 231.1922 | 249.8624 | -1.0 uV | 23,347 |
+| reltol=1e-4 | 212.5281 | 231.1915 | 249.8705 | -7.8 uV | 42,240 |
+| default, photocurrent through a 0 V sense source | 212.5240 | 231.1922 | 249.8624 | -1.0 uV | 23,359 |
+
+The third run integrates the bench's photocurrent over each frame, which gives 0.687438, 0.749933
+and 0.812427 pC. These lie on a straight line within 1 aC (0.3 uV held), so the charge that the
+bench delivers has no kink at 0.75 pC. The level does not stand off its neighbours in the circuit
+either, and the -33 uV is a property of that run rather than of the channel at that charge. The
+one mechanism that these runs show is the time-step sequence. The tighter tolerance moves the
+three levels by +4.1, -0.7 and +8.1 uV at ss_cold, and the middle one's distance from the chord
+by 6.8 uV. A single 33 uV error is four times the largest movement seen here, and the
+17-level run itself was not repeated (about 2,400 s of CPU), so what made that one frame's error
+was not pinned down. A 17-level INL below about 0.01 % at ss_cold should be read with this in mind.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with the low supply and high passives, and fast ones
 with the high supply and low passives, and the sweep above only moves the temperature. The crossed
 corners pull these apart within the specification's ranges, to show whether a block stops working
 where the pairing breaks. Every block bench of benches/blocks/blocks.toml runs once at each crossing, with
-the two short whole-channel benches that hold rows, stb and noise. The configuration is
+the two short whole-channel benches that hold rows, stb and noise, and the ramp, trim and start-up
+benches run at five of them (below). The configuration is
 sweep/crossed.toml, outside signoff/, so CI never runs it. Like signoff/ppgchannel.toml it
 simulates the drawn sampler core's capacitance-only extraction, here in the block benches too
 (`make blocks` uses the core's schematic). Every run's cells.spice holds the core's wiring
@@ -153,13 +220,42 @@ gate edges within 2 ns, reset switch under 200 Ohm, S3 plus S4 at most 5 kOhm, g
 currents are reported without a limit, because their budgets hold at typical. signoff judges each
 row at its corner and exits non-zero when one is missed or cannot be measured.
 
+The ramp, trim and start-up benches are those of signoff/ppgchannel.toml (9 charge levels) and run
+at ss_cold_lv_rclo, tt_cold_lv_rclo, ss_hot_lv_rclo, ff_hot_lv_rclo and ff_hot_lv_rchi, the
+crossings of a low supply with low passives or with fast transistors. Their rows carry the
+specification's limits:
+
+| Row | Figure | Limit |
+|---|---|---|
+| sweep_held_fs | ramp.held_fs_mv | 283.3 to 383.3 mV |
+| sweep_inl | ramp.inl_pct | 0.1 % |
+| sweep_settle | ramp.settle_mv | 0.5 mV |
+| sweep_gate_stress | ramp.gate_stress_v | 1.94 V |
+| sweep_startup_cm | startup.cm_err_mv | 10 mV |
+| sweep_gate_stress_startup | startup.gate_stress_v | 1.94 V |
+| sweep_offset_trimmed | trim.offset_after_mv | 3 mV |
+| sweep_trim_range_channel | trim.range_mv | 60 mV |
+
+Each of these rows names its five corners, and sweep/corners.py runs a bench only at the corners
+of its rows when every row of the bench names them. A bench with a row that names none, as every
+block bench has, runs at every crossing. The three benches set their own `minutes` (90 for the
+ramp, 60 for the others), because a 2 us frame costs 125 to 146 s of CPU at tt and the ramp's 10
+frames pass signoff's 30 minutes on a loaded machine. The whole-channel benches of the corner
+sweep do the same (120 minutes for the 17-level ramp).
+
+One of these runs has been made, to try the configuration: `make crossed
+CROSSED_RUNS=startup.ss_cold_lv_rclo JOBS=1` on commit 0108171 (with the vcm decoupling of
+533ccd7), schematic blocks and extracted sampler core. It gave sweep_startup_cm 2.90 mV and
+sweep_gate_stress_startup 1.925 V, both met, in 1,374 s of CPU. The other 14 wait for the drivers'
+redesign and cheaper frames.
+
 ### Running it
 
     make crossed JOBS=2
 
 Each bench runs at one corner on one core through sweep/corners.py, as in the corner sweep, into
 build/crossed/BENCH.CORNER with its log and status record in build/crossed/logs. CROSSED_RUNS
-picks a subset (`python3 sweep/corners.py list --config sweep/crossed.toml` prints all 77). The
+picks a subset (`python3 sweep/corners.py list --config sweep/crossed.toml` prints all 92). The
 table step writes build/crossed/table.md with every run's status and every row against its
 limit, and marks a figure that signoff missed or could not measure.
 
