@@ -19,12 +19,15 @@ Bph pd_p pd_n I = {q_full/((steps-1)*t_led)} * min(max(floor((time-t_first)/{fra
 .include $ROOT/benches/cosim/ppg_seq_cosim.spice
 
 .save v(hold_p) v(hold_n) v(hold) v(xdut.out_p) v(xdut.out_n)
+* KLU, as in the ramp deck.
+.options klu
 .tran 0.5n {t_first + (warmup+steps)*frame + 100n}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
 wrdata fast.tsv v(hold_p) v(hold_n) v(hold) out_p out_n

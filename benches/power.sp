@@ -19,6 +19,8 @@ Bph pd_p pd_n I = {q_full/t_led} * v(led)/{vdd}
 .save i(vdd)
 .include $ROOT/build/stress_seq_save.inc
 
+* KLU, as in the ramp deck.
+.options klu
 .tran 0.5n {t_first + 2*frame}
 
 * The first frame settles the bias and the CMFB; the second is averaged.
@@ -29,6 +31,9 @@ Bph pd_p pd_n I = {q_full/t_led} * v(led)/{vdd}
 
 .control
 run
+rusage all
+let sim_span_us = time[length(time)-1]*1e6
+print sim_span_us
 
 * GATE STRESS
 * Every MOSFET of the sequencer's kit cells over both frames, from time zero.

@@ -22,12 +22,16 @@ Bph pd_p pd_n I = {q_full/((steps-1)*t_led)} * min(max(floor((time-t_first)/{fra
 .save v(hold_p) v(hold_n) v(hold) v(xdut.out_p) v(xdut.out_n)
 .include $ROOT/build/stress_save.inc
 
+* KLU took a third of the CPU off this deck at tt and moved no held value by 1 uV. It is set in
+* each whole-channel deck and not in the configuration's spice options, because it breaks .noise.
+.options klu
 .tran 0.5n {t_first + (warmup+steps)*frame + 100n}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage all
 let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
 wrdata ramp.tsv v(hold_p) v(hold_n) v(hold) out_p out_n

@@ -64,6 +64,8 @@ XMadc_pp hold_p adc_rst_b vcm vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as
 XMadc_nn hold_n adc_rst vcm 0 sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMadc_pn hold_n adc_rst_b vcm vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* KLU, as in the ramp deck.
+.options klu
 .tran 0.5n {10*frame + 100n}
 
 .control
@@ -71,6 +73,7 @@ set wr_singlescale
 set wr_vecnames
 save v(hold_p) v(hold_n) v(hold) v(out_p) v(out_n) v(xsmp.cm_p) v(vcm)
 run
+rusage all
 wrdata sampler_ramp.tsv v(hold_p) v(hold_n) v(hold) v(out_p) v(out_n)
 
 * SPLIT-PATH TIME CONSTANT

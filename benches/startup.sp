@@ -16,6 +16,8 @@ Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
 .save v(xdut.out_p) v(xdut.out_n) v(vcm) i(vdd)
 .include $ROOT/build/stress_save.inc
 
+* KLU, as in the ramp deck.
+.options klu
 .tran 1n 20.2u uic
 
 .meas tran out_p_20u find v(xdut.out_p) at=20u

@@ -10,4 +10,6 @@ Iref vdd iref 10u
 .include $ROOT/benches/cosim/ppg_seq_cosim.spice
 
 .save v(hold_p) v(hold_n) v(xdut.out_p) v(xdut.out_n)
+* KLU, as in the ramp deck.
+.options klu
 .tran 0.5n {t_first + 40*frame}

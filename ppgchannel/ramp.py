@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import endpoint_inl, held_samples, hold_windows, value_at, worst
+from .usage import UsageError, usage
 from .waveform import WaveformError, column, read_table
 
 SETTLE_AFTER = 200e-9  # from the hold edge, at 500 kS/s
@@ -57,16 +58,21 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, required=True, help="charge levels of the ramp, as in the deck")
     parser.add_argument("--settle-after", type=float, default=SETTLE_AFTER, help="seconds from the hold edge")
     parser.add_argument("--stress-log", help="run log whose stress_* measures give gate_stress_v")
+    parser.add_argument("--usage-log", help="run log whose rusage report gives the CPU seconds and time points per frame")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     if not np.isfinite(args.vdd):
         parser.error("the supply is unknown: give --vdd or set SIGNOFF_VDD")
     try:
-        figures, final, inl = analyse(read_table(Path(args.table)), args.warmup, args.steps, args.vdd, args.settle_after)
+        table = read_table(Path(args.table))
+        figures, final, inl = analyse(table, args.warmup, args.steps, args.vdd, args.settle_after)
         if args.stress_log:
             figures["gate_stress_v"], worst_device = gate_stress(Path(args.stress_log).read_text())
             print(f"largest gate voltage: {worst_device}")
-    except (WaveformError, ValueError, OSError) as error:
+        if args.usage_log:
+            time = column(table, "time")
+            figures.update(usage(Path(args.usage_log).read_text(), time[-1] - time[0]))
+    except (WaveformError, UsageError, ValueError, OSError) as error:
         print(f"ramp: {error}", file=sys.stderr)
         return 1
     for step, (value, error) in enumerate(zip(final, inl)):

@@ -52,3 +52,60 @@ ramp runs and the start-up run at tt passed signoff's default 30 minutes of wall
 had no value and the run failed. The long benches (ramp, fast, startup, power, trim, model and the
 core's sampler_ramp) now have `minutes = 60`, and the next `make check` passed in 52 minutes with the
 longest run at 1,514 s (ramp at ff_hot).
+
+## Whole-channel frame cost
+
+A 2 us frame of the whole channel cost about 150 s of CPU at tt with the boosters of
+doc/switches.md. We looked at where it goes on a two-frame copy of the ramp deck (warmup=1 steps=1,
+the second frame at 1 pC), run at tt with `signoff sim` on a scratch configuration with the same
+spice options and the sampler's extraction, on 885373a, with `rusage all` after the run. Every
+figure in this section is from such a run unless it names another bench.
+
+The deck holds 571 MOSFETs: drivers 282, trim DAC 140 (31 unit sources, 10 reference devices, 85
+in the five group decoders and their switches, 14 in the shared decode), bootstrap 54, bias
+generator 28, sequencer buffers 28, integrator 23, sampler core 10 and the bench's ADC load 6.
+ngspice solves 3,215 equations. Sparse 1.3 spent 63 % of the transient in device loads and 22 % in
+factoring.
+
+Per frame the run took 5,880 accepted and 680 rejected time points at 3.4 Newton iterations each.
+About 3,000 of the accepted points sit at exactly 0.5 ns apart between edges: the deck's
+`.tran 0.5n` sets ngspice's default step limit. Most of the rest fall within 4 ns after each of the
+100 clock edges of a frame, where the CMFB phase generator and its two boosters switch every tick
+and the clock source's breakpoints cut the step to a tenth of its 0.5 ns ramp.
+
+A reference run with reltol = 1e-4 (KLU, 0.5 ns) sets the resolution of the held output at the
+default reltol: the warm-up frame's held value moved by 176 uV and the measured frame's by 59 uV.
+
+| Run | CPU s per frame | Points per frame | Newton iterations, both frames | Held, frame 1 (uV) | Held, frame 2 (uV) |
+|---|---|---|---|---|---|
+| Sparse 1.3, 0.5 ns (as landed) | 149.6 | 5,880 | 46,923 | -18,160.9 | 328,997.7 |
+| KLU, 0.5 ns | 84.9 | 5,880 | 47,103 | -18,160.9 | 328,997.1 |
+| KLU, 1 ns step | 91.4 | 4,208 | 43,670 | -18,834.7 | 328,922.6 |
+| Sparse 1.3, 2 ns step | 96.4 | 3,386 | 40,148 | -21,602.6 | 328,922.4 |
+| KLU, 0.5 ns, clock edges of 1 ns | 98.1 | 5,928 | 52,670 | -18,158.8 | 328,936.3 |
+| KLU, 0.5 ns, reltol = 1e-4 | 181.5 | 10,419 | 97,053 | -18,337.0 | 328,938.2 |
+
+The CPU seconds of runs made at different times move by up to about 20 % with the load that other
+simulations put on the machine (the KLU runs' load time per Newton iteration ranged from 2.8 to
+3.4 ms), so the Newton iterations are the steadier measure of the step changes.
+
+- KLU in place of Sparse 1.3 took 43 % off with the same time points, and moved the held values by
+  0.6 uV at most. The ramp, fast, startup, power and sampler_ramp decks and the trim and model
+  channel decks now set `.options klu` themselves. The configurations' spice options do not carry
+  it, because KLU breaks ngspice's .noise, which the noise bench runs under the same options.
+- A step limit of 1 or 2 ns cut the Newton iterations by only 7 and 15 %, because the points between
+  edges converge in few iterations. It moved the warm-up frame's held value by 0.67 and 3.4 mV and the
+  measured frame's by 75 uV, more than the resolution above, so the step stays at 0.5 ns.
+- Clock edges of 1 ns in place of 0.5 ns took 12 % more iterations, since the logic then spends
+  longer between its rails. The bench clock keeps its 0.5 ns edges.
+- The co-simulation's output buffers cut from two inverters to one, with the inversion moved into
+  the event domain (a d_inverter ahead of each bridge), left 557 MOSFETs. The iterations fell by
+  0.3 % and the CPU did not move beyond the spread between runs, while the held values moved by
+  155 and 19 uV through the buffers' own timing. The buffers stay as they are.
+
+With KLU the full ramp bench at tt (`signoff sim signoff/ppgchannel.toml ramp --corner tt
+--samples 0`, extracted core) printed frame_cpu_s = 86.8 and frame_points = 5,810. Device loads are
+now 74 % of the transient and factoring 10 %. What keeps the frame above 40 s is the number of
+MOSFETs evaluated at each Newton iteration, about 4.9 us each, and the switching at every clock
+edge. Once the drivers lose most of their 282 devices, the trim DAC's 140 become the largest share,
+with its 99 decode and steering devices the part that could shrink.
