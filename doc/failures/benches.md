@@ -68,8 +68,8 @@ ngspice solves 3,215 equations. Sparse 1.3 spent 63 % of the transient in device
 factoring.
 
 Per frame the run took 5,880 accepted and 680 rejected time points at 3.4 Newton iterations each.
-About 3,000 of the accepted points sit at exactly 0.5 ns apart between edges: the deck's
-`.tran 0.5n` sets ngspice's default step limit. Most of the rest fall within 4 ns after each of the
+About 3,000 of the accepted points are spaced exactly 0.5 ns apart between edges, because the
+deck's `.tran 0.5n` sets ngspice's default step limit. Most of the rest fall within 4 ns after each of the
 100 clock edges of a frame, where the CMFB phase generator and its two boosters switch every tick
 and the clock source's breakpoints cut the step to a tenth of its 0.5 ns ramp.
 
@@ -102,10 +102,34 @@ simulations put on the machine (the KLU runs' load time per Newton iteration ran
   the event domain (a d_inverter ahead of each bridge), left 557 MOSFETs. The iterations fell by
   0.3 % and the CPU did not move beyond the spread between runs, while the held values moved by
   155 and 19 uV through the buffers' own timing. The buffers stay as they are.
+- abstol = 1e-10 in place of 1e-12 cut the iterations by 1.2 % and moved the warm-up frame's held
+  value by 64 uV, so it was not kept.
 
-With KLU the full ramp bench at tt (`signoff sim signoff/ppgchannel.toml ramp --corner tt
---samples 0`, extracted core) printed frame_cpu_s = 86.8 and frame_points = 5,810. Device loads are
-now 74 % of the transient and factoring 10 %. What keeps the frame above 40 s is the number of
-MOSFETs evaluated at each Newton iteration, about 4.9 us each, and the switching at every clock
-edge. Once the drivers lose most of their 282 devices, the trim DAC's 140 become the largest share,
-with its 99 decode and steering devices the part that could shrink.
+The benches themselves were then run with KLU (`signoff sim signoff/ppgchannel.toml BENCH
+--corner tt --samples 0`, and signoff/sampler.toml for sampler_ramp, extracted core, the decks of
+d14ef7c), at tt unless the row names another corner:
+
+| Bench | frame_cpu_s | frame_points | Figures, against the landed run with Sparse 1.3 |
+|---|---|---|---|
+| ramp | 86.8 | 5,810 | 132.1 s and 5,807 points on a copy of the landed deck run the same way; every held level within 0.36 uV, INL 0.00088 to 0.00102 % |
+| ramp at ff_hot | 107.5 | 5,967 | full scale 345.954 mV, INL 0.00215 %, settling 0.0235 mV, gate stress 1.96363 V, against 346.0 mV, 0.0022 %, 0.024 mV and 1.964 V |
+| fast (per 2 us, two of its frames) | 149.7 | 7,492 | INL 0.00245 % against 0.0026 % |
+| sampler_ramp | 52.7 | 5,920 | INL 0.000325 % against 0.0003 % |
+| power | 232.4 | 5,966 | 0.53545 mW against 0.535 mW |
+| startup | not printed | not printed | cm_err_mv 0.79373 against 0.77706 on a copy of the landed deck run the same way, cm_err_10u_mv 0.76703 against 0.77767, gate stress 1.872094 V against 1.872 V; wall time 1,070 s against 1,600 s |
+| model | not printed | not printed | agree_pct 0.09414 %, model dynamic range 61.149 dB, against 0.094 % and 61.15 dB |
+| trim | not printed | not printed | offset 7.6859 mV before and 0.2183 mV after trim at code 4, range 89.64 mV, against 7.69, 0.22 and 89.6 mV |
+
+The power deck runs the sequencer as 599 kit-cell MOSFETs, so its frame costs the most. The
+start-up figures are single samples of a common mode that is still settling, and KLU moved them by
+11 to 17 uV against the 10 mV limit; the start-up deck prints no usage figures, because its content
+was not changed here.
+
+Device loads are now 74 % of the ramp deck's transient and factoring 10 %. What keeps the frame
+above 40 s is about 5 us of device evaluation for each of the 571 MOSFETs at each of about 21,000
+Newton iterations a frame, most of them at the 100 clock edges. The step limit adds only 7 to 15 %
+of the iterations. With the drivers cut to about 60 MOSFETs and the same iterations, the loads would
+fall by about 40 % and the frame to about 62 s, an estimate that no run here checks. The trim DAC's
+140 MOSFETs would then be the largest block, with its 99 decode and steering devices the part that
+could shrink, and the drivers' CMFB phases, which switch at every clock edge, would still set most
+of the time points.
