@@ -122,8 +122,8 @@ d14ef7c), at tt unless the row names another corner:
 
 The power deck runs the sequencer as 599 kit-cell MOSFETs, so its frame costs the most. The
 start-up figures are single samples of a common mode that is still settling, and KLU moved them by
-11 to 17 uV against the 10 mV limit; the start-up deck prints no usage figures, because its content
-was not changed here.
+11 to 17 uV against the 10 mV limit. The start-up deck prints no usage figures, because only its
+solver option was changed here.
 
 Device loads are now 74 % of the ramp deck's transient and factoring 10 %. What keeps the frame
 above 40 s is about 5 us of device evaluation for each of the 571 MOSFETs at each of about 21,000
