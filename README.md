@@ -7,6 +7,20 @@ with the SAR ADC's 2 pF per side. One picocoulomb gives about +330 mV of held di
 500 kS/s. A 6-bit sign-magnitude trim DAC, gated with the LED pulse, cancels dark current and offset,
 and a small sequencer turns the bench clock into the frame's phases.
 
+## Quick start
+
+The machine needs ngspice, Icarus Verilog, Yosys, the OpenROAD flow ($FLOW_HOME), the SKY130 kit
+($PDK_ROOT), Python 3 with pip, and `signoff`, the sign-off command of this project's machines, which
+judges every bench and row (only its last line SIGNOFF PASS is a sign-off). The Python packages of
+requirements.txt are installed by both commands below.
+
+    make          # set-up, then the ramp bench at tt: held full scale, INL, settling, gate stress
+    make check    # set-up, the Python tests and signoff run on every configuration (what CI runs)
+
+`make` prints a line as each stage starts and ends with the ramp's four rows; the bench's own log
+goes to build/logs/ramp_tt.log. It takes TIME_MAKE. `make check` takes TIME_CHECK (section CI time
+below). `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner.
+
 The sampler opens its common-mode plate with a split switch, after "A 16-bit low-power SAR ADC with
 110 dB spurious-free dynamic range" (Journal of University of Electronic Science and Technology of
 China, 2024), section 2.1. A wide switch S2F opens first while a narrow switch S2S in series with a

@@ -52,3 +52,84 @@ ramp runs and the start-up run at tt passed signoff's default 30 minutes of wall
 had no value and the run failed. The long benches (ramp, fast, startup, power, trim, model and the
 core's sampler_ramp) now have `minutes = 60`, and the next `make check` passed in 52 minutes with the
 longest run at 1,514 s (ramp at ff_hot).
+
+## Whole-channel frame cost
+
+A 2 us frame of the whole channel cost about 150 s of CPU at tt with the boosters of
+doc/switches.md. We looked at where it goes on a two-frame copy of the ramp deck (warmup=1 steps=1,
+the second frame at 1 pC), run at tt with `signoff sim` on a scratch configuration with the same
+spice options and the sampler's extraction, on 885373a, with `rusage all` after the run. Every
+figure in this section is from such a run unless it names another bench.
+
+The deck holds 571 MOSFETs: drivers 282, trim DAC 140 (31 unit sources, 10 reference devices, 85
+in the five group decoders and their switches, 14 in the shared decode), bootstrap 54, bias
+generator 28, sequencer buffers 28, integrator 23, sampler core 10 and the bench's ADC load 6.
+ngspice solves 3,215 equations. Sparse 1.3 spent 63 % of the transient in device loads and 22 % in
+factoring.
+
+Per frame the run took 5,880 accepted and 680 rejected time points at 3.4 Newton iterations each.
+About 3,000 of the accepted points are spaced exactly 0.5 ns apart between edges, because the
+deck's `.tran 0.5n` sets ngspice's default step limit. Most of the rest fall within 4 ns after each of the
+100 clock edges of a frame, where the CMFB phase generator and its two boosters switch every tick
+and the clock source's breakpoints cut the step to a tenth of its 0.5 ns ramp.
+
+A reference run with reltol = 1e-4 (KLU, 0.5 ns) sets the resolution of the held output at the
+default reltol: the warm-up frame's held value moved by 176 uV and the measured frame's by 59 uV.
+
+| Run | CPU s per frame | Points per frame | Newton iterations, both frames | Held, frame 1 (uV) | Held, frame 2 (uV) |
+|---|---|---|---|---|---|
+| Sparse 1.3, 0.5 ns (as landed) | 149.6 | 5,880 | 46,923 | -18,160.9 | 328,997.7 |
+| KLU, 0.5 ns | 84.9 | 5,880 | 47,103 | -18,160.9 | 328,997.1 |
+| KLU, 1 ns step | 91.4 | 4,208 | 43,670 | -18,834.7 | 328,922.6 |
+| Sparse 1.3, 2 ns step | 96.4 | 3,386 | 40,148 | -21,602.6 | 328,922.4 |
+| KLU, 0.5 ns, clock edges of 1 ns | 98.1 | 5,928 | 52,670 | -18,158.8 | 328,936.3 |
+| KLU, 0.5 ns, reltol = 1e-4 | 181.5 | 10,419 | 97,053 | -18,337.0 | 328,938.2 |
+
+The CPU seconds of runs made at different times move by up to about 20 % with the load that other
+simulations put on the machine (the KLU runs' load time per Newton iteration ranged from 2.8 to
+3.4 ms), so the Newton iterations are the steadier measure of the step changes.
+
+- KLU in place of Sparse 1.3 took 43 % off with the same time points, and moved the held values by
+  0.6 uV at most. The ramp, fast, startup, power and sampler_ramp decks and the trim and model
+  channel decks now set `.options klu` themselves. The configurations' spice options do not carry
+  it, because KLU breaks ngspice's .noise, which the noise bench runs under the same options.
+- A step limit of 1 or 2 ns cut the Newton iterations by only 7 and 15 %, because the points between
+  edges converge in few iterations. It moved the warm-up frame's held value by 0.67 and 3.4 mV and the
+  measured frame's by 75 uV, more than the resolution above, so the step stays at 0.5 ns.
+- Clock edges of 1 ns in place of 0.5 ns took 12 % more iterations, since the logic then spends
+  longer between its rails. The bench clock keeps its 0.5 ns edges.
+- The co-simulation's output buffers cut from two inverters to one, with the inversion moved into
+  the event domain (a d_inverter ahead of each bridge), left 557 MOSFETs. The iterations fell by
+  0.3 % and the CPU did not move beyond the spread between runs, while the held values moved by
+  155 and 19 uV through the buffers' own timing. The buffers stay as they are.
+- abstol = 1e-10 in place of 1e-12 cut the iterations by 1.2 % and moved the warm-up frame's held
+  value by 64 uV, so it was not kept.
+
+The benches themselves were then run with KLU (`signoff sim signoff/ppgchannel.toml BENCH
+--corner tt --samples 0`, and signoff/sampler.toml for sampler_ramp, extracted core, the decks of
+d14ef7c), at tt unless the row names another corner:
+
+| Bench | frame_cpu_s | frame_points | Figures, against the landed run with Sparse 1.3 |
+|---|---|---|---|
+| ramp | 86.8 | 5,810 | 132.1 s and 5,807 points on a copy of the landed deck run the same way; every held level within 0.36 uV, INL 0.00088 to 0.00102 % |
+| ramp at ff_hot | 107.5 | 5,967 | full scale 345.954 mV, INL 0.00215 %, settling 0.0235 mV, gate stress 1.96363 V, against 346.0 mV, 0.0022 %, 0.024 mV and 1.964 V |
+| fast (per 2 us, two of its frames) | 149.7 | 7,492 | INL 0.00245 % against 0.0026 % |
+| sampler_ramp | 52.7 | 5,920 | INL 0.000325 % against 0.0003 % |
+| power | 232.4 | 5,966 | 0.53545 mW against 0.535 mW |
+| startup | not printed | not printed | cm_err_mv 0.79373 against 0.77706 on a copy of the landed deck run the same way, cm_err_10u_mv 0.76703 against 0.77767, gate stress 1.872094 V against 1.872 V; wall time 1,070 s against 1,600 s |
+| model | not printed | not printed | agree_pct 0.09414 %, model dynamic range 61.149 dB, against 0.094 % and 61.15 dB |
+| trim | not printed | not printed | offset 7.6859 mV before and 0.2183 mV after trim at code 4, range 89.64 mV, against 7.69, 0.22 and 89.6 mV |
+
+The power deck runs the sequencer as 599 kit-cell MOSFETs, so its frame costs the most. The
+start-up figures are single samples of a common mode that is still settling, and KLU moved them by
+11 to 17 uV against the 10 mV limit. The start-up deck prints no usage figures, because only its
+solver option was changed here.
+
+Device loads are now 74 % of the ramp deck's transient and factoring 10 %. What keeps the frame
+above 40 s is about 5 us of device evaluation for each of the 571 MOSFETs at each of about 21,000
+Newton iterations a frame, most of them at the 100 clock edges. The step limit adds only 7 to 15 %
+of the iterations. With the drivers cut to about 60 MOSFETs and the same iterations, the loads would
+fall by about 40 % and the frame to about 62 s, an estimate that no run here checks. The trim DAC's
+140 MOSFETs would then be the largest block, with its 99 decode and steering devices the part that
+could shrink, and the drivers' CMFB phases, which switch at every clock edge, would still set most
+of the time points.
