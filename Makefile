@@ -144,7 +144,7 @@ CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BE
   model.ss_cold model.ff_hot
 JOBS ?= 2
 
-corners: build layout
+corners: setup build layout
 	@mkdir -p build/corners
 	-printf '%s\n' $(CORNER_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run
 	$(PYTHON) sweep/corners.py table $(CORNER_RUNS) --out build/corners/table.md
@@ -155,7 +155,7 @@ corners: build layout
 # corner sweep is, in build/crossed.
 CROSSED_RUNS ?= $(shell $(PYTHON) sweep/corners.py list --config sweep/crossed.toml)
 
-crossed: build layout
+crossed: setup build layout
 	@mkdir -p build/crossed
 	-printf '%s\n' $(CROSSED_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run \
 	  --config sweep/crossed.toml --root build/crossed
