@@ -28,6 +28,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage all
+shell python3 $ROOT/scripts/ngspice_cpu.py
 let out_p = v(xdut.out_p)
 let out_n = v(xdut.out_n)
 wrdata fast.tsv v(hold_p) v(hold_n) v(hold) out_p out_n

@@ -32,6 +32,7 @@ Bph pd_p pd_n I = {q_full/t_led} * v(led)/{vdd}
 .control
 run
 rusage all
+shell python3 $ROOT/scripts/ngspice_cpu.py
 let sim_span_us = time[length(time)-1]*1e6
 print sim_span_us
 

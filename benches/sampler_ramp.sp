@@ -74,6 +74,7 @@ set wr_vecnames
 save v(hold_p) v(hold_n) v(hold) v(out_p) v(out_n) v(xsmp.cm_p) v(vcm)
 run
 rusage all
+shell python3 $ROOT/scripts/ngspice_cpu.py
 wrdata sampler_ramp.tsv v(hold_p) v(hold_n) v(hold) v(out_p) v(out_n)
 
 * SPLIT-PATH TIME CONSTANT

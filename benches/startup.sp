@@ -42,6 +42,9 @@ meas tran supply_ua find supply at=20u
 let stress_from = 0
 .include $ROOT/build/stress_startup.inc
 
+* CPU of this run, user plus system, as GNU time reads it
+shell python3 $ROOT/scripts/ngspice_cpu.py
+
 * Quit here, because batch mode would otherwise run the whole transient again for the .meas lines.
 quit
 .endc

@@ -1,4 +1,5 @@
-"""CPU seconds and time points of a whole-channel run per 2 us frame, from ngspice's rusage report."""
+"""CPU seconds and time points of a whole-channel run per 2 us frame, from ngspice's rusage report
+and the process CPU that scripts/ngspice_cpu.py prints."""
 
 import argparse
 import math
@@ -8,9 +9,11 @@ from pathlib import Path
 
 FRAME = 2e-6  # one frame at 500 kS/s
 
-# ngspice's `rusage all` lines, and the simulated span that the deck echoes after its run
+# ngspice's `rusage all` lines, the CPU line of scripts/ngspice_cpu.py, and the simulated span that
+# the deck echoes after its run. ngspice's own analysis times are wall-clock times, so they are not
+# taken for CPU.
 FIELDS = {
-    "cpu_s": "Transient analysis time",
+    "cpu_s": "ngspice_cpu_s",
     "accepted": "Accepted timepoints",
     "rejected": "Rejected timepoints",
     "iterations": "Transient iterations",
@@ -56,7 +59,7 @@ def usage(log_text, span=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--log", required=True, help="run log of a deck that ran `rusage all` after its transient")
+    parser.add_argument("--log", required=True, help="run log of a deck that ran `rusage all` and scripts/ngspice_cpu.py after its transient")
     args = parser.parse_args(argv)
     try:
         figures = usage(Path(args.log).read_text())

@@ -8,31 +8,32 @@ LOG = (CASES / "usage" / "run.log").read_text()
 
 
 def test_known_run_per_frame():
-    # A 4.24 us run (2.12 frames) of 317.064 s, 12466 accepted and 1436 rejected points, 46923 iterations.
+    # A 4.24 us run (2.12 frames) of 300 s of CPU, 12466 accepted and 1436 rejected points, 46923
+    # iterations. The case is a recorded log with the CPU line of scripts/ngspice_cpu.py written in.
     figures = usage.usage(LOG)
-    assert figures["frame_cpu_s"] == pytest.approx(317.064 / 2.12)
+    assert figures["frame_cpu_s"] == pytest.approx(300 / 2.12)
     assert figures["frame_points"] == pytest.approx(12466 / 2.12)
     assert figures["frame_rejected"] == pytest.approx(1436 / 2.12)
     assert figures["newton_per_point"] == pytest.approx(46923 / 13902)
 
 
 def test_span_given_overrides_the_log():
-    assert usage.usage(LOG, 2e-6)["frame_cpu_s"] == pytest.approx(317.064)
+    assert usage.usage(LOG, 2e-6)["frame_cpu_s"] == pytest.approx(300)
 
 
-def test_total_analysis_time_is_not_taken_for_the_transient():
-    # Without its transient line the log still holds the total and the AC times, which must not stand in.
-    text = LOG.replace("Transient analysis time = 317.064\n", "")
-    with pytest.raises(usage.UsageError, match="Transient analysis time"):
+def test_wall_clock_analysis_time_is_not_taken_for_cpu():
+    # Without the CPU line the log still holds ngspice's wall-clock analysis times, which must not stand in.
+    text = LOG.replace("ngspice_cpu_s = 300.00\n", "")
+    with pytest.raises(usage.UsageError, match="ngspice_cpu_s"):
         usage.usage(text)
 
 
 @pytest.mark.parametrize("line, garbled", [
     ("Accepted timepoints = 12466", "Accepted timepoints = "),
     ("Accepted timepoints = 12466", "Accepted timepoints = 0"),
-    ("Transient analysis time = 317.064", "Transient analysis time = nan"),
-    ("Transient analysis time = 317.064", "Transient analysis time = 3x17"),
-    ("Transient analysis time = 317.064", "Transient analysis time = -1"),
+    ("ngspice_cpu_s = 300.00", "ngspice_cpu_s = nan"),
+    ("ngspice_cpu_s = 300.00", "ngspice_cpu_s = 3x0"),
+    ("ngspice_cpu_s = 300.00", "ngspice_cpu_s = -1"),
     ("sim_span_us = 4.24", "sim_span_us = 0"),
     ("sim_span_us = 4.24", ""),
 ])
@@ -51,7 +52,7 @@ def test_command_prints_figures(tmp_path, capsys):
     log.write_text(LOG)
     assert usage.main(["--log", str(log)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["frame_cpu_s"]) == pytest.approx(149.6, abs=0.1)
+    assert float(printed["frame_cpu_s"]) == pytest.approx(141.5, abs=0.1)
 
 
 def test_command_fails_without_a_log(tmp_path):
@@ -76,7 +77,7 @@ def test_ramp_takes_the_span_from_its_table(tmp_path, capsys):
     assert ramp.main(argv + ["--usage-log", str(tmp_path / "run.log")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     # The table spans exactly three frames, so the log's own span line is not used.
-    assert float(printed["frame_cpu_s"]) == pytest.approx(317.064 / 3, rel=1e-4)
+    assert float(printed["frame_cpu_s"]) == pytest.approx(300 / 3, rel=1e-4)
     assert ramp.main(argv + ["--usage-log", str(tmp_path / "missing.log")]) == 1
 
 

@@ -194,7 +194,7 @@ the two short whole-channel benches that hold rows, stb and noise, and the ramp,
 benches run at five of them (below). The configuration is
 sweep/crossed.toml, outside signoff/, so CI never runs it. Like signoff/ppgchannel.toml it
 simulates the drawn sampler core's capacitance-only extraction, here in the block benches too
-(`make blocks` uses the core's schematic). Every run's cells.spice holds the core's wiring
+(and `make blocks` now does the same). Every run's cells.spice holds the core's wiring
 capacitors, although signoff's status lines say "on the schematic".
 
 | Corner | Process | vdd (V) | Temperature (C) | res and cap |
@@ -264,8 +264,11 @@ scratch copies of the drivers deck could use a core, and continued as two `make 
 CROSSED_RUNS=...` lists side by side, each run once. The sampler bench, at about 600 to 1,000 s the
 longest, was left out at the corners marked not run in the CPU table.
 
-### Figures
+### Figures with the earlier drivers
 
+The figures of this section and the three after it were made on the earlier drivers (diode
+lift, commit 885373a). The drivers bench's figures with the regulated boosters are in
+doc/switches.md, and the whole channel at five crossings is in the section after them.
 Every figure below is from the runs of the CPU table, each one `signoff sim sweep/crossed.toml
 BENCH --corner CORNER --samples 0` on the circuits of this tree, with the drawn sampler core
 extracted (capacitance only) and the other blocks as schematics. The row table and the failed
@@ -392,8 +395,8 @@ every resistance is the switch at its weakest point of the phase. We see three c
   gate-source) and 17 to 34 kOhm, and (R1 + Ron of S2S) Cs is 70 to 130 ns.
 
 The locked ss_cold with the extracted core misses the edge budget as well (S3 rises in 4.1 ns),
-so the first two causes are not confined to the crossings. CI does not show them, because
-`make blocks` runs the drivers bench with the core's schematic, and the ramp bench at ss_cold
+so the first two causes are not confined to the crossings. CI did not show them, because
+`make blocks` ran the drivers bench with the core's schematic, and the ramp bench at ss_cold
 meets its INL and settling rows. The corner sweep's ramp at ss_hot (1.62 V, 85 C, res and cap
 high, extracted core) met INL and settling too, so the whole channel still converts at a low
 supply and 85 C. No whole-channel bench ran at the crossed corners.
@@ -410,10 +413,9 @@ Mlift, and a lift that does not fall with the NMOS threshold at ff and 85 C.
 
 ### Notes on the benches
 
-These are left as they are, because the benches are shared with `make blocks`.
-
-- The drivers bench's edge measures use fixed 0.2 and 1.8 V thresholds. At 1.62 V a boosted gate
-  that stays below 1.8 V voids the whole run, and a dip through 1.8 V reads as a slow edge.
+- The drivers bench's edge measures used fixed 0.2 and 1.8 V thresholds. At 1.62 V a boosted gate
+  that stayed below 1.8 V voided the whole run, and a dip through 1.8 V read as a slow edge. The
+  bench now takes its edges from 10 to 90 % of its supply.
 - The stability bench holds the reset and CMFB gates at a fixed 2.45 V and the sampler gates at
   2.3 V, so its margins do not include the drivers' lower levels at 1.62 V (the reset switch at
   327 Ohm is not in the pm_dm and pm_cm figures). The architecture places the reset switch's

@@ -79,6 +79,32 @@ power deck, reach 2.105 V at tt.
 [3] Below the 62 dB stretch row, which gates nothing. The architecture's noise budget puts 62 dB at
 93 uV of held noise, which needs a correlated double sample of the reset level.
 
+## Pin requirements
+
+The channel holds 40 pF of MIM from vcm to vss inside the integrator (35 to 45 pF over the cap
+corners), so every switch that joins a node to vcm draws its charge from that capacitor first and
+not from the reference's source. The vcm source must meet these requirements:
+
+| Requirement | Value | Reason |
+|---|---|---|
+| Level | 0.8 V | common mode of the integrator, sampler and ADC load |
+| Output impedance | at most 100 Ohm, stable into 35 to 45 pF | the benches' source; with 40 pF it refills the pin with a 4.4 ns time constant |
+| Start-up | rises with vdd and is settled before rst_n rises | the CMFB and the boost reference take vcm as their reference |
+| Largest single charge | 3.1 pC once, at the ADC load's first reset after power-up | the load's 2 x 2 pF still sit near 0 V; the pin then dips by at most about 80 mV (cap low) |
+| Charge each frame | under 0.1 pC net, up to 0.77 pC per side at single edges of opposite sign | S2F, S2S, S4 and the ADC load's reset; the two sides cancel to first order |
+| Steady current | 0.36 uA | the trim DAC's idle units, steered to vcm |
+
+These figures come from the hand calculation in doc/failures/gate_stress.md and the start-up runs
+named there (schematic blocks, extracted sampler core). Without the capacitor, the first reset of
+the ADC load pulled vcm from 0.800 to 0.417 V at ss_cold, and the CMFB's refresh switches then saw
+1.987 V across their oxide.
+
+The sequencer is built from the kit's standard cells and runs on the supply as the kit delivers
+them. Their internal nodes overshoot the rails at the edges, so the power bench reads up to 2.109 V
+from gate to drain at tt on a floating PMOS stack node (seq_stress_v, doc/failures/gate_stress.md).
+That is the cells' own design and not a level that the IP makes, so the gate-stress rows of this
+datasheet hold every MOSFET that the IP sizes or drives and leave the kit's cells out.
+
 ## Typical curves
 
 ### Held transfer and linearity
