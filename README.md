@@ -42,77 +42,101 @@ near-constant impedance. S2S then opens with little charge and sets the sampling
 
 ## Results
 
-Every figure below comes from one run of `make check` in a clean clone of commit 3952115
-(`signoff run` on signoff/ppgchannel.toml and on signoff/sampler.toml), unless the row names another
-run. The sampler configuration signed off with SIGNOFF PASS. The channel's configuration ended
-with SIGNOFF FAIL in that run, because the new start-up gate-stress row missed at ss_cold (below),
-and nothing else failed. With that row now in signoff/pending, the same failure reads SIGNOFF OPEN.
-The whole-channel benches simulate the drawn sampler core's capacitance-only extraction with the other blocks as
-schematics; the source column says so (extracted core), names the schematic where no drawn block
-takes part, or names the model. Limits are the specification's. The datasheet,
+Every figure below comes from one run of `.ci/run` (which runs `make check`) in a clean clone of
+commit 82d7733 with HOME empty, unless the row names another run. Both configurations ended with
+SIGNOFF PASS: signoff/ppgchannel.toml with every row met and its three faults caught, and
+signoff/sampler.toml with DRC, LVS, extraction, sampler_inl and its layout fault. The later commits
+change the benches' CPU reporting and documents, not the circuits. The whole-channel benches
+simulate the drawn sampler core's capacitance-only extraction with the other blocks as schematics;
+the source column says so (extracted core), names the schematic where no drawn block takes part,
+or names the model. Limits are the specification's. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), gives the same figures as min, typ and max with the main
 curves. What is still open stands in [signoff/pending](signoff/pending) with its reason, and `make
 check` prints that list at its end.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 321.3 mV | 298.7 mV | 346.0 mV | extracted core | met |
-| Held INL, endpoint fit (inl) | 0.1 % | 0.0009 % | 0.0014 % | 0.0022 % | extracted core | met |
-| Held error 200 ns after the hold edge (settle) | 0.5 mV | 0.0014 mV | 0.0001 mV | 0.024 mV | extracted core | met |
-| Held INL of the sampler core alone (sampler_inl) | 0.1 % | 0.0003 % | 0.0007 % | 0.0003 % | extracted core | met |
-| Held INL at 1 MS/s, 0.5 us and 2 uA (inl_1msps, stretch) | 0.1 % | 0.0026 % | | | extracted core | met |
+| Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 321.2 mV | 298.7 mV | 345.9 mV | extracted core | met |
+| Held INL, endpoint fit (inl) [2] | 0.1 % | 0.002 % | 0.005 % | 0.013 % | extracted core | met |
+| Held error 200 ns after the hold edge (settle) [2] | 0.5 mV | 0.001 mV | 0.001 mV | 0.001 mV | extracted core | met |
+| Held INL of the sampler core alone (sampler_inl) [2] | 0.1 % | under 0.002 % | under 0.002 % | under 0.002 % | extracted core | met |
+| Held INL at 1 MS/s, 0.5 us and 2 uA (inl_1msps, stretch) [2] | 0.1 % | 0.004 % | | | extracted core | met |
 | Differential phase margin, worst state (pm_dm) | 55 deg | 75.7 deg | 74.9 deg | 76.4 deg | extracted core | met |
 | Common-mode phase margin, worst state (pm_cm) | 55 deg | 74.5 deg | 73.2 deg | 75.1 deg | extracted core | met |
-| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.78 mV | 3.27 mV | 0.94 mV | extracted core | met |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.55 mV | 2.31 mV | 0.72 mV | extracted core | met |
 | Held offset after trim (offset_trimmed) | 3 mV | 0.22 mV | 0.78 mV | 0.20 mV | extracted core | met |
-| Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.86 mV worst | | | extracted core | met |
+| Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.85 mV worst | | | extracted core | met |
 | Trim range at the integrator output (trim_range) | 60 mV | 89.6 mV | 73.2 mV | 106.2 mV | extracted core | met |
-| Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.69 mV | 7.14 mV | 8.27 mV | extracted core | reported |
+| Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.69 mV | 7.14 mV | 8.28 mV | extracted core | reported |
 | Held noise estimate (noise) | 150 uV | 101.8 uV | 87.9 uV | 119.3 uV | extracted core | met [1] |
-| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.535 mW | | | extracted core | met |
-| Largest gate-source or gate-drain voltage over the ramp frames (gate_stress, the project's own row) | 1.98 V | 1.799 V | 1.881 V | 1.964 V | extracted core | met |
-| The same from power-up, through the supply ramp and the reset (gate_stress_startup, the project's own row) | 1.98 V | 1.872 V | 1.987 V | 1.961 V | extracted core | missed at ss_cold, pending |
+| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.552 mW | | | extracted core | met |
+| Largest gate-source or gate-drain voltage over the ramp frames (gate_stress, the project's own row) | 1.98 V | 1.864 V | 1.944 V | 1.915 V | extracted core | met [3] |
+| The same from power-up, through the supply ramp and the reset (gate_stress_startup, the project's own row) | 1.98 V | 1.855 V | 1.944 V | 1.941 V | extracted core | met [3] |
 | OTA DC gain, smallest over the swing (ota_gain, the project's own row) | 75 dB | 82.2 dB | 80.3 dB | 80.9 dB | schematic (gain bench) | met |
-| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.094 % | | | model and extracted core | met |
+| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.115 % | | | model and extracted core | met |
 | Model dynamic range, full-scale sine (model_dr, stretch) | 62 dB at tt | 61.15 dB | | | model | missed (stretch) |
 | Sequencer testbench failures and reset-test unknowns (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus | met |
 | Sequencer routing violations (flow_drc) | 0 | 0 | | | OpenROAD flow, sky130hd | met |
 | Sequencer setup and hold slack, slow corner, 5 % derate (flow_setup_slow, flow_hold_slow) | 0 ns | 14.00 and 0.56 ns | | | OpenROAD flow, sky130hd | met |
 | Sequencer setup and hold slack, fast corner, 5 % derate (flow_setup_fast, flow_hold_fast) | 0 ns | 15.36 and 0.25 ns | | | OpenROAD flow, sky130hd | met |
 
-[1] The landed figures, 87.5 uV at tt and 100.8 uV at ff_hot, left out the charge gain of the reset
-term, and the same integrator gives 115.0 and 136.3 uV with the corrected estimate and the 1 pF
-pads ([doc/noise.md](doc/noise.md)).
+[1] The noise figure is an estimate from .noise of each phase solved as a linear circuit, because
+ngspice has no periodic noise analysis ([doc/noise.md](doc/noise.md) derives its terms and says
+what it leaves out). When the reset switch opens, the summing nodes' noise is frozen as charge and
+lands on Cf, so it reaches the output through the charge gain a = C_sum/Cf, 2.875 at tt and 3.234
+at ff_hot, which the bench measures with an AC probe and with a step released from reset. The
+photodiode's own shot noise for 1 pC is reported apart, as the sensor's: 132 uV at tt.
 
-The noise figure is an estimate from .noise of each phase solved as a linear circuit, because ngspice
-has no periodic noise analysis ([doc/noise.md](doc/noise.md) derives its terms and says what it leaves
-out). When the reset switch opens, the summing nodes' noise is frozen as charge and lands on Cf, so
-it reaches the output through the charge gain a = C_sum/Cf, 2.875 at tt and 3.234 at ff_hot. The
-bench measures a twice, with an AC probe and with a step released from reset in a transient deck,
-and fails when the two differ by more than 10 %. The OTA's own noise is taken as one source seen at
-the release and at the sample. The photodiode's own shot noise for 1 pC is reported apart, as the
-sensor's: 132 uV at tt. Every bench that carries the photodiode now has 1 pF from each of its pins to
-ground for the pad and its protection. The estimate is at most 119.3 uV over the three corners, ss_hot, ff_cold and the
-eleven crossed corners ([doc/corners.md](doc/corners.md)); the integrator's sources and sinks run at
-about half their former transconductance and 2.6 pF across the outputs narrows the reset loop's
-bandwidth, at no cost in power. The OTA's gain at the ends of the swing falls to 72 dB at ss_hot, a
-corner of the sweep, below the budget's 75 dB; signoff/pending records it.
+[2] A ramp at tt with reltol = 1e-4 against the default moves each held level by 1 to 63 uV,
+almost in proportion to the charge, and each level's INL by up to 4.2 uV. INL is therefore
+resolved to about 5 uV (0.0015 % of full scale) and settling to about 1 uV, and the table gives
+them to that step (doc/corners.md, Resolution of the held value). The printed figures were
+0.00154, 0.00486 and 0.0131 % of INL, 0.0012, 0.0010 and 0.0011 mV of settling, 0.0003 to
+0.0008 % for the sampler core and 0.0037 % at 1 MS/s.
 
-The start-up deck now measures every MOSFET of the analog blocks from time zero. At ss_cold one of
-the CMFB refresh switches sees 1.987 V from gate to drain 1.5 us after the reset is released,
-because its capacitor's floating plate is kicked low while the boosted CMFB phase rises; that row is
-pending with its cause. The power deck measures the sequencer's kit cells, which pass 1.98 V (2.105 V
-at tt, seq_stress_v), because they run on the full supply; no row holds them yet and
-signoff/pending records them.
+[3] The project's rows hold 1.98 V at the three corners. The plan asks 1.94 V over the sweep and
+the crossings, and the ramp and start-up at ss_cold (1.944 V, a CMFB refresh switch) and the
+start-up at ff_hot (1.941 V, in the bias generator) pass it by a few millivolts; signoff/pending
+lists them.
+
+The switch drivers were redesigned. Every booster charges its capacitor from one boost reference,
+vreg, regulated from vcm to about 1.3 V, and lifts its bottom plate to vreg through a PMOS, so a
+boosted gate settles near 2.0 to 2.25 V whatever the supply, the temperature or the NMOS
+threshold. The booster is one 12-MOSFET cell instanced seven times, and the drivers block has 119
+MOSFETs against 217. On the extracted core the drivers bench meets every budget of
+[doc/switches.md](doc/switches.md) at the three corners and at ten of the eleven crossings of
+sweep/crossed.toml (reset switch at most 162 Ohm, S3 plus S4 at most 2.12 kOhm, g_s2s dipping
+108 mV when S2F opens against 0.26 V before). At ss_cold_hv_rchi one CMFB gate rises in 2.67 ns
+against the 2 ns budget, which stays open in signoff/pending with three recorded attempts.
+
+The integrator now holds 40 pF of MIM decoupling on vcm. The ADC load's first reset after power-up,
+with the held nodes still near 0 V, had dumped about 3.1 pC into vcm's 100 Ohm source and pulled
+vcm down to 0.417 V at ss_cold, which put 1.987 V across a CMFB refresh switch. With the
+capacitor vcm falls to 0.749 V there (doc/failures/gate_stress.md), and the datasheet states what
+the vcm pin needs of its source. The power deck measures the sequencer's kit cells too (2.109 V at
+tt, seq_stress_v); they run on the supply as the kit delivers them, so no gate-stress row holds
+them.
+
+The ramp, trim and start-up benches also ran at five crossings of process, supply, temperature
+and passives (ss_cold_lv_rclo, tt_cold_lv_rclo, ss_hot_lv_rclo, ff_hot_lv_rclo, ff_hot_lv_rchi),
+with stb and noise: every row of the specification is met there, with the gate stress within
+1.94 V in the ramp and from power-up ([doc/corners.md](doc/corners.md)). The OTA's gain at the
+ends of the swing is 71.3 to 71.9 dB at the three 1.62 V, 85 C crossings, below the budget's
+75 dB, as at ss_hot; that budget is open in signoff/pending.
+
+The model's agreement with the transistors is 0.115 % of its 0.15 % limit, against 0.094 % before
+the drivers' change: the model still reads 0.28 mV above the transistors at zero charge (7.969
+against 7.687 mV), and now 0.38 mV at 1 pC, because the transistors' held span is 0.08 mV smaller
+with the new drivers (321.23 against 321.30 mV); that change was not traced further.
 
 The sampler core alone (signoff/sampler.toml) has zero DRC errors in the kit's KLayout deck and in
-Magic's full rules and matches its schematic in LVS; its split path's time constant is 21.8 ns at
+Magic's full rules and matches its schematic in LVS; its split path's time constant is 21.0 ns at
 ss_cold against the 26.7 ns budget (sampler_ramp bench). The four planted faults are caught in the
 same run: Cf drawn at about 2 pF fails the noise row, the integrator's NMOS cascodes at 0.15 um fail
 ota_gain, S2S and S2F's last ticks swapped in the sequencer fail logic_bench, and a dummy capacitor
-joined to Cs_p fails LVS. The earlier circuit fault, the cascode decoupling capacitor left out, now
+joined to Cs_p fails LVS. The earlier circuit fault, the cascode decoupling capacitor left out,
 leaves 55.3 deg of common-mode margin at ss_cold, which the 55 deg row does not fail; it stays in
-tests/faults as a listed miss. The corners beyond CI's three are in [doc/corners.md](doc/corners.md).
+tests/faults as a listed miss.
 
 ## Blocks
 
@@ -255,8 +279,10 @@ corner. Its figure comes from bench `gain`, which runs the model bench's gain de
 (`python3 -m ppgchannel.modelbench --gain-only`, about 30 to 60 s a corner), so the model bench
 itself runs only at tt in `signoff run`, where its rows are judged.
 
-The tt column below comes from the model bench in the `make check` run of 3952115, and the ss_cold
-and ff_hot columns from `make corners CORNER_RUNS="model.ss_cold model.ff_hot"` on the same tree
+The tt column below comes from the model bench in the `.ci/run` of 82d7733 for agree_pct and the
+held levels, and from the `make check` run of 3952115 for the rest, whose parameters the drivers'
+change did not move (Cf 4.0052 pF, a 2.875, ota_gain 82.22 dB in both); the ss_cold and ff_hot
+columns come from `make corners CORNER_RUNS="model.ss_cold model.ff_hot"` on the same tree
 (sweep/ppgchannel_sweep.toml, which runs the same bench), with the extracted sampler core and the
 other blocks as schematics. CPU at tt is the run's time from its log's creation to its last file, as
 in the CPU table, and at the other corners the user and system time that sweep/corners.py records;
@@ -264,9 +290,9 @@ only the tt run simulates the whole-channel transfer.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| agree_pct (model_agree, at most 0.15 %) | 0.094 % | | |
-| held at 0 pC, model and transistors | 7.969 and 7.686 mV | | |
-| held at 1 pC, model and transistors | 329.304 and 328.991 mV | | |
+| agree_pct (model_agree, at most 0.15 %) | 0.115 % | | |
+| held at 0 pC, model and transistors | 7.969 and 7.687 mV | | |
+| held at 1 pC, model and transistors | 329.298 and 328.913 mV | | |
 | OTA DC gain, smallest over the swing (ota_gain, at least 75 dB) | 82.22 dB | 80.31 dB | 80.92 dB |
 | Cf | 4.0052 pF | 4.4847 pF | 3.5495 pF |
 | a and beta = 1/(1 + a) | 2.875 and 0.2581 | 2.576 and 0.2797 | 3.234 and 0.2362 |
@@ -276,9 +302,9 @@ only the tt run simulates the whole-channel transfer.
 | dr_db (model_dr, stretch, at least 62 dB) | 61.15 dB | 61.79 dB | 60.42 dB |
 | CPU | 1,037 s | 163 s | 155 s |
 
-At tt the model reads 0.28 to 0.31 mV more than the transistors at every level, nearly a
-constant offset: 0.28 mV at zero charge, where only the 24.8 fC of dark charge acts, and 0.31 mV at
-1 pC, which sets agree_pct. The two held spans agree within 30 uV. The landed design showed 0.20 mV there, and part of it was
+At tt the model reads 0.28 to 0.38 mV more than the transistors at every level: 0.28 mV at zero
+charge, where only the 24.8 fC of dark charge acts, and 0.38 mV at 1 pC, which sets agree_pct. The
+held spans agreed within 30 uV with the earlier drivers and differ by 0.10 mV with these. The landed design showed 0.20 mV there, and part of it was
 traced to the dark window (the reset opens some 13 ns after its tick); the rest was not traced.
 The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run, which the
 model carries as the injection's linear term (doc/failures/model.md). The planted fault

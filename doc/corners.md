@@ -264,6 +264,44 @@ scratch copies of the drivers deck could use a core, and continued as two `make 
 CROSSED_RUNS=...` lists side by side, each run once. The sampler bench, at about 600 to 1,000 s the
 longest, was left out at the corners marked not run in the CPU table.
 
+### Whole channel at five crossings
+
+With the regulated boosters and the vcm decoupling, `make crossed` also runs the ramp, trim and
+start-up benches at the five crossings below, with the rows of signoff/ppgchannel.toml as sweep_
+rows that carry the specification's limits (gate stress against the plan's 1.94 V). stb and noise
+were run there again on the same tree. Each figure is from `python3 sweep/corners.py run --config
+sweep/crossed.toml RUN` (the runs of `make crossed JOBS=6 CROSSED_RUNS=...`) on commit f0459bb,
+with the drawn sampler core extracted and the other blocks as schematics, and is copied from
+build/crossed/table.md. The first ramp runs at ff_hot_lv_rclo and tt_cold_lv_rclo failed in their post step, which was
+changed while they ran to read a CPU line that their decks did not yet print; both were run once
+more on commit e921ce6, whose circuits are the same.
+
+| Row | Limit | ss_cold_lv_rclo | ss_hot_lv_rclo | ff_hot_lv_rchi | ff_hot_lv_rclo | tt_cold_lv_rclo |
+|---|---|---|---|---|---|---|
+| Held full scale (mV) | 283.3 to 383.3 | 345.5 | 345.3 | 298.9 | 345.7 | 345.7 |
+| Held INL (%) | 0.1 | 0.0061 | 0.0084 | 0.0044 | 0.013 | 0.0027 |
+| Held error 200 ns after the hold edge (mV) | 0.5 | 0.0013 | 0.0025 | 0.0010 | 0.0013 | 0.0008 |
+| Gate stress over the ramp frames (V) | 1.94 | 1.920 | 1.869 | 1.872 | 1.872 | 1.907 |
+| Output common-mode error 20 us after power-up (mV) | 10 | 1.20 | 1.46 | 0.49 | 0.47 | 0.064 |
+| Gate stress from power-up (V) | 1.94 | 1.925 | 1.855 | 1.916 | 1.923 | 1.913 |
+| Held offset after trim (mV) | 3 | 0.85 | 0.54 | 0.19 | 0.17 | 0.57 |
+| Trim range at the integrator output (mV) | 60 | 92.3 | 96.9 | 83.7 | 105.6 | 97.7 |
+| Differential phase margin, worst state (deg) | 55 | 74.0 | 74.8 | 76.8 | 76.0 | 74.6 |
+| Common-mode phase margin, worst state (deg) | 55 | 73.9 | 74.6 | 73.6 | 74.5 | 74.0 |
+| Noise estimate (uV) | 150 | 98.1 | 118.9 | 106.5 | 118.8 | 97.9 |
+| Loop gain at the ends of the swing (dB) | 75 (budget) | 79.7 | 71.9 (missed) | 71.3 (missed) | 71.3 (missed) | 79.7 |
+
+Every row of the specification is met at the five crossings, and the gate stress stays within
+1.94 V in the ramp and from power-up. The loop gain at the ends of the swing misses the budget's
+75 dB at the three 1.62 V, 85 C crossings, as it does at ss_hot (ota_gain_ss_hot in
+signoff/pending): the integrator's sources and sinks of the noise change leave the cascodes too
+little headroom there. It is a budget and not a row of the specification, and the INL at those
+crossings is at most 0.013 %.
+
+The ramp costs 630 to 800 s of CPU at the crossings (about 63 to 80 s a frame, with up to
+fourteen runs on the eight cores), the trim 600 to 710 s and the start-up 580 to 770 s
+(build/crossed/logs, user and system time of each run).
+
 ### Figures with the earlier drivers
 
 The figures of this section and the three after it were made on the earlier drivers (diode
