@@ -266,37 +266,48 @@ specification names them.
        never measured and the sequencer's kit cells never.
      - medium
      - The start-up deck measures every MOSFET of the analog blocks from time zero, held by the
-       project's row gate_stress_startup; the power deck measures the sequencer's kit cells.
-     - startup bench (gate_stress_startup); power bench (seq_stress_v, printed)
-     - open: gate_stress_startup gives 1.872, 1.987 and 1.961 V at tt, ss_cold and ff_hot
-       (``make check`` run of 3952115), missed at ss_cold on a CMFB refresh switch and pending
-       (doc/failures/gate_stress.md); the sequencer's cells give 2.109 V at tt and 2.156 V at
-       ff_hot (power bench, ``signoff sim``), open in signoff/pending; the 1.94 V bound over the
-       sweep and the crossings belongs to the drivers' redesign
+       project's row gate_stress_startup; the power deck measures the sequencer's kit cells, whose
+       figure is printed for the datasheet and held by no row, because the kit's cells run on the
+       supply as the kit delivers them.
+     - startup bench (gate_stress_startup); power bench (seq_stress_v, printed); ``make crossed``
+       (start-up at five crossings, 1.94 V)
+     - met: gate_stress_startup 1.855, 1.944 and 1.941 V at tt, ss_cold and ff_hot (``.ci/run`` of 82d7733, extracted core);
+       1.855 to 1.925 V at the five crossings of ``make crossed``. Open against the plan's 1.94 V
+       over the sweep: the S1 bootstrap (up to 1.962 V at the 1.98 V crossings, drivers bench) and
+       a CMFB refresh switch in the ramp at ss_cold (1.944 V), in signoff/pending
    * - R6
      - The drivers miss their own budgets at every 1.62 V crossing of the ranges: S3's booster with
        the drawn core's wiring, g_s2s dipping when S2F opens, and the lift falling with the NMOS
        threshold at 85 C.
      - high
-     - Boosted levels that track the switch threshold, g_s2s shielded in the core, S3's booster sized
-       for its wiring, the whole channel run at the crossings.
-     - not covered yet: the drivers' redesign is the next piece of work
-     - open: crossed_s3_boost, crossed_s2s_dip and crossed_reset_lift in signoff/pending
+     - One boost reference vreg regulated from vcm (about 1.3 V), so the boosted levels follow
+       neither the supply nor a threshold; one 12-MOSFET booster cell whose PMOS lift holds the
+       bottom plate stiffly; a slower S2F fall; Cb sized with the core's wiring (doc/switches.md).
+     - drivers bench on the extracted core (``make blocks``, ``make crossed``), thresholds as
+       fractions of the supply; the whole channel at five crossings (``make crossed``)
+     - met at the three corners and at ten of the eleven crossings: reset switch at most 162 Ohm,
+       S3 plus S4 at most 2.12 kOhm, g_s2s dips 108 mV at ss_cold (0.26 V before). Open: g_cm1 rises
+       in 2.67 ns at ss_cold_hv_rchi against 2 ns (three attempts in doc/failures/drivers.md,
+       crossed_cmfb_edge in signoff/pending)
    * - R7
      - A 2 us whole-channel frame costs 125 to 137 s of CPU, so CI needs about 26,000 s, about 3.6
        hours on a 2-core machine.
      - high
-     - A frame at most 40 s of CPU at tt and CI at most 12,000 s, with user and system time in the
-       CPU table.
-     - not covered yet: comes with the drivers' redesign
-     - open: the README's CPU table gives the present figures
+     - KLU in the whole-channel decks; the drivers from 217 to 119 MOSFETs; the frame's CPU and time
+       points printed; user and system time in the CPU table.
+     - the ramp bench (frame_cpu_s, frame_points); README CPU table
+     - open: a frame costs 57 s of CPU at tt on an idle machine (two-frame copy of the ramp deck on e921ce6), from 130 s; the ``.ci/run`` of 82d7733 took 15,368 s of CPU and the benches run apart 12,425 s, against the plan's 10,000 s; ci_cpu in signoff/pending
    * - R8
      - The ss_cold INL of 0.011 % is one frame's outlier, not a bow, and the INL is printed finer than
        the simulator has been shown to resolve.
      - medium
      - Find the outlier's cause and record the held value's resolution with tighter tolerances.
-     - not covered yet
-     - open
+     - a ramp at tt with reltol = 1e-4 against the default, and a three-level deck around 0.75 pC at
+       ss_cold (doc/corners.md, Resolution of the held value)
+     - covered: INL is resolved to about 5 uV (0.0015 % of full scale) and full scale to about
+       0.1 mV; the 0.75 pC level does not stand off its neighbours (-1.0 uV, -7.8 uV with the tighter
+       tolerance) and the delivered charge is straight within 1 aC, so the -33 uV belonged to that one
+       run, whose cause was not pinned down
    * - R9
      - The trim range with iref 20 % low at ss_cold and a trim taken at 27 C and kept over -20 to 85 C
        were never run.
@@ -308,9 +319,10 @@ specification names them.
      - On a fresh machine ``make`` failed until requirements.txt was installed by hand, the README had
        no quick start, and ``make`` printed nothing for 23 minutes.
      - medium
-     - The README's two commands do all the set-up, and ``make`` prints progress and a short result.
-     - not covered yet
-     - open
+     - ``make`` and ``make check`` install requirements.txt themselves; the README opens with a quick
+       start; ``make`` prints a line as each stage starts and ends with the ramp's four rows.
+     - ``make`` on a fresh clone with HOME empty (10.4 minutes, ending with the ramp's four rows); ``.ci/run`` on a fresh clone
+     - met
    * - DR15
      - In the ambient frame the photocurrent biases the diode whichever way the chopper points, so
        each connection from park takes charge from the first window: 1.6 mV held at 0.8 uA, six times
@@ -350,3 +362,70 @@ specification names them.
      - The sequencer loads amb and the trim code at the same frame boundary.
      - not covered yet: the ambient mode is not built
      - open
+
+Fourth review
+-------------
+
+After the noise change, the landed channel was run again on the extracted core: noise, model,
+trim, start-up and ramp benches at ss_hot and ff_cold, the stb bench without the cascode
+decoupling capacitor, a ramp with the charges in another order, and a short start-up deck at
+ss_cold with vcm and the CMFB nodes written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 18 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R11
+     - From power-up a CMFB refresh switch saw 1.987 V at ss_cold. The cause was not the CMFB
+       phases' gap: the ADC load's first reset, with the held nodes still near 0 V, dumped about
+       3.1 pC into vcm's 100 Ohm source and pulled vcm from 0.800 to 0.417 V, and the closed
+       refresh switches carried the dip to cmfb_ref.
+     - high
+     - 40 pF of MIM decoupling on vcm inside the integrator, sized from that charge
+       (doc/failures/gate_stress.md); the CMFB boosters' level set by vreg and a fixed gate load;
+       the vcm pin's requirements in the datasheet.
+     - startup bench (gate_stress_startup); ``make crossed``
+     - met: 1.855, 1.944 and 1.941 V at tt, ss_cold and ff_hot (``.ci/run`` of 82d7733, extracted core); vcm falls to 0.749 V at
+       the first reset at ss_cold (7 us scratch copy of the start-up deck)
+   * - R12
+     - The OTA's smallest gain over the swing is 72.3 dB at ss_hot, below the budget's 75 dB.
+     - medium
+     - Restore the cascodes' headroom.
+     - not covered yet: the next piece of work
+     - open: ota_gain_ss_hot in signoff/pending
+   * - R13
+     - The model reads 0.28 to 0.31 mV above the transistors at every level since the noise change.
+     - medium
+     - Find the intercept's term and take it from a block deck.
+     - not covered yet: the next piece of work
+     - open: model_agree reads 0.115 % against the specification's 0.15 % (``.ci/run`` of 82d7733),
+       and the intercept is not mended yet
+   * - R14
+     - The sequencer's kit cells pass 1.98 V at their edges, and the plan did not say whether the
+       gate-stress rows hold them.
+     - low
+     - The rows hold every MOSFET that the IP sizes or drives; the kit's cells run on the supply as
+       the kit delivers them, and their figure is printed with that reason.
+     - power bench (seq_stress_v, printed); datasheet, Pin requirements
+     - covered: 2.109 V at tt (power bench), in the datasheet's pin requirements with the reason; the
+       sequencer's item has left signoff/pending
+   * - R15
+     - The planted fault that leaves out the cascode gate's decoupling capacitor no longer fails
+       pm_cm (55.32 deg at ss_cold).
+     - low
+     - It stays a listed miss; the second circuit fault is Cf at about 2 pF, caught by the noise row.
+     - signoff run's faults
+     - listed miss: fault_cascode_decoupling in signoff/pending
+   * - R16
+     - CI used 28,485 s of CPU after the noise change, about 4 hours on 2 cores against CI's 120
+       minutes.
+     - high
+     - As R7.
+     - README CPU table (GNU time)
+     - open: as R7

@@ -8,11 +8,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "sweep"))
 from corners import SweepError, read_values  # noqa: E402
 
+# Each row with the decimals that the simulator resolves: a ramp with reltol = 1e-4 moves the INL
+# by up to 4.2 uV (0.0013 % of full scale) and the settling by about 1 uV (doc/corners.md).
 ROWS = [
-    ("convert_tt", "held full scale"),
-    ("inl", "held INL, endpoint fit"),
-    ("settle", "held error 200 ns after the hold edge"),
-    ("gate_stress", "largest gate-source or gate-drain voltage"),
+    ("convert_tt", "held full scale", 1),
+    ("inl", "held INL, endpoint fit", 3),
+    ("settle", "held error 200 ns after the hold edge", 3),
+    ("gate_stress", "largest gate-source or gate-drain voltage", 3),
 ]
 
 
@@ -21,12 +23,12 @@ def summary(folder):
     folder = Path(folder)
     values = {(row, corner): (value, unit) for row, corner, value, unit, _ in read_values(folder.parent, folder.name)}
     lines = []
-    for row, text in ROWS:
+    for row, text, decimals in ROWS:
         found = [(corner, value, unit) for (name, corner), (value, unit) in values.items() if name == row]
         if not found:
             raise SweepError(f"{folder}: the ramp run printed no {row} row")
         for corner, value, unit in found:
-            lines.append(f"{text} ({row}, {corner}): {value:.4g} {unit}")
+            lines.append(f"{text} ({row}, {corner}): {value:.{decimals}f} {unit}")
     return lines
 
 

@@ -15,8 +15,8 @@ def test_rows_in_order_with_values():
     lines = ramp_summary.summary(FOLDERS / "good")
     assert lines == [
         "held full scale (convert_tt, tt): 321.3 mV",
-        "held INL, endpoint fit (inl, tt): 0.0009 %",
-        "held error 200 ns after the hold edge (settle, tt): 0.0014 mV",
+        "held INL, endpoint fit (inl, tt): 0.001 %",
+        "held error 200 ns after the hold edge (settle, tt): 0.001 mV",
         "largest gate-source or gate-drain voltage (gate_stress, tt): 1.799 V",
     ]
 

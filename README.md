@@ -18,8 +18,8 @@ requirements.txt are installed by both commands below.
     make check    # set-up, the Python tests and signoff run on every configuration (what CI runs)
 
 `make` prints a line as each stage starts and ends with the ramp's four rows; the bench's own log
-goes to build/logs/ramp_tt.log. It takes TIME_MAKE. `make check` takes TIME_CHECK (section CI time
-below). `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner.
+goes to build/logs/ramp_tt.log. It took 10.4 minutes on a fresh clone (625 s of wall time, 592 s of CPU, with other simulations
+beside it). `make check` took 59 minutes on 8 cores (section CI time below). `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner.
 
 The sampler opens its common-mode plate with a split switch, after "A 16-bit low-power SAR ADC with
 110 dB spurious-free dynamic range" (Journal of University of Electronic Science and Technology of
@@ -351,77 +351,65 @@ that failed stands in signoff/pending.
 
 ## CI time
 
-`make check` aims at 30 minutes of wall time on 8 cores and must finish within CI's 120 minutes.
-On a 2-core machine that would leave about 12,000 s of CPU for the whole run, which the run below
-(28,485 s) does not fit; cutting the frame's cost is the next piece of work. The first landing took
-45 minutes on 8 cores and about 16,000 s of CPU. Since then the block benches have moved to
-`make blocks`, the 1 MS/s stretch bench runs at tt alone (the corner sweep covers its other
-corners), and the whole-channel benches run fewer frames. Each cut was checked at tt against the
-bench before it, with `signoff sim signoff/ppgchannel.toml BENCH --corner tt` on the schematic, before the
-boosters were redesigned and the sampler core was drawn.
+`make check` must finish within CI's 120 minutes on a machine that may have only 2 cores, so the
+plan holds it to 10,000 s of CPU before the ambient mode. It does not fit yet: the `.ci/run` of the
+results above took 15,368 s of CPU (user 15,213 s, system 156 s, GNU time of the whole run) and
+59.4 minutes of wall time on 8 cores, with six to eleven other single-threaded simulations beside
+it for most of the run, against 28,485 s and 68.5 minutes before. The runs below, each bench and
+corner on its own under GNU time, add up to about 12,400 s; on a 2-core machine that is about
+105 minutes before the build, the faults and the last runs' tail, too close to the limit.
+signoff/pending lists it as ci_cpu.
 
-| Bench | Frames before | Frames now | Cut | Largest change of a figure at tt |
-|---|---|---|---|---|
-| ramp | 19 | 10 | one warm-up frame, 9 charge levels | INL 0.0018005 to 0.0017483 %; every held level within 0.41 uV |
-| fast (1 us frames) | 20 | 11 | two warm-up frames, 9 charge levels | INL 0.0017158 to 0.0016860 %; every held level within 0.27 uV |
-| trim, corner | 11 | 9 | one warm-up frame | offset before trim 0.5 uV, after trim 0.1 uV, range unchanged |
-| trim, mismatch sample | 9 | 7 | one warm-up frame | offset before trim 5 uV, after trim unchanged (samples 1 and 2) |
-| power | 3 | 2 | one settling and one averaged frame | 0.51706 to 0.51625 mW |
-| startup | 10.1 | 10.1 | none, the row needs 20 us | none (every printed figure equal to 7 digits) |
+A 2 us whole-channel frame costs 57 s of CPU at tt on an idle machine (a two-frame copy of the
+ramp deck on e921ce6, 121.5 s for 2.12 frames), against 125 to 146 s before. Two changes made
+the cut, each shown on a tt frame to move no held value by more than the simulator's resolution
+(doc/failures/benches.md):
 
-The 9 levels are every other level of the 17, and the INL bow is smooth, so the INL moves by less
-than 0.0001 % of full scale. The first measured frame of the ramp bench follows a warm-up frame in
-which the output common mode is still settling: it is 800.5 mV there against 798.3 mV in later
-frames, which moves the held output by 0.4 uV. At 1 MS/s the common mode is 37 mV from its settled
-level after one warm-up frame, so the fast bench keeps two. The trim bench had warmed up for three
-frames, not the two that its option said.
+- KLU in place of Sparse 1.3 in every whole-channel deck, which took 43 % off and moved the held
+  values by at most 0.6 uV. The configurations' options do not carry it, because KLU breaks .noise.
+- The drivers' redesign, from 217 to 119 MOSFETs, with the CMFB path that toggles every tick cut
+  to 38 devices; it took the frame from 130 to 73 s on the old solver.
 
-The ramp, fast, startup and power decks now save only the vectors that they read. On a two-frame
-copy of the ramp deck, run twice side by side, that took about 5 % off the CPU time. Two other
-options were tried on the same copy and are not used: ngspice's bypass took 13 % off but moved the
-held output by up to 75 uV, and the sparse solver was 7 % slower than KLU. On the start-up deck with the
-present drivers, a 4 ns step limit in place of 1 ns took 614 s of CPU against 624 s at tt and moved
-cm_err_mv from 0.83 to 0.41 mV, so the step stays.
+What holds the frame above the plan's 40 s is about 19,000 Newton iterations a frame over about
+450 MOSFETs, most of them at the 100 clock edges of a frame, where the CMFB phases switch on every
+tick. A 1 or 2 ns step limit, slower clock edges, one-inverter sequencer buffers, a looser abstol
+and ngspice's device bypass were tried and not kept: each either saved little or moved the held
+values beyond the resolution. The next cuts are in the trim DAC's 140 MOSFETs, 99 of them decode
+and steering, and in the number of devices that switch on every tick.
+
+Each whole-channel deck that has a post step (ramp, fast, power, sampler_ramp) prints frame_cpu_s
+and frame_points, and the start-up deck prints ngspice_cpu_s. They come from the user and system
+time of the ngspice process (scripts/ngspice_cpu.py, through ngspice's `shell` after the
+transient), not from ngspice's own analysis time, which is a wall-clock time.
 
 ### CPU table
 
-The `make check` run of the results above (`bash .ci/run` in a clean clone of 3952115, HOME empty,
-under GNU time) took 4,108 s (68.5 minutes) of wall time and 28,485 s of CPU (user 28,332 s and
-system 153 s) on an 8-core machine, against the 30-minute aim and CI's 120-minute limit. Other
-simulations ran on the same machine beside it for most of that time (two to four single-threaded
-runs), so the wall time is longer than the run alone would take. The table below is printed by
-`python3 scripts/cpu_table.py build/signoff/*/report.json` from that run. Each figure is a run's
-time from the creation of its log to its last file, so with up to eleven single-threaded runs on
-eight cores it is wall time more than CPU time; the GNU time total above is the CPU.
+Each figure is the user plus system time, from GNU time, of one `signoff sim CONFIG BENCH --corner
+C --samples 0 -j 1` on e921ce6 (the same circuits as the results above), with four other such runs
+beside it on the 8-core machine and, for their first twenty minutes, the end of the `.ci/run` and
+the crossing sweep's runs too. The trim's
+mismatch samples are one run with `--samples 12 -j 4` less its tt corner. The faults of `signoff
+run` (three in ppgchannel, one in sampler) took 134 s and 7 s of wall time in the `.ci/run`, and
+were not run apart.
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|
-| ramp | 1,623 | 1,582 | 1,765 | | 4,970 |
-| fast | 1,473 | | | | 1,473 |
-| startup | 1,664 | 1,492 | 1,569 | | 4,725 |
-| trim | 1,455 | 1,233 | 1,461 | 12,355 (12 samples) | 16,504 |
-| power | 918 | | | | 918 |
-| model | 1,037 | | | | 1,037 |
-| gain | 28 | 30 | 29 | | 87 |
-| stb | 83 | 66 | 78 | | 228 |
-| noise | 34 | 36 | 34 | | 103 |
-| logic | 1 | | | | 1 |
-| flow | 198 | | | | 198 |
-| sampler_ramp (signoff/sampler.toml) | 942 | 870 | 900 | | 2,712 |
+| ramp | 681 | 675 | 699 | | 2,055 |
+| fast | 562 | | | | 562 |
+| startup | 448 | 440 | 438 | | 1,326 |
+| trim | 412 | 514 | 546 | 4,982 (12 samples) | 6,454 |
+| power | 404 | | | | 404 |
+| model | 486 | | | | 486 |
+| gain | 25 | 30 | 32 | | 87 |
+| stb | 60 | 61 | 58 | | 179 |
+| noise | 31 | 36 | 28 | | 95 |
+| logic | 2 | | | | 2 |
+| flow | 190 | | | | 190 |
+| sampler_ramp (signoff/sampler.toml) | 197 | 187 | 201 | | 585 |
+| Sum | | | | | 12,425 |
 
-The faults took 50 s (three, in signoff/ppgchannel.toml) and 5 s (the layout fault). The noise
-bench costs about 35 s a corner against 11 to 15 s before, because it now runs three .noise
-analyses in the reset state and the transient step deck. The start-up and power decks now carry the
-gate-stress measures; on the start-up deck at tt that moved the CPU from 1,422 to 1,414 s (`signoff
-sim`, GNU time, with the same load beside it), within the run-to-run spread.
-
-What holds the run above 30 minutes:
-
-- Every whole-channel frame costs about 2.3 times what it did before the boosters of doc/switches.md
-  (531 MOSFETs against 332).
-- The twelve trim mismatch samples are a third of the CPU.
-- The model bench's whole-channel transfer (six frames) runs at tt, and its fault runs on the gain
-  deck alone (about 25 s a corner), not on the whole model bench.
+The trim search is half of the whole: twelve mismatch samples of seven frames and three corners of
+nine. The sampler core's own bench fell from about 900 to about 195 s a corner with the new drivers.
 
 ## Layout of the repository
 

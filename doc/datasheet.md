@@ -15,8 +15,8 @@ model's records in [model_records.md](model_records.md).
 
 ## Conditions
 
-Unless a row says otherwise, every figure below comes from one run of `make check` in a clean clone
-(commit 3952115, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
+Unless a row says otherwise, every figure below comes from one `.ci/run` (`make check`) in a clean
+clone (commit 82d7733, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
 transistors, with the drawn sampler core's capacitance-only extraction and the other blocks as
 schematics with estimated wire loads. The three corners are those of the specification:
 
@@ -37,24 +37,24 @@ pad and its protection.
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply voltage | | 1.62 | 1.80 | 1.98 | V | specification |
-| Held full scale | 0 to 1 pC at 500 kS/s | 298.7 | 321.3 | 346.0 | mV | ramp |
-| Held INL, endpoint fit | 9 levels, % of held full scale | | 0.0009 | 0.0022 | % | ramp |
-| Held error 200 ns after the hold edge | worst level | | 0.0014 | 0.024 | mV | ramp |
-| Held INL at 1 MS/s | 0.5 us pulses up to 2 uA, tt | | 0.0026 | | % | fast |
-| Held INL of the sampler core alone | low-impedance source | | 0.0003 | 0.0007 | % | sampler_ramp |
+| Held full scale | 0 to 1 pC at 500 kS/s | 298.7 | 321.2 | 345.9 | mV | ramp |
+| Held INL, endpoint fit [4] | 9 levels, % of held full scale | | 0.002 | 0.013 | % | ramp |
+| Held error 200 ns after the hold edge [4] | worst level | | 0.001 | 0.001 | mV | ramp |
+| Held INL at 1 MS/s [4] | 0.5 us pulses up to 2 uA, tt | | 0.004 | | % | fast |
+| Held INL of the sampler core alone [4] | low-impedance source | | under 0.002 | under 0.002 | % | sampler_ramp |
 | Differential phase margin | worst switch state, 4 pF photodiode | 74.9 | 75.7 | 76.4 | deg | stb |
 | Common-mode phase margin | worst switch state, 4 pF photodiode | 73.2 | 74.5 | 75.1 | deg | stb |
 | OTA DC gain | smallest over 0.52 to 1.08 V per output | 80.3 | 82.2 | 82.2 | dB | gain |
-| Output common-mode error | 20 us after the supply ramp | | 0.78 | 3.27 | mV | startup |
-| Held offset before trim | LED dark, 20 nA dark current | 7.14 | 7.69 | 8.27 | mV | trim |
+| Output common-mode error | 20 us after the supply ramp | | 0.55 | 2.31 | mV | startup |
+| Held offset before trim | LED dark, 20 nA dark current | 7.14 | 7.69 | 8.28 | mV | trim |
 | Held offset after trim | LED dark, 20 nA dark current | | 0.22 | 0.78 | mV | trim |
-| Held offset after trim, 12 mismatch seeds | tt | | | 0.86 | mV | trim |
+| Held offset after trim, 12 mismatch seeds | tt | | | 0.85 | mV | trim |
 | Trim range at the integrator output | smaller end of the two | 73.2 | 89.6 | 106.2 | mV | trim |
 | Held noise, differential (estimate) [1] | .noise of each phase | 87.9 | 101.8 | 119.3 | uVrms | noise |
-| Supply power | full scale at 500 kS/s, tt | | 0.535 | | mW | power |
-| Largest gate-source or gate-drain voltage | any MOSFET, over the ramp frames | | 1.799 | 1.964 | V | ramp |
-| Largest gate-source or gate-drain voltage from power-up | any MOSFET of the analog blocks, supply ramp and reset included | | 1.872 | 1.987 [2] | V | startup |
-| Model against transistors | largest held difference, 5 levels, tt | | 0.094 | | % | model |
+| Supply power | full scale at 500 kS/s, tt | | 0.552 | | mW | power |
+| Largest gate-source or gate-drain voltage | any MOSFET that the IP sizes or drives, over the ramp frames | | 1.864 | 1.944 | V | ramp |
+| Largest gate-source or gate-drain voltage from power-up | any MOSFET of the analog blocks, supply ramp and reset included | | 1.855 | 1.944 [2] | V | startup |
+| Model against transistors | largest held difference, 5 levels, tt | | 0.115 | | % | model |
 | Dynamic range of the model | 1,024-point full-scale sine, tt | | 61.1 [3] | | dB | model |
 | Sequencer setup slack | 20 ns clock, slow corner, 5 % derate | | 14.0 | | ns | flow |
 | Sequencer hold slack | fast corner, 5 % derate | | 0.25 | | ns | flow |
@@ -72,12 +72,18 @@ OTA's noise as one source seen at the release and at the sample. The figure of e
 (87.5 uV at tt, 100.8 uV at ff_hot) left out that charge gain. The photodiode's own shot noise for
 1 pC (132 uV at tt) belongs to the sensor and is not counted in it.
 
-[2] Over the 1.98 V limit at ss_cold, on a CMFB refresh switch 1.5 us after the reset is released;
-open in signoff/pending (doc/failures/gate_stress.md). The sequencer's kit cells, measured in the
-power deck, reach 2.105 V at tt.
+[2] Within the 1.98 V of the project's row at every corner; at ss_cold (a CMFB refresh switch) and
+ff_hot (1.941 V, in the bias generator while the supply ramps) it passes the 1.94 V that the plan
+asks over the sweep by a few millivolts, which signoff/pending records. Before the vcm decoupling
+(Pin requirements) the figure was 1.987 V at ss_cold. The sequencer's kit cells are not counted
+(Pin requirements).
 
 [3] Below the 62 dB stretch row, which gates nothing. The architecture's noise budget puts 62 dB at
 93 uV of held noise, which needs a correlated double sample of the reset level.
+
+[4] A ramp at tt with reltol = 1e-4 moves each level's INL by up to 4.2 uV, so INL is resolved to
+about 0.0015 % of full scale and settling to about 1 uV, and these rows give them to that step
+(corners.md, Resolution of the held value).
 
 ## Pin requirements
 
@@ -106,6 +112,9 @@ That is the cells' own design and not a level that the IP makes, so the gate-str
 datasheet hold every MOSFET that the IP sizes or drives and leave the kit's cells out.
 
 ## Typical curves
+
+The curves below were drawn from the `make check` run of 3952115, before the drivers' redesign
+and the vcm decoupling, and were not drawn again; the table above has the present figures.
 
 ### Held transfer and linearity
 
@@ -197,11 +206,11 @@ LVS (signoff/sampler.toml).
 
 - Only the sampler core is drawn. The integrator, bias generator, trim DAC, drivers and S1
   bootstraps are schematics with estimated wire loads.
-- At 1.62 V the drivers miss three of their own budgets at corners that cross process, supply,
-  temperature and passives (doc/corners.md, Crossed corners): S3's boosted gate rises in up to 28 ns
-  with the drawn core's wiring on it, g_s2s dips when S2F opens, and at 85 C the reset switch reads
-  up to 327 Ohm against 200 Ohm. These stand open in signoff/pending. The whole channel was not run
-  at the crossed corners, and its rows hold at the three corners above and at ss_hot and ff_cold.
+- The drivers meet their own budgets at the three corners and at ten of the eleven crossings of
+  process, supply, temperature and passives; at ss, 1.98 V, -20 C with high passives one CMFB gate
+  rises in 2.67 ns against 2 ns (switches.md). The whole channel meets every row at five of those
+  crossings (corners.md), where the OTA's gain at the ends of the swing is 71.3 to 71.9 dB at
+  1.62 V and 85 C, below the architecture's 75 dB budget, as at ss_hot.
 - The 1 MS/s stretch row runs on transistors at tt in CI and at the other four corners in the
   corner sweep. The model carries no settling term, so its 1 MS/s records differ from those at
   500 kS/s only by the shorter dark window.

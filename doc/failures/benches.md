@@ -73,6 +73,9 @@ deck's `.tran 0.5n` sets ngspice's default step limit. Most of the rest fall wit
 100 clock edges of a frame, where the CMFB phase generator and its two boosters switch every tick
 and the clock source's breakpoints cut the step to a tenth of its 0.5 ns ramp.
 
+The CPU column of the next two tables is ngspice's own "Transient analysis time", which turned out
+to be wall-clock time (see the section after them), taken on a machine shared with other runs.
+
 A reference run with reltol = 1e-4 (KLU, 0.5 ns) sets the resolution of the held output at the
 default reltol: the warm-up frame's held value moved by 176 uV and the measured frame's by 59 uV.
 
@@ -133,3 +136,27 @@ fall by about 40 % and the frame to about 62 s, an estimate that no run here che
 140 MOSFETs would then be the largest block, with its 99 decode and steering devices the part that
 could shrink, and the drivers' CMFB phases, which switch at every clock edge, would still set most
 of the time points.
+
+## Frame CPU read from the wrong clock
+
+The first frame_cpu_s figure was ngspice's "Transient analysis time" from `rusage all`. ngspice 45
+measures it with a wall clock: a small RC deck run beside seven other simulations printed 1.46 s of
+analysis time against 0.97 s of user and system time from GNU time, and the ramp at tt in a
+`.ci/run` with up to fourteen runs on eight cores printed 1,346 s of analysis time, about as much as
+its elapsed time. Every CPU figure of the tables above is therefore wall time on a shared machine.
+The decks now call scripts/ngspice_cpu.py through ngspice's `shell` after their transient. It
+reads the user and system time of the ngspice process from /proc, the counters that GNU time
+reads, and ppgchannel/usage.py takes frame_cpu_s from that line alone.
+
+A two-frame copy of the ramp deck at tt on e921ce6 (regulated drivers, vcm decoupling, KLU), run
+alone on an idle 8-core machine, took 121.5 s of CPU for its 4.24 us, 57 s per 2 us frame, with
+5,756 accepted and 535 rejected time points and 19,100 Newton iterations a frame. The ramp bench at
+tt in the per-bench runs of the README's CPU table printed 66 s a frame with up to eleven other
+runs beside it, so sharing the machine cost about 15 % there.
+
+## Device bypass
+
+ngspice's bypass option (`bypass=1` beside KLU) skips the evaluation of devices whose terminals
+have not moved. On the two-frame copy at tt with the earlier drivers it took 17 % off the wall
+time, but the warm-up frame's held value moved from -18,160.9 to +10,145.0 uV and the measured
+frame's from 328,997.1 to 328,752.8 uV, far beyond the resolution, so it is not used.
