@@ -167,7 +167,7 @@ With the drivers of doc/switches.md (boost reference vreg from vcm), the `.ci/ru
 gate_stress_startup of 1.855 V at tt (a reset switch, XM15), 1.944 V at ss_cold (the CMFB refresh
 switches XM17 and XM21, gate to source) and 1.941 V at ff_hot (XM14 of the bias generator, gate to
 drain, while the supply ramps), so the 1.98 V row is met at every corner and the S2F booster's
-1.961 V at ff_hot is gone. The CMFB gates now sit near 2.3 V in the channel, about 50 mV above the
-old g_cm1 at ss_cold, which takes the refresh switches 4 mV past the 1.94 V that the sweep asks.
+1.961 V at ff_hot is gone. The CMFB gates now sit near 2.3 V in the channel at ss_cold (doc/switches.md), against 2.18 V
+before, which takes the refresh switches 4 mV past the 1.94 V that the sweep asks.
 The start-up bench at the five crossings of `make crossed` gives 1.855 to 1.925 V. signoff/pending
 lists the two 1.94 V misses (gate_stress_aim_cmfb, gate_stress_aim_biasgen).
