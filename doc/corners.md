@@ -95,6 +95,27 @@ sweep does not run at that corner.
 | trim.ss_hot | 599 | trim.ff_cold | 682 |
 | fast.ss_cold | 1,059 | fast.ff_hot | 1,093 |
 
+## After the drivers' redesign
+
+`make corners JOBS=4 CORNER_RUNS="ramp.ss_hot ramp.ff_cold startup.ss_hot startup.ff_cold"` on
+fd42cf7 (regulated drivers, vcm decoupling, KLU; schematic blocks, extracted sampler core) gives:
+
+| Figure (bench) | Specification's limit | ss_hot | ff_cold |
+|---|---|---|---|
+| Held full scale (ramp, 17 levels) | 283.3 to 383.3 mV | 298.6 mV | 346.1 mV |
+| Held INL (ramp) | 0.1 % | 0.006 % | 0.014 % |
+| Held error 200 ns after the hold edge (ramp) | 0.5 mV | 0.002 mV | under 0.001 mV |
+| Largest gate-source or gate-drain voltage (ramp) | 1.98 V (the project's row), 1.94 V over the sweep | 1.877 V | 1.950 V |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 2.37 mV | 1.25 mV |
+| Largest gate-source or gate-drain voltage from power-up (startup) | 1.98 V, 1.94 V over the sweep | 1.873 V | 1.953 V |
+| CPU of the run, user and system (s) | | 980 and 453 | 1,025 and 496 |
+
+Every row of the specification is met. At ff_cold the gate stress passes the plan's 1.94 V: in the
+ramp on Mpass of the S1 bootstrap (gate to source), from power-up on XM14 of the bias generator
+(gate to drain, 1.953 V) with the bootstrap's Mpass at 1.949 V. Both stand in signoff/pending. The
+ramp printed 54 and 56 s of CPU a frame there. The fast, stb, noise, trim and model benches were
+not rerun at these corners after the changes.
+
 ## Notes
 
 - The loop gain at the ends of the swing at ss_hot is 76.8 dB. Before the integrator's output
