@@ -96,8 +96,9 @@ them to that step (doc/corners.md, Resolution of the held value). The printed fi
 
 [3] The project's rows hold 1.98 V at the three corners. The plan asks 1.94 V over the sweep and
 the crossings, and the ramp and start-up at ss_cold (1.944 V, a CMFB refresh switch) and the
-start-up at ff_hot (1.941 V, in the bias generator) pass it by a few millivolts; signoff/pending
-lists them.
+start-up at ff_hot (1.941 V, in the bias generator) pass it by a few millivolts, and so do the
+ramp and start-up at ff_cold in the corner sweep (1.950 V on the S1 bootstrap, 1.953 V in the bias
+generator, doc/corners.md); signoff/pending lists them.
 
 The switch drivers were redesigned. Every booster charges its capacitor from one boost reference,
 vreg, regulated from vcm to about 1.3 V, and lifts its bottom plate to vreg through a PMOS, so a
