@@ -19,7 +19,7 @@ requirements.txt are installed by both commands below.
 
 `make` prints a line as each stage starts and ends with the ramp's four rows; the bench's own log
 goes to build/logs/ramp_tt.log. It took 10.4 minutes on a fresh clone (625 s of wall time, 592 s of CPU, with other simulations
-beside it). `make check` took 59 minutes on 8 cores (section CI time below). `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner.
+beside it). `make check` took 35 minutes on 8 cores (section CI time below). `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner.
 
 The sampler opens its common-mode plate with a split switch, after "A 16-bit low-power SAR ADC with
 110 dB spurious-free dynamic range" (Journal of University of Electronic Science and Technology of
@@ -46,7 +46,8 @@ Every figure below comes from one run of `.ci/run` (which runs `make check`) in 
 commit 82d7733 with HOME empty, unless the row names another run. Both configurations ended with
 SIGNOFF PASS: signoff/ppgchannel.toml with every row met and its three faults caught, and
 signoff/sampler.toml with DRC, LVS, extraction, sampler_inl and its layout fault. The later commits
-change the benches' CPU reporting and documents, not the circuits. The whole-channel benches
+change the benches' CPU reporting and documents, not the circuits, and a second `.ci/run` on
+fd42cf7 printed the same value for every row. The whole-channel benches
 simulate the drawn sampler core's capacitance-only extraction with the other blocks as schematics;
 the source column says so (extracted core), names the schematic where no drawn block takes part,
 or names the model. Limits are the specification's. The datasheet,
@@ -353,13 +354,16 @@ that failed stands in signoff/pending.
 ## CI time
 
 `make check` must finish within CI's 120 minutes on a machine that may have only 2 cores, so the
-plan holds it to 10,000 s of CPU before the ambient mode. It does not fit yet: the `.ci/run` of the
-results above took 15,368 s of CPU (user 15,213 s, system 156 s, GNU time of the whole run) and
-59.4 minutes of wall time on 8 cores, with six to eleven other single-threaded simulations beside
-it for most of the run, against 28,485 s and 68.5 minutes before. The runs below, each bench and
-corner on its own under GNU time, add up to about 12,400 s; on a 2-core machine that is about
-105 minutes before the build, the faults and the last runs' tail, too close to the limit.
-signoff/pending lists it as ci_cpu.
+plan holds it to 10,000 s of CPU before the ambient mode. It does not fit yet. A second `.ci/run`
+in a clean clone of fd42cf7 (HOME empty, GNU time of the whole run) took 12,508 s of CPU (user
+12,382 s, system 126 s) and 35.4 minutes of wall time on 8 cores, with four single-threaded corner
+sweep runs beside it for most of that time, and printed the same value for every row as the run of
+the results above. That first run, on 82d7733, took 15,368 s and 59.4 minutes with six to eleven
+other simulations beside it, so sharing the cores inflates the CPU time too. The landed channel
+took 28,485 s and 68.5 minutes. The runs below, each bench and corner on its own under GNU time,
+add up to 12,425 s. On a 2-core machine 12,500 s is about 105 minutes of simulation before the
+build and the last runs' tail, too close to CI's 120 minutes, and signoff/pending lists it as
+ci_cpu.
 
 A 2 us whole-channel frame costs 57 s of CPU at tt on an idle machine (a two-frame copy of the
 ramp deck on e921ce6, 121.5 s for 2.12 frames), against 125 to 146 s before. Two changes made
