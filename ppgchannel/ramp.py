@@ -58,7 +58,7 @@ def main(argv=None):
     parser.add_argument("--steps", type=int, required=True, help="charge levels of the ramp, as in the deck")
     parser.add_argument("--settle-after", type=float, default=SETTLE_AFTER, help="seconds from the hold edge")
     parser.add_argument("--stress-log", help="run log whose stress_* measures give gate_stress_v")
-    parser.add_argument("--usage-log", help="run log whose rusage report gives the CPU seconds and time points per frame")
+    parser.add_argument("--usage-log", help="run log whose rusage report and ngspice_cpu_s line give the time points and CPU seconds per frame")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     if not np.isfinite(args.vdd):
