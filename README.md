@@ -379,8 +379,14 @@ What holds the frame above the plan's 40 s is about 19,000 Newton iterations a f
 450 MOSFETs, most of them at the 100 clock edges of a frame, where the CMFB phases switch on every
 tick. A 1 or 2 ns step limit, slower clock edges, one-inverter sequencer buffers, a looser abstol
 and ngspice's device bypass were tried and not kept: each either saved little or moved the held
-values beyond the resolution. The next cuts are in the trim DAC's 140 MOSFETs, 99 of them decode
-and steering, and in the number of devices that switch on every tick.
+values beyond the resolution. A trim DAC decoder with one shared output node and two sign switches
+(87 MOSFETs in place of 140) took the two-frame copy from 106.1 to 92.6 s of CPU on abeaa4d, so
+the device loads scale with the MOSFET count, but it slowed the DAC and lost up to 6 fC of its
+full-scale charge at tt and 38 nA of its current at ss_cold (doc/failures/trimdac.md), and it was
+not kept. The devices left are the blocks' own function, the 0.5 ns step floor sets about 70 % of a
+frame's time points, and no step change has kept the held values within the resolution, so the
+plan's 10,000 s is out of reach for this frame and these benches. ci_cpu stays in
+signoff/pending with the figure above.
 
 Each whole-channel deck that has a post step (ramp, fast, power, sampler_ramp) prints frame_cpu_s
 and frame_points, and the start-up deck prints ngspice_cpu_s. They come from the user and system
