@@ -296,7 +296,9 @@ specification names them.
      - KLU in the whole-channel decks; the drivers from 217 to 119 MOSFETs; the frame's CPU and time
        points printed; user and system time in the CPU table.
      - the ramp bench (frame_cpu_s, frame_points); README CPU table
-     - open: a frame costs 57 s of CPU at tt on an idle machine (two-frame copy of the ramp deck on e921ce6), from 130 s; the ``.ci/run`` of fd42cf7 took 12,508 s of CPU and the benches run apart 12,425 s, against the plan's 10,000 s; ci_cpu in signoff/pending
+     - open: a frame costs 57 s of CPU at tt on an idle machine (two-frame copy of the ramp deck on e921ce6), from 130 s; the ``.ci/run`` of fd42cf7 took 12,508 s of CPU and the benches run apart 12,425 s, against the plan's 10,000 s; ci_cpu in signoff/pending.
+       A shared-node trim DAC decoder (87 MOSFETs) took 13 % off a frame but slowed the DAC and was not
+       kept (doc/failures/trimdac.md); the README's CI time section gives the analysis
    * - R8
      - The ss_cold INL of 0.011 % is one frame's outlier, not a bow, and the INL is printed finer than
        the simulator has been shown to resolve.
