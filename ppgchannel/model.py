@@ -42,6 +42,7 @@ SCHEMA = {
     "gain_points": ("V/V", "gain deck: OTA DC gain at each swing point, 1 Hz", 1),
     "out_reset": ("V", "gain deck: differential output with no photocurrent (integrator offset)", 0),
     "idark": ("A", "bench photodiode dark current", 1),
+    "dark_lag": ("s", "dark deck: delay of the voltage across Cs behind the dark current's charge at the sampling instant", 0),
     "dac_unit": ("A", "gain deck: trim DAC unit current into a vcm-level summing node", 1),
     "cs": ("F", "noise hold deck: sampling capacitance from the held and load gains", 1),
     "cl": ("F", "bench ADC load per side", 1),
@@ -112,6 +113,7 @@ class Model:
         self.cf, self.charge_gain_a = float(value["cf"]), float(value["charge_gain_a"])
         self.beta = 1 / (1 + self.charge_gain_a)  # Cf/(Cf + C_sum)
         self.idark, self.dac_unit = float(value["idark"]), float(value["dac_unit"])
+        self.dark_lag = float(value["dark_lag"])
         self.cs, self.cl, self.cp = float(value["cs"]), float(value["cl"]), float(value["cp"])
         self.out_reset = float(value["out_reset"])
         self.injection_coefficients = np.array(value["injection"], dtype=float)
@@ -136,7 +138,12 @@ class Model:
         return e0 * swing + e2 * swing ** 3 / 3 + e4 * swing ** 5 / 5
 
     def dark_charge(self, tick):
-        return self.idark * DARK_TICKS * tick
+        """Dark charge that Cs holds at the sampling instant: the window less the lag of the loop and the
+        S2S path behind a ramp, net of the level that the dark current leaves in reset."""
+        window = DARK_TICKS * tick
+        if window <= self.dark_lag:
+            raise ModelError(f"the dark lag of {1e9 * self.dark_lag:.1f} ns is not shorter than the {1e9 * window:.1f} ns window")
+        return self.idark * (window - self.dark_lag)
 
     def dac_charge(self, code, tick):
         """Charge of trim code -31 to 31; a positive code (sign bit 0) feeds pd_p, against the photocharge."""
@@ -262,6 +269,19 @@ def capacitances(held_gain, load_gain, load):
         raise ModelError(f"the held and load gains add up to {held_gain + load_gain:.4f}, so the parasitic is not positive")
     total = load / load_gain
     return held_gain * total, total * (1 - held_gain - load_gain)
+
+
+def dark_lag(cs_step, idark, cf, window):
+    """The window less the time in which idark gives the dark deck's step across Cs through 2/Cf."""
+    for name, value in (("dark current", idark), ("feedback capacitance", cf), ("window", window)):
+        if not (math.isfinite(value) and value > 0):
+            raise ModelError(f"the {name} must be positive, not {value}")
+    if not (math.isfinite(cs_step) and cs_step < 0):
+        raise ModelError(f"the dark current must lower the voltage across Cs, not move it by {cs_step}")
+    reached = -cs_step * cf / (2 * idark)
+    if reached > 2 * window:
+        raise ModelError(f"the dark deck's step needs {1e9 * reached:.1f} ns of dark current, over twice the {1e9 * window:.1f} ns window")
+    return window - reached
 
 
 def fit_injection(inputs, held, share):

@@ -23,6 +23,8 @@ SAMPLER_INPUTS = (0.0, -0.125, -0.25, -0.375, -0.5)  # differential, V, as in be
 TRANSFER_CHARGES = (0.0, 0.25e-12, 0.5e-12, 0.75e-12, 1e-12)  # as in benches/model/channel.cir
 ADC_LOAD = 2e-12
 DARK_CURRENT = 20e-9
+DARK_WINDOW = model.DARK_TICKS * 40e-9  # release to S2S in benches/model/dark.cir
+DARK_FIGURES = ("dark_cs_mv", "dark_reset_uv")
 SEED = 20261
 PARAMETER_FILE = "model_params.json"
 
@@ -51,6 +53,12 @@ def integrator_parameters(log):
         "out_reset": figures["swing_z0"],
         "dac_unit": 1e-9 * figures["dac_unit_na"],
     }, figures
+
+
+def dark_parameters(log, cf):
+    """The dark lag from the dark deck's step across Cs, and the deck's figures."""
+    figures = read_figures(log, DARK_FIGURES, source="dark.log")
+    return model.dark_lag(1e-3 * figures["dark_cs_mv"], DARK_CURRENT, cf, DARK_WINDOW), figures
 
 
 def injection_parameters(table, vdd, share):
@@ -114,6 +122,7 @@ def parameter_lines(parameters, figures):
     lines = gain_lines(parameters, figures)
     lines += [f"out_reset_uv = {1e6 * parameters['out_reset'] + 0.0:.3f}",
               f"idark_na = {1e9 * parameters['idark']:.3f}",
+              f"dark_lag_ns = {1e9 * parameters['dark_lag']:.3f}",
               f"dac_unit_na = {1e9 * parameters['dac_unit']:.4f}",
               f"cs_pf = {1e12 * parameters['cs']:.5f}",
               f"cl_pf = {1e12 * parameters['cl']:.5f}",
@@ -175,6 +184,10 @@ def main(argv=None):
         parameters["idark"] = DARK_CURRENT
         parameters["temperature"] = temperature
 
+        # Dark current from the reset release to the sampling instant
+        log = simulate(compose(root, header, netlist, bodies / "dark.cir", folder), folder)
+        parameters["dark_lag"], dark_figures = dark_parameters(log, parameters["cf"])
+
         # Noise phases and the held node
         figures, spectra = noisebench.run_phases(root, header, netlist, folder, args.noise_bodies)
         parameters["cl"] = ADC_LOAD
@@ -196,6 +209,7 @@ def main(argv=None):
         lines = parameter_lines(parameters, gain_figures) + noise_lines(channel)
         estimate, _ = noise.combine({name: variances[name] for name in model.NOISE_TERMS})
         lines.append(f"held_est_uvrms = {1e6 * estimate:.3f}")
+        lines += [f"dark_cs_mv = {dark_figures['dark_cs_mv']:.4f}", f"dark_reset_uv = {dark_figures['dark_reset_uv']:.3f}"]
         lines += [f"sampler_held{index}_mv = {1e3 * value:.4f}" for index, value in enumerate(sampler_held)]
         lines += record_lines(channel, args.seed)
 

@@ -39,8 +39,11 @@ def document(results):
              "at each corner, on the schematic integrator, bias generator, trim DAC, drivers and bootstrap and",
              "on the capacitance-only extraction of the drawn sampler core. The noise terms are the bench's",
              "estimate from .noise of each phase, which is an estimate and not a noise simulation of the",
-             "clocked channel. The model carries no settling, so at 1 MS/s only the shorter dark window and",
-             "the ticks of 20 ns change.", "",
+             "clocked channel. The dark charge is counted over the window from the reset release to the",
+             "sampling instant less the dark lag, the time by which the voltage across Cs trails the dark",
+             "current there (dark deck, benches/model/dark.cir). The model carries no other settling, so at",
+             "1 MS/s only the shorter dark window, with the lag measured at 500 kS/s, and the ticks of 20 ns",
+             "change.", "",
              "## Runs", "",
              "| Corner | Parameter file | Run |", "|---|---|---|"]
     for result in results:
@@ -73,15 +76,15 @@ def document(results):
                      f"{result['channel'].charge_gain_a:.3f} | {result['dr_db']:.2f} |")
 
     lines += ["", "## Parameters", "",
-              "| Corner | Cf (pF) | beta = 1/(1 + a) | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| Corner | Cf (pF) | beta = 1/(1 + a) | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) | dark lag (ns) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         value, channel = result["value"], result["channel"]
         c0, c1, c2, c3 = value["injection"]
         lines.append(f"| {result['corner']} | {1e12 * value['cf']:.4f} | {channel.beta:.4f} | "
                      f"{20 * np.log10(min(value['gain_points'])):.2f} | {1e12 * value['cs']:.4f} | "
                      f"{1e12 * value['cp']:.4f} | {channel.held_share():.5f} | {1e6 * c0:.2f} | {c1:.5f} | "
-                     f"{c2:.2e} | {c3:.2e} | {1e9 * value['dac_unit']:.3f} |")
+                     f"{c2:.2e} | {c3:.2e} | {1e9 * value['dac_unit']:.3f} | {1e9 * value['dark_lag']:.2f} |")
     return "\n".join(lines) + "\n"
 
 

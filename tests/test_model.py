@@ -20,11 +20,11 @@ def spectra(summing=0.0, output=0.0, drop=0.0, integrate=0.0, frequency=(0.0, 1e
 
 
 def parameters(**changes):
-    """Cf = Cs = 4 pF, CL = 2 pF, Cp = 0.2 pF, a = 3 (beta 0.25), an OTA gain of 1e12, no injection,
-    silent reset and integrate states."""
+    """Cf = Cs = 4 pF, CL = 2 pF, Cp = 0.2 pF, a = 3 (beta 0.25), an OTA gain of 1e12, no injection, no
+    dark lag, silent reset and integrate states."""
     values = {
         "cf": 4e-12, "charge_gain_a": 3.0, "gain_swing": [-0.56, 0.0, 0.56], "gain_points": [1e12, 1e12, 1e12],
-        "out_reset": 0.0, "idark": 20e-9, "dac_unit": 11.6e-9, "cs": 4e-12, "cl": 2e-12, "cp": 0.2e-12,
+        "out_reset": 0.0, "idark": 20e-9, "dark_lag": 0.0, "dac_unit": 11.6e-9, "cs": 4e-12, "cl": 2e-12, "cp": 0.2e-12,
         "injection": [0.0, 0.0, 0.0, 0.0], "temperature": 27.0,
         "noise": {name: 1e-9 for name in model.MEASURED_NOISE}, "noise_spectra": spectra(),
     }
@@ -114,6 +114,28 @@ def test_the_dark_window_halves_at_one_megasample():
     assert channel.transfer([0.0], rate=1e6)[0] == pytest.approx(channel.transfer([0.0])[0] / 2, rel=1e-9)
 
 
+@pytest.mark.parametrize("lag", [40e-9, -40e-9])
+def test_the_dark_lag_moves_the_zero_level_alone(lag):
+    # 40 ns of the 1.24 us window is 0.258 mV held, down for a lag and up for a lead
+    ideal, lagging = Model(parameters()), Model(parameters(dark_lag=lag))
+    expected = 2 * 20e-9 * (31 * TICK - lag) / 4e-12 * SHARE
+    assert lagging.transfer([0.0])[0] == pytest.approx(expected, rel=1e-9)
+    assert ideal.transfer([0.0])[0] - lagging.transfer([0.0])[0] == pytest.approx(lag / 1.24e-6 * 12.4e-3 * SHARE, rel=1e-9)
+    assert np.diff(lagging.transfer([0.0, 1e-12]))[0] == pytest.approx(np.diff(ideal.transfer([0.0, 1e-12]))[0], rel=1e-9)
+
+
+def test_the_dark_lag_stays_a_time_at_one_megasample():
+    channel = Model(parameters(dark_lag=40e-9))
+    assert channel.transfer([0.0], rate=1e6)[0] == pytest.approx(2 * 20e-9 * 580e-9 / 4e-12 * SHARE, rel=1e-9)
+
+
+def test_a_dark_lag_as_long_as_the_window_fails():
+    channel = Model(parameters(dark_lag=0.7e-6))
+    assert channel.transfer([0.0])[0] > 0
+    with pytest.raises(ModelError, match="window"):
+        channel.transfer([0.0], rate=1e6)
+
+
 @pytest.mark.parametrize("code", [32, 2.5])
 def test_trim_codes_outside_the_dac_fail(code):
     with pytest.raises(ModelError):
@@ -127,7 +149,8 @@ def test_a_diverging_equation_fails():
 
 # PARAMETERS
 
-@pytest.mark.parametrize("name", ["cf", "charge_gain_a", "cs", "injection", "noise", "noise_spectra", "gain_points"])
+@pytest.mark.parametrize("name", ["cf", "charge_gain_a", "cs", "injection", "noise", "noise_spectra", "gain_points",
+                                  "dark_lag"])
 def test_missing_parameter_fails(name):
     values = parameters()
     del values[name]
@@ -138,7 +161,8 @@ def test_missing_parameter_fails(name):
 @pytest.mark.parametrize("changes", [{"cf": -4e-12}, {"cs": 0.0}, {"cp": float("nan")}, {"charge_gain_a": 0.0},
                                      {"charge_gain_a": -0.5}, {"gain_points": [1e4, -1e4, 1e4]}, {"idark": float("inf")},
                                      {"injection": [0.0, 0.0, 0.0]}, {"gain_swing": [0.0, 0.5]},
-                                     {"noise": {"hold": 1e-9}}, {"cl": "2p"}])
+                                     {"noise": {"hold": 1e-9}}, {"cl": "2p"}, {"dark_lag": float("nan")},
+                                     {"dark_lag": "40n"}])
 def test_wrong_parameters_fail(changes):
     with pytest.raises(ModelError):
         Model(parameters(**changes))
@@ -179,6 +203,22 @@ def test_capacitances_from_the_held_node_gains():
 def test_impossible_held_node_gains_fail(gains):
     with pytest.raises(ModelError):
         model.capacitances(*gains, 2e-12)
+
+
+def test_dark_lag_from_the_step_across_cs():
+    # 20 nA for 1.2 us through 2/Cf = 0.5 V/pC is 12 mV, so 40 ns of the 1.24 us window are missing
+    assert model.dark_lag(-12e-3, 20e-9, 4e-12, 1.24e-6) == pytest.approx(40e-9, rel=1e-9)
+    assert model.dark_lag(-12.8e-3, 20e-9, 4e-12, 1.24e-6) == pytest.approx(-40e-9, rel=1e-9)
+    assert model.dark_lag(-24e-3, 20e-9, 2e-12, 1.24e-6) == pytest.approx(40e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [(12e-3, 20e-9, 4e-12, 1.24e-6), (0.0, 20e-9, 4e-12, 1.24e-6),
+                                       (float("nan"), 20e-9, 4e-12, 1.24e-6), (-12.0, 20e-9, 4e-12, 1.24e-6),
+                                       (-12e-3, 0.0, 4e-12, 1.24e-6), (-12e-3, 20e-9, -4e-12, 1.24e-6),
+                                       (-12e-3, 20e-9, 4e-12, float("inf"))])
+def test_impossible_dark_steps_fail(arguments):
+    with pytest.raises(ModelError):
+        model.dark_lag(*arguments)
 
 
 def test_injection_fit_recovers_its_polynomial():

@@ -7,6 +7,7 @@ from ppgchannel.modelbench import ModelBenchError, agreement, integrator_paramet
 from ppgchannel.noisebench import NoiseBenchError
 
 LOG = (CASES / "model_gain.log").read_text()
+DARK_LOG = (CASES / "model_dark.log").read_text()
 
 
 # GAIN DECK
@@ -47,6 +48,33 @@ def test_a_garbled_gain_figure_fails():
 def test_outputs_away_from_the_swing_points_fail():
     with pytest.raises(ModelBenchError, match="swing points"):
         integrator_parameters(LOG.replace("swing_p2 = 5.599648e-01", "swing_p2 = 2.1e-01"))
+
+
+# DARK DECK
+
+def test_dark_deck_step_becomes_the_lag():
+    # -11.9761 mV across Cs is 1199.15 ns of 20 nA through 2/Cf with Cf = 4.00515 pF
+    lag, figures = modelbench.dark_parameters(DARK_LOG, 4.00515e-12)
+    assert lag == pytest.approx(40.85e-9, abs=0.01e-9)
+    assert figures["dark_reset_uv"] == pytest.approx(21.46713)
+
+
+def test_the_dark_lag_follows_cf():
+    short, _ = modelbench.dark_parameters(DARK_LOG, 3.9e-12)
+    long, _ = modelbench.dark_parameters(DARK_LOG, 4.1e-12)
+    assert short > long
+    assert short - long == pytest.approx(11.9761e-3 * 0.2e-12 / 40e-9)
+
+
+def test_a_missing_dark_figure_fails():
+    with pytest.raises(NoiseBenchError, match="dark_cs_mv was not printed"):
+        modelbench.dark_parameters(DARK_LOG.replace("dark_cs_mv", "dark_cs"), 4e-12)
+
+
+@pytest.mark.parametrize("printed", ["dark_cs_mv = -1.1976O1e+01", "dark_cs_mv = 1.19761e+01", "dark_cs_mv = -1.19761e+04"])
+def test_a_garbled_dark_figure_fails(printed):
+    with pytest.raises((NoiseBenchError, model.ModelError)):
+        modelbench.dark_parameters(DARK_LOG.replace("dark_cs_mv = -1.19761e+01", printed), 4e-12)
 
 
 # AGREEMENT
@@ -94,7 +122,7 @@ def _channel(measured, table, charge_gain_a):
     cs, cp = model.capacitances(0.652, 0.322, 2e-12)
     return model.Model({
         "cf": 4e-12, "charge_gain_a": charge_gain_a, "gain_swing": [-0.56, 0.0, 0.56], "gain_points": [1e4] * 3,
-        "out_reset": 0.0, "idark": 20e-9, "dac_unit": 11.6e-9, "cs": cs, "cl": 2e-12, "cp": cp,
+        "out_reset": 0.0, "idark": 20e-9, "dark_lag": 0.0, "dac_unit": 11.6e-9, "cs": cs, "cl": 2e-12, "cp": cp,
         "injection": [0.0] * 4, "temperature": 27.0, "noise": measured, "noise_spectra": table})
 
 
