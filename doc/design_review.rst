@@ -402,10 +402,14 @@ ss_cold with vcm and the CMFB nodes written out.
    * - R13
      - The model reads 0.28 to 0.31 mV above the transistors at every level since the noise change.
      - medium
-     - Find the intercept's term and take it from a block deck.
-     - not covered yet: the next piece of work
-     - open: model_agree reads 0.115 % against the specification's 0.15 % (``.ci/run`` of 82d7733),
-       and the intercept is not mended yet
+     - The term was the dark charge: the integrate loop and the S2S path lag the dark current's
+       ramp, so Cs holds 40.85 ns less of it at tt than the 31-tick window gives. The model takes
+       that lag (dark_lag) from a dark deck of the integrator released from reset with the sampler
+       tracking, at each corner (doc/failures/model.md).
+     - model bench (model_agree; dark deck, dark_lag_ns printed)
+     - met: agree_pct 0.0365 % at tt (``signoff sim signoff/ppgchannel.toml model --corner tt
+       --samples 0`` on af1f8bb, model against schematic blocks and the extracted core), 7.707 mV
+       against 7.687 mV at zero charge; the rest is a 0.10 mV difference of the held span
    * - R14
      - The sequencer's kit cells pass 1.98 V at their edges, and the plan did not say whether the
        gate-stress rows hold them.

@@ -6,8 +6,11 @@ transistor simulation. Its parameters were measured by the model bench (ppgchann
 at each corner, on the schematic integrator, bias generator, trim DAC, drivers and bootstrap and
 on the capacitance-only extraction of the drawn sampler core. The noise terms are the bench's
 estimate from .noise of each phase, which is an estimate and not a noise simulation of the
-clocked channel. The model carries no settling, so at 1 MS/s only the shorter dark window and
-the ticks of 20 ns change.
+clocked channel. The dark charge is counted over the window from the reset release to the
+sampling instant less the dark lag, the time by which the voltage across Cs trails the dark
+current there (dark deck, benches/model/dark.cir). The model carries no other settling, so at
+1 MS/s only the shorter dark window, with the lag measured at 500 kS/s, and the ticks of 20 ns
+change.
 
 ## Runs
 
@@ -26,16 +29,16 @@ current and trim code 0, and the endpoint-fit INL of a 17-level ramp in % of its
 
 | Corner | Rate | 0 pC (mV) | 0.25 pC (mV) | 0.5 pC (mV) | 0.75 pC (mV) | 1 pC (mV) | INL (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 500 kS/s | 7.969 | 88.305 | 168.640 | 248.972 | 329.304 | 0.00093 |
-| tt | 1 MS/s | 3.985 | 84.321 | 164.655 | 244.988 | 325.319 | 0.00094 |
-| ss_cold | 500 kS/s | 7.411 | 82.122 | 156.829 | 231.534 | 306.237 | 0.00159 |
-| ss_cold | 1 MS/s | 3.706 | 78.416 | 153.123 | 227.828 | 302.532 | 0.00162 |
-| ff_hot | 500 kS/s | 8.584 | 95.113 | 181.640 | 268.164 | 354.684 | 0.00178 |
-| ff_hot | 1 MS/s | 4.292 | 90.821 | 177.348 | 263.873 | 350.393 | 0.00174 |
-| ss_hot | 500 kS/s | 7.410 | 82.109 | 156.803 | 231.495 | 306.179 | 0.00307 |
-| ss_hot | 1 MS/s | 3.705 | 78.404 | 153.099 | 227.790 | 302.475 | 0.00300 |
-| ff_cold | 500 kS/s | 8.585 | 95.126 | 181.667 | 268.206 | 354.743 | 0.00075 |
-| ff_cold | 1 MS/s | 4.292 | 90.834 | 177.374 | 263.913 | 350.451 | 0.00074 |
+| tt | 500 kS/s | 7.707 | 88.041 | 168.374 | 248.705 | 329.035 | 0.00098 |
+| tt | 1 MS/s | 3.722 | 84.057 | 164.389 | 244.721 | 325.051 | 0.00099 |
+| ss_cold | 500 kS/s | 7.160 | 81.869 | 156.574 | 231.276 | 305.977 | 0.00170 |
+| ss_cold | 1 MS/s | 3.455 | 78.163 | 152.868 | 227.571 | 302.272 | 0.00172 |
+| ff_hot | 500 kS/s | 8.296 | 94.824 | 181.349 | 267.872 | 354.389 | 0.00194 |
+| ff_hot | 1 MS/s | 4.005 | 90.532 | 177.058 | 263.581 | 350.098 | 0.00188 |
+| ss_hot | 500 kS/s | 7.113 | 81.804 | 156.492 | 231.176 | 305.851 | 0.00345 |
+| ss_hot | 1 MS/s | 3.409 | 78.100 | 152.788 | 227.471 | 302.147 | 0.00336 |
+| ff_cold | 500 kS/s | 8.349 | 94.891 | 181.431 | 267.969 | 354.507 | 0.00072 |
+| ff_cold | 1 MS/s | 4.056 | 90.598 | 177.138 | 263.677 | 350.215 | 0.00073 |
 
 ## Noise and dynamic range
 
@@ -56,10 +59,10 @@ the total noise drawn as white Gaussian noise from numpy's default_rng(20261).
 
 ## Parameters
 
-| Corner | Cf (pF) | beta = 1/(1 + a) | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.0052 | 0.2580 | 82.22 | 4.0550 | 0.1603 | -0.65242 | -0.17 | -0.01358 | -2.12e-04 | 3.23e-04 | 11.616 |
-| ss_cold | 4.4847 | 0.2797 | 80.31 | 4.5674 | 0.1645 | -0.67847 | -0.16 | -0.01220 | -4.30e-04 | 6.36e-04 | 10.592 |
-| ff_hot | 3.5495 | 0.2362 | 80.92 | 3.5736 | 0.1557 | -0.62374 | -0.22 | -0.01515 | -1.68e-04 | 2.42e-04 | 12.261 |
-| ss_hot | 4.4847 | 0.2813 | 72.31 | 4.5674 | 0.1657 | -0.67836 | -0.28 | -0.01212 | -4.56e-04 | 8.17e-04 | 11.176 |
-| ff_cold | 3.5495 | 0.2348 | 84.29 | 3.5736 | 0.1549 | -0.62383 | -0.09 | -0.01519 | -1.03e-04 | 1.13e-04 | 11.894 |
+| Corner | Cf (pF) | beta = 1/(1 + a) | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) | dark lag (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.0052 | 0.2580 | 82.22 | 4.0550 | 0.1603 | -0.65242 | -0.23 | -0.01360 | -2.07e-04 | 3.00e-04 | 11.616 | 40.85 |
+| ss_cold | 4.4847 | 0.2797 | 80.31 | 4.5674 | 0.1645 | -0.67847 | -0.23 | -0.01223 | -3.91e-04 | 5.14e-04 | 10.592 | 41.95 |
+| ff_hot | 3.5495 | 0.2362 | 80.92 | 3.5736 | 0.1557 | -0.62374 | -0.31 | -0.01517 | -1.52e-04 | 1.80e-04 | 12.261 | 41.44 |
+| ss_hot | 4.4847 | 0.2813 | 72.31 | 4.5674 | 0.1657 | -0.67836 | -0.37 | -0.01223 | -3.43e-04 | 4.77e-04 | 11.176 | 49.52 |
+| ff_cold | 3.5495 | 0.2348 | 84.29 | 3.5736 | 0.1549 | -0.62383 | -0.12 | -0.01519 | -1.34e-04 | 1.75e-04 | 11.894 | 34.09 |

@@ -70,3 +70,70 @@ from 62.46 dB to 60.09 dB against the 62 dB stretch row (`signoff sim signoff/pp
 core). The corner sweep's model runs give 60.85 dB at ss_cold, 59.26 dB at ff_hot, 59.12 dB at
 ss_hot and 61.18 dB at ff_cold (doc/model_records.md). The row needs about 93 uV. It stays missed
 until the design lowers the reset term and the noise gain 1 + a. No circuit was changed here.
+
+## Dark charge counted over the whole window
+
+The model took the dark charge as 20 nA over the 31 ticks from the reset release to the sampling
+instant, as if Cs held the integrator's settled output at the S2S edge. It does not. The integrate
+loop and the S2S path both lag a ramp, so the voltage across Cs trails the dark current's charge
+at the sampling instant. The model read 0.28 mV above the transistors at zero charge (7.969 mV
+against 7.687 mV) and 0.28 to 0.38 mV at the other levels, and agree_pct was 0.115 %
+(`signoff sim signoff/ppgchannel.toml model --corner tt --samples 0` on abeaa4d, model with
+schematic blocks and the extracted sampler core).
+
+We compared each term of the model's zero-charge output with the same term alone on transistors,
+at tt (schematic blocks and the extracted core, scratch copies of the decks under /tmp):
+
+| Term | Model | Block deck | Difference |
+|---|---|---|---|
+| sampler injection at zero input | c0 = -0.23 uV held | sampler deck, -0.3 uV held at 0 V | none |
+| integrator offset | out_reset = 0 | gain deck, 0 by symmetry | none |
+| release and S2S injection | not carried | dark deck with no dark current, -0.27 uV across Cs | none |
+| dark charge, across Cs at the S2S edge | -12.384 mV (24.8 fC through 2/Cf) | dark deck, -11.976 mV | 0.408 mV, 0.263 mV held |
+
+The dark deck (benches/model/dark.cir) holds the integrator, bias generator, trim DAC and sampler
+core of the noise decks in reset with 20 nA of dark current, releases the reset, opens S2F 29 ticks
+and S2S 31 ticks later and reads the voltage across Cs. 0.408 mV is 40.85 ns of the 1,240 ns
+window. Scratch runs split it:
+
+- The integrate loop lags a ramp by 35.5 ns (AC run of the integrate state, phase of out_p - out_n
+  against the photocurrent from 250 kHz to 1 MHz, with S2F open or closed).
+- In reset the OTA carries the dark current through the reset switches, which leaves 21.5 uV
+  across the outputs. The release returns it multiplied by about 1 + a (8.3 ns of dark current),
+  so in the transient the outputs trail by only 25.7 ns from 150 ns after the release on.
+- Once S2F opens, Cs charges through R1 and S2S (16 ns), which adds 15.1 ns by the S2S edge.
+
+The lag grew with the noise change. The 2.6 pF across the outputs slowed the integrate loop to 4.8
+MHz at tt (stb bench, doc/noise.md). With the integrator and bias generator of 4ca46de, before the
+noise change, in the same dark deck, the lag is 28.3 ns, so the model missed 0.18 mV held before
+the change too. In the whole channel at tt (the channel deck of the tt model run above) the outputs
+trail the nominal release by 28.0 ns against 25.7 ns in the dark deck, which puts the reset's
+opening about 2 ns after its tick. This leaves 20 uV held at zero charge, which the model does not
+carry.
+
+We gave the model the dark deck as one more block deck, and the model a parameter, dark_lag. The
+dark charge is now idark times the window less dark_lag. The lag is read from the deck's step
+across Cs with the gain deck's Cf, and it is printed with the deck's figures (dark_lag_ns,
+dark_cs_mv, dark_reset_uv). The deck takes 21 s of CPU at tt. At 1 MS/s the model keeps the lag
+measured at 500 kS/s.
+
+| Run | Corner | Commit | Dark lag (ns) | Zero charge, model and transistors (mV) | agree (%) before | after |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/ppgchannel.toml model --corner tt --samples 0` | tt | af1f8bb | 40.85 | 7.7066 and 7.6868 | 0.115 | 0.0365 |
+| `make corners CORNER_RUNS="model.ss_cold model.ff_hot"`, transfer from a scratch copy of benches/model/channel.cir | ss_cold | af1f8bb | 41.95 | 7.1603 and 7.1411 | 0.108 | 0.033 |
+| the same | ff_hot | af1f8bb | 41.44 | 8.2965 and 8.2774 | 0.152 | 0.065 |
+
+The model bench runs the whole-channel transfer at tt alone. At ss_cold and ff_hot the transistor
+side is the bench's own channel deck, composed by benchdeck.compose with the header and netlists of
+the corner's model run and read by ramp.analyse, run apart. "Before" is the bench's run on abeaa4d
+at tt, and the same parameter set with dark_lag at zero at ss_cold and ff_hot.
+
+What is left is mostly in the span, not the intercept. At tt the transistors' integrator gives
+499.085 mV over 1 pC at the S2S edge against the model's 499.232 mV (0.029 %), of which only about
+11 uV is settling still under way there. The held spans differ by 0.10 mV at tt, 0.09 mV at ss_cold
+and 0.20 mV at ff_hot, with the model above. That part was not traced.
+
+doc/model_records.md was made again from the tt run above and from `make corners
+CORNER_RUNS="model.ss_cold model.ff_hot"` and `make corners CORNER_RUNS="model.ss_hot
+model.ff_cold"` on af1f8bb. The lag is 49.52 ns at ss_hot and 34.09 ns at ff_cold, where no
+transistor transfer was run.
