@@ -2,6 +2,7 @@
 """Writes doc/model_records.md: the model's records at each corner from the parameter files of finished model runs."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +21,38 @@ def corner_of(path):
     return Path(path).parent.name
 
 
+class RecordsError(RuntimeError):
+    """A run's printed transfer is missing or unreadable."""
+
+
+TRANSFER_LINE = re.compile(r"^(transfer(\d+)_(model|transistors)_mv|agree_pct)\s*=\s*(.*)$")
+
+
+def agreement(log):
+    """The model bench's printed transfer: (model levels, transistor levels, agree_pct), or None if it ran none."""
+    if not Path(log).is_file():
+        return None
+    levels, agree = {"model": {}, "transistors": {}}, None
+    for line in Path(log).read_text().splitlines():
+        match = TRANSFER_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(4))
+        except ValueError:
+            raise RecordsError(f"{log}: unreadable line {line.strip()!r}") from None
+        if match.group(1) == "agree_pct":
+            agree = value
+        else:
+            levels[match.group(3)][int(match.group(2))] = 1e-3 * value
+    if agree is None and not levels["model"] and not levels["transistors"]:
+        return None
+    count = len(levels["model"])
+    if agree is None or count == 0 or sorted(levels["model"]) != list(range(count)) or sorted(levels["transistors"]) != list(range(count)):
+        raise RecordsError(f"{log}: the transfer is incomplete (agree_pct or a level is missing)")
+    return [levels["model"][index] for index in range(count)], [levels["transistors"][index] for index in range(count)], agree
+
+
 def records(path):
     parameters, run = model.load(path)
     channel = model.Model(parameters)
@@ -28,6 +61,7 @@ def records(path):
     for label, rate in RATES.items():
         result[label] = {"held": channel.transfer(LEVELS, rate), "inl": float(np.max(np.abs(channel.inl(rate))))}
     result["dr_db"] = channel.dynamic_range(SEED)
+    result["agreement"] = agreement(Path(path).parent / "command.log")
     return result
 
 
@@ -58,6 +92,20 @@ def document(results):
         for label in RATES:
             held = " | ".join(f"{1e3 * value:.3f}" for value in result[label]["held"])
             lines.append(f"| {result['corner']} | {label} | {held} | {result[label]['inl']:.5f} |")
+
+    lines += ["", "## Agreement with the transistors", "",
+              "Held differential of the model against a whole-channel run on transistors at the same corner",
+              "(benches/model/channel.cir, six frames: one warm-up and five levels from 0 to 1 pC), as the model",
+              "bench printed it. The difference is the largest over the levels, in % of the nominal 333 mV held",
+              "full scale, as model_agree takes it. A corner whose model run had no transfer says so.", "",
+              "| Corner | Transistors (mV) | Model (mV) | Largest difference (%) |", "|---|---|---|---|"]
+    for result in results:
+        if result["agreement"] is None:
+            lines.append(f"| {result['corner']} | not run | | |")
+            continue
+        model_held, transistor_held, agree = result["agreement"]
+        lines.append(f"| {result['corner']} | {' / '.join(f'{1e3 * value:.3f}' for value in transistor_held)} | "
+                     f"{' / '.join(f'{1e3 * value:.3f}' for value in model_held)} | {agree:.3f} |")
 
     names = model.NOISE_PARTS + model.NOISE_TERMS
     lines += ["", "## Noise and dynamic range", "",
@@ -92,11 +140,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", nargs="+", help="model_params.json of finished model runs, one a corner")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--transfer", default="", help="comma-separated corners whose model run must hold the transistor transfer")
     args = parser.parse_args(argv)
     try:
         results = [records(path) for path in args.params]
-    except model.ModelError as error:
+    except (model.ModelError, RecordsError) as error:
         print(f"model records: {error}", file=sys.stderr)
+        return 1
+    missing = [corner for corner in filter(None, args.transfer.split(","))
+               if not any(result["corner"] == corner and result["agreement"] for result in results)]
+    if missing:
+        print(f"model records: no transistor transfer at {', '.join(missing)}", file=sys.stderr)
         return 1
     Path(args.out).write_text(document(results))
     return 0

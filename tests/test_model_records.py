@@ -40,3 +40,38 @@ def test_noise_row_of_a_known_parameter_set(tmp_path):
     assert "| 3.000 |" in row
     assert "| tt | 4.0000 | 0.2500 |" in out.read_text()
     assert "| 11.600 | 40.00 |" in out.read_text()
+
+
+SS_COLD = CASES / "model_records" / "ss_cold" / "model_params.json"
+
+
+def test_agreement_from_the_printed_transfer(tmp_path):
+    out = tmp_path / "records.md"
+    assert model_records.main([str(PARAMS), str(SS_COLD), "--out", str(out), "--transfer", "ss_cold"]) == 0
+    text = out.read_text()
+    assert "| tt | not run | | |" in text
+    assert ("| ss_cold | 7.600 / 88.410 / 169.030 / 249.710 / 330.250 | "
+            "7.700 / 88.400 / 169.000 / 249.700 / 330.300 | 0.030 |") in text
+
+
+def test_levels_printed_in_another_order(tmp_path):
+    lines = (CASES / "model_records" / "ss_cold" / "command.log").read_text().splitlines()
+    log = tmp_path / "command.log"
+    log.write_text("\n".join(reversed(lines)) + "\n")
+    model_held, transistor_held, agree = model_records.agreement(log)
+    assert transistor_held[0] == pytest.approx(7.6e-3) and transistor_held[4] == pytest.approx(330.25e-3)
+    assert model_held[0] == pytest.approx(7.7e-3) and agree == pytest.approx(0.03)
+
+
+def test_a_missing_transfer_fails_where_it_is_asked_for(tmp_path):
+    assert model_records.main([str(PARAMS), str(SS_COLD), "--out", str(tmp_path / "records.md"), "--transfer", "tt,ss_cold"]) == 1
+
+
+@pytest.mark.parametrize("change", [("agree_pct = 0.03000", "agree_pct = 0.03 percent"),
+                                    ("transfer3_transistors_mv = 249.7100\n", ""),
+                                    ("agree_pct = 0.03000\n", "")])
+def test_a_garbled_transfer_fails(tmp_path, change):
+    log = tmp_path / "command.log"
+    log.write_text((CASES / "model_records" / "ss_cold" / "command.log").read_text().replace(*change))
+    with pytest.raises(model_records.RecordsError):
+        model_records.agreement(log)
