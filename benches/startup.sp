@@ -2,11 +2,12 @@ OvalSense channel: start-up from a supply ramp with every node at zero
 .param tick=40n t_release=5.03u t_ramp=1u
 .param vcm_level=0.8 vcm_start=0 vcm_rise={t_ramp} idark=20n
 .param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+.param iref=10u
 
 * SUPPLY RAMP
 * The bench's reference current comes up with the supply, and vcm with it (vcm_start, vcm_rise).
 Vdd vdd 0 PWL(0 0 {t_ramp} {vdd})
-Biref vdd iref I = 10u * min(time/{t_ramp}, 1)
+Biref vdd iref I = {iref} * min(time/{t_ramp}, 1)
 
 .include $ROOT/benches/channel_bench.inc
 .include $ROOT/benches/cosim/ppg_seq_cosim.spice

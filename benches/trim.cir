@@ -4,7 +4,8 @@ OvalSense channel: trim search body, LED dark, 20 nA dark current
 .param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
 
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+* iref is 10 uA (ppgchannel/benchdeck.py) unless the corner's params set it.
+Iref vdd iref {iref}
 
 .include $ROOT/benches/channel_bench.inc
 .include $ROOT/benches/cosim/ppg_seq_cosim.spice

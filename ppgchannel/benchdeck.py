@@ -5,6 +5,11 @@ import re
 from pathlib import Path
 
 
+# Deck parameters that a corner may set through its params. They stand ahead of the header, whose
+# .param lines come later and win.
+DEFAULTS = {"iref": "10u"}
+
+
 class BenchDeckError(RuntimeError):
     """The signoff environment is incomplete, or a file that the deck needs is missing."""
 
@@ -20,7 +25,7 @@ def environment(*numbers):
 
 
 def compose(root, header, netlist, body, folder):
-    """Write FOLDER/BODY-STEM.sp: the body's title, the header and netlist, then the body with the project's
+    """Write FOLDER/BODY-STEM.sp: the body's title, the parameter defaults, the header and netlist, then the body with the project's
     includes read in. A co-simulated model's file is linked into the folder and named there, because ngspice
     lowers the case of a path in sim_args."""
     root, folder = Path(root), Path(folder)
@@ -50,5 +55,6 @@ def compose(root, header, netlist, body, folder):
     text = re.sub(r'sim_args=\["([^"]+)"\]', link, text)
     title, _, rest = text.partition("\n")
     deck = folder / f"{Path(body).stem}.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}\n.end\n")
+    defaults = "".join(f".param {name}={value}\n" for name, value in DEFAULTS.items())
+    deck.write_text(f"{title}\n{defaults}.include {header}\n.include {netlist}\n{rest}\n.end\n")
     return deck

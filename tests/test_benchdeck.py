@@ -15,10 +15,10 @@ def test_deck_reads_in_project_includes_and_links_the_cosimulation(tmp_path):
     deck = compose(root, "/kit/header.spice", "/run/cells.spice", body, folder)
     lines = deck.read_text().splitlines()
     assert deck.name == "trim.sp"
-    assert lines[:3] == ["Title line", ".include /kit/header.spice", ".include /run/cells.spice"]
+    assert lines[:4] == ["Title line", ".param iref=10u", ".include /kit/header.spice", ".include /run/cells.spice"]
     assert 'sim_args=["./cosim0.vvp"]' in deck.read_text()
     assert (folder / "cosim0.vvp").resolve() == (root / "model.vvp").resolve()
-    assert "R1 a b 1k" in lines and ".include" not in "\n".join(lines[3:])
+    assert "R1 a b 1k" in lines and ".include" not in "\n".join(lines[4:])
     assert lines[-1] == ".end"
 
 

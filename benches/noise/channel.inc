@@ -1,6 +1,6 @@
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
-Iref vdd iref 10u
+Iref vdd iref {iref}                 $ 10 uA unless the corner's params set it
 Vcm vcm_source 0 0.8
 Rcm vcm_source vcm 100
 
