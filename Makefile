@@ -10,7 +10,7 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all setup build layout layout-plot logic flow ramp bench blocks corners crossed split-records model-records plots test check signoff clean
+.PHONY: all setup build layout layout-plot logic flow ramp bench blocks corners crossed trim27 split-records model-records plots test check signoff clean
 
 # QUICK START
 # `make` sets up what it needs on a fresh machine and runs the ramp bench at tt; each stage prints a
@@ -140,8 +140,12 @@ blocks: setup build layout
 # JOBS runs go at once, each on one core in its own folder under build/corners; a failed run is
 # recorded and the others go on, and the table step then fails.
 SWEEP_BENCHES := ramp fast stb noise startup trim model
+# The iref corners run the trim bench with the bench's reference 20 % low and high, and noise and
+# start-up with it high.
+IREF_RUNS := $(foreach corner,ss_cold ff_hot,trim.$(corner)_iref8 trim.$(corner)_iref12 noise.$(corner)_iref12 \
+  startup.$(corner)_iref12)
 CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BENCHES))) fast.ss_cold fast.ff_hot \
-  model.ss_cold model.ff_hot
+  model.ss_cold model.ff_hot $(IREF_RUNS)
 JOBS ?= 2
 
 corners: setup build layout
@@ -161,6 +165,21 @@ crossed: setup build layout
 	  --config sweep/crossed.toml --root build/crossed
 	$(PYTHON) sweep/corners.py table --config sweep/crossed.toml --root build/crossed $(CROSSED_RUNS) \
 	  --out build/crossed/table.md
+
+# TRIM TAKEN AT 27 C
+# Outside CI: the trim search once at tt (sweep/trim27.toml), then its code held at the locked and
+# swept corners and five crossings, each run reading the code from the search's folder. The search
+# is rerun every time, so a held code is never older than the circuits.
+TRIM27_RUNS ?= $(filter trim_kept.%,$(shell $(PYTHON) sweep/corners.py list --config sweep/trim27.toml))
+
+trim27: setup build layout
+	@mkdir -p build/trim27
+	rm -rf build/trim27/trim.tt
+	-SIGNOFF=$(SIGNOFF) $(PYTHON) sweep/corners.py run --config sweep/trim27.toml --root build/trim27 trim.tt
+	-printf '%s\n' $(TRIM27_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run \
+	  --config sweep/trim27.toml --root build/trim27
+	$(PYTHON) sweep/corners.py table --config sweep/trim27.toml --root build/trim27 trim.tt $(TRIM27_RUNS) \
+	  --out build/trim27/table.md
 
 # SPLIT SWITCH RECORDS
 # Outside CI: the drawn core with the split switch and with S2S tied to S2F (sweep/split.toml), at the

@@ -1,6 +1,7 @@
 """Production trim: a binary search over the sign-magnitude trim code with the LED dark."""
 
 import dataclasses
+import re
 
 MAGNITUDE_BITS = 5
 FULL_SCALE = (1 << MAGNITUDE_BITS) - 1
@@ -59,3 +60,27 @@ def search(measure):
     candidates = [sign * magnitude] + ([sign * (magnitude + 1)] if magnitude < FULL_SCALE else [])
     best = min(candidates, key=lambda code: abs(offset(code)))
     return Result(best, before, offset(best), measured)
+
+
+def read_code(text):
+    """The code that a finished search printed (trim_code = N); a missing, repeated or garbled line fails."""
+    found = re.findall(r"(?m)^trim_code\s*=\s*(.*?)\s*$", text)
+    if len(found) != 1:
+        raise TrimError(f"the search's output holds {len(found)} trim_code lines, not one")
+    if not re.fullmatch(r"[+-]?\d+", found[0]):
+        raise TrimError(f"trim_code {found[0]!r} is not a whole number")
+    code = int(found[0])
+    if not -FULL_SCALE <= code <= FULL_SCALE:
+        raise TrimError(f"trim_code {code} is outside +-{FULL_SCALE}")
+    return code
+
+
+def worst(offsets):
+    """The offset of the largest magnitude, with its sign."""
+    try:
+        offsets = [float(value) for value in offsets]
+    except (TypeError, ValueError):
+        raise TrimError(f"garbled offsets {offsets}") from None
+    if not offsets or any(value != value or abs(value) == float("inf") for value in offsets):
+        raise TrimError(f"no usable offsets in {offsets}")
+    return max(offsets, key=abs)

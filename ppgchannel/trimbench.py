@@ -5,10 +5,14 @@ offset, sets the trim pins for the next frame and resumes. After the search two 
 scale at each sign, which gives the DAC's range at the integrator output. A mismatch sample skips those
 two frames, because the range is judged at the corners and not over mismatch. signoff sets SIGNOFF_SEED
 to the sample's number in a mismatch sample and leaves it empty in a corner run.
+
+With --code-from, the bench searches nothing: it reads the code of a finished search at 27 C from that run's
+folder, measures one frame at code 0 and then holds the code for --frames frames.
 """
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +30,7 @@ SAMPLE_BEFORE_END = 2e-9
 OUTPUT_AT = 36.5 * TICK  # integrator output read after integration, before the sampling instant
 STOP_AT = 49.5 * TICK
 PINS = ("trim5", "trim4", "trim3", "trim2", "trim1", "trim0")
+TRIM_TEMPERATURE = 27.0  # production trim, C
 
 
 class Channel:
@@ -76,15 +81,56 @@ def mismatch_sample(environ):
     return bool(seed)
 
 
+def read_search(folder):
+    """The code that a search at 27 C printed, from its run folder (command.log and header.spice)."""
+    folder = Path(folder)
+    try:
+        output = (folder / "command.log").read_text()
+        header = (folder / "header.spice").read_text()
+    except OSError as error:
+        raise BenchDeckError(f"{error.filename}: {error.strerror}") from None
+    temperatures = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", header)
+    try:
+        taken_at = [float(value) for value in temperatures]
+    except ValueError:
+        raise BenchDeckError(f"{folder}/header.spice: garbled .temp line {temperatures}") from None
+    if taken_at != [TRIM_TEMPERATURE]:
+        raise BenchDeckError(f"{folder}: the search ran at {temperatures or 'no temperature'}, not {TRIM_TEMPERATURE:g} C")
+    return trim.read_code(output)
+
+
+def hold_code(channel, code, frames):
+    """One frame at code 0, then the code held for the given number of frames: (offset at 0, offsets with the code)."""
+    if frames < 1:
+        raise SimulationError("a held code needs at least one frame")
+    untrimmed = channel.measure(0)
+    return untrimmed, [channel.measure(code) for _ in range(frames)]
+
+
+def print_held(code, untrimmed, held):
+    print(f"trim_code = {code}")
+    print(f"trim_pins = {trim.pins(code)}")
+    for frame, offset in enumerate(held):
+        print(f"held{frame}_offset_mv = {1e3 * offset:.4f}")
+    kept = trim.worst(held)
+    print(f"offset_before_signed_mv = {1e3 * untrimmed:.4f}")
+    print(f"offset_before_mv = {1e3 * abs(untrimmed):.4f}")
+    print(f"offset_kept_signed_mv = {1e3 * kept:.4f}")
+    print(f"offset_kept_mv = {1e3 * abs(kept):.4f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--body", default="benches/trim.cir")
     parser.add_argument("--warmup", type=int, default=1)
+    parser.add_argument("--code-from", type=Path, help="run folder of a finished search at 27 C; its code is held")
+    parser.add_argument("--frames", type=int, default=2, help="frames with the held code")
     args = parser.parse_args(argv)
     try:
         folder, header, netlist, vdd = environment("VDD")
         with_range = not mismatch_sample(os.environ)
-    except BenchDeckError as error:
+        kept_code = None if args.code_from is None else read_search(args.code_from)
+    except (BenchDeckError, trim.TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
     root = Path.cwd()
@@ -96,6 +142,11 @@ def main(argv=None):
             session.command(line)
         session.command(f"source {deck.name}")
         channel = Channel(session, vdd, args.warmup)
+        if kept_code is not None:
+            untrimmed, held = hold_code(channel, kept_code, args.frames)
+            print_held(kept_code, untrimmed, held)
+            print(f"frames = {channel.frame + 1}")
+            return 0
         result = trim.search(channel.measure)
         if with_range:
             channel.measure(trim.FULL_SCALE)

@@ -1,6 +1,6 @@
 import pytest
 
-from ppgchannel.trim import FULL_SCALE, TrimError, pins, search
+from ppgchannel.trim import FULL_SCALE, TrimError, pins, read_code, search, worst
 
 
 def _linear(offset, step):
@@ -61,3 +61,49 @@ def test_pins_are_sign_magnitude(code, expected):
 def test_pins_out_of_range_fail():
     with pytest.raises(ValueError):
         pins(32)
+
+
+SEARCH_OUTPUT = """step0_code = 0
+step0_offset_mv = 7.6900
+trim_code = -4
+trim_pins = 36
+offset_after_mv = 0.2200
+"""
+
+
+@pytest.mark.parametrize("text, expected", [(SEARCH_OUTPUT, -4), ("trim_code = 31\n", 31), ("trim_code=+7\n", 7)])
+def test_code_is_read_from_the_search_output(text, expected):
+    assert read_code(text) == expected
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "offset_after_mv = 0.22\n",
+    "trim_code = 4.5\n",
+    "trim_code = four\n",
+    "trim_code = \n",
+    "trim_code = 32\n",
+    "trim_code = -40\n",
+    "trim_code = 4\ntrim_code = 5\n",
+    "step0_trim_code = 4\n",
+])
+def test_missing_or_garbled_code_fails(text):
+    with pytest.raises(TrimError):
+        read_code(text)
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    ([0.4e-3, -1.2e-3], -1.2e-3),
+    ([-1.2e-3, 0.4e-3], -1.2e-3),
+    ([0.4e-3, 1.3e-3, -1.2e-3], 1.3e-3),
+    ([-1.2e-3, 1.3e-3, 0.4e-3], 1.3e-3),
+    ([2e-3], 2e-3),
+])
+def test_worst_offset_keeps_its_sign_in_either_order(offsets, expected):
+    assert worst(offsets) == expected
+
+
+@pytest.mark.parametrize("offsets", [[], [float("nan"), 1e-3], [1e-3, float("inf")], ["garbled"], [None]])
+def test_worst_of_nothing_or_garbage_fails(offsets):
+    with pytest.raises(TrimError):
+        worst(offsets)
