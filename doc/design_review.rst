@@ -95,9 +95,11 @@ First review
      - The trim range can fall below 60 mV at ss_cold, where Cf is 12% larger and mirrored units lose
        current.
      - medium
-     - 31 units of 11.6 nA of one geometry, 90 mV nominal; the trim_range row holds it at every corner.
-     - trim bench (trim_range)
-     - met: 72.7 mV at ss_cold
+     - 31 units of one geometry, now 12.6 nA from 92 reference units (98 mV nominal) so that the
+       range keeps 60 mV with iref 20 % low; the trim_range row holds it at every corner.
+     - trim bench (trim_range); make corners at the iref corners
+     - met: 79.5 mV at ss_cold, 63.4 mV at ss_cold with iref at 8 uA (doc/corners.md, Production
+       trim records)
 
 Second review
 -------------
@@ -312,9 +314,13 @@ specification names them.
      - The trim range with iref 20 % low at ss_cold and a trim taken at 27 C and kept over -20 to 85 C
        were never run.
      - medium
-     - Both recorded in the corner sweep.
-     - not covered yet
-     - open
+     - Both recorded: iref as a deck parameter with corners at 8 and 12 uA in the corner sweep, and
+       a search at tt whose code is held at eight other corners.
+     - make corners (IREF_RUNS) and make trim27 (doc/corners.md, Production trim records)
+     - range met after the DAC's reference went to 92 units (58.3 mV before, 63.4 mV after, at
+       ss_cold with 8 uA); the code of 27 C holds within 0.94 mV at every corner run. Open: gate
+       stress from power-up at ff_hot with 12 uA, 1.998 V in the bias generator's NMOS cascode
+       branch
    * - R10
      - On a fresh machine ``make`` failed until requirements.txt was installed by hand, the README had
        no quick start, and ``make`` printed nothing for 23 minutes.

@@ -15,6 +15,10 @@ extraction and the schematics of the other blocks.
 | ff_cold | ff | 1.98 | -20 | low | ramp, fast, stb, noise, startup, trim, model |
 | ss_cold | ss | 1.62 | -20 | high | fast, model |
 | ff_hot | ff | 1.98 | 85 | low | fast, model |
+| ss_cold_iref8 | ss | 1.62 | -20 | high | trim, with iref at 8 uA |
+| ss_cold_iref12 | ss | 1.62 | -20 | high | trim, noise, startup, with iref at 12 uA |
+| ff_hot_iref8 | ff | 1.98 | 85 | low | trim, with iref at 8 uA |
+| ff_hot_iref12 | ff | 1.98 | 85 | low | trim, noise, startup, with iref at 12 uA |
 
 ## Noise and stability after the noise change
 
@@ -53,7 +57,8 @@ build/corners/table.md and fails if any run failed or left no figures. CORNER_RU
 for example `make corners CORNER_RUNS="stb.ss_hot stb.ff_cold"`.
 
 The model bench joined the sweep after the run recorded below, at all four corners, because
-`signoff run` runs it at tt alone, so the sweep is now 18 runs. The 14 runs without it took 10,170 s of CPU and 34 minutes of wall time with JOBS=7 on an
+`signoff run` runs it at tt alone, and the eight runs at the iref corners (Production trim records,
+below) came after it, so the sweep is now 26 runs. The 14 runs before both took 10,170 s of CPU and 34 minutes of wall time with JOBS=7 on an
 8-core machine (the per-run table below).
 
 ## Figures
@@ -138,6 +143,142 @@ not rerun at these corners after the changes.
   2.3 dB. The model's dynamic range with the estimated noise is 61.2 and 63.9 dB (the stretch row's
   62 dB is judged at tt alone). These figures come from the model with parameters from the
   schematic blocks and the extracted sampler core.
+
+## Production trim records
+
+On a chip iref comes from a reference that spreads by about 20 %, and the trim DAC's units are
+mirrored from it, so the trim range moves with the reference. A production trim is also taken once,
+at 27 C, and the code then stays while the temperature moves. Two records cover these cases,
+`make corners` at four iref corners and `make trim27`. Each figure below names the run that made
+it, and every run simulates the drawn sampler core extracted (capacitance only) and the other
+blocks as schematics. signoff's status lines and the tables of
+sweep/corners.py say "schematic" for these runs, as for the crossed corners above.
+
+### Reference spread
+
+The trim, noise and start-up decks take iref as a parameter, 10 uA unless a corner's params set it
+(benches/trim.cir and benches/noise/channel.inc through the default in ppgchannel/benchdeck.py,
+benches/startup.sp in the deck itself). The corner sweep has four corners with iref 20 % low and
+high at ss_cold and ff_hot, where the range is smallest and largest. `make corners` runs the trim
+bench at all four and the noise and start-up benches at the two with 12 uA (IREF_RUNS in the
+Makefile), because a higher reference raises every bias current.
+
+The first run, on 8dc939c with 100 reference units in the DAC, missed the range at ss_cold_iref8
+by 1.70 mV. Each row is `python3 sweep/corners.py run trim.CORNER` (`signoff sim
+sweep/ppgchannel_sweep.toml trim --corner CORNER --samples 0 -j 1`):
+
+| Corner | Offset before (mV) | Code | Offset after (mV) | Range (mV) |
+|---|---|---|---|---|
+| ss_cold_iref8 | 7.108 | 6 | 0.464 | 58.30 (missed, 60) |
+| ff_hot_iref8 | 8.231 | 5 | 0.196 | 84.49 |
+| ff_hot_iref12 | 8.310 | 3 | 0.652 | 127.99 |
+
+The range scaled with iref within 0.6 %: the `.ci/run` of 82d7733 that the README records gives
+73.2 mV at ss_cold and 106.2 mV at ff_hot with 10 uA. The DAC's reference now has 92 units of the
+unit's geometry instead of 100, so a unit carries 12.6 nA instead of 11.6 nA
+(doc/failures/trimdac.md). The bias generator's ib_dac branch was not changed. The trimdac block
+bench (`signoff sim benches/blocks/blocks.toml trimdac_block --corner C --samples 0`) gives:
+
+| Figure (trimdac block bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Range over the corner's 4 pF, 100 units (228c382) | 89.78 mV | 79.91 mV | 101.58 mV |
+| Range, 92 units (e4676e7) | 97.58 mV | 86.86 mV | 110.40 mV |
+| Unit current, 100 and 92 units | 11.60 and 12.61 nA | 11.56 and 12.57 nA | 11.63 and 12.64 nA |
+| Current of the 31 units, 100 and 92 units | 359.6 and 390.9 nA | 358.4 and 389.6 nA | 360.4 and 391.7 nA |
+
+The 31 units stay inside the 0.4 uA that the power budget gives the DAC at typical. With 92 units,
+`make corners JOBS=2 CORNER_RUNS="..."` with the eight runs of IREF_RUNS, on e4676e7, gives the
+figures below. The 10 uA rows are `signoff sim signoff/ppgchannel.toml trim --corner C --samples 0`
+on e4676e7 for ss_cold and ff_hot, and the search at tt of `make trim27` (next section), which runs
+the same bench command at the same corner.
+
+| Corner | iref (uA) | Offset before (mV) | Code | Offset after (mV) | Range (mV) |
+|---|---|---|---|---|---|
+| tt | 10 | 7.687 | 4 | 0.427 | 97.41 |
+| ss_cold | 10 | 7.141 | 4 | 0.259 | 79.52 |
+| ff_hot | 10 | 8.277 | 4 | 0.937 | 115.43 |
+| ss_cold_iref8 | 8 | 7.107 | 5 | 0.249 | 63.37 |
+| ss_cold_iref12 | 12 | 7.164 | 3 | 0.943 | 95.78 |
+| ff_hot_iref8 | 8 | 8.231 | 4 | 0.898 | 91.82 |
+| ff_hot_iref12 | 12 | 8.310 | 3 | 0.014 | 139.11 |
+
+Every range now keeps the specification's 60 mV and every trimmed offset is within 3 mV. At
+ss_cold the range reaches 60 mV at about 7.6 uA, 24 % low. A step of the DAC moves the held offset
+by 2.0 mV at tt (codes 3 and 4 of the search) and by 2.8 mV at ff_hot_iref12 (codes 2 and 3), so a
+search can leave about 1.4 mV there.
+
+The same make run gives at 12 uA:
+
+| Figure | Limit | ss_cold_iref12 | ff_hot_iref12 |
+|---|---|---|---|
+| Noise estimate (noise) | 150 uV (125 uV in the budget) | 87.97 uV | 118.95 uV |
+| DAC term of the noise estimate | | 17.73 uV | 21.63 uV |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 1.76 mV | 1.00 mV |
+| Largest gate-source or gate-drain voltage from power-up (startup) | 1.98 V (the project's row) | 1.958 V | 1.998 V (missed) |
+
+On 8dc939c, before the DAC change, the noise estimate was 87.73 and 118.70 uV at these corners.
+
+The gate stress from power-up misses the project's 1.98 V row at ff_hot_iref12 by 17.6 mV. It is
+1.998 V on XM9 of the bias generator (the NMOS cascode diode, gate to source) and XM40 below it (gate
+to drain), 1.37 us into the run, just after the supply ramp ends. The node between them,
+ncas_bottom, rises to 2.86 V for about 30 ns, above the 1.98 V supply, while bias_ncascode is at
+0.86 V. Scratch copies of the start-up deck at ff_hot_iref12, cut at 2.5 us and run with ngspice
+directly in /tmp, show:
+
+| Scratch run | Peak of ncas_bottom | Largest XM9 gate-source |
+|---|---|---|
+| 12 uA, the bench's options | 2.857 V at 1.366 us | 1.998 V |
+| 12 uA, reltol=1e-4 | 2.883 V at 1.367 us | 2.023 V |
+| 12 uA, time step at most 0.1 ns | 2.817 V at 1.366 us | 1.958 V |
+| 10 uA, the bench's options | 2.769 V at 1.496 us | 1.937 V |
+
+The excursion is there at 10 uA too, 43 mV inside the row, and 12 uA moves it earlier and higher.
+The drain currents of XM9 and XM40 and their junction currents, printed in another such run, carry
+no current into ncas_bottom while it rises (XM9 is off and XM40 drains it), and no other device
+joins the node, so what lifts it was not found. Its size moves by 65 mV with the tolerances. The
+branch is the NMOS cascode bias, not the DAC's, so no circuit was changed for it, and the miss stays
+open. At ss_cold_iref12 the largest figure is 1.958 V on the CMFB refresh switches XM17 and XM21 at
+19.5 us, against 1.944 V at 10 uA in the `.ci/run` of 82d7733.
+
+### Trim taken at 27 C
+
+`make trim27` runs the production search once at tt with sweep/trim27.toml, whose trim bench is
+that of signoff/ppgchannel.toml. Each trim_kept run then reads the code from the search's own output
+(build/trim27/trim.tt/spec/trim/tt/command.log, with header.spice beside it to show that it ran at
+27 C), warms up for one frame, measures one frame at code 0 and holds the code for two more frames.
+The figure is the larger held offset of the two. A missing, garbled or repeated code, or a search at
+another temperature, stops the run. The search is rerun every time, so a held code is never older
+than the circuits.
+
+`make trim27 JOBS=1` on e4676e7 found code 4 at tt (7.687 mV before, 0.427 mV after, range
+97.41 mV) and gave, from build/trim27/table.md:
+
+| Corner | Offset at code 0 (mV) | Offset with code 4, two frames (mV) | Figure (mV) | CPU (s) |
+|---|---|---|---|---|
+| ss_cold | 7.141 | 0.2587, 0.2592 | 0.259 | 255 |
+| ss_hot | 7.092 | -0.1670, -0.1680 | 0.168 | 243 |
+| ff_hot | 8.277 | -0.9365, -0.9380 | 0.938 | 210 |
+| ss_cold_lv_rclo | 8.311 | 0.3507, 0.3507 | 0.351 | 182 |
+| tt_cold_lv_rclo | 8.320 | -0.1011, -0.0994 | 0.101 | 223 |
+| ss_hot_lv_rclo | 8.258 | -0.1348, -0.1352 | 0.135 | 164 |
+| ff_hot_lv_rclo | 8.272 | -0.8977, -0.8978 | 0.898 | 152 |
+| ff_hot_lv_rchi | 7.101 | -0.8284, -0.8283 | 0.828 | 152 |
+
+The code found at 27 C keeps the held offset within 0.94 mV at every corner, against the
+specification's 3 mV, so nothing needed mending here. At ss_cold and ff_hot the search at the corner
+itself also picks code 4, and the held figure matches its residual within 2 uV. The offset at code 0
+moves by 1.2 mV between corners, mostly with Cf (7.1 mV with cap high, 8.3 mV with cap low). Four
+steps of the DAC move further, with Cf and with the bias generator's DAC current (the range is
+79.5 mV at ss_cold and 115.4 mV at ff_hot against 97.4 mV at tt), which takes the residual from
+-0.43 mV at tt to +0.26 mV at ss_cold and -0.94 mV at ff_hot, less than half a step. The bench's
+20 nA of dark current is the same at every temperature. The DAC's unit current, fed from a fixed
+1.16 uA in its block bench, moves by 0.6 % between ss_cold and ff_hot, and in the channel the bias
+generator's ib_dac branch adds its own spread (1.05 to 1.20 uA over the crossed corners in the
+biasgen block bench on 885373a). A real photodiode's dark current grows with temperature, which the
+bench does not model. The search at tt took 496 s of CPU and the eight held runs 1,581 s.
+
+Not run: mismatch samples of either record, the iref corners at ss_hot, ff_cold or the crossings,
+and the ramp, fast, stb and model benches at the iref corners.
 
 ## Resolution of the held value
 

@@ -171,3 +171,13 @@ drain, while the supply ramps), so the 1.98 V row is met at every corner and the
 before, which takes the refresh switches 4 mV past the 1.94 V that the sweep asks.
 The start-up bench at the five crossings of `make crossed` gives 1.855 to 1.925 V. signoff/pending
 lists the two 1.94 V misses (gate_stress_aim_cmfb, gate_stress_aim_biasgen).
+
+## Start-up stress at ff_hot with iref 20 % high
+
+With iref at 12 uA, `make corners` on e4676e7 (startup.ff_hot_iref12) gives 1.998 V from power-up
+on XM9 of the bias generator (gate to source) and XM40 (gate to drain), past the 1.98 V row. Their
+shared node ncas_bottom rises to about 2.86 V, above the supply, for about 30 ns at 1.37 us. The
+same excursion gives 1.937 V with 10 uA in a scratch copy of the deck, and it moves by 65 mV with
+the simulator's tolerances. The drain and junction currents of the two devices carry no current into
+the node while it rises, so its cause was not found. It is in the NMOS cascode bias branch, which
+was not changed, and it stays open. doc/corners.md (Production trim records) has the runs.

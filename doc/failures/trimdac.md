@@ -13,3 +13,24 @@ The bench now feeds pd_p and pd_n through 100 Ohm and runs with `method=gear`. W
 1 ns step it gives 360.2 fC at ff_hot, within 0.2 fC of the 0.1 ns run. Shown by
 `signoff sim signoff/ppgchannel.toml trimdac_block --corner ff_hot` before and after
 the change.
+
+## Range below 60 mV at ss_cold with iref 20 % low
+
+The DAC's units are mirrored from the bench's iref, so the range follows the reference. With
+100 reference units (11.6 nA a unit at tt) and iref at 8 uA, the channel's trim bench at
+ss_cold_iref8 gave a range of 58.30 mV against the specification's 60 mV (`signoff sim
+sweep/ppgchannel_sweep.toml trim --corner ss_cold_iref8 --samples 0` on 8dc939c, schematic blocks
+and extracted sampler core). The range scaled with iref within 0.5 % (73.2 mV at 10 uA), and ss_cold
+is where it is smallest, because Cf is 12 % larger there and the bias generator's DAC branch gives
+1.05 uA instead of 1.16 uA.
+
+The reference now has 92 units of the same geometry (23 instances of m=4), so a unit carries
+12.6 nA, 8.7 % more. The trimdac block bench gives 97.6, 86.9 and 110.4 mV at tt, ss_cold and
+ff_hot (89.8, 79.9 and 101.6 mV before), and the 31 units draw 391 nA from its 1.16 uA reference,
+inside the 0.4 uA of the power budget. The ib_dac branch of the bias generator was not changed.
+
+`make corners` at the four iref corners on e4676e7 then gave 63.37 mV at ss_cold_iref8, 95.78 mV at
+ss_cold_iref12, 91.82 mV at ff_hot_iref8 and 139.11 mV at ff_hot_iref12, with every trimmed offset
+within 0.95 mV. The trim bench with 10 uA gives 79.52 mV at ss_cold and 115.43 mV at ff_hot
+(`signoff sim signoff/ppgchannel.toml trim --corner C --samples 0` on e4676e7), and 97.41 mV at tt
+(the search of `make trim27` on e4676e7). doc/corners.md (Production trim records) has the tables.
