@@ -216,7 +216,10 @@ The same make run gives at 12 uA:
 | Output common-mode error 20 us after power-up (startup) | 10 mV | 1.76 mV | 1.00 mV |
 | Largest gate-source or gate-drain voltage from power-up (startup) | 1.98 V (the project's row) | 1.958 V | 1.998 V (missed) |
 
-On 8dc939c, before the DAC change, the noise estimate was 87.73 and 118.70 uV at these corners.
+On 8dc939c, before the DAC change, the noise estimate was 87.73 and 118.70 uV at these corners. With
+10 uA, `signoff sim signoff/ppgchannel.toml noise --corner C --samples 0` on b2686ba (the circuits
+of e4676e7) gives 102.0, 88.1 and 119.5 uV at tt, ss_cold and ff_hot, against 101.8, 87.9 and
+119.3 uV with 100 reference units (the noise table near the top of this file).
 
 The gate stress from power-up misses the project's 1.98 V row at ff_hot_iref12 by 17.6 mV. It is
 1.998 V on XM9 of the bias generator (the NMOS cascode diode, gate to source) and XM40 below it (gate
