@@ -236,11 +236,15 @@ directly in /tmp, show:
 | 10 uA, the bench's options | 2.769 V at 1.496 us | 1.937 V |
 
 The excursion is there at 10 uA too, 43 mV inside the row, and 12 uA moves it earlier and higher.
-The drain currents of XM9 and XM40 and their junction currents, printed in another such run, carry
-no current into ncas_bottom while it rises (XM9 is off and XM40 drains it), and no other device
-joins the node, so what lifts it was not found. Its size moves by 65 mV with the tolerances. The
-branch is the NMOS cascode bias, not the DAC's, so no circuit was changed for it, and the miss stays
-open. At ss_cold_iref12 the largest figure is 1.958 V on the CMFB refresh switches XM17 and XM21 at
+Its size moves by 65 mV with the tolerances. Two more scratch runs printed the devices on the node.
+No drain or junction current flows into ncas_bottom while it rises (XM9 is off and XM40 drains it),
+and no other device joins the node. Instead the model's drain charge of XM40 falls by 22 fC while
+the node rises from 0.56 to 2.85 V, about -9 fF of drain capacitance against a few fF of junction,
+so the node runs away until XM40's current pulls it back. We read it as an effect of the model's
+charge on a node that nothing holds while the bias comes up, not as a level that the circuit would
+reach, but the figure is what the row judges. The branch is the NMOS cascode bias, not the DAC's,
+so no circuit was changed for it, and the miss stays open. A capacitor on ncas_bottom or a current
+through XM9 and XM40 from the start of the supply ramp are the places to start. At ss_cold_iref12 the largest figure is 1.958 V on the CMFB refresh switches XM17 and XM21 at
 19.5 us, against 1.944 V at 10 uA in the `.ci/run` of 82d7733.
 
 ### Trim taken at 27 C
