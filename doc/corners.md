@@ -238,7 +238,7 @@ directly in /tmp, show:
 The excursion is there at 10 uA too, 43 mV inside the row, and 12 uA moves it earlier and higher.
 Its size moves by 65 mV with the tolerances. Two more scratch runs printed the devices on the node.
 No drain or junction current flows into ncas_bottom while it rises (XM9 is off and XM40 drains it),
-and no other device joins the node. Instead the model's drain charge of XM40 falls by 22 fC while
+and no other device joins the node. Instead the model's drain charge of XM40 falls by 20 fC while
 the node rises from 0.56 to 2.85 V, about -9 fF of drain capacitance against a few fF of junction,
 so the node runs away until XM40's current pulls it back. We read it as an effect of the model's
 charge on a node that nothing holds while the bias comes up, not as a level that the circuit would

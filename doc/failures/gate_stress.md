@@ -179,6 +179,6 @@ on XM9 of the bias generator (gate to source) and XM40 (gate to drain), past the
 shared node ncas_bottom rises to about 2.86 V, above the supply, for about 30 ns at 1.37 us. The
 same excursion gives 1.937 V with 10 uA in a scratch copy of the deck, and it moves by 65 mV with
 the simulator's tolerances. No drain or junction current flows into the node while it rises. The
-model's drain charge of XM40 falls by 22 fC over the 2.3 V rise, about -9 fF against a few fF of
+model's drain charge of XM40 falls by 20 fC over the 2.3 V rise, about -9 fF against a few fF of
 junction, so the node, which nothing holds while the bias comes up, runs away until XM40 conducts.
 It is in the NMOS cascode bias branch, which was not changed, and it stays open. doc/corners.md (Production trim records) has the runs.
