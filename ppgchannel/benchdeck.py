@@ -25,9 +25,9 @@ def environment(*numbers):
 
 
 def compose(root, header, netlist, body, folder):
-    """Write FOLDER/BODY-STEM.sp: the body's title, the parameter defaults, the header and netlist, then the body with the project's
-    includes read in. A co-simulated model's file is linked into the folder and named there, because ngspice
-    lowers the case of a path in sim_args."""
+    """Write FOLDER/BODY-STEM.sp: the body's title, the parameter defaults, the header and netlist, then the
+    body with the project's includes read in. A co-simulated model's file is linked into the folder and named
+    there, because ngspice lowers the case of a path in sim_args."""
     root, folder = Path(root), Path(folder)
     text = Path(body).read_text().replace("$ROOT", str(root))
 
