@@ -202,6 +202,11 @@ the same bench command at the same corner.
 | ff_hot_iref8 | 8 | 8.231 | 4 | 0.898 | 91.82 |
 | ff_hot_iref12 | 12 | 8.310 | 3 | 0.014 | 139.11 |
 
+`signoff sim signoff/ppgchannel.toml trim --corner tt --samples 12 -j 3` on 1fae1ce (the circuits
+of e4676e7) repeats the tt row exactly and gives a trimmed offset of 0.050 to 0.988 mV over the 12
+mismatch seeds (7.36 to 8.07 mV before trim), against 0.85 mV at worst with 100 reference units in
+the README's `.ci/run` of 82d7733. It took 5,405 s of user CPU and 34 minutes on three cores.
+
 Every range now keeps the specification's 60 mV and every trimmed offset is within 3 mV. At
 ss_cold the range reaches 60 mV at about 7.6 uA, 24 % low. A step of the DAC moves the held offset
 by 2.0 mV at tt (codes 3 and 4 of the search) and by 2.8 mV at ff_hot_iref12 (codes 2 and 3), so a
@@ -284,8 +289,9 @@ generator's ib_dac branch adds its own spread (1.05 to 1.20 uA over the crossed 
 biasgen block bench on 885373a). A real photodiode's dark current grows with temperature, which the
 bench does not model. The search at tt took 496 s of CPU and the eight held runs 1,581 s.
 
-Not run: mismatch samples of either record, the iref corners at ss_hot, ff_cold or the crossings,
-and the ramp, fast, stb and model benches at the iref corners.
+Not run: mismatch samples at the iref corners or with the code kept from 27 C, the iref corners at
+ss_hot, ff_cold or the crossings, and the ramp, fast, stb, power and model benches at any corner
+after the DAC change.
 
 ## Resolution of the held value
 
