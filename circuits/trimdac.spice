@@ -38,30 +38,12 @@ XMSV vcm gate_v group vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 * REFERENCE
 * 92 units in parallel carry the 1.16 uA from the bias generator, so a unit carries 12.6 nA and the
 * range keeps 60 mV at ss_cold with iref 20 % low (58.3 mV with 100 units). Copies made with m share
-* one mismatch draw, which overstates the reference's mismatch. That error scales every code alike.
-XMR0 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR1 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR2 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR3 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR4 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR5 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR6 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR7 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR8 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR9 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR10 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR11 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR12 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR13 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR14 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR15 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR16 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR17 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR18 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR19 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR20 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR21 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMR22 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
+* one mismatch draw, which overstates the reference's mismatch. That error scales every code alike,
+* so four copies are enough and keep the channel's device count down.
+XMR0 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23
+XMR1 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23
+XMR2 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23
+XMR3 ib_dac ib_dac vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=23
 Cw_bias ib_dac vss 30f       $ gate line along 41 rows, 150 um
 
 * UNIT SOURCES

@@ -44,10 +44,14 @@ and extracted sampler core). The range scaled with iref within 0.5 % (73.2 mV at
 is where it is smallest, because Cf is 12 % larger there and the bias generator's DAC branch gives
 1.05 uA instead of 1.16 uA.
 
-The reference now has 92 units of the same geometry (23 instances of m=4), so a unit carries
+The reference now has 92 units of the same geometry (four instances of m=23), so a unit carries
 12.6 nA, 8.7 % more. The trimdac block bench gives 97.6, 86.9 and 110.4 mV at tt, ss_cold and
 ff_hot (89.8, 79.9 and 101.6 mV before), and the 31 units draw 391 nA from its 1.16 uA reference,
 inside the 0.4 uA of the power budget. The ib_dac branch of the bias generator was not changed.
+The reference was first drawn as 23 instances of m=4 and then as four of m=23, which takes 19
+MOSFETs out of every whole-channel frame. The nominal figures do not move (the block bench at tt
+gives 97.58 mV and 12.608 nA a unit with either), while the mismatch samples draw the reference
+from four copies instead of 23.
 
 `make corners` at the four iref corners on e4676e7 then gave 63.37 mV at ss_cold_iref8, 95.78 mV at
 ss_cold_iref12, 91.82 mV at ff_hot_iref8 and 139.11 mV at ff_hot_iref12, with every trimmed offset
