@@ -11,24 +11,24 @@ XR1 iref bias_tail vss sky130_fd_pr__res_high_po W=0.35 L=54 m=1 $ about 50 kOhm
 * The references are whole fingers of the integrator's devices, because a narrower finger falls in
 * another model bin.
 XM2 bias_source iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the source reference
-XM3 src_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ one finger of the integrator sources
-XM4 bias_source bias_pcascode src_mid src_mid sky130_fd_pr__pfet_01v8 L=1 W=13.34 nf=1 ad=3.8686 as=3.8686 pd=27.26 ps=27.26 m=1 $ about the current density of the integrator PMOS cascode, own well
+XM3 src_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ one finger of the integrator sources
+XM4 bias_source bias_pcascode src_mid src_mid sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ about the current density of the integrator PMOS cascode, own well
 XM5 bias_pcascode iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the PMOS cascode diode
-XM30 pcas_mid0 bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8.75 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 m=1 $ in triode, the pair's drop sets the sources' Vds
-XM31 pcas_top bias_pcascode pcas_mid0 vdd sky130_fd_pr__pfet_01v8 L=4 W=8.75 nf=1 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 m=1 $ matches XM30
-XM6 bias_pcascode bias_pcascode pcas_top pcas_top sky130_fd_pr__pfet_01v8 L=1 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=1 $ one finger of the integrator PMOS cascode, own well
+XM30 pcas_mid0 bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ source fingers in triode, the pair's drop sets the sources' Vds
+XM31 pcas_top bias_pcascode pcas_mid0 vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ matches XM30
+XM6 bias_pcascode bias_pcascode pcas_top pcas_top sky130_fd_pr__pfet_01v8 L=1.75 W=26.25 nf=1 ad=7.6125 as=7.6125 pd=53.08 ps=53.08 m=1 $ one finger of the integrator PMOS cascode, own well
 
 * NMOS CASCODE AND SINK BIAS
-XM7 ncas_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the NMOS cascode diode
-XM8 bias_ncascode bias_pcascode ncas_mid ncas_mid sky130_fd_pr__pfet_01v8 L=1 W=13.34 nf=1 ad=3.8686 as=3.8686 pd=27.26 ps=27.26 m=1 $ as XM4
-XM9 bias_ncascode bias_ncascode ncas_bottom vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ one finger of the integrator NMOS cascode
-XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 $ sink fingers in triode, the four's drop sets the sinks' Vds
-XM41 ncas_mid0 bias_ncascode ncas_mid1 vss sky130_fd_pr__nfet_01v8 L=8 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 $ as XM40
-XM42 ncas_mid1 bias_ncascode ncas_mid2 vss sky130_fd_pr__nfet_01v8 L=8 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 $ as XM40
-XM43 ncas_mid2 bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=8 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 $ as XM40
-XM10 sink_top bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the sink reference
-XM11 bias_sink bias_pcascode sink_top sink_top sky130_fd_pr__pfet_01v8 L=1 W=13.34 nf=1 ad=3.8686 as=3.8686 pd=27.26 ps=27.26 m=1 $ as XM4
-XM12 bias_sink bias_ncascode sink_ref vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ one finger of the integrator NMOS cascode
+XM7 ncas_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the NMOS cascode diode
+XM8 bias_ncascode bias_pcascode ncas_mid ncas_mid sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ as XM4
+XM9 bias_ncascode bias_ncascode ncas_bottom vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ one finger of the integrator NMOS cascode
+XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ in triode, 8 um rather than a 7 um sink finger to give the NMOS cascode more of the 0.52 V
+XM41 ncas_mid0 bias_ncascode ncas_mid1 vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ as XM40
+XM42 ncas_mid1 bias_ncascode ncas_mid2 vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ as XM40
+XM43 ncas_mid2 bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ as XM40
+XM10 sink_top bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the sink reference
+XM11 bias_sink bias_pcascode sink_top sink_top sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ as XM4
+XM12 bias_sink bias_ncascode sink_ref vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ one finger of the integrator NMOS cascode
 XM13 sink_ref bias_sink vss vss sky130_fd_pr__nfet_01v8 L=8 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 $ one finger of the integrator sink
 
 * DAC REFERENCE
@@ -36,10 +36,10 @@ XM14 ib_dac bias_ncascode dac_mid vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.
 XM15 dac_mid iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.64 nf=1 ad=0.7656 as=0.7656 pd=5.86 ps=5.86 m=1 $ 1.16 uA at tt, width set in simulation
 
 * CMFB REFERENCE REPLICA
-XM16 replica_fold bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ replica of one integrator half at 1/8, whole fingers each
+XM16 replica_fold bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ replica of one integrator half at 1/8, whole fingers each
 XM17 replica_fold cmfb_ref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=12.5 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 m=1 $ controlled share, its gate is the CMFB reference
-XM18 cmfb_ref bias_pcascode replica_fold replica_fold sky130_fd_pr__pfet_01v8 L=1 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 m=1 $ 1/8
-XM19 cmfb_ref bias_ncascode replica_sink vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ 1/8
+XM18 cmfb_ref bias_pcascode replica_fold replica_fold sky130_fd_pr__pfet_01v8 L=1.75 W=26.25 nf=1 ad=7.6125 as=7.6125 pd=53.08 ps=53.08 m=1 $ 1/8
+XM19 cmfb_ref bias_ncascode replica_sink vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 1/8
 XM20 replica_sink bias_sink vss vss sky130_fd_pr__nfet_01v8 L=8 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=1 $ 1/8
 XM21 replica_fold vcm replica_tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=1 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ 1/8 of the input device, its gate on vcm puts XM22 at the tail Vds
 XM22 replica_tail bias_tail vss vss sky130_fd_pr__nfet_01v8 L=1 W=18.75 nf=1 ad=5.4375 as=5.4375 pd=38.08 ps=38.08 m=1 $ one finger of the tail

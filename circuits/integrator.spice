@@ -6,15 +6,15 @@ XM2 fold_p pd_n tail vss sky130_fd_pr__nfet_01v8 L=0.5 W=800 nf=8 ad=232 as=232 
 XM3 tail bias_tail vss vss sky130_fd_pr__nfet_01v8 L=1 W=300 nf=16 ad=87 as=87 pd=600.58 ps=600.58 m=1 $ 16 fingers, each a copy of the replica tail in biasgen
 
 * FOLDED CASCODE
-XM4 fold_p bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ 80 uA at gm/Id near 7 for a low noise current, 16 fingers of the source reference in biasgen
+XM4 fold_p bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ 80 uA at gm/Id near 8, 16 fingers of the source reference in biasgen; L=4 left the cascode too little headroom at 85 C and 1.62 V
 XM5 fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ about 30 uA under CMFB control, short and wide so cmfb stays high enough for the CMFB switches' gates
-XM6 fold_n bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ matches XM4
+XM6 fold_n bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=128 nf=16 ad=37.12 as=37.12 pd=256.58 ps=256.58 m=1 $ matches XM4
 XM7 fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=100 nf=8 ad=29 as=29 pd=200.58 ps=200.58 m=1 $ matches XM5
-XM8 ota_p bias_pcascode fold_p fold_p sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ 40 uA, wide for a low Vdsat at the 1.08 V swing end, own well against body effect
-XM9 ota_n bias_pcascode fold_n fold_n sky130_fd_pr__pfet_01v8 L=1 W=120 nf=8 ad=34.8 as=34.8 pd=240.58 ps=240.58 m=1 $ matches XM8
-XM10 ota_p bias_ncascode sink_p vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 40 uA, wide for a low Vdsat at the 0.52 V swing end
+XM8 ota_p bias_pcascode fold_p fold_p sky130_fd_pr__pfet_01v8 L=1.75 W=210 nf=8 ad=60.9 as=60.9 pd=420.58 ps=420.58 m=1 $ 40 uA, long for gm/gds at the 1.08 V swing end, no longer because the folding node sets pm_dm; own well
+XM9 ota_n bias_pcascode fold_n fold_n sky130_fd_pr__pfet_01v8 L=1.75 W=210 nf=8 ad=60.9 as=60.9 pd=420.58 ps=420.58 m=1 $ matches XM8
+XM10 ota_p bias_ncascode sink_p vss sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1 $ 40 uA, long for gm/gds at the 0.52 V swing end
 XM11 sink_p bias_sink vss vss sky130_fd_pr__nfet_01v8 L=8 W=56 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1 $ gm/Id near 9 for a low noise current, eight fingers of the sink reference
-XM12 ota_n bias_ncascode sink_n vss sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ matches XM10
+XM12 ota_n bias_ncascode sink_n vss sky130_fd_pr__nfet_01v8 L=2 W=80 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1 $ matches XM10
 XM13 sink_n bias_sink vss vss sky130_fd_pr__nfet_01v8 L=8 W=56 nf=8 ad=16.24 as=16.24 pd=112.58 ps=112.58 m=1 $ matches XM11
 
 * FEEDBACK AND RESET
