@@ -8,6 +8,9 @@ XR1 iref bias_tail vss sky130_fd_pr__res_high_po W=0.35 L=54 m=1 $ about 50 kOhm
 * Each cascode gate sits one cascode-finger Vgs beyond a triode stack of source or sink devices,
 * so the sources' and sinks' Vds follow their own Vdsat over process and temperature. With a plain
 * diode and the sources' larger Vdsat, the PMOS cascodes came within 10 mV of triode at ss_hot.
+* The stacks split the 0.54 V at each swing end at 85 C and 1.62 V. Giving the cascode more of it
+* than the source or sink raised the full-swing gain, because a cascode near triode loses gm/gds
+* faster than the device below it loses output resistance.
 * The references are whole fingers of the integrator's devices, because a narrower finger falls in
 * another model bin.
 XM2 bias_source iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the source reference
@@ -22,10 +25,10 @@ XM6 bias_pcascode bias_pcascode pcas_top pcas_top sky130_fd_pr__pfet_01v8 L=1.75
 XM7 ncas_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the NMOS cascode diode
 XM8 bias_ncascode bias_pcascode ncas_mid ncas_mid sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ as XM4
 XM9 bias_ncascode bias_ncascode ncas_bottom vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ one finger of the integrator NMOS cascode
-XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ in triode, 8 um rather than a 7 um sink finger to give the NMOS cascode more of the 0.52 V
-XM41 ncas_mid0 bias_ncascode ncas_mid1 vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ as XM40
-XM42 ncas_mid1 bias_ncascode ncas_mid2 vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ as XM40
-XM43 ncas_mid2 bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ as XM40
+XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ in triode, wider than a 7 um sink finger to give the NMOS cascode more of the 0.52 V
+XM41 ncas_mid0 bias_ncascode ncas_mid1 vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ as XM40
+XM42 ncas_mid1 bias_ncascode ncas_mid2 vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ as XM40
+XM43 ncas_mid2 bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ as XM40
 XM10 sink_top bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the sink reference
 XM11 bias_sink bias_pcascode sink_top sink_top sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ as XM4
 XM12 bias_sink bias_ncascode sink_ref vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ one finger of the integrator NMOS cascode
