@@ -16,19 +16,19 @@ XR1 iref bias_tail vss sky130_fd_pr__res_high_po W=0.35 L=54 m=1 $ about 50 kOhm
 XM2 bias_source iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the source reference
 XM3 src_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ one finger of the integrator sources
 XM4 bias_source bias_pcascode src_mid src_mid sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ about the current density of the integrator PMOS cascode, own well
-XM5 bias_pcascode iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ 5 uA into the PMOS cascode diode
-XM30 pcas_mid0 bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ source fingers in triode, the pair's drop sets the sources' Vds
-XM31 pcas_top bias_pcascode pcas_mid0 vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ matches XM30
-XM6 bias_pcascode bias_pcascode pcas_top pcas_top sky130_fd_pr__pfet_01v8 L=1.75 W=26.25 nf=1 ad=7.6125 as=7.6125 pd=53.08 ps=53.08 m=1 $ one finger of the integrator PMOS cascode, own well
+XM5 bias_pcascode iref vss vss sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 $ 10 uA, twice the other branches so that the large cascode gates settle at start-up
+XM30 pcas_mid0 bias_pcascode vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ two source fingers in triode, the pair's drop sets the sources' Vds
+XM31 pcas_top bias_pcascode pcas_mid0 vdd sky130_fd_pr__pfet_01v8 L=3 W=16 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ matches XM30
+XM6 bias_pcascode bias_pcascode pcas_top pcas_top sky130_fd_pr__pfet_01v8 L=1.75 W=52.5 nf=2 ad=15.225 as=15.225 pd=105.58 ps=105.58 m=1 $ two fingers of the integrator PMOS cascode, own well
 
 * NMOS CASCODE AND SINK BIAS
 XM7 ncas_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the NMOS cascode diode
 XM8 bias_ncascode bias_pcascode ncas_mid ncas_mid sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ as XM4
 XM9 bias_ncascode bias_ncascode ncas_bottom vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ one finger of the integrator NMOS cascode
-XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ in triode, wider than a 7 um sink finger to give the NMOS cascode more of the 0.52 V
-XM41 ncas_mid0 bias_ncascode ncas_mid1 vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ as XM40
-XM42 ncas_mid1 bias_ncascode ncas_mid2 vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ as XM40
-XM43 ncas_mid2 bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=8 W=7.85 nf=1 ad=2.2765 as=2.2765 pd=16.28 ps=16.28 m=1 $ as XM40
+XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ in triode, wider than a 7 um sink finger to give the NMOS cascode more of the 0.52 V
+XM41 ncas_mid0 bias_ncascode ncas_mid1 vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ as XM40
+XM42 ncas_mid1 bias_ncascode ncas_mid2 vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ as XM40
+XM43 ncas_mid2 bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ as XM40
 XM10 sink_top bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the sink reference
 XM11 bias_sink bias_pcascode sink_top sink_top sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ as XM4
 XM12 bias_sink bias_ncascode sink_ref vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ one finger of the integrator NMOS cascode
