@@ -25,7 +25,7 @@ XM6 bias_pcascode bias_pcascode pcas_top pcas_top sky130_fd_pr__pfet_01v8 L=1.75
 XM7 ncas_mid bias_source vdd vdd sky130_fd_pr__pfet_01v8 L=3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ 5 uA into the NMOS cascode diode
 XM8 bias_ncascode bias_pcascode ncas_mid ncas_mid sky130_fd_pr__pfet_01v8 L=1.75 W=23.345 nf=1 ad=6.77005 as=6.77005 pd=47.27 ps=47.27 m=1 $ as XM4
 XM9 bias_ncascode bias_ncascode ncas_bottom vss sky130_fd_pr__nfet_01v8 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=1 $ one finger of the integrator NMOS cascode
-XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ in triode, wider than a 7 um sink finger to give the NMOS cascode more of the 0.52 V
+XM40 ncas_bottom bias_ncascode ncas_mid0 vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ in triode, 7.9 um rather than a 7 um sink finger: more of the 0.52 V for the NMOS cascode, and the gain deck off its latched operating point
 XM41 ncas_mid0 bias_ncascode ncas_mid1 vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ as XM40
 XM42 ncas_mid1 bias_ncascode ncas_mid2 vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ as XM40
 XM43 ncas_mid2 bias_ncascode vss vss sky130_fd_pr__nfet_01v8 L=8 W=7.9 nf=1 ad=2.291 as=2.291 pd=16.38 ps=16.38 m=1 $ as XM40

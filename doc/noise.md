@@ -132,6 +132,12 @@ margins rose by 5 to 8 degrees, and the smallest OTA gain over the swing fell by
 three corners (the README's results table) and to 72.3 dB at ss_hot, below the budget's 75 dB
 (doc/corners.md).
 
+The gain was restored afterwards (doc/failures/integrator.md, "Full-swing gain restored at 85 C and
+1.62 V"): the fixed sources became sixteen 8/3 um fingers, gm/Id near 8, and the cascodes longer.
+That costs 2 to 3 uV. The estimate is 104.1, 89.7 and 122.3 uV at tt, ss_cold and ff_hot, and at
+most 122.1 uV at the hot, low-capacitance crossings (`signoff sim CONFIG noise --corner C --samples
+0` on 69afe8b, schematic blocks with the extracted core), still within 125 uV.
+
 ## What the estimate leaves out
 
 The switch drivers and their boosted gates are held by ideal sources in the .noise decks, charge

@@ -219,14 +219,151 @@ CMFB sources and their replica XM17 went back to the landed 100/2 and 12.5/2 um,
 back on the estimate at ff_hot (118.50 to 119.30 uV).The same run on c6be812 gives 1.880 V, still on XM23, with a held full
 scale of 298.745 mV, an INL of 0.0023 % and a settling error of 0.00013 mV.
 
-## Full-swing gain at ss_hot, open
+## Full-swing gain at ss_hot after the noise change
 
 The stb bench at ss_hot gives gain_low_db = 71.9 dB, where the landed design gave 76.8 dB
 (`signoff sim sweep/ppgchannel_sweep.toml stb --corner ss_hot --samples 0`, c6be812). The quieter
 sources and sinks have lower output resistance for their higher Vdsat, and the 0.54 V at each swing
 end leaves about 75 mV of margin per device at ss_hot. No row judges the gain at ss_hot. At the
 three corners of the ota_gain row the gain bench gives 82.22, 80.31 and 80.92 dB (landed 83.0,
-82.2 and 82.2 dB).
+82.2 and 82.2 dB). The next section restores it.
+
+## Full-swing gain restored at 85 C and 1.62 V
+
+After the noise change the OTA kept 71.9 dB at the ends of the swing at ss_hot and 71.3 to 71.9 dB
+at the three 1.62 V, 85 C crossings, against the budget's 75 dB. A scratch operating point of the
+gain deck's -0.56 V point at ss_hot (abeaa4d, schematic) shows where it went. Under the 1.08 V
+output the PMOS cascode kept 74 mV over Vdsat and reached a gm/gds of only 43, and the folding node
+below it saw 23 uS: 12.0 uS from the input pair, 9.3 uS from the fixed source (91 mV over a Vdsat
+of 0.258 V) and 1.8 uS from the CMFB source. Above the 0.52 V output the NMOS cascode kept 80 mV
+and a gm/gds of 37 over a sink of 4.5 uS. The pair's share cannot move without moving C_sum and the
+noise, so the gain has to come from the cascodes' gm/gds and from the sources' Vdsat.
+
+We changed four things:
+- The cascodes are longer at about the same current density, PMOS 210/1.75 um (eight 26.25 um
+  fingers) and NMOS 80/2 um. At equal margin their gm/gds is about twice as high. The PMOS
+  cascode's length is bounded by the folding node's pole, which sets pm_dm in the reset states.
+- The fixed PMOS sources are sixteen 8/3 um fingers, gm/Id near 8 at tt instead of 7. Their Vdsat
+  at ss_hot falls from 0.258 to 0.229 V, and the cascode above them gets the 30 mV.
+- In biasgen the PMOS triode stack is made of source fingers (8/3 um) and the NMOS stack of
+  7.9/8 um devices, so the cascodes take more of each 0.54 V than before. Every reference, replica
+  and bias-branch cascode follows its integrator device's new finger. The sinks are unchanged.
+- The PMOS cascode diode branch runs at 10 uA (two diode fingers, two stack fingers in parallel,
+  XM5 twice as wide), so its bias is unchanged and it settles twice as fast (next section).
+
+The cost is 2 to 3 uV of held noise, because the sources are noisier and the larger cascodes hang
+more capacitance on the folding and sink nodes, 7 to 10 degrees of phase margin, and 5 uA more in
+biasgen. The integrate loop keeps 4.04 MHz at ss_hot (4.11 MHz before), just above the 4 MHz that
+settling needs. bias_ncascode sits lower, which takes 0.6 % off the DAC unit current at each corner
+(dac_unit_na of scratch copies of the gain deck, 11.62 to 11.55 nA at tt), and the trim range
+shrinks by as much.
+
+Attempts, on scratch copies of the tree with the sizes named (schematic blocks, extracted core).
+"Gain deck" is a copy of benches/model/gain.cir at ss_hot with its -0.56 V point alone and a nodeset
+on the outputs, "stb" a copy of benches/stb.sp at ff_hot_lv_rchi with the reset_open and swing_low
+states alone, "pm_dm" the whole stb deck at tt, and "noise" `signoff sim signoff/ppgchannel.toml
+noise --corner ff_hot --samples 0`. Stacks are the PMOS and NMOS triode stack widths, 8.75 and 7 um
+as landed. Empty cells were not run.
+
+| Attempt | Gain deck, ss_hot (dB) | stb gain_low_db (dB) | pm_dm (deg) | noise (uV) | Outcome |
+|---|---|---|---|---|---|
+| PMOS cascode 240/1 um alone | 70.87 | | | | margin moved to the source, not kept |
+| cascodes 240/2 and 80/2 um | 75.51 | | | | too little |
+| cascodes 480/3 and 160/3 um, stacks 10 and 8 um | 78.80 | | 41.6 | | folding-node pole, not kept |
+| sources 8/3 um, cascodes 240/2 and 80/2 um, stacks 8 and 8 um | 77.53 | | 63.7 | | pm_dm too close to 60 deg |
+| sources 8/3 um, cascodes 180/1.5 and 80/2 um, stacks 8 and 8 um | 76.53 | 75.72 | 70.4 | 121.37 | 0.7 dB over the budget at the crossing |
+| the same with sinks of 7/6 um fingers and a 7/6 um NMOS stack | | 75.90 | | | 0.2 dB, not worth the sinks' noise |
+| sources 8/3 um, cascodes 210/1.75 and 40/1 um, stacks 8 and 7 um | | 76.03 | | 121.98 | |
+| sources 8/3 um, cascodes 210/1.75 and 120/3 um, stacks 8 and 8 um | | 76.64 | | 123.24 | 1.8 uV under 125 uV |
+| sources 10/3.5 um, cascodes 210/1.75 and 120/3 um, stacks 9 and 8 um | | 76.98 | 66.7 | 123.57 | 1.4 uV under 125 uV |
+| sources 8/3 um, cascodes 210/1.75 and 80/2 um, stacks 8 and 8 um | | | | 122.33 | kept, with the two changes below |
+
+The last row's noise is from a run of these sizes with a 7.9 um NMOS stack and the 5 uA branch. With
+the cascodes lengthened, the PMOS side under the high output limits the gain: a sink or NMOS
+cascode change buys at most a few tenths of a dB.
+
+The gain deck's operating point ("Gain deck's operating point on a latched solution" above) fell
+into the latched state again with the new sizes. We ran a copy of the bench's own deck and netlist,
+as `signoff sim signoff/ppgchannel.toml gain` composes them, at tt, ss_cold, ff_hot, ss_hot and
+ff_cold for pairs of stack widths near 8 um. With the 5 uA diode branch, 23 of 25 pairs latched at
+one corner or more, and 8/7.85 um and 8.2/8.2 um reached the circuit's own solution at all five.
+With the 10 uA branch, 8/7.85 um latched at ff_hot, three more pairs latched, and 8/7.9 um passed at
+all five, so the NMOS stack is 7.9 um rather than a sink finger.
+
+### Start-up with the larger cascodes
+
+The start-up bench at ss_cold on 972e79f (the sizes above with a 5 uA diode branch and a 7.85 um
+NMOS stack) gave gate_stress_v = 2.003 V against the 1.98 V limit, where abeaa4d gives 1.944 V
+(`signoff sim signoff/ppgchannel.toml startup --corner ss_cold --samples 0`, schematic blocks,
+extracted core). The device is the CMFB refresh switch XM21, 2.17 us after power-up, with its gate
+low and its drain (refresh_ctl_n) at 2.0 V. A scratch copy of the deck cut to 3.5 us shows the
+cause. The PMOS cascode gates now carry about three times the capacitance and rise with the supply
+ramp, so bias_pcascode came down from 0.87 V only at 5 uA. Until it did,
+the NMOS cascode diode branch, fed through a PMOS cascode on the same gate, stayed off, and the sinks
+with it. The sources then pulled both outputs to 1.56 V (0.99 V on abeaa4d), and each refresh kicked
+refresh_ctl by the outputs' distance from vcm. The shorter sources alone took the outputs to 1.22 V
+and the longer PMOS cascode alone to 1.49 V.
+
+Doubling the diode branch's current, with the diode and the stack doubled so that the bias stays
+where it was, brings the outputs' peak back to 1.07 V at ss_cold, and the scratch deck's largest
+stress on XM21 over 3.5 us to 1.843, 1.799 and 1.708 V at ss_cold, tt and ff_hot (1.850, 1.803 and
+1.708 V for abeaa4d). A PMOS cascode of 180/1.5 um with the 5 uA branch gave 1.863 V at ss_cold but
+still took the outputs to 1.54 V, so it was not kept.
+
+### Figures
+
+Before is abeaa4d and after 69afe8b (the commit after it changes comments only), schematic blocks with the extracted sampler core, from
+`signoff sim CONFIG BENCH --corner C --samples 0`. CONFIG is signoff/ppgchannel.toml for tt, ss_cold
+and ff_hot, sweep/ppgchannel_sweep.toml for ss_hot and sweep/crossed.toml for the crossings. Before
+figures marked (README) are the README's on abeaa4d, the others were run here. Empty cells were not
+run.
+
+| Bench, figure | Corner | Before | After |
+|---|---|---|---|
+| stb, gain_low_db (dB) | ss_hot | 71.93 | 76.56 |
+| stb, gain_low_db (dB) | ss_hot_lv_rclo | 71.94 | 76.57 |
+| stb, gain_low_db (dB) | ff_hot_lv_rclo | 71.28 | 76.28 |
+| stb, gain_low_db (dB) | ff_hot_lv_rchi | 71.28 | 76.27 |
+| stb, gain_mid_db (dB) | ss_hot | 80.62 | 83.28 |
+| stb, margin_low_end_mv | ss_hot | 80.5 | 84.1 |
+| stb, margin_high_end_mv | ss_hot | 74.1 | 69.9 |
+| stb, ugf_dm_integrate (MHz) | ss_hot | 4.11 | 4.04 |
+| stb, tail_margin_mv | ss_hot | 156.0 | 156.4 |
+| model, ota_gain_min_db (dB) | ss_hot | 72.3 (doc/noise.md) | 77.11 |
+| gain, ota_gain_min_db (dB) | tt / ss_cold / ff_hot | 82.2 / 80.3 / 80.9 (README) | 84.62 / 82.91 / 83.01 |
+| stb, pm_dm_deg | tt / ss_cold / ff_hot | 75.7 / 74.9 / 76.4 (README) | 67.50 / 66.88 / 68.40 |
+| stb, pm_cm_deg | tt / ss_cold / ff_hot | 74.5 / 73.2 / 75.1 (README) | 65.06 / 63.92 / 65.74 |
+| stb, pm_dm_deg and pm_cm_deg | ss_hot | 75.69 and 74.16 | 68.25 and 64.52 |
+| stb, pm_dm_deg and pm_cm_deg | the three crossings above | 74.8 to 76.8 and 73.6 to 74.6 | 66.8 to 69.3 and 64.5 to 65.1 |
+| stb, gain_low_db (dB) | the other eight crossings | | 81.67 to 85.31 |
+| stb, pm_dm_deg and pm_cm_deg | the other eight crossings | | 65.4 to 69.8 and 64.2 to 65.7 |
+| noise, held_est_uvrms (uV) | ss_hot | | 108.63 |
+| noise, held_est_uvrms (uV) | tt / ss_cold / ff_hot | 101.8 / 87.9 (README) / 119.30 | 104.13 / 89.69 / 122.34 |
+| noise, held_est_uvrms (uV) | tt_hot_hv_rclo / ss_hot_lv_rclo / ff_hot_lv_rclo | 119.06 / 118.94 / 118.80 | 122.08 / 121.93 / 122.04 |
+| noise, held_est_uvrms (uV) | ff_hot_hv_rchi / tt_hot_hv_rchi | | 108.91 / 108.69 |
+| ramp, held_fs_mv | tt | 321.2 (README) | 321.276 |
+| ramp, inl_pct | tt | 0.002 (README) | 0.0103 |
+| ramp, settle_mv | tt | 0.001 (README) | 0.00123 |
+| ramp, gate_stress_v | tt | 1.864 (README) | 1.863 |
+| startup, cm_err_mv | ss_cold | 2.31 (README) | 2.16 |
+| startup, gate_stress_v | ss_cold | 1.944 | 1.944 |
+| startup, cm_err_mv | ff_hot | 0.72 (README) | 1.12 |
+| startup, gate_stress_v | ff_hot | 1.941 (README) | 1.937 |
+| startup, cm_err_mv | tt | 0.55 (README) | 0.051 |
+| startup, gate_stress_v | tt | 1.855 (README) | 1.852 |
+| gain with the NMOS cascode fault, ota_gain_min_db (dB) | tt / ss_cold / ff_hot | 73.7 at tt (README) | 75.46 / 73.96 / 74.20 |
+
+The ramp's INL comes from one level: 0.75 pC sits 35 uV under the line, while every other level is
+within 5 uV of a run of 972e79f that gave 0.0013 %. It is the kind of one-frame outlier that the
+design review's R8 records, whose cause was not pinned down, and it is a tenth of the 0.1 % row.
+The planted fault (tests/faults/nmos_cascode_short_length.patch, the NMOS cascodes at 0.15 um)
+still fails ota_gain, at ss_cold and ff_hot. At tt it now keeps 75.5 dB, because the longer PMOS
+cascodes raise the output resistance that the short NMOS cascodes leave.
+
+What was not run on 69afe8b: the ramp at ss_cold and ff_hot, the noise bench at the other
+crossings, the ramp, trim and start-up benches at ss_hot and ff_cold, the trim bench anywhere, the
+power bench, the model bench at tt and ff_cold, and the fast bench. The trim range shrinks with the DAC unit current (0.6 %), and biasgen draws
+5 uA more, neither of which was measured on the channel.
 
 ## Attempts on the 10.5 pF load
 
