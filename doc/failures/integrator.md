@@ -312,11 +312,11 @@ still took the outputs to 1.54 V, so it was not kept.
 
 ### Figures
 
-Before is abeaa4d and after 69afe8b (the commit after it changes comments only), schematic blocks with the extracted sampler core, from
-`signoff sim CONFIG BENCH --corner C --samples 0`. CONFIG is signoff/ppgchannel.toml for tt, ss_cold
-and ff_hot, sweep/ppgchannel_sweep.toml for ss_hot and sweep/crossed.toml for the crossings. Before
-figures marked (README) are the README's on abeaa4d, the others were run here. Empty cells were not
-run.
+Before is abeaa4d and after 69afe8b (the commit after it changes comments only), schematic blocks
+with the extracted sampler core, from `signoff sim CONFIG BENCH --corner C --samples 0`. CONFIG is
+signoff/ppgchannel.toml for tt, ss_cold and ff_hot, sweep/ppgchannel_sweep.toml for ss_hot and
+sweep/crossed.toml for the crossings. Before figures marked (README) are the README's on abeaa4d,
+the others were run here. Empty cells were not run.
 
 | Bench, figure | Corner | Before | After |
 |---|---|---|---|
