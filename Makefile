@@ -191,11 +191,12 @@ split-records: setup build layout
 # MODEL RECORDS
 # The model at each corner with the parameters that finished model runs wrote: signoff run for tt,
 # where signoff/ppgchannel.toml runs the model bench, and the corner sweep (make corners) for the rest.
+# The runs at tt, ss_cold and ff_hot must also hold the transistor transfer that the model is held to.
 MODEL_PARAMS ?= build/signoff/ppgchannel/spec/model/tt/model_params.json \
   $(foreach corner,ss_cold ff_hot ss_hot ff_cold,build/corners/model.$(corner)/spec/model/$(corner)/model_params.json)
 
 model-records: setup
-	$(PYTHON) scripts/model_records.py $(MODEL_PARAMS) --out doc/model_records.md
+	$(PYTHON) scripts/model_records.py $(MODEL_PARAMS) --transfer tt,ss_cold,ff_hot --out doc/model_records.md
 
 # DATASHEET PLOTS
 # From the run folders of a finished signoff run of ppgchannel (make signoff) and of make split-records.
