@@ -146,7 +146,7 @@ tests/faults as a listed miss.
 |---|---|---|
 | integrator | circuits/integrator.spice | NMOS-input folded-cascode OTA with low-gm sources and sinks, SC CMFB, Cf = 4 pF MIM per side, 2.6 pF across the outputs, boosted reset switches, 40 pF of MIM decoupling on vcm |
 | biasgen | circuits/biasgen.spice | wide-swing cascode bias from the 10 uA iref, cascode gates set over triode stacks of source and sink fingers, the CMFB reference from a replica, the DAC reference |
-| trimdac | circuits/trimdac.spice | 31 units of 11.6 nA, sign-magnitude, gated with led, idle units steered to vcm; one unit cell and one group decoder cell |
+| trimdac | circuits/trimdac.spice | 31 units of 12.6 nA from 92 reference units, sign-magnitude, gated with led, idle units steered to vcm; one unit cell and one group decoder cell |
 | drivers | circuits/drivers.spice | a boost reference vreg regulated from vcm (about 1.3 V), seven instances of one 12-MOSFET booster cell that lifts its capacitor from vreg, non-overlapping CMFB phases from clk, logic on rails inset from the supply |
 | bootstrap | circuits/bootstrap.spice | S1's two bootstrapped gate drives and their phase buffer (schematic) |
 | sampler | circuits/sampler.spice | the drawn core: S1, split S2F and S2S + R1 (two segments), S3, S4, Cs = 8 x 0.5 pF MIM per side; NMOS, MIM and poly only |
@@ -335,7 +335,8 @@ These targets run outside CI:
 | Target | What it runs | Record |
 |---|---|---|
 | `make blocks` | the block benches, which judge no row, at the three corners, on the extracted sampler core | [doc/switches.md](doc/switches.md) |
-| `make corners` | the whole-channel benches at ss_hot and ff_cold, and the fast bench at every corner | [doc/corners.md](doc/corners.md) |
+| `make corners` | the whole-channel benches at ss_hot and ff_cold, the fast bench at every corner, the model's transistor transfer at ss_cold and ff_hot, and the trim, noise and start-up benches with iref at 8 and 12 uA | [doc/corners.md](doc/corners.md) |
+| `make trim27` | the trim search once at tt, then its code held at ss_cold, ss_hot, ff_hot and five crossings | [doc/corners.md](doc/corners.md) |
 | `make crossed` | the block benches, stb and noise at eleven crossed corners, and the ramp, trim and start-up benches at five of them | [doc/corners.md](doc/corners.md) |
 | `make split-records` | the drawn core with the split switch and with S2S tied to S2F | [doc/datasheet.md](doc/datasheet.md) |
 | `make model-records` | the model with the parameters of finished model runs | [doc/model_records.md](doc/model_records.md) |
