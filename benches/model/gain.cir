@@ -58,6 +58,17 @@ Xp1 vdd g_cm1 out_p_p1 out_n_p1 pd_p_p1 pd_n_p1 ota_p_p1 ota_n_p1 vcm_p1 gain_po
 Xp2 vdd g_cm1 out_p_p2 out_n_p2 pd_p_p2 pd_n_p2 ota_p_p2 ota_n_p2 vcm_p2 gain_point swing=0.56
 Xdac_point vdd dac_point
 
+* STARTING POINT
+* The bench's DC paths also close a loop with the OTA saturated and the summing nodes pulled
+* below its input range, and at the swing ends the solver can land there (both ends latched at
+* ss_cold after a change of the DAC's reference, with gmin stepping). The outputs and summing
+* nodes start at the levels the swing point asks for.
+.nodeset v(out_p_m2)=0.52 v(out_n_m2)=1.08 v(pd_p_m2)=0.8 v(pd_n_m2)=0.8
+.nodeset v(out_p_m1)=0.66 v(out_n_m1)=0.94 v(pd_p_m1)=0.8 v(pd_n_m1)=0.8
+.nodeset v(out_p_z0)=0.8 v(out_n_z0)=0.8 v(pd_p_z0)=0.8 v(pd_n_z0)=0.8
+.nodeset v(out_p_p1)=0.94 v(out_n_p1)=0.66 v(pd_p_p1)=0.8 v(pd_n_p1)=0.8
+.nodeset v(out_p_p2)=1.08 v(out_n_p2)=0.52 v(pd_p_p2)=0.8 v(pd_n_p2)=0.8
+
 * PHOTOCURRENT AND PROBES
 Iin_m2 pd_p_m2 pd_n_m2 dc 0 ac 0
 Vprobe_p_m2 out_p_m2 ota_p_m2 dc 0 ac 0
