@@ -252,6 +252,35 @@ so no circuit was changed for it, and the miss stays open. A capacitor on ncas_b
 through XM9 and XM40 from the start of the supply ramp are the places to start. At ss_cold_iref12 the largest figure is 1.958 V on the CMFB refresh switches XM17 and XM21 at
 19.5 us, against 1.944 V at 10 uA in the `.ci/run` of 82d7733.
 
+#### On the final circuits
+
+The OTA's cascode change moved the bias generator too: its PMOS cascode branch now runs at 10 uA
+and its NMOS triode stack is 7.9/8 um (doc/failures/integrator.md). `make corners JOBS=5` with the
+trim runs at the four iref corners and the noise and start-up runs at the two 12 uA corners, on
+176b918 (those circuits, and the DAC reference as four copies of m=23), gives:
+
+| Corner | iref (uA) | Offset before (mV) | Code | Offset after (mV) | Range (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| ss_cold_iref8 | 8 | 7.106 | 5 | 0.290 | 62.97 | 461 |
+| ss_cold_iref12 | 12 | 7.164 | 3 | 0.979 | 95.21 | 468 |
+| ff_hot_iref8 | 8 | 8.228 | 5 | 0.881 | 91.31 | 476 |
+| ff_hot_iref12 | 12 | 8.308 | 3 | 0.031 | 138.33 | 474 |
+
+| Figure | Limit | ss_cold_iref12 | ff_hot_iref12 |
+|---|---|---|---|
+| Noise estimate (noise) | 150 uV (125 uV in the budget) | 89.79 uV | 122.08 uV |
+| DAC term of the noise estimate | | 17.61 uV | 21.53 uV |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 1.99 mV | 1.23 mV |
+| Largest gate-source or gate-drain voltage from power-up (startup) | 1.98 V (the project's row) | 1.957 V | 1.919 V |
+
+Every row is met at the four iref corners. The ff_hot_iref12 start-up no longer shows the
+excursion on ncas_bottom: XM9 of the bias generator sees at most 1.264 V from gate to source and
+XM40 1.774 V, both 1.2 to 1.3 us into the run, and the largest figure is the s1 receiver of the
+drivers (1.919 V). With the PMOS cascode branch at twice its current and the wider triode stack,
+the NMOS cascode bias is held while the supply comes up. At ss_cold_iref12 the 1.957 V is on the
+CMFB refresh switches XM17 and XM21, within the row and above the plan's 1.94 V aim, as at 10 uA
+(gate_stress_aim_cmfb in signoff/pending).
+
 ### Trim taken at 27 C
 
 `make trim27` runs the production search once at tt with sweep/trim27.toml, whose trim bench is
@@ -289,9 +318,25 @@ generator's ib_dac branch adds its own spread (1.05 to 1.20 uA over the crossed 
 biasgen block bench on 885373a). A real photodiode's dark current grows with temperature, which the
 bench does not model. The search at tt took 496 s of CPU and the eight held runs 1,581 s.
 
+After the OTA's cascode change (doc/failures/integrator.md) and the DAC reference drawn as four
+copies of m=23, `make trim27 JOBS=2` on 176b918 found code 4 again at tt (7.685 mV before,
+0.383 mV after, range 96.84 mV, 450 s of CPU) and gave:
+
+| Corner | Offset at code 0 (mV) | Offset with code 4, two frames (mV) | Figure (mV) | CPU (s) |
+|---|---|---|---|---|
+| ss_cold | 7.140 | 0.2990, 0.2983 | 0.299 | 211 |
+| ss_hot | 7.092 | -0.1256, -0.1275 | 0.128 | 190 |
+| ff_hot | 8.276 | -0.8866, -0.8867 | 0.887 | 236 |
+| ss_cold_lv_rclo | 8.310 | 0.3960, 0.3984 | 0.398 | 221 |
+| tt_cold_lv_rclo | 8.317 | -0.0526, -0.0528 | 0.053 | 210 |
+| ss_hot_lv_rclo | 8.255 | -0.0880, -0.0888 | 0.089 | 216 |
+| ff_hot_lv_rclo | 8.270 | -0.8474, -0.8486 | 0.849 | 200 |
+| ff_hot_lv_rchi | 7.100 | -0.7841, -0.7859 | 0.786 | 210 |
+
+Every held offset is within 0.89 mV, against the specification's 3 mV.
+
 Not run: mismatch samples at the iref corners or with the code kept from 27 C, the iref corners at
-ss_hot, ff_cold or the crossings, and the ramp, fast, stb, power and model benches at any corner
-after the DAC change.
+ss_hot, ff_cold or the crossings.
 
 ## Resolution of the held value
 
