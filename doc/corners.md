@@ -276,8 +276,9 @@ trim runs at the four iref corners and the noise and start-up runs at the two 12
 Every row is met at the four iref corners. The ff_hot_iref12 start-up no longer shows the
 excursion on ncas_bottom: XM9 of the bias generator sees at most 1.264 V from gate to source and
 XM40 1.774 V, both 1.2 to 1.3 us into the run, and the largest figure is the s1 receiver of the
-drivers (1.919 V). With the PMOS cascode branch at twice its current and the wider triode stack,
-the NMOS cascode bias is held while the supply comes up. At ss_cold_iref12 the 1.957 V is on the
+drivers (1.919 V). The excursion went with the bias generator's change for the OTA (the PMOS
+cascode branch at twice its current and the triode stack at 7.9/8 um); the two were not run apart.
+At ss_cold_iref12 the 1.957 V is on the
 CMFB refresh switches XM17 and XM21, within the row and above the plan's 1.94 V aim, as at 10 uA
 (gate_stress_aim_cmfb in signoff/pending).
 
