@@ -319,10 +319,11 @@ specification names them.
      - Both recorded: iref as a deck parameter with corners at 8 and 12 uA in the corner sweep, and
        a search at tt whose code is held at eight other corners.
      - make corners (IREF_RUNS) and make trim27 (doc/corners.md, Production trim records)
-     - range met after the DAC's reference went to 92 units (58.3 mV before, 63.4 mV after, at
-       ss_cold with 8 uA); the code of 27 C holds within 0.94 mV at every corner run. Open: gate
-       stress from power-up at ff_hot with 12 uA, 1.998 V in the bias generator's NMOS cascode
-       branch
+     - met: the range kept 60 mV after the DAC's reference went to 92 units (58.3 mV before, 63.0 mV
+       after, at ss_cold with 8 uA, ``make corners`` on 176b918); the code of 27 C holds within
+       0.89 mV at eight corners (``make trim27`` on 176b918); noise and start-up meet their rows
+       at 12 uA. The start-up gate stress of 1.998 V at ff_hot with 12 uA (bias generator, NMOS
+       cascode branch) seen on e4676e7 is 1.919 V with the bias generator of the OTA's cascode change
    * - R10
      - On a fresh machine ``make`` failed until requirements.txt was installed by hand, the README had
        no quick start, and ``make`` printed nothing for 23 minutes.
@@ -404,9 +405,14 @@ ss_cold with vcm and the CMFB nodes written out.
    * - R12
      - The OTA's smallest gain over the swing is 72.3 dB at ss_hot, below the budget's 75 dB.
      - medium
-     - Restore the cascodes' headroom.
-     - not covered yet: the next piece of work
-     - open: ota_gain_ss_hot in signoff/pending
+     - The cascodes' headroom restored: PMOS cascodes 210/1.75 um, NMOS cascodes 80/2 um, the fixed
+       sources at 8/3 um fingers, the bias replicas following, and the PMOS cascode bias branch at
+       10 uA so that the larger gates settle at power-up (doc/failures/integrator.md).
+     - stb bench at ss_hot (``make corners``) and at the crossings (``make crossed``); the gain
+       bench (ota_gain) at the three corners
+     - met: 76.56 dB at ss_hot and 76.27 to 76.57 dB at the three 1.62 V, 85 C crossings (stb bench
+       on 69afe8b), 77.11 dB in the model's gain deck at ss_hot (``make corners`` on 176b918);
+       noise at most 122.3 uV and both phase margins at least 63.9 deg at every corner run
    * - R13
      - The model reads 0.28 to 0.31 mV above the transistors at every level since the noise change.
      - medium
@@ -417,7 +423,9 @@ ss_cold with vcm and the CMFB nodes written out.
      - model bench (model_agree; dark deck, dark_lag_ns printed)
      - met: agree_pct 0.0365 % at tt (``signoff sim signoff/ppgchannel.toml model --corner tt
        --samples 0`` on af1f8bb, model against schematic blocks and the extracted core), 7.707 mV
-       against 7.687 mV at zero charge; the rest is a 0.10 mV difference of the held span
+       against 7.687 mV at zero charge; the rest is a 0.10 mV difference of the held span. On the
+       final circuits ``make corners`` (176b918 and later, model bench with the transistor transfer
+       at ss_cold and ff_hot) gives 0.027 % at ss_cold and 0.038 % at ff_hot (doc/model_records.md)
    * - R14
      - The sequencer's kit cells pass 1.98 V at their edges, and the plan did not say whether the
        gate-stress rows hold them.
