@@ -43,11 +43,10 @@ near-constant impedance. S2S then opens with little charge and sets the sampling
 ## Results
 
 Every figure below comes from one run of `.ci/run` (which runs `make check`) in a clean clone of
-commit 82d7733 with HOME empty, unless the row names another run. Both configurations ended with
+commit 66c8df2 with HOME empty, unless the row names another run. Both configurations ended with
 SIGNOFF PASS: signoff/ppgchannel.toml with every row met and its three faults caught, and
 signoff/sampler.toml with DRC, LVS, extraction, sampler_inl and its layout fault. The later commits
-change the benches' CPU reporting and documents, not the circuits, and a second `.ci/run` on
-fd42cf7 printed the same value for every row. The whole-channel benches
+change documents and records, not circuits or benches. The whole-channel benches
 simulate the drawn sampler core's capacitance-only extraction with the other blocks as schematics;
 the source column says so (extracted core), names the schematic where no drawn block takes part,
 or names the model. Limits are the specification's. The datasheet,
@@ -57,25 +56,25 @@ check` prints that list at its end.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 321.2 mV | 298.7 mV | 345.9 mV | extracted core | met |
-| Held INL, endpoint fit (inl) [2] | 0.1 % | 0.002 % | 0.005 % | 0.013 % | extracted core | met |
+| Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 321.3 mV | 298.8 mV | 346.0 mV | extracted core | met |
+| Held INL, endpoint fit (inl) [2] | 0.1 % | 0.003 % | 0.004 % | 0.004 % | extracted core | met |
 | Held error 200 ns after the hold edge (settle) [2] | 0.5 mV | 0.001 mV | 0.001 mV | 0.001 mV | extracted core | met |
 | Held INL of the sampler core alone (sampler_inl) [2] | 0.1 % | under 0.002 % | under 0.002 % | under 0.002 % | extracted core | met |
 | Held INL at 1 MS/s, 0.5 us and 2 uA (inl_1msps, stretch) [2] | 0.1 % | 0.004 % | | | extracted core | met |
-| Differential phase margin, worst state (pm_dm) | 55 deg | 75.7 deg | 74.9 deg | 76.4 deg | extracted core | met |
-| Common-mode phase margin, worst state (pm_cm) | 55 deg | 74.5 deg | 73.2 deg | 75.1 deg | extracted core | met |
-| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.55 mV | 2.31 mV | 0.72 mV | extracted core | met |
-| Held offset after trim (offset_trimmed) | 3 mV | 0.22 mV | 0.78 mV | 0.20 mV | extracted core | met |
-| Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.85 mV worst | | | extracted core | met |
-| Trim range at the integrator output (trim_range) | 60 mV | 89.6 mV | 73.2 mV | 106.2 mV | extracted core | met |
+| Differential phase margin, worst state (pm_dm) | 55 deg | 67.5 deg | 66.9 deg | 68.4 deg | extracted core | met |
+| Common-mode phase margin, worst state (pm_cm) | 55 deg | 65.1 deg | 63.9 deg | 65.7 deg | extracted core | met |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.04 mV | 2.11 mV | 1.12 mV | extracted core | met |
+| Held offset after trim (offset_trimmed) | 3 mV | 0.38 mV | 0.30 mV | 0.89 mV | extracted core | met |
+| Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.80 mV worst | | | extracted core | met |
+| Trim range at the integrator output (trim_range) | 60 mV | 96.8 mV | 79.0 mV | 114.8 mV | extracted core | met |
 | Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.69 mV | 7.14 mV | 8.28 mV | extracted core | reported |
-| Held noise estimate (noise) | 150 uV | 101.8 uV | 87.9 uV | 119.3 uV | extracted core | met [1] |
-| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.552 mW | | | extracted core | met |
-| Largest gate-source or gate-drain voltage over the ramp frames (gate_stress, the project's own row) | 1.98 V | 1.864 V | 1.944 V | 1.915 V | extracted core | met [3] |
-| The same from power-up, through the supply ramp and the reset (gate_stress_startup, the project's own row) | 1.98 V | 1.855 V | 1.944 V | 1.941 V | extracted core | met [3] |
-| OTA DC gain, smallest over the swing (ota_gain, the project's own row) | 75 dB | 82.2 dB | 80.3 dB | 80.9 dB | schematic (gain bench) | met |
-| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.115 % | | | model and extracted core | met |
-| Model dynamic range, full-scale sine (model_dr, stretch) | 62 dB at tt | 61.15 dB | | | model | missed (stretch) |
+| Held noise estimate (noise) | 150 uV | 104.3 uV | 89.9 uV | 122.5 uV | extracted core | met [1] |
+| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.560 mW | | | extracted core | met |
+| Largest gate-source or gate-drain voltage over the ramp frames (gate_stress, the project's own row) | 1.98 V | 1.863 V | 1.944 V | 1.915 V | extracted core | met [3] |
+| The same from power-up, through the supply ramp and the reset (gate_stress_startup, the project's own row) | 1.98 V | 1.852 V | 1.944 V | 1.937 V | extracted core | met [3] |
+| OTA DC gain, smallest over the swing (ota_gain, the project's own row) | 75 dB | 84.6 dB | 82.9 dB | 83.0 dB | schematic (gain bench) | met |
+| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.027 % | | | model and extracted core | met |
+| Model dynamic range, full-scale sine (model_dr, stretch) | 62 dB at tt | 60.94 dB | | | model | missed (stretch) |
 | Sequencer testbench failures and reset-test unknowns (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus | met |
 | Sequencer routing violations (flow_drc) | 0 | 0 | | | OpenROAD flow, sky130hd | met |
 | Sequencer setup and hold slack, slow corner, 5 % derate (flow_setup_slow, flow_hold_slow) | 0 ns | 14.00 and 0.56 ns | | | OpenROAD flow, sky130hd | met |
@@ -84,7 +83,7 @@ check` prints that list at its end.
 [1] The noise figure is an estimate from .noise of each phase solved as a linear circuit, because
 ngspice has no periodic noise analysis ([doc/noise.md](doc/noise.md) derives its terms and says
 what it leaves out). When the reset switch opens, the summing nodes' noise is frozen as charge and
-lands on Cf, so it reaches the output through the charge gain a = C_sum/Cf, 2.875 at tt and 3.234
+lands on Cf, so it reaches the output through the charge gain a = C_sum/Cf, 2.872 at tt and 3.231
 at ff_hot, which the bench measures with an AC probe and with a step released from reset. The
 photodiode's own shot noise for 1 pC is reported apart, as the sensor's: 132 uV at tt.
 
@@ -92,14 +91,14 @@ photodiode's own shot noise for 1 pC is reported apart, as the sensor's: 132 uV 
 almost in proportion to the charge, and each level's INL by up to 4.2 uV. INL is therefore
 resolved to about 5 uV (0.0015 % of full scale) and settling to about 1 uV, and the table gives
 them to that step (doc/corners.md, Resolution of the held value). The printed figures were
-0.00154, 0.00486 and 0.0131 % of INL, 0.0012, 0.0010 and 0.0011 mV of settling, 0.0003 to
-0.0008 % for the sampler core and 0.0037 % at 1 MS/s.
+0.00269, 0.00450 and 0.00429 % of INL, 0.0012, 0.0010 and 0.0011 mV of settling, 0.0003 to
+0.0008 % for the sampler core and 0.0044 % at 1 MS/s.
 
 [3] The project's rows hold 1.98 V at the three corners. The plan asks 1.94 V over the sweep and
-the crossings, and the ramp and start-up at ss_cold (1.944 V, a CMFB refresh switch) and the
-start-up at ff_hot (1.941 V, in the bias generator) pass it by a few millivolts, and so do the
-ramp and start-up at ff_cold in the corner sweep (1.950 V on the S1 bootstrap, 1.953 V in the bias
-generator, doc/corners.md); signoff/pending lists them.
+the crossings. The ramp and start-up at ss_cold (1.944 V, a CMFB refresh switch) pass it by a few
+millivolts, and so did the ramp and start-up at ff_cold in the corner sweep before the OTA's
+cascode change (1.950 V on the S1 bootstrap, 1.953 V in the bias generator, make corners on
+fd42cf7, not rerun since); signoff/pending lists them. The start-up at ff_hot now gives 1.937 V.
 
 The switch drivers were redesigned. Every booster charges its capacitor from one boost reference,
 vreg, regulated from vcm to about 1.3 V, and lifts its bottom plate to vreg through a PMOS, so a
@@ -121,15 +120,34 @@ them.
 
 The ramp, trim and start-up benches also ran at five crossings of process, supply, temperature
 and passives (ss_cold_lv_rclo, tt_cold_lv_rclo, ss_hot_lv_rclo, ff_hot_lv_rclo, ff_hot_lv_rchi),
-with stb and noise: every row of the specification is met there, with the gate stress within
-1.94 V in the ramp and from power-up ([doc/corners.md](doc/corners.md)). The OTA's gain at the
-ends of the swing is 71.3 to 71.9 dB at the three 1.62 V, 85 C crossings, below the budget's
-75 dB, as at ss_hot; that budget is open in signoff/pending.
+with stb and noise: every row of the specification was met there on fd42cf7, with the gate stress
+within 1.94 V in the ramp and from power-up ([doc/corners.md](doc/corners.md)). Those ramp and
+start-up runs came before the OTA's cascode change and were not repeated.
 
-The model's agreement with the transistors is 0.115 % of its 0.15 % limit, against 0.094 % before
-the drivers' change: the model still reads 0.28 mV above the transistors at zero charge (7.969
-against 7.687 mV), and now 0.38 mV at 1 pC, because the transistors' held span is 0.08 mV smaller
-with the new drivers (321.23 against 321.30 mV); that change was not traced further.
+The OTA's smallest gain over the 0.52 to 1.08 V swing is back above the budget's 75 dB where the
+quieter sources and sinks had taken the cascodes' headroom: 76.6 dB at ss_hot and 76.3 to 76.6 dB
+at the three 1.62 V, 85 C crossings (stb bench on 69afe8b), from 71.3 to 71.9 dB. The PMOS cascodes
+are 210/1.75 um, the NMOS cascodes 80/2 um and the fixed sources 8/3 um fingers, the bias replicas
+follow, and the PMOS cascode bias branch runs at 10 uA so that the larger gates settle at power-up
+(doc/failures/integrator.md). It cost noise and margin, both still inside their budgets: 122.5 uV at
+ff_hot against 125 uV, and phase margins of at least 63.9 deg. The gain deck sets node sets at its
+swing points, because its solver latched both swing ends at ss_cold after a change elsewhere in the
+netlist.
+
+The model's agreement with the transistors is 0.027 % at tt, against 0.115 % before. The model had
+counted the dark charge over the whole 31-tick window, while the voltage across Cs trails the dark
+current by about 41 ns at the sampling instant (the integrate loop's lag of a ramp, the reset's
+residue and the S2S path). The model bench now measures that lag at each corner on a dark deck of
+the integrator released from reset with the sampler tracking (benches/model/dark.cir,
+doc/failures/model.md). `make corners` runs the transistor transfer at ss_cold and ff_hot too,
+where the model agrees within 0.027 % and 0.038 % ([doc/model_records.md](doc/model_records.md)).
+
+Two production records are new ([doc/corners.md](doc/corners.md), Production trim records). With
+the bench's iref 20 % low and high at ss_cold and ff_hot, the trim range first fell to 58.3 mV at
+ss_cold with 8 uA. The DAC's reference now has 92 units instead of 100 (12.6 nA a unit), and the
+range is 63.0 to 138.3 mV over those four corners, with every trimmed offset within 0.98 mV and the
+noise and start-up rows met at 12 uA (`make corners`). A trim code found at tt and kept holds the
+offset within 0.89 mV at ss_cold, ss_hot, ff_hot and the five crossings (`make trim27`).
 
 The sampler core alone (signoff/sampler.toml) has zero DRC errors in the kit's KLayout deck and in
 Magic's full rules and matches its schematic in LVS; its split path's time constant is 21.0 ns at
@@ -270,49 +288,50 @@ the bodies in benches/model and benches/noise:
 At tt the bench also runs the whole channel (benches/model/channel.cir, the ramp bench's channel at
 five levels of 0 to 1 pC after one warm-up frame) and compares absolute held values, offset
 included. agree_pct is the largest difference over the five levels in % of 333.3 mV. The transfer
-costs 650 to 700 s of CPU at tt, so it runs only at the corners of --transfer-corners (tt, the only
-corner where model_agree is judged). The bench prints every parameter, the model's INL at 500 kS/s
-and 1 MS/s, and dr_db, and writes the parameters with their units and sources to model_params.json
-in its run folder. `make model-records` runs the model with those files at five corners and writes
-[doc/model_records.md](doc/model_records.md).
+costs several frames of CPU, so it runs only at the corners of --transfer-corners: tt, the only
+corner where model_agree is judged, in `signoff run`, and ss_cold and ff_hot in the corner sweep.
+The bench prints every parameter, the model's INL at 500 kS/s and 1 MS/s, and dr_db, and writes the
+parameters with their units and sources to model_params.json in its run folder. `make
+model-records` runs the model with those files at five corners, sets it against the transistor
+transfer at tt, ss_cold and ff_hot, and writes [doc/model_records.md](doc/model_records.md).
 
 The project's row ota_gain holds the smallest OTA gain over the swing to the budget's 75 dB at every
 corner. Its figure comes from bench `gain`, which runs the model bench's gain deck alone
 (`python3 -m ppgchannel.modelbench --gain-only`, about 30 to 60 s a corner), so the model bench
 itself runs only at tt in `signoff run`, where its rows are judged.
 
-The tt column below comes from the model bench in the `.ci/run` of 82d7733 for agree_pct and the
-held levels, and from the `make check` run of 3952115 for the rest, whose parameters the drivers'
-change did not move (Cf 4.0052 pF, a 2.875, ota_gain 82.22 dB in both); the ss_cold and ff_hot
-columns come from `make corners CORNER_RUNS="model.ss_cold model.ff_hot"` on the same tree
-(sweep/ppgchannel_sweep.toml, which runs the same bench), with the extracted sampler core and the
-other blocks as schematics. CPU at tt is the run's time from its log's creation to its last file, as
-in the CPU table, and at the other corners the user and system time that sweep/corners.py records;
-only the tt run simulates the whole-channel transfer.
+The tt column below comes from the model bench in the `.ci/run` of 66c8df2, and the ss_cold and
+ff_hot columns from `make corners CORNER_RUNS="model.ss_cold model.ff_hot model.ss_hot
+model.ff_cold"` on d72c4fc (sweep/ppgchannel_sweep.toml, which runs the same bench and also the
+transistor transfer at ss_cold and ff_hot), with the extracted sampler core and the other blocks as
+schematics. CPU at the two corners is the user and system time that sweep/corners.py records; the
+tt run's own CPU was not taken apart from the `.ci/run`.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| agree_pct (model_agree, at most 0.15 %) | 0.115 % | | |
-| held at 0 pC, model and transistors | 7.969 and 7.687 mV | | |
-| held at 1 pC, model and transistors | 329.298 and 328.913 mV | | |
-| OTA DC gain, smallest over the swing (ota_gain, at least 75 dB) | 82.22 dB | 80.31 dB | 80.92 dB |
-| Cf | 4.0052 pF | 4.4847 pF | 3.5495 pF |
-| a and beta = 1/(1 + a) | 2.875 and 0.2581 | 2.576 and 0.2797 | 3.234 and 0.2362 |
-| held full scale from the model | 321.33 mV | 298.83 mV | 346.10 mV |
-| model INL, 17 levels, 500 kS/s and 1 MS/s | 0.00093 and 0.00094 % | 0.00159 and 0.00162 % | 0.00178 and 0.00174 % |
-| held noise from the model, the estimate's terms | 101.8 uV | 87.9 uV | 119.3 uV |
-| dr_db (model_dr, stretch, at least 62 dB) | 61.15 dB | 61.79 dB | 60.42 dB |
-| CPU | 1,037 s | 163 s | 155 s |
+| agree_pct (model_agree, at most 0.15 % at tt) | 0.027 % | 0.027 % | 0.038 % |
+| held at 0 pC, model and transistors | 7.705 and 7.685 mV | 7.159 and 7.140 mV | 8.295 and 8.276 mV |
+| held at 1 pC, model and transistors | 329.050 and 328.962 mV | 305.993 and 305.903 mV | 354.407 and 354.280 mV |
+| dark lag | 41.1 ns | 42.2 ns | 41.7 ns |
+| OTA DC gain, smallest over the swing (ota_gain, at least 75 dB) | 84.62 dB | 82.91 dB | 83.01 dB |
+| Cf | 4.0052 pF | 4.4848 pF | 3.5495 pF |
+| a and beta = 1/(1 + a) | 2.872 and 0.2583 | 2.573 and 0.2799 | 3.231 and 0.2364 |
+| held full scale from the model | 321.35 mV | 298.83 mV | 346.11 mV |
+| model INL, 17 levels, 500 kS/s and 1 MS/s | 0.00086 and 0.00088 % | 0.00156 and 0.00159 % | 0.00173 and 0.00169 % |
+| held noise from the model, the estimate's terms | 104.3 uV | 89.9 uV | 122.5 uV |
+| dr_db (model_dr, stretch, at least 62 dB) | 60.94 dB | 61.60 dB | 60.19 dB |
+| CPU | | 282 s | 287 s |
 
-At tt the model reads 0.28 to 0.38 mV more than the transistors at every level: 0.28 mV at zero
-charge, where only the 24.8 fC of dark charge acts, and 0.38 mV at 1 pC, which sets agree_pct. The
-held spans agreed within 30 uV with the earlier drivers and differ by 0.10 mV with these. The landed design showed 0.20 mV there, and part of it was
-traced to the dark window (the reset opens some 13 ns after its tick); the rest was not traced.
+At every corner the model now reads 19 to 20 uV more than the transistors at zero charge and 88 to
+127 uV more at 1 pC, so what is left is mostly in the held span, which the model gives 0.07 mV
+(tt) to 0.11 mV (ff_hot) larger. Of the span's difference at tt, about 11 uV is output still
+settling at the sampling instant; the rest was not traced. The remaining 20 uV at zero charge is
+near the reset's own timing, which the dark deck's ideal gate steps do not carry.
 The sampler's held gain on its own deck is 1.36 % below Cs/(Cs + CL + Cp) from the AC run, which the
 model carries as the injection's linear term (doc/failures/model.md). The planted fault
 tests/faults/nmos_cascode_short_length.patch (the integrator's NMOS cascodes at 0.15 um) takes the
-smallest gain from 82.2 to 73.7 dB at tt, so ota_gain fails; a fault reruns its row's bench at every
-corner, which is the gain bench for this one. The model's dynamic range is 61.15 dB, short of the
+smallest gain to 75.5 dB at tt, 74.0 dB at ss_cold and 74.2 dB at ff_hot, so ota_gain fails; a fault reruns its row's bench at every
+corner, which is the gain bench for this one. The model's dynamic range is 60.94 dB at tt, short of the
 62 dB stretch row, now that the estimate carries the reset term's charge gain; signoff prints that
 miss and refuses a pending row for a stretch row, so signoff/pending lists it as a comment. The
 model carries no settling term, so the integrate loop is held at 4 MHz or more, where the output has
@@ -355,16 +374,16 @@ that failed stands in signoff/pending.
 ## CI time
 
 `make check` must finish within CI's 120 minutes on a machine that may have only 2 cores, so the
-plan holds it to 10,000 s of CPU before the ambient mode. It does not fit yet. A second `.ci/run`
-in a clean clone of fd42cf7 (HOME empty, GNU time of the whole run) took 12,508 s of CPU (user
-12,382 s, system 126 s) and 35.4 minutes of wall time on 8 cores, with four single-threaded corner
-sweep runs beside it for most of that time, and printed the same value for every row as the run of
-the results above. That first run, on 82d7733, took 15,368 s and 59.4 minutes with six to eleven
-other simulations beside it, so sharing the cores inflates the CPU time too. The landed channel
-took 28,485 s and 68.5 minutes. The runs below, each bench and corner on its own under GNU time,
-add up to 12,425 s. On a 2-core machine 12,500 s is about 105 minutes of simulation before the
-build and the last runs' tail, too close to CI's 120 minutes, and signoff/pending lists it as
-ci_cpu.
+plan holds it to 10,000 s of CPU before the ambient mode. It does not fit. The `.ci/run` of the
+results above, in a clean clone of 66c8df2 with HOME empty and nothing else running on the 8-core
+machine, took 11,463 s of CPU (user 11,339 s, system 124 s, GNU time of the whole run) and 26.5
+minutes of wall time. Its ramp bench printed 52.6, 52.1 and 54.6 s of CPU a frame at tt, ss_cold
+and ff_hot. The run of fd42cf7 before it took 12,508 s and 35.4 minutes with four corner-sweep runs
+beside it, and the landed channel before the drivers' redesign 28,485 s and 68.5 minutes. Since
+fd42cf7 the trim DAC's reference is drawn as four instances instead of ten, and the OTA and bias
+generator have larger devices, so the two runs' difference is partly the machine's load. On a
+2-core machine 11,500 s is about 96 minutes of simulation before the build, inside CI's 120
+minutes but over the plan's budget, and signoff/pending lists it as ci_cpu.
 
 A 2 us whole-channel frame costs 57 s of CPU at tt on an idle machine (a two-frame copy of the
 ramp deck on e921ce6, 121.5 s for 2.12 frames), against 125 to 146 s before. Two changes made
@@ -397,7 +416,8 @@ transient), not from ngspice's own analysis time, which is a wall-clock time.
 ### CPU table
 
 Each figure is the user plus system time, from GNU time, of one `signoff sim CONFIG BENCH --corner
-C --samples 0 -j 1` on e921ce6 (the same circuits as the results above), with four other such runs
+C --samples 0 -j 1` on e921ce6 (the drivers and vcm decoupling of the results above, before the
+OTA's cascode change and the DAC's new reference; the benches were not run apart since), with four other such runs
 beside it on the 8-core machine and, for their first twenty minutes, the end of the `.ci/run` and
 the crossing sweep's runs too. The trim's
 mismatch samples are one run with `--samples 12 -j 4` less its tt corner. The faults of `signoff

@@ -16,7 +16,7 @@ change.
 
 | Corner | Parameter file | Run |
 |---|---|---|
-| tt | build/signoff/ppgchannel/spec/model/tt/model_params.json | model bench at tt in build/signoff/ppgchannel/spec/model/tt |
+| tt | build/signoff/ppgchannel/spec/model/tt/model_params.json | model bench at tt in the .ci/run of 66c8df2 (build/signoff/ppgchannel/spec/model/tt) |
 | ss_cold | build/corners/model.ss_cold/spec/model/ss_cold/model_params.json | model bench at ss_cold in build/corners/model.ss_cold/spec/model/ss_cold |
 | ff_hot | build/corners/model.ff_hot/spec/model/ff_hot/model_params.json | model bench at ff_hot in build/corners/model.ff_hot/spec/model/ff_hot |
 | ss_hot | build/corners/model.ss_hot/spec/model/ss_hot/model_params.json | model bench at ss_hot in build/corners/model.ss_hot/spec/model/ss_hot |
@@ -29,16 +29,31 @@ current and trim code 0, and the endpoint-fit INL of a 17-level ramp in % of its
 
 | Corner | Rate | 0 pC (mV) | 0.25 pC (mV) | 0.5 pC (mV) | 0.75 pC (mV) | 1 pC (mV) | INL (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 500 kS/s | 7.707 | 88.041 | 168.374 | 248.705 | 329.035 | 0.00098 |
-| tt | 1 MS/s | 3.722 | 84.057 | 164.389 | 244.721 | 325.051 | 0.00099 |
-| ss_cold | 500 kS/s | 7.160 | 81.869 | 156.574 | 231.276 | 305.977 | 0.00170 |
-| ss_cold | 1 MS/s | 3.455 | 78.163 | 152.868 | 227.571 | 302.272 | 0.00172 |
-| ff_hot | 500 kS/s | 8.296 | 94.824 | 181.349 | 267.872 | 354.389 | 0.00194 |
-| ff_hot | 1 MS/s | 4.005 | 90.532 | 177.058 | 263.581 | 350.098 | 0.00188 |
-| ss_hot | 500 kS/s | 7.113 | 81.804 | 156.492 | 231.176 | 305.851 | 0.00345 |
-| ss_hot | 1 MS/s | 3.409 | 78.100 | 152.788 | 227.471 | 302.147 | 0.00336 |
-| ff_cold | 500 kS/s | 8.349 | 94.891 | 181.431 | 267.969 | 354.507 | 0.00072 |
-| ff_cold | 1 MS/s | 4.056 | 90.598 | 177.138 | 263.677 | 350.215 | 0.00073 |
+| tt | 500 kS/s | 7.705 | 88.044 | 168.380 | 248.716 | 329.050 | 0.00086 |
+| tt | 1 MS/s | 3.720 | 84.059 | 164.396 | 244.731 | 325.065 | 0.00088 |
+| ss_cold | 500 kS/s | 7.159 | 81.871 | 156.580 | 231.287 | 305.992 | 0.00156 |
+| ss_cold | 1 MS/s | 3.453 | 78.166 | 152.875 | 227.582 | 302.287 | 0.00159 |
+| ff_hot | 500 kS/s | 8.295 | 94.827 | 181.357 | 267.884 | 354.407 | 0.00173 |
+| ff_hot | 1 MS/s | 4.003 | 90.535 | 177.065 | 263.592 | 350.115 | 0.00169 |
+| ss_hot | 500 kS/s | 7.112 | 81.809 | 156.502 | 231.192 | 305.878 | 0.00229 |
+| ss_hot | 1 MS/s | 3.407 | 78.104 | 152.797 | 227.488 | 302.174 | 0.00226 |
+| ff_cold | 500 kS/s | 8.347 | 94.892 | 181.436 | 267.978 | 354.520 | 0.00068 |
+| ff_cold | 1 MS/s | 4.054 | 90.600 | 177.143 | 263.686 | 350.227 | 0.00069 |
+
+## Agreement with the transistors
+
+Held differential of the model against a whole-channel run on transistors at the same corner
+(benches/model/channel.cir, six frames: one warm-up and five levels from 0 to 1 pC), as the model
+bench printed it. The difference is the largest over the levels, in % of the nominal 333 mV held
+full scale, as model_agree takes it. A corner whose model run had no transfer says so.
+
+| Corner | Transistors (mV) | Model (mV) | Largest difference (%) |
+|---|---|---|---|
+| tt | 7.685 / 88.007 / 168.327 / 248.647 / 328.962 | 7.705 / 88.044 / 168.380 / 248.716 / 329.050 | 0.027 |
+| ss_cold | 7.140 / 81.838 / 156.554 / 231.256 / 305.903 | 7.159 / 81.871 / 156.580 / 231.287 / 305.993 | 0.027 |
+| ff_hot | 8.276 / 94.782 / 181.286 / 267.788 / 354.280 | 8.295 / 94.827 / 181.357 / 267.884 / 354.407 | 0.038 |
+| ss_hot | not run | | |
+| ff_cold | not run | | |
 
 ## Noise and dynamic range
 
@@ -51,18 +66,18 @@ the total noise drawn as white Gaussian noise from numpy's default_rng(20261).
 
 | Corner | reset | ota | cs_sampling | sampled | dac | hold | adc_reset | total | a | dr_db |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 72.8 | 50.9 | 29.5 | 86.8 | 15.9 | 46.4 | 20.7 | 101.8 | 2.875 | 61.15 |
-| ss_cold | 61.3 | 43.6 | 26.5 | 73.2 | 14.3 | 43.1 | 17.6 | 87.9 | 2.576 | 61.79 |
-| ff_hot | 87.5 | 60.0 | 32.8 | 103.9 | 17.7 | 50.3 | 24.5 | 119.3 | 3.234 | 60.42 |
-| ss_hot | 74.4 | 52.9 | 31.6 | 89.2 | 14.3 | 52.6 | 20.9 | 106.6 | 2.555 | 60.11 |
-| ff_cold | 69.9 | 49.4 | 27.6 | 83.5 | 18.1 | 36.8 | 20.6 | 95.3 | 3.258 | 62.37 |
+| tt | 75.5 | 51.6 | 29.5 | 89.5 | 17.0 | 46.4 | 20.7 | 104.3 | 2.872 | 60.94 |
+| ss_cold | 63.4 | 44.1 | 26.5 | 75.3 | 15.2 | 43.1 | 17.6 | 89.9 | 2.573 | 61.60 |
+| ff_hot | 90.9 | 60.9 | 32.8 | 107.3 | 18.9 | 50.3 | 24.5 | 122.5 | 3.231 | 60.19 |
+| ss_hot | 76.8 | 53.6 | 31.6 | 91.6 | 15.2 | 52.6 | 20.9 | 108.8 | 2.553 | 59.94 |
+| ff_cold | 73.0 | 50.2 | 27.6 | 86.6 | 19.4 | 36.8 | 20.6 | 98.2 | 3.255 | 62.11 |
 
 ## Parameters
 
 | Corner | Cf (pF) | beta = 1/(1 + a) | smallest OTA gain (dB) | Cs (pF) | Cp (pF) | share | injection c0 (uV) | c1 | c2 (1/V) | c3 (1/V2) | DAC unit (nA) | dark lag (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.0052 | 0.2580 | 82.22 | 4.0550 | 0.1603 | -0.65242 | -0.23 | -0.01360 | -2.07e-04 | 3.00e-04 | 11.616 | 40.85 |
-| ss_cold | 4.4847 | 0.2797 | 80.31 | 4.5674 | 0.1645 | -0.67847 | -0.23 | -0.01223 | -3.91e-04 | 5.14e-04 | 10.592 | 41.95 |
-| ff_hot | 3.5495 | 0.2362 | 80.92 | 3.5736 | 0.1557 | -0.62374 | -0.31 | -0.01517 | -1.52e-04 | 1.80e-04 | 12.261 | 41.44 |
-| ss_hot | 4.4847 | 0.2813 | 72.31 | 4.5674 | 0.1657 | -0.67836 | -0.37 | -0.01223 | -3.43e-04 | 4.77e-04 | 11.176 | 49.52 |
-| ff_cold | 3.5495 | 0.2348 | 84.29 | 3.5736 | 0.1549 | -0.62383 | -0.12 | -0.01519 | -1.34e-04 | 1.75e-04 | 11.894 | 34.09 |
+| tt | 4.0052 | 0.2583 | 84.62 | 4.0550 | 0.1603 | -0.65242 | -0.23 | -0.01360 | -2.07e-04 | 3.00e-04 | 12.550 | 41.13 |
+| ss_cold | 4.4848 | 0.2799 | 82.91 | 4.5674 | 0.1645 | -0.67847 | -0.23 | -0.01223 | -3.91e-04 | 5.14e-04 | 11.441 | 42.21 |
+| ff_hot | 3.5495 | 0.2364 | 83.01 | 3.5736 | 0.1557 | -0.62374 | -0.31 | -0.01517 | -1.52e-04 | 1.80e-04 | 13.249 | 41.74 |
+| ss_hot | 4.4848 | 0.2815 | 77.11 | 4.5674 | 0.1657 | -0.67836 | -0.37 | -0.01223 | -3.43e-04 | 4.77e-04 | 12.076 | 49.75 |
+| ff_cold | 3.5495 | 0.2350 | 86.21 | 3.5736 | 0.1549 | -0.62383 | -0.12 | -0.01519 | -1.34e-04 | 1.75e-04 | 12.849 | 34.39 |
