@@ -37,44 +37,48 @@ pad and its protection.
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Supply voltage | | 1.62 | 1.80 | 1.98 | V | specification |
-| Held full scale | 0 to 1 pC at 500 kS/s | 298.7 | 321.2 | 345.9 | mV | ramp |
-| Held INL, endpoint fit [4] | 9 levels, % of held full scale | | 0.002 | 0.013 | % | ramp |
+| Held full scale | 0 to 1 pC at 500 kS/s | 298.8 | 321.3 | 346.0 | mV | ramp |
+| Held INL, endpoint fit [4] | 9 levels, % of held full scale | | 0.003 | 0.004 | % | ramp |
 | Held error 200 ns after the hold edge [4] | worst level | | 0.001 | 0.001 | mV | ramp |
 | Held INL at 1 MS/s [4] | 0.5 us pulses up to 2 uA, tt | | 0.004 | | % | fast |
 | Held INL of the sampler core alone [4] | low-impedance source | | under 0.002 | under 0.002 | % | sampler_ramp |
-| Differential phase margin | worst switch state, 4 pF photodiode | 74.9 | 75.7 | 76.4 | deg | stb |
-| Common-mode phase margin | worst switch state, 4 pF photodiode | 73.2 | 74.5 | 75.1 | deg | stb |
-| OTA DC gain | smallest over 0.52 to 1.08 V per output | 80.3 | 82.2 | 82.2 | dB | gain |
-| Output common-mode error | 20 us after the supply ramp | | 0.55 | 2.31 | mV | startup |
+| Differential phase margin | worst switch state, 4 pF photodiode | 66.9 | 67.5 | 68.4 | deg | stb |
+| Common-mode phase margin | worst switch state, 4 pF photodiode | 63.9 | 65.1 | 65.7 | deg | stb |
+| OTA DC gain | smallest over 0.52 to 1.08 V per output | 82.9 | 84.6 | 84.6 | dB | gain |
+| OTA DC gain, 85 C and 1.62 V | the same, ss_hot and three crossings [5] | 76.3 | | | dB | stb |
+| Output common-mode error | 20 us after the supply ramp | | 0.04 | 2.11 | mV | startup |
 | Held offset before trim | LED dark, 20 nA dark current | 7.14 | 7.69 | 8.28 | mV | trim |
-| Held offset after trim | LED dark, 20 nA dark current | | 0.22 | 0.78 | mV | trim |
-| Held offset after trim, 12 mismatch seeds | tt | | | 0.85 | mV | trim |
-| Trim range at the integrator output | smaller end of the two | 73.2 | 89.6 | 106.2 | mV | trim |
-| Held noise, differential (estimate) [1] | .noise of each phase | 87.9 | 101.8 | 119.3 | uVrms | noise |
-| Supply power | full scale at 500 kS/s, tt | | 0.552 | | mW | power |
-| Largest gate-source or gate-drain voltage | any MOSFET that the IP sizes or drives, over the ramp frames | | 1.864 | 1.944 | V | ramp |
-| Largest gate-source or gate-drain voltage from power-up | any MOSFET of the analog blocks, supply ramp and reset included | | 1.855 | 1.944 [2] | V | startup |
-| Model against transistors | largest held difference, 5 levels, tt | | 0.115 | | % | model |
-| Dynamic range of the model | 1,024-point full-scale sine, tt | | 61.1 [3] | | dB | model |
+| Held offset after trim | LED dark, 20 nA dark current | | 0.38 | 0.89 | mV | trim |
+| Held offset after trim, 12 mismatch seeds | tt | | | 0.80 | mV | trim |
+| Held offset with the code of a trim at 27 C | code kept at ss_cold, ss_hot, ff_hot and five crossings [5] | | | 0.89 | mV | trim |
+| Trim range at the integrator output | smaller end of the two | 79.0 | 96.8 | 114.8 | mV | trim |
+| Trim range, iref 8 to 12 uA | ss_cold and ff_hot [5] | 63.0 | | 138.3 | mV | trim |
+| Held noise, differential (estimate) [1] | .noise of each phase | 89.9 | 104.3 | 122.5 | uVrms | noise |
+| Supply power | full scale at 500 kS/s, tt | | 0.560 | | mW | power |
+| Largest gate-source or gate-drain voltage | any MOSFET that the IP sizes or drives, over the ramp frames | | 1.863 | 1.944 | V | ramp |
+| Largest gate-source or gate-drain voltage from power-up | any MOSFET of the analog blocks, supply ramp and reset included | | 1.852 | 1.944 [2] | V | startup |
+| Model against transistors | largest held difference, 5 levels, tt, ss_cold and ff_hot | | 0.027 | 0.038 | % | model |
+| Dynamic range of the model | 1,024-point full-scale sine, tt | | 60.9 [3] | | dB | model |
 | Sequencer setup slack | 20 ns clock, slow corner, 5 % derate | | 14.0 | | ns | flow |
 | Sequencer hold slack | fast corner, 5 % derate | | 0.25 | | ns | flow |
 
 The bench named in the last column is the one in signoff/ppgchannel.toml (sampler_ramp in
-signoff/sampler.toml). The model's figures come from the behavioural model with parameters that its
-bench measured at tt; every other analog figure comes from transistors. The sequencer's testbench
+signoff/sampler.toml), in the `.ci/run` of 66c8df2 unless a note names another run. The model's
+figures come from the behavioural model with parameters that its bench measured at the same corner;
+every other analog figure comes from transistors. The sequencer's testbench
 counted no failed check and its reset test no unknown output, and the routed sequencer has no
 routing violation.
 
 [1] The noise figure is an estimate from .noise of each phase solved as a linear circuit, because
 ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md). It
-carries the frozen reset charge through the charge gain a = C_sum/Cf (2.875 at tt) and takes the
+carries the frozen reset charge through the charge gain a = C_sum/Cf (2.872 at tt) and takes the
 OTA's noise as one source seen at the release and at the sample. The figure of earlier datasheets
 (87.5 uV at tt, 100.8 uV at ff_hot) left out that charge gain. The photodiode's own shot noise for
 1 pC (132 uV at tt) belongs to the sensor and is not counted in it.
 
-[2] Within the 1.98 V of the project's row at every corner; at ss_cold (a CMFB refresh switch) and
-ff_hot (1.941 V, in the bias generator while the supply ramps) it passes the 1.94 V that the plan
-asks over the sweep by a few millivolts, which signoff/pending records. Before the vcm decoupling
+[2] Within the 1.98 V of the project's row at every corner; at ss_cold (a CMFB refresh switch) it
+passes the 1.94 V that the plan asks over the sweep by a few millivolts, which signoff/pending
+records. At ff_hot it is 1.937 V, in the bias generator while the supply ramps. Before the vcm decoupling
 (Pin requirements) the figure was 1.987 V at ss_cold. The sequencer's kit cells are not counted
 (Pin requirements).
 
@@ -84,6 +88,12 @@ asks over the sweep by a few millivolts, which signoff/pending records. Before t
 [4] A ramp at tt with reltol = 1e-4 moves each level's INL by up to 4.2 uV, so INL is resolved to
 about 0.0015 % of full scale and settling to about 1 uV, and these rows give them to that step
 (corners.md, Resolution of the held value).
+
+[5] Records outside CI, on the extracted core with the other blocks as schematics: the stb bench on
+69afe8b at ss_hot (76.6 dB) and at the 1.62 V, 85 C crossings (76.3 to 76.6 dB); `make corners` on
+176b918 at ss_cold and ff_hot with iref at 8 and 12 uA, where the trimmed offset stays within
+0.98 mV; and `make trim27` on 176b918, which finds code 4 at tt and holds it at eight corners
+(corners.md, Production trim records).
 
 ## Pin requirements
 
@@ -155,6 +165,20 @@ slow noise cancels between the release and the sample.
 The search runs with the LED dark and 20 nA of dark current, one frame per bit after one warm-up
 frame, and takes the DAC's direction from two codes.
 
+| Trim record | ss_cold | ff_hot |
+|---|---|---|
+| Range with iref at 8 uA | 63.0 mV | 91.3 mV |
+| Range with iref at 10 uA | 79.0 mV | 114.8 mV |
+| Range with iref at 12 uA | 95.2 mV | 138.3 mV |
+| Offset after a search at the corner, 8 / 10 / 12 uA | 0.29 / 0.30 / 0.98 mV | 0.88 / 0.89 / 0.03 mV |
+| Offset with code 4, found at tt (27 C) | 0.30 mV | 0.89 mV |
+
+The range follows the reference current, so a reference 20 % low still leaves 63 mV at ss_cold,
+where Cf is largest. With the code found at 27 C the held offset is 0.13 mV at ss_hot and 0.05 to
+0.85 mV at the five crossings of corners.md. The 10 uA rows are the `.ci/run` of 66c8df2; the
+others are `make corners` and `make trim27` on 176b918. The bench's dark current does not change
+with temperature, whereas a real photodiode's grows.
+
 ### Split switch
 
 ![Split switch against a single switch on the extracted core](plots/split_switch.png)
@@ -187,11 +211,13 @@ the same corner: the OTA's gain over the swing, Cf and the feedback factor from 
 its bias, Cs, Cp and a cubic injection term from the drawn core with its drivers, and the noise terms
 from the noise decks. It then runs what CI cannot afford on transistors: the 1 MS/s transfer, the
 dynamic range of a 1,024-point full-scale sine, and the records of
-[model_records.md](model_records.md). At tt it agrees with a six-frame whole-channel transfer within
-0.060 % of held full scale, against the specification's 0.15 %. The largest difference is at zero
-charge, where the model gives 0.20 mV more than the transistors; about half of it is the reset
-switch opening some 13 ns after its tick on transistors, which the model's 31-tick dark window
-does not carry.
+[model_records.md](model_records.md). The dark charge is counted over the window from the reset
+release to the sampling instant less the dark lag, about 41 ns at tt, by which the voltage across Cs
+trails the dark current (a dark deck of the integrator with the sampler tracking). Against a
+six-frame whole-channel transfer it agrees within 0.027 % of held full scale at tt (`.ci/run` of
+66c8df2), 0.027 % at ss_cold and 0.038 % at ff_hot (`make corners` on d72c4fc), against the
+specification's 0.15 % at tt. The model reads about 20 uV high at zero charge and 0.09 to 0.13 mV
+high at 1 pC, so what is left is mostly in the held span.
 
 ### Drawn sampler core
 
@@ -209,8 +235,10 @@ LVS (signoff/sampler.toml).
 - The drivers meet their own budgets at the three corners and at ten of the eleven crossings of
   process, supply, temperature and passives; at ss, 1.98 V, -20 C with high passives one CMFB gate
   rises in 2.67 ns against 2 ns (switches.md). The whole channel meets every row at five of those
-  crossings (corners.md), where the OTA's gain at the ends of the swing is 71.3 to 71.9 dB at
-  1.62 V and 85 C, below the architecture's 75 dB budget, as at ss_hot.
+  crossings (corners.md) on fd42cf7. Those ramp and start-up runs came before the OTA's cascode
+  change and were not repeated. The stb bench was rerun at all eleven crossings on 69afe8b (76.3 dB
+  of OTA gain or more, phase margins of at least 64.2 deg) and the noise bench at five of them
+  (at most 122.1 uV).
 - The 1 MS/s stretch row runs on transistors at tt in CI and at the other four corners in the
   corner sweep. The model carries no settling term, so its 1 MS/s records differ from those at
   500 kS/s only by the shorter dark window.
