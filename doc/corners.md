@@ -485,6 +485,19 @@ scratch copies of the drivers deck could use a core, and continued as two `make 
 CROSSED_RUNS=...` lists side by side, each run once. The sampler bench, at about 600 to 1,000 s the
 longest, was left out at the corners marked not run in the CPU table.
 
+### After the OTA's cascode change
+
+The tables below came before the OTA's cascode change (doc/failures/integrator.md, "Full-swing
+gain restored at 85 C and 1.62 V"). Since then the stb bench has run at all eleven crossings and
+the noise bench at five (`signoff sim sweep/crossed.toml stb --corner C --samples 0` and the same
+for noise, on 69afe8b, extracted core). The smallest OTA gain over the swing is 76.27 to 76.57 dB
+at ss_hot_lv_rclo, ff_hot_lv_rclo and ff_hot_lv_rchi, against 71.28 to 71.94 dB in the tables
+below, and 81.67 to 85.31 dB at the other eight. Both phase margins are at least 64.2 deg at every
+crossing. The noise estimate is 122.08, 121.93 and 122.04 uV at tt_hot_hv_rclo, ss_hot_lv_rclo
+and ff_hot_lv_rclo, and 108.91 and 108.69 uV at ff_hot_hv_rchi and tt_hot_hv_rchi, within the
+budget's 125 uV. The ramp and start-up benches were not rerun at the crossings; the trim code of
+27 C was (Production trim records).
+
 ### Whole channel at five crossings
 
 With the regulated boosters and the vcm decoupling, `make crossed` also runs the ramp, trim and
