@@ -298,7 +298,7 @@ specification names them.
      - KLU in the whole-channel decks; the drivers from 217 to 119 MOSFETs; the frame's CPU and time
        points printed; user and system time in the CPU table.
      - the ramp bench (frame_cpu_s, frame_points); README CPU table
-     - open: a frame costs 57 s of CPU at tt on an idle machine (two-frame copy of the ramp deck on e921ce6), from 130 s; the ``.ci/run`` of fd42cf7 took 12,508 s of CPU and the benches run apart 12,425 s, against the plan's 10,000 s; ci_cpu in signoff/pending.
+     - open: a frame costs 57 s of CPU at tt on an idle machine (two-frame copy of the ramp deck on e921ce6), from 130 s, and 52.6 s in the ramp bench of the ``.ci/run`` of 66c8df2, which took 11,463 s of CPU and 26.5 minutes on 8 cores, against the plan's 10,000 s; ci_cpu in signoff/pending.
        A shared-node trim DAC decoder (87 MOSFETs) took 13 % off a frame but slowed the DAC and was not
        kept (doc/failures/trimdac.md); the README's CI time section gives the analysis
    * - R8
