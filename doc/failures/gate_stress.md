@@ -181,4 +181,11 @@ same excursion gives 1.937 V with 10 uA in a scratch copy of the deck, and it mo
 the simulator's tolerances. No drain or junction current flows into the node while it rises. The
 model's drain charge of XM40 falls by 20 fC over the 2.3 V rise, about -9 fF against a few fF of
 junction, so the node, which nothing holds while the bias comes up, runs away until XM40 conducts.
-It is in the NMOS cascode bias branch, which was not changed, and it stays open. doc/corners.md (Production trim records) has the runs.
+It is in the NMOS cascode bias branch, which was not changed for it. doc/corners.md (Production
+trim records) has the runs.
+
+The OTA's cascode change then put the bias generator's PMOS cascode branch at 10 uA and its NMOS
+triode stack at 7.9/8 um (doc/failures/integrator.md). With those, `make corners` on 176b918 gives
+1.919 V at ff_hot_iref12 (the s1 receiver of the drivers), with at most 1.264 V on XM9 and 1.774 V
+on XM40, and the `.ci/run` of 66c8df2 1.937 V at ff_hot with 10 uA. Which of the two changes
+removed the excursion was not run apart.
