@@ -455,6 +455,6 @@ nine. The sampler core's own bench fell from about 900 to about 195 s a corner w
 | ppgchannel/ | INL and settling measurement, trim search, noise combination, the behavioural model, the trim, noise, model, logic and flow bench commands |
 | scripts/ | netlist generators (sequencer cells, gate-stress measures), the layout picture, the CPU table, the model records, the datasheet plots |
 | signoff/ | the two configurations, the equal copy of the locked limits, the pending list |
-| sweep/ | the configurations of the corner sweep, the crossed corners and the split switch records, and the sweeps' runner (`make corners`, `make crossed`, `make split-records`) |
+| sweep/ | the configurations of the corner sweep, the crossed corners, the trim kept from 27 C and the split switch records, and the sweeps' runner (`make corners`, `make crossed`, `make trim27`, `make split-records`) |
 | tests/ | pytest cases; tests/cases holds inputs written for them, tests/faults the planted faults, tests/logic the sequencer's testbench and reset test |
 | doc/ | design review table, switch table, corner sweep, design failures |
