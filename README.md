@@ -381,7 +381,8 @@ minutes of wall time. Its ramp bench printed 52.6, 52.1 and 54.6 s of CPU a fram
 and ff_hot. The run of fd42cf7 before it took 12,508 s and 35.4 minutes with four corner-sweep runs
 beside it, and the landed channel before the drivers' redesign 28,485 s and 68.5 minutes. Since
 fd42cf7 the trim DAC's reference is drawn as four instances instead of ten, and the OTA and bias
-generator have larger devices, so the two runs' difference is partly the machine's load. On a
+generator have larger devices, so the two runs' difference is partly the machine's load. The
+benches run apart on c213c82 add up to 11,956 s (CPU table below). On a
 2-core machine 11,500 s is about 96 minutes of simulation before the build, inside CI's 120
 minutes but over the plan's budget, and signoff/pending lists it as ci_cpu.
 
@@ -416,32 +417,32 @@ transient), not from ngspice's own analysis time, which is a wall-clock time.
 ### CPU table
 
 Each figure is the user plus system time, from GNU time, of one `signoff sim CONFIG BENCH --corner
-C --samples 0 -j 1` on e921ce6 (the drivers and vcm decoupling of the results above, before the
-OTA's cascode change and the DAC's new reference; the benches were not run apart since), with four other such runs
-beside it on the 8-core machine and, for their first twenty minutes, the end of the `.ci/run` and
-the crossing sweep's runs too. The trim's
-mismatch samples are one run with `--samples 12 -j 4` less its tt corner. The faults of `signoff
-run` (three in ppgchannel, one in sampler) took 134 s and 7 s of wall time in the `.ci/run`, and
-were not run apart.
+C --samples 0 -j 1` on c213c82 (the circuits and benches of the results above), four such runs at a
+time on the 8-core machine beside one `signoff sim signoff/ppgchannel.toml trim --corner tt
+--samples 12 -j 4`, whose 5,273 s less its tt corner give the mismatch samples. A ramp or
+start-up run at a corner other than tt exits 1 there, because the tt row convert_tt is then judged
+at that corner; its figures and time are whole. The faults of `signoff run` (three in ppgchannel,
+one in sampler) took 42 s and 6 s of wall time in the `.ci/run` and were not run apart.
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|
-| ramp | 681 | 675 | 699 | | 2,055 |
-| fast | 562 | | | | 562 |
-| startup | 448 | 440 | 438 | | 1,326 |
-| trim | 412 | 514 | 546 | 4,982 (12 samples) | 6,454 |
-| power | 404 | | | | 404 |
-| model | 486 | | | | 486 |
-| gain | 25 | 30 | 32 | | 87 |
-| stb | 60 | 61 | 58 | | 179 |
-| noise | 31 | 36 | 28 | | 95 |
+| ramp | 539 | 527 | 624 | | 1,690 |
+| fast | 445 | | | | 445 |
+| startup | 531 | 534 | 580 | | 1,645 |
+| trim | 535 | 522 | 536 | 4,738 (12 samples) | 6,331 |
+| power | 387 | | | | 387 |
+| model | 440 | | | | 440 |
+| gain | 32 | 8 | 8 | | 48 |
+| stb | 73 | 47 | 46 | | 166 |
+| noise | 23 | 22 | 21 | | 66 |
 | logic | 2 | | | | 2 |
-| flow | 190 | | | | 190 |
-| sampler_ramp (signoff/sampler.toml) | 197 | 187 | 201 | | 585 |
-| Sum | | | | | 12,425 |
+| flow | 183 | | | | 183 |
+| sampler_ramp (signoff/sampler.toml) | 184 | 179 | 190 | | 553 |
+| Sum | | | | | 11,956 |
 
-The trim search is half of the whole: twelve mismatch samples of seven frames and three corners of
-nine. The sampler core's own bench fell from about 900 to about 195 s a corner with the new drivers.
+The trim search is over half of the whole: twelve mismatch samples of seven frames and three
+corners of nine. On e921ce6, before the OTA's cascode change and the DAC's new reference, the same
+runs added up to 12,425 s.
 
 ## Layout of the repository
 
