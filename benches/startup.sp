@@ -14,7 +14,7 @@ Biref vdd iref I = {iref} * min(time/{t_ramp}, 1)
 
 * SAVED NODES
 * The figures' vectors and every node that the gate-stress measures read, nothing else.
-.save v(xdut.out_p) v(xdut.out_n) v(vcm) i(vdd)
+.save v(xdut.out_p) v(xdut.out_n) v(vcm) i(vdd) v(vdd) v(rst_n) v(hold) v(hold_p) v(hold_n) v(xdut.g_rst)
 .include $ROOT/build/stress_save.inc
 
 * KLU, as in the ramp deck.
@@ -37,6 +37,35 @@ let cm_err = abs((v(xdut.out_p) + v(xdut.out_n))/2 - v(vcm))*1000
 meas tran cm_err_10u_mv find cm_err at=10u
 let supply = -i(vdd)*1e6
 meas tran supply_ua find supply at=20u
+
+* RESET GATE WHILE RST_N IS LOW
+* From 1 us after the supply reaches 99 % to the rise of rst_n.
+meas tran supply_final find v(vdd) at=20u
+let supply_up_level = 0.99*supply_final
+let half_supply = 0.5*supply_final
+meas tran t_supply_up when v(vdd)=$&supply_up_level rise=1
+meas tran t_rst_n_rise when v(rst_n)=$&half_supply rise=1
+let reset_from = t_supply_up + 1u
+meas tran g_rst_reset_min_v min v(xdut.g_rst) from=$&reset_from to=$&t_rst_n_rise
+meas tran g_rst_reset_max_v max v(xdut.g_rst) from=$&reset_from to=$&t_rst_n_rise
+
+* FIRST FRAME AFTER THE RESET
+* The LED is dark, so every frame holds the same dark charge. The first frame after rst_n rises is
+* held against the seventh, each read 2 ns before its hold flag falls, as the ramp bench reads them,
+* and the difference is given in % of the specification's held full scale of 333.3 mV.
+let held = v(hold_p) - v(hold_n)
+meas tran t_hold_end_first when v(hold)=$&half_supply fall=1
+meas tran t_hold_end_last when v(hold)=$&half_supply fall=7
+let read_first = t_hold_end_first - 2n
+let read_last = t_hold_end_last - 2n
+meas tran held_first_v find held at=$&read_first
+meas tran held_last_v find held at=$&read_last
+let held_first_mv = held_first_v*1000
+let held_last_mv = held_last_v*1000
+print held_first_mv
+print held_last_mv
+let first_frame_pct = abs(held_first_mv - held_last_mv)/333.3*100
+print first_frame_pct
 
 * GATE STRESS
 * Every MOSFET of the analog blocks from time zero, through the supply ramp and the reset.
