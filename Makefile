@@ -10,7 +10,7 @@ SAMPLES ?= 0
 
 RTL := rtl/ppg_seq.sv
 
-.PHONY: all setup build layout layout-plot logic flow ramp bench blocks corners crossed trim27 split-records model-records plots test check signoff clean
+.PHONY: all setup build layout layout-plot logic flow ramp bench blocks corners crossed powerup trim27 split-records model-records plots test check signoff clean
 
 # QUICK START
 # `make` sets up what it needs on a fresh machine and runs the ramp bench at tt; each stage prints a
@@ -165,6 +165,19 @@ crossed: setup build layout
 	  --config sweep/crossed.toml --root build/crossed
 	$(PYTHON) sweep/corners.py table --config sweep/crossed.toml --root build/crossed $(CROSSED_RUNS) \
 	  --out build/crossed/table.md
+
+# POWER-UP SEQUENCES
+# Outside CI: the start-up bench of sweep/powerup.toml with a 1 ns supply step and rst_n 0.3 us later,
+# 20 ns ramps with rst_n 1 or 2 us later and a 5 us ramp with rst_n 1 us later, at tt, ss_cold, ff_hot and
+# ff_cold, in build/powerup.
+POWERUP_RUNS ?= $(shell $(PYTHON) sweep/corners.py list --config sweep/powerup.toml)
+
+powerup: setup build layout
+	@mkdir -p build/powerup
+	-printf '%s\n' $(POWERUP_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run \
+	  --config sweep/powerup.toml --root build/powerup
+	$(PYTHON) sweep/corners.py table --config sweep/powerup.toml --root build/powerup $(POWERUP_RUNS) \
+	  --out build/powerup/table.md
 
 # TRIM TAKEN AT 27 C
 # Outside CI: the trim search once at tt (sweep/trim27.toml), then its code held at the locked and

@@ -39,13 +39,17 @@ let supply = -i(vdd)*1e6
 meas tran supply_ua find supply at=20u
 
 * RESET GATE WHILE RST_N IS LOW
-* From 1 us after the supply reaches 99 % to the rise of rst_n.
+* From 1 us after the supply reaches 99 % to the rise of rst_n, or over the last 20 ns before that
+* rise when rst_n is released sooner.
 meas tran supply_final find v(vdd) at=20u
 let supply_up_level = 0.99*supply_final
 let half_supply = 0.5*supply_final
 meas tran t_supply_up when v(vdd)=$&supply_up_level rise=1
 meas tran t_rst_n_rise when v(rst_n)=$&half_supply rise=1
 let reset_from = t_supply_up + 1u
+if reset_from > t_rst_n_rise - 20n
+  let reset_from = t_rst_n_rise - 20n
+end
 meas tran g_rst_reset_min_v min v(xdut.g_rst) from=$&reset_from to=$&t_rst_n_rise
 meas tran g_rst_reset_max_v max v(xdut.g_rst) from=$&reset_from to=$&t_rst_n_rise
 

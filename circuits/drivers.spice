@@ -28,6 +28,42 @@ XMdn pull enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wpull} nf=1 ad={0.29*wpu
 Cw_gate gate vss 4f ; 20 um from booster to block edge
 .ends booster
 
+* RESET GATE KEEPER
+* The booster lifts g_rst only on an edge of rst_int, which the sequencer asserts from power-up on,
+* so a pump clocked from clk holds the gate while rst_int stays asserted. Each top plate is charged
+* to vcm while its bottom plate is low and handed to the gate while it is high, so the gate settles
+* near vcm + vreg.
+.subckt keeper vss vreg vcm pclk pclk_b enb gate cp=8
+
+* BOTTOM PLATES
+* Both plates rest low while enb is high, because a top plate left high would empty into the low
+* gate and the next reset would then pull it far below vss. pclk_b reaches bot_b one gate ahead of
+* bot_a, so bot_b falls before bot_a rises.
+XMbot_a_p bot_a pclk vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMbot_a_n bot_a pclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; from vss, so the plate swings by all of vreg
+XMbot_b_p1 bot_b_mid pclk_b vreg vreg sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMbot_b_p2 bot_b enb bot_b_mid vreg sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XMbot_b_n1 bot_b pclk_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMbot_b_n2 bot_b enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+
+* PUMP
+XCp_a top_a bot_a sky130_fd_pr__cap_mim_m3_1 W={cp} L={cp} m=1
+XCp_b top_b bot_b sky130_fd_pr__cap_mim_m3_1 W={cp} L={cp} m=1
+* The cross-coupled pairs conduct backwards for a moment at each edge, so they are long and narrow:
+* they carry only leakage once the gate is up, and the gate dips by tens of mV instead of 0.2 V.
+XMchg_a top_a top_b vcm vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMchg_b top_b top_a vcm vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMout_a gate top_b top_a well sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMout_b gate top_a top_b well sky130_fd_pr__pfet_01v8 L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+
+* WELL
+* The output well follows the higher top plate, which is the gate's level while the pump runs. On
+* the gate alone, the top plates would empty through their junctions while the gate is low, and
+* the booster's next lift would then put about 2 V across an output device.
+XMwell_a well top_b top_a well sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMwell_b well top_a top_b well sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+.ends keeper
+
 .subckt drivers vdd vss vcm clk rst_int s1 s2s s2f hold g_rst g_cm1 g_cm2 g_s2f g_s2s g_s3 g_s4
 
 * LOGIC RAILS
@@ -73,6 +109,17 @@ XMs2s_pb enb_s2s enb_hold vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0
 XMs2s_na enb_s2s s2s s2s_mid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMs2s_nb s2s_mid enb_hold vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
+* KEEPER CLOCK
+* pclk_b = rst_int and not (clk or hold). The keeper pumps on every tick of the reset phase outside
+* hold and all through rst_n low, and rests with one plate up during hold, so its edges stay off
+* vcm while the ADC samples. pclk stands still while the integrator integrates.
+XMpclkb_pa pclkb_mid ph1 vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMpclkb_pb pclk_b hold pclkb_mid vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMpclkb_na pclk_b ph1 vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMpclkb_nb pclk_b hold vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+XMpclk_p pclk pclk_b vddl vddl sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMpclk_n pclk pclk_b vssl vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
+
 * CMFB PHASES
 * ph1 = clk or not rst_int. Each phase waits for the other's enable to have been high for an RC
 * delay, which covers the other gate's fall and sets the dead time.
@@ -98,7 +145,8 @@ XCdly2 off_cm2 vssl sky130_fd_pr__cap_mim_m3_1 W=3 L=3 m=1
 * BOOSTERS
 * Cb is about twice each load, wiring of the drawn core included, so every gate settles near
 * 1.7 vreg.
-Xb_rst vss vddl vssl vreg enb_rst g_rst booster cb=23 wpass=12 wlift=16 wpull=6 ; 230 fF of reset switches and route
+Xb_rst vss vddl vssl vreg enb_rst g_rst booster cb=23 wpass=12 wlift=16 wpull=2 ; 230 fF of reset switches and route, and a pull-down slow enough for Cb's top plate to follow the gate down
+Xk_rst vss vreg vcm pclk pclk_b enb_rst g_rst keeper cp=8 ; 128 fF a side against about 1.2 pF on g_rst
 Xb_cm1 vss vddl vssl vreg enb_cm1 g_cm1 booster cb=14 wpass=8 wlift=12 wpull=3 wchg=2 ; four 1 um refresh switches, route and Cfix, Cb recharged within a half tick
 Xb_cm2 vss vddl vssl vreg enb_cm2 g_cm2 booster cb=14 wpass=8 wlift=12 wpull=3 wchg=2
 * The four refresh switches on each CMFB gate are only about 10 fF, so the route would set the
