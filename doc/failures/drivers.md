@@ -238,3 +238,43 @@ scratch copies of that run and none passed:
 
 The edge stays open at that corner. At the 1.62 V corners, at the locked corners and at the other
 1.98 V crossings the CMFB gates rise within 1.6 ns.
+
+## Reset gate not driven from power-up
+
+The first frame after rst_n held 41.66 mV at zero charge against 7.69 mV in the seventh, 10.19 %
+of held full scale (start-up bench at tt, commit 05f872f). Each booster lifts its gate only on an
+edge of its enable, because Cb is charged only while the gate is low. The sequencer asserts rst_int
+from power-up on, so the reset booster saw no edge until tick 39 of the first frame, g_rst sat at
+0.48 to 0.59 V while rst_n was low, and Cf kept what power-up and the dark current left on it.
+
+A cross-coupled pump on g_rst (keeper in circuits/drivers.spice) now holds the gate near
+vcm + vreg whenever rst_int is asserted outside hold. Five versions were run before it, on a
+drivers-only scratch deck from power-up with the RTL sequencer and then on the start-up and ramp
+benches at tt, ss_cold and ff_hot:
+
+- With the bottom plates driven by plain inverters, one plate rested high while the integrator
+  integrated. Its top emptied into the low gate through the output well, which sat on g_rst, and
+  the next reset pulled it to -0.6 V. An output device then saw 2.56 V at tt.
+- With both plates resting low, the tops still drained to about 0.43 V through the same junctions,
+  so the booster's next lift put 1.94 V across an output device at ff_hot. The output well now
+  follows the higher top plate.
+- The keeper holds g_rst near 2.05 V, below the booster's own level, and at power-up the booster's
+  pass device had its gate pushed up to 1.43 V. At the first turn-off the 6 um pull-down emptied
+  the gate in 0.12 ns while Cb's top plate stayed up, and the booster's charge device saw 1.96 V at
+  tt. The pull-down is now 2 um, so the gate falls in 0.2 to 0.3 ns and the top plate follows.
+- A pump that ran in hold moved the held value by up to 6.4 uV 200 ns after the hold edge at tt,
+  against 1.2 uV. Resting it in hold with both plates low let a top charge to g_rst through its
+  output device, and the restart then took it to 2.8 V (2.53 V on a charge device at tt). The
+  pump now rests in hold with one plate up, the state it holds for every half tick.
+- Deriving one plate's drive from the other's left both plates high for a gate delay, which took
+  about 10 ns at ss_cold, and an output device saw 2.24 V there. The two drives now come from
+  pclk and pclk_b, so bot_b falls one gate before bot_a rises.
+
+The keeper and its clock add 18 MOSFETs. Two ramp runs at tt side by side gave 17.0 s of CPU a
+frame against 16.2 s for the landed drivers.
+
+The boost reference settles about 1.5 us after a fast supply ramp at ss_cold, and the keeper
+only pumps once vreg is near 0.9 V. With a 20 ns ramp and rst_n 1 us later, g_rst was still
+1.61 to 1.69 V at the release at ss_cold and the first frame was 0.32 % off, and with a 1 ns step
+and rst_n 0.3 us later it failed at three corners (`make powerup`). With rst_n 2 us after a 20 ns
+ramp every corner holds it, so the datasheet asks for rst_n low for 2 us after the supply is up.
