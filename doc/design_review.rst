@@ -287,9 +287,9 @@ specification names them.
        bottom plate stiffly; a slower S2F fall; Cb sized with the core's wiring (doc/switches.md).
      - drivers bench on the extracted core (``make blocks``, ``make crossed``), thresholds as
        fractions of the supply; the whole channel at five crossings (``make crossed``)
-     - met at the three corners and at ten of the eleven crossings: reset switch at most 162 Ohm,
-       S3 plus S4 at most 2.12 kOhm, g_s2s dips 108 mV at ss_cold (0.26 V before). Open: g_cm1 rises
-       in 2.67 ns at ss_cold_hv_rchi against 2 ns (three attempts in doc/failures/drivers.md,
+     - met at the three corners and at ten of the eleven crossings: reset switch at most 159 Ohm,
+       S3 plus S4 at most 2.11 kOhm (bdc7be6), g_s2s dips 108 mV at ss_cold (0.26 V before). Open:
+       g_cm1 rises in 2.55 ns at ss_cold_hv_rchi against 2 ns (three attempts in doc/failures/drivers.md,
        crossed_cmfb_edge in signoff/pending)
    * - R7
      - A 2 us whole-channel frame costs 125 to 137 s of CPU, so CI needs about 26,000 s, about 3.6
@@ -298,9 +298,8 @@ specification names them.
      - KLU in the whole-channel decks; the drivers from 217 to 119 MOSFETs; the frame's CPU and time
        points printed; user and system time in the CPU table.
      - the ramp bench (frame_cpu_s, frame_points); README CPU table
-     - open: a frame costs 57 s of CPU at tt on an idle machine (two-frame copy of the ramp deck on e921ce6), from 130 s, and 52.6 s in the ramp bench of the ``.ci/run`` of 66c8df2, which took 11,463 s of CPU and 26.5 minutes on 8 cores, against the plan's 10,000 s; ci_cpu in signoff/pending.
-       A shared-node trim DAC decoder (87 MOSFETs) took 13 % off a frame but slowed the DAC and was not
-       kept (doc/failures/trimdac.md); the README's CI time section gives the analysis
+     - met: the ``.ci/run`` of a3440b0 took 3,569 s of CPU and 8.7 minutes on 8 cores, 16.0 s a
+       frame at tt; the earlier 11,463 s (66c8df2) were taken on a machine about three times slower
    * - R8
      - The ss_cold INL of 0.011 % is one frame's outlier, not a bow, and the INL is printed finer than
        the simulator has been shown to resolve.
@@ -448,4 +447,18 @@ ss_cold with vcm and the CMFB nodes written out.
      - high
      - As R7.
      - README CPU table (GNU time)
-     - open: as R7
+     - met: as R7
+   * - R17
+     - The first frame after rst_n was 10.19 % of full scale off at tt; g_rst was never lifted while
+       rst_n was low.
+     - high
+     - A clocked keeper holds g_rst whenever rst_int is asserted.
+     - startup bench (first_frame); make powerup
+     - met: at most 0.0005 %
+   * - R18
+     - The power-up gate-stress figure read as holding for any power-up, but holds for the start-up
+       deck's sequence.
+     - low
+     - Datasheet and README name the sequence; make powerup records others.
+     - startup bench; make powerup
+     - documented

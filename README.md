@@ -19,7 +19,7 @@ requirements.txt are installed by both commands below.
 
 `make` prints a line as each stage starts and ends with the ramp's four rows; the bench's own log
 goes to build/logs/ramp_tt.log. It took 10.4 minutes on a fresh clone (625 s of wall time, 592 s of CPU, with other simulations
-beside it). `make check` took 35 minutes on 8 cores (section CI time below). `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner.
+beside it). `make check` took 8.7 minutes on 8 cores (section CI time below). `make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner.
 
 The sampler opens its common-mode plate with a split switch, after "A 16-bit low-power SAR ADC with
 110 dB spurious-free dynamic range" (Journal of University of Electronic Science and Technology of
@@ -43,7 +43,7 @@ near-constant impedance. S2S then opens with little charge and sets the sampling
 ## Results
 
 Every figure below comes from one run of `.ci/run` (which runs `make check`) in a clean clone of
-commit 66c8df2 with HOME empty, unless the row names another run. Both configurations ended with
+commit a3440b0 with HOME empty, unless the row names another run. Both configurations ended with
 SIGNOFF PASS: signoff/ppgchannel.toml with every row met and its three faults caught, and
 signoff/sampler.toml with DRC, LVS, extraction, sampler_inl and its layout fault. The later commits
 change documents and records, not circuits or benches. The whole-channel benches
@@ -57,23 +57,24 @@ check` prints that list at its end.
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | Held full scale, 0 to 1 pC at 500 kS/s (convert_tt, convert_all) | 313.3 to 353.3 mV at tt, 283.3 to 383.3 mV at every corner | 321.3 mV | 298.8 mV | 346.0 mV | extracted core | met |
-| Held INL, endpoint fit (inl) [2] | 0.1 % | 0.003 % | 0.004 % | 0.004 % | extracted core | met |
+| Held INL, endpoint fit (inl) [2] | 0.1 % | 0.004 % | 0.016 % | 0.008 % | extracted core | met |
 | Held error 200 ns after the hold edge (settle) [2] | 0.5 mV | 0.001 mV | 0.001 mV | 0.001 mV | extracted core | met |
 | Held INL of the sampler core alone (sampler_inl) [2] | 0.1 % | under 0.002 % | under 0.002 % | under 0.002 % | extracted core | met |
 | Held INL at 1 MS/s, 0.5 us and 2 uA (inl_1msps, stretch) [2] | 0.1 % | 0.004 % | | | extracted core | met |
 | Differential phase margin, worst state (pm_dm) | 55 deg | 67.5 deg | 66.9 deg | 68.4 deg | extracted core | met |
 | Common-mode phase margin, worst state (pm_cm) | 55 deg | 65.1 deg | 63.9 deg | 65.7 deg | extracted core | met |
-| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.04 mV | 2.11 mV | 1.12 mV | extracted core | met |
-| Held offset after trim (offset_trimmed) | 3 mV | 0.38 mV | 0.30 mV | 0.89 mV | extracted core | met |
+| Output common-mode error 20 us after power-up (startup) | 10 mV | 0.01 mV | 1.89 mV | 1.22 mV | extracted core | met |
+| Held offset after trim (offset_trimmed) | 3 mV | 0.38 mV | 0.30 mV | 0.88 mV | extracted core | met |
 | Held offset after trim, 12 mismatch seeds at tt (offset_trimmed_mc) | 3 mV | 0.80 mV worst | | | extracted core | met |
-| Trim range at the integrator output (trim_range) | 60 mV | 96.8 mV | 79.0 mV | 114.8 mV | extracted core | met |
-| Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.69 mV | 7.14 mV | 8.28 mV | extracted core | reported |
+| Trim range at the integrator output (trim_range) | 60 mV | 96.8 mV | 79.0 mV | 114.7 mV | extracted core | met |
+| Held offset before trim, 20 nA dark current (offset_untrimmed, reported) | none | 7.67 mV | 7.14 mV | 8.26 mV | extracted core | reported |
 | Held noise estimate (noise) | 150 uV | 104.3 uV | 89.9 uV | 122.5 uV | extracted core | met [1] |
-| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.560 mW | | | extracted core | met |
-| Largest gate-source or gate-drain voltage over the ramp frames (gate_stress, the project's own row) | 1.98 V | 1.863 V | 1.944 V | 1.915 V | extracted core | met [3] |
-| The same from power-up, through the supply ramp and the reset (gate_stress_startup, the project's own row) | 1.98 V | 1.852 V | 1.944 V | 1.937 V | extracted core | met [3] |
+| Supply power, full scale at 500 kS/s (power) | 1.6 mW at tt | 0.561 mW | | | extracted core | met |
+| Largest gate-source or gate-drain voltage over the ramp frames (gate_stress, the project's own row) | 1.98 V | 1.865 V | 1.946 V | 1.914 V | extracted core | met [3] |
+| The same from power-up: supply, vcm and iref ramped from zero in 1 us, rst_n released 4 us later (gate_stress_startup, the project's own row) | 1.98 V | 1.794 V | 1.946 V | 1.940 V | extracted core | met [3] |
+| First held sample after rst_n rises against the seventh frame, LED dark, same sequence (first_frame, the project's own row) | 0.1 % of held full scale | 0.0002 % | 0.0005 % | 0.0005 % | extracted core | met |
 | OTA DC gain, smallest over the swing (ota_gain, the project's own row) | 75 dB | 84.6 dB | 82.9 dB | 83.0 dB | schematic (gain bench) | met |
-| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.027 % | | | model and extracted core | met |
+| Model against transistors, largest held difference (model_agree) | 0.15 % at tt | 0.026 % | | | model and extracted core | met |
 | Model dynamic range, full-scale sine (model_dr, stretch) | 62 dB at tt | 60.94 dB | | | model | missed (stretch) |
 | Sequencer testbench failures and reset-test unknowns (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus | met |
 | Sequencer routing violations (flow_drc) | 0 | 0 | | | OpenROAD flow, sky130hd | met |
@@ -91,24 +92,41 @@ photodiode's own shot noise for 1 pC is reported apart, as the sensor's: 132 uV 
 almost in proportion to the charge, and each level's INL by up to 4.2 uV. INL is therefore
 resolved to about 5 uV (0.0015 % of full scale) and settling to about 1 uV, and the table gives
 them to that step (doc/corners.md, Resolution of the held value). The printed figures were
-0.00269, 0.00450 and 0.00429 % of INL, 0.0012, 0.0010 and 0.0011 mV of settling, 0.0003 to
-0.0008 % for the sampler core and 0.0044 % at 1 MS/s.
+0.00424, 0.01609 and 0.00778 % of INL, 0.0013, 0.0010 and 0.0011 mV of settling, 0.0003 to
+0.0008 % for the sampler core and 0.0044 % at 1 MS/s. The ss_cold INL is two levels, 0.75 and
+0.875 pC, 29 and 48 uV off the chord. The same ramp with reltol = 1e-4 (a scratch copy of the deck
+on the circuits of bdc7be6) moves them by -24 and -47 uV and gives 0.0050 %, and the landed
+drivers gave 0.0045 % at the default tolerance, so the 0.016 % is the time-step sequence's.
 
-[3] The project's rows hold 1.98 V at the three corners. The plan asks 1.94 V over the sweep and
-the crossings. The ramp and start-up at ss_cold (1.944 V, a CMFB refresh switch) pass it by a few
-millivolts, and so did the ramp and start-up at ff_cold in the corner sweep before the OTA's
-cascode change (1.950 V on the S1 bootstrap, 1.953 V in the bias generator, make corners on
-fd42cf7, not rerun since); signoff/pending lists them. The start-up at ff_hot now gives 1.937 V.
+[3] The project's rows hold 1.98 V at the three corners, the start-up row with its bench's own
+sequence. The plan asks 1.94 V over the sweep and the crossings. The ramp and start-up at ss_cold
+(1.946 V, a CMFB refresh switch) pass it by a few millivolts, as do the start-up at ff_cold (1.954 V
+in the bias generator while the supply ramps, on bdc7be6) and the ramp at ff_cold before the OTA's
+cascode change (1.950 V on the S1 bootstrap, make corners on fd42cf7, not rerun since);
+signoff/pending lists them. `make powerup` runs other sequences (doc/corners.md, Power-up
+sequences). A 20 ns supply ramp puts 1.994 V across the drivers' rst_int receiver at ff_hot, past
+the rows' 1.98 V, while the drivers' logic rail trails the supply; the landed drivers before the
+keeper gave the same, and signoff/pending lists it.
 
 The switch drivers were redesigned. Every booster charges its capacitor from one boost reference,
 vreg, regulated from vcm to about 1.3 V, and lifts its bottom plate to vreg through a PMOS, so a
 boosted gate settles near 2.0 to 2.25 V whatever the supply, the temperature or the NMOS
-threshold. The booster is one 12-MOSFET cell instanced seven times, and the drivers block has 119
-MOSFETs against 217. On the extracted core the drivers bench meets every budget of
+threshold. The booster is one 12-MOSFET cell instanced seven times, and the drivers block has 137
+MOSFETs with the reset keeper below, against 217 before the redesign. On the extracted core the drivers bench meets every budget of
 [doc/switches.md](doc/switches.md) at the three corners and at ten of the eleven crossings of
-sweep/crossed.toml (reset switch at most 162 Ohm, S3 plus S4 at most 2.12 kOhm, g_s2s dipping
-108 mV when S2F opens against 0.26 V before). At ss_cold_hv_rchi one CMFB gate rises in 2.67 ns
+sweep/crossed.toml (reset switch at most 159 Ohm, S3 plus S4 at most 2.11 kOhm on bdc7be6, g_s2s dipping
+108 mV when S2F opens against 0.26 V before). At ss_cold_hv_rchi one CMFB gate rises in 2.55 ns
 against the 2 ns budget, which stays open in signoff/pending with three recorded attempts.
+
+A booster lifts its gate only on an edge of its enable, and the sequencer asserts rst_int from
+power-up on and for as long as rst_n is low. A keeper on the reset gate g_rst, a cross-coupled
+charge pump clocked from clk with its top plates charged to vcm and lifted by vreg, therefore holds
+g_rst near vcm + vreg (about 2.05 V) whenever rst_int is asserted outside hold. The integrator is
+held in reset from power-up, and the first frame after rst_n is a valid sample (first_frame). The
+keeper stands still while the integrator integrates and rests in hold, so it puts no edge on vcm
+while the ADC samples, and it adds about 5 % to a frame's CPU (doc/switches.md). The boost
+reference settles about 1.5 us after a fast supply ramp at ss_cold, so rst_n must stay low for at
+least 2 us after vdd and vcm are up (doc/corners.md, Power-up sequences).
 
 The integrator now holds 40 pF of MIM decoupling on vcm. The ADC load's first reset after power-up,
 with the held nodes still near 0 V, had dumped about 3.1 pC into vcm's 100 Ohm source and pulled
@@ -121,8 +139,9 @@ them.
 The ramp, trim and start-up benches also ran at five crossings of process, supply, temperature
 and passives (ss_cold_lv_rclo, tt_cold_lv_rclo, ss_hot_lv_rclo, ff_hot_lv_rclo, ff_hot_lv_rchi),
 with stb and noise: every row of the specification was met there on fd42cf7, with the gate stress
-within 1.94 V in the ramp and from power-up ([doc/corners.md](doc/corners.md)). Those ramp and
-start-up runs came before the OTA's cascode change and were not repeated.
+within 1.94 V in the ramp and from power-up ([doc/corners.md](doc/corners.md)). Those ramp runs
+came before the OTA's cascode change and were not repeated. The start-up bench ran again at the five
+crossings with the keeper (bdc7be6): first_frame at most 0.0006 % and gate stress at most 1.923 V.
 
 The OTA's smallest gain over the 0.52 to 1.08 V swing is back above the budget's 75 dB where the
 quieter sources and sinks had taken the cascodes' headroom: 76.6 dB at ss_hot and 76.3 to 76.6 dB
@@ -134,7 +153,7 @@ ff_hot against 125 uV, and phase margins of at least 63.9 deg. The gain deck set
 swing points, because its solver latched both swing ends at ss_cold after a change elsewhere in the
 netlist.
 
-The model's agreement with the transistors is 0.027 % at tt, against 0.115 % before. The model had
+The model's agreement with the transistors is 0.026 % at tt, against 0.115 % before. The model had
 counted the dark charge over the whole 31-tick window, while the voltage across Cs trails the dark
 current by about 41 ns at the sampling instant (the integrate loop's lag of a ramp, the reset's
 residue and the S2S path). The model bench now measures that lag at each corner on a dark deck of
@@ -165,7 +184,7 @@ tests/faults as a listed miss.
 | integrator | circuits/integrator.spice | NMOS-input folded-cascode OTA with low-gm sources and sinks, SC CMFB, Cf = 4 pF MIM per side, 2.6 pF across the outputs, boosted reset switches, 40 pF of MIM decoupling on vcm |
 | biasgen | circuits/biasgen.spice | wide-swing cascode bias from the 10 uA iref, cascode gates set over triode stacks of source and sink fingers, the CMFB reference from a replica, the DAC reference |
 | trimdac | circuits/trimdac.spice | 31 units of 12.6 nA from 92 reference units, sign-magnitude, gated with led, idle units steered to vcm; one unit cell and one group decoder cell |
-| drivers | circuits/drivers.spice | a boost reference vreg regulated from vcm (about 1.3 V), seven instances of one 12-MOSFET booster cell that lifts its capacitor from vreg, non-overlapping CMFB phases from clk, logic on rails inset from the supply |
+| drivers | circuits/drivers.spice | a boost reference vreg regulated from vcm (about 1.3 V), seven instances of one 12-MOSFET booster cell that lifts its capacitor from vreg, a clocked keeper that holds g_rst while rst_int is asserted, non-overlapping CMFB phases from clk, logic on rails inset from the supply |
 | bootstrap | circuits/bootstrap.spice | S1's two bootstrapped gate drives and their phase buffer (schematic) |
 | sampler | circuits/sampler.spice | the drawn core: S1, split S2F and S2S + R1 (two segments), S3, S4, Cs = 8 x 0.5 pF MIM per side; NMOS, MIM and poly only |
 | ppg_channel | circuits/ppg_channel.spice | the top level, wiring only |
@@ -192,7 +211,7 @@ KLayout and Magic, LVS, and the held INL of the extracted core).
 | hold_p, hold_n | output | held sample, 0 to about +330 mV differential over 0 to 1 pC |
 | trim5 to trim0 | input | static trim code; trim5 is the sign, trim4 to trim0 the magnitude |
 | clk | input | 25 MHz for 500 kS/s, 50 MHz for 1 MS/s |
-| rst_n | input | sequencer reset, active low |
+| rst_n | input | sequencer reset, active low; held low for at least 2 us after vdd and vcm are up |
 | led, hold, adc_rst | output | LED window, sample valid, ADC load reset |
 
 ## Frame
@@ -357,6 +376,7 @@ These targets run outside CI:
 | `make corners` | the whole-channel benches at ss_hot and ff_cold, the fast bench at every corner, the model's transistor transfer at ss_cold and ff_hot, and the trim, noise and start-up benches with iref at 8 and 12 uA | [doc/corners.md](doc/corners.md) |
 | `make trim27` | the trim search once at tt, then its code held at ss_cold, ss_hot, ff_hot and five crossings | [doc/corners.md](doc/corners.md) |
 | `make crossed` | the block benches, stb and noise at eleven crossed corners, and the ramp, trim and start-up benches at five of them | [doc/corners.md](doc/corners.md) |
+| `make powerup` | the start-up bench with a 1 ns supply step and 20 ns and 5 us ramps, rst_n released 0.3 to 2 us later, at tt, ss_cold, ff_hot and ff_cold | [doc/corners.md](doc/corners.md) |
 | `make split-records` | the drawn core with the split switch and with S2S tied to S2F | [doc/datasheet.md](doc/datasheet.md) |
 | `make model-records` | the model with the parameters of finished model runs | [doc/model_records.md](doc/model_records.md) |
 | `make plots` | the datasheet's curves from a finished `make check` and `make split-records` | doc/plots |
@@ -374,17 +394,14 @@ that failed stands in signoff/pending.
 ## CI time
 
 `make check` must finish within CI's 120 minutes on a machine that may have only 2 cores, so the
-plan holds it to 10,000 s of CPU before the ambient mode. It does not fit. The `.ci/run` of the
-results above, in a clean clone of 66c8df2 with HOME empty and nothing else running on the 8-core
-machine, took 11,463 s of CPU (user 11,339 s, system 124 s, GNU time of the whole run) and 26.5
-minutes of wall time. Its ramp bench printed 52.6, 52.1 and 54.6 s of CPU a frame at tt, ss_cold
-and ff_hot. The run of fd42cf7 before it took 12,508 s and 35.4 minutes with four corner-sweep runs
-beside it, and the landed channel before the drivers' redesign 28,485 s and 68.5 minutes. Since
-fd42cf7 the trim DAC's reference is drawn as four instances instead of ten, and the OTA and bias
-generator have larger devices, so the two runs' difference is partly the machine's load. The
-benches run apart on c213c82 add up to 11,956 s (CPU table below). On a
-2-core machine 11,500 s is about 96 minutes of simulation before the build, inside CI's 120
-minutes but over the plan's budget, and signoff/pending lists it as ci_cpu.
+plan holds it to 10,000 s of CPU before the ambient mode. The `.ci/run` of the results above, in a
+clean clone of a3440b0 with HOME empty and nothing else running on the 8-core machine, took 3,569 s
+of CPU (user 3,507 s, system 62 s, GNU time of the whole run) and 8.7 minutes of wall time. Its
+ramp bench printed 16.0, 15.6 and 16.1 s of CPU a frame at tt, ss_cold and ff_hot. On a 2-core
+machine of the same speed that is about 30 minutes of simulation. The earlier runs below, and the
+CPU table, were taken on a machine about three times slower: the `.ci/run` of 66c8df2 took 11,463 s
+there, with 52.6 s a frame at tt. The reset keeper adds about 5 % to a frame: two ramp runs at tt
+side by side on one machine printed 17.0 s with it and 16.2 s with the landed drivers.
 
 A 2 us whole-channel frame costs 57 s of CPU at tt on an idle machine (a two-frame copy of the
 ramp deck on e921ce6, 121.5 s for 2.12 frames), against 125 to 146 s before. Two changes made
@@ -393,21 +410,20 @@ the cut, each shown on a tt frame to move no held value by more than the simulat
 
 - KLU in place of Sparse 1.3 in every whole-channel deck, which took 43 % off and moved the held
   values by at most 0.6 uV. The configurations' options do not carry it, because KLU breaks .noise.
-- The drivers' redesign, from 217 to 119 MOSFETs, with the CMFB path that toggles every tick cut
-  to 38 devices; it took the frame from 130 to 73 s on the old solver.
+- The drivers' redesign, from 217 to 119 MOSFETs (137 with the later reset keeper), with the CMFB
+  path that toggles every tick cut to 38 devices; it took the frame from 130 to 73 s on the old
+  solver.
 
-What holds the frame above the plan's 40 s is about 19,000 Newton iterations a frame over about
-450 MOSFETs, most of them at the 100 clock edges of a frame, where the CMFB phases switch on every
+On that slower machine what held the frame above the plan's 40 s was about 19,000 Newton iterations
+a frame over about 450 MOSFETs, most of them at the 100 clock edges of a frame, where the CMFB phases switch on every
 tick. A 1 or 2 ns step limit, slower clock edges, one-inverter sequencer buffers, a looser abstol
 and ngspice's device bypass were tried and not kept: each either saved little or moved the held
 values beyond the resolution. A trim DAC decoder with one shared output node and two sign switches
 (87 MOSFETs in place of 140) took the two-frame copy from 106.1 to 92.6 s of CPU on abeaa4d, so
 the device loads scale with the MOSFET count, but it slowed the DAC and lost up to 6 fC of its
 full-scale charge at tt and 38 nA of its current at ss_cold (doc/failures/trimdac.md), and it was
-not kept. The devices left are the blocks' own function, the 0.5 ns step floor sets about 70 % of a
-frame's time points, and no step change has kept the held values within the resolution, so the
-plan's 10,000 s is out of reach for this frame and these benches. ci_cpu stays in
-signoff/pending with the figure above.
+not kept. The devices left are the blocks' own function, and the 0.5 ns step floor sets about 70 %
+of a frame's time points.
 
 Each whole-channel deck that has a post step (ramp, fast, power, sampler_ramp) prints frame_cpu_s
 and frame_points, and the start-up deck prints ngspice_cpu_s. They come from the user and system

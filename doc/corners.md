@@ -405,6 +405,71 @@ by 6.8 uV. A single 33 uV error is four times the largest movement seen here, an
 17-level run itself was not repeated (about 2,400 s of CPU), so what made that one frame's error
 was not pinned down. A 17-level INL below about 0.01 % at ss_cold should be read with this in mind.
 
+## Power-up sequences
+
+The start-up bench ramps the supply, vcm and iref from zero in 1 us with every node at zero, and
+releases rst_n 4 us after the ramp (5.03 us). It prints the first held sample after rst_n against
+the seventh frame of the same dark charge (first_frame, in % of the specification's 333.3 mV held
+full scale), the lowest and highest g_rst while rst_n is low, and the largest gate-source or
+gate-drain voltage of any MOSFET that the IP sizes or drives. With the reset keeper
+(circuits/drivers.spice, commit bdc7be6) the same bench was run at the other corners below, each
+with `signoff sim ... startup --corner C --samples 0 -j 1` through sweep/corners.py, the sampler
+core extracted and the other blocks as schematics.
+
+| Corner | first_frame (%) | g_rst while rst_n is low (V) | Gate stress from power-up (V) | Where |
+|---|---|---|---|---|
+| ss_hot | 0.0005 | 1.918 to 2.062 | 1.822 | keeper output PMOS |
+| ff_cold | 0.0003 | 1.935 to 2.046 | 1.954 | bias generator XM14, supply ramp |
+| ss_cold_lv_rclo | 0.0003 | 1.963 to 2.053 | 1.923 | CMFB refresh switch XM17 |
+| tt_cold_lv_rclo | 0.0001 | 1.965 to 2.050 | 1.911 | CMFB refresh switch XM17 |
+| ss_hot_lv_rclo | 0.0006 | 1.919 to 2.048 | 1.812 | keeper output PMOS |
+| ff_hot_lv_rclo | 0.0004 | 2.002 to 2.048 | 1.773 | keeper output PMOS |
+| ff_hot_lv_rchi | 0.0006 | 1.995 to 2.061 | 1.776 | keeper output PMOS |
+
+The g_rst range starts 1 us after the supply reaches 99 %, where g_rst is still rising at the slow
+corners. Before the keeper the first frame held 41.66 mV against 7.69 mV at tt (10.19 %), with g_rst
+at 0.48 to 0.59 V while rst_n was low (commit 05f872f).
+
+`make powerup` runs the same deck with other supply ramps and releases (sweep/powerup.toml), each
+release 10 ns after a clock edge, at tt, ss_cold, ff_hot and ff_cold. The table below is what it
+printed on the circuits of bdc7be6. The sweep's gate-stress row carries the 1.94 V that holds
+between corners, so a figure between 1.94 and 1.98 V reads as missed there.
+
+| Sequence | Row | tt | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| 1 ns step, rst_n 0.3 us later | first_frame (%) | 0.47 (missed) | 2.18 (missed) | 0.012 | 0.72 (missed) |
+| | lowest g_rst before the release (V) | 0.373 | 0.161 | 1.658 | 0.877 |
+| | gate stress (V) | 1.838 | 2.136 | 1.991 | 1.992 |
+| 20 ns ramp, rst_n 1 us later | first_frame (%) | 0.006 | 0.32 (missed) | 0.009 | 0.009 |
+| | lowest g_rst before the release (V) | 1.954 | 1.612 | 1.981 | 1.962 |
+| | gate stress (V) | 1.815 | 1.949 | 1.994 | 1.989 |
+| 20 ns ramp, rst_n 2 us later | first_frame (%) | 0.0003 | 0.026 | 0.0001 | 0.00005 |
+| | lowest g_rst while rst_n is low (V) | 1.951 | 1.642 | 1.968 | 1.932 |
+| | gate stress (V) | 1.815 | 1.951 | 1.994 | 1.989 |
+| 5 us ramp, rst_n 1 us later | first_frame (%) | 0.0005 | 0.019 | 0.0002 | 0.0004 |
+| | lowest g_rst while rst_n is low (V) | 1.975 | 1.984 | 1.994 | 1.949 |
+| | gate stress (V) | 1.794 | 1.949 | 1.919 | 1.930 |
+
+The lowest g_rst is taken from 1 us after the supply reaches 99 % to the release, or over the last
+20 ns before the release when rst_n rises sooner. The output common-mode error 20 us after power-up
+stays within 2.2 mV in every run. What the sequences show:
+
+- The keeper only pumps once vreg is near 0.9 V, and after a fast ramp the boost reference takes
+  about 1.5 us to settle at ss_cold. A release 0.3 us after a step, or 1 us after a 20 ns ramp at
+  ss_cold, therefore finds g_rst below its level and the integrator not yet reset, and the first
+  frame misses. With rst_n 2 us after a 20 ns ramp every corner holds first_frame, and the
+  datasheet asks for rst_n low for at least 2 us after the supply is up.
+- With a 1 ns step or a 20 ns ramp at ff the drivers' rst_int receiver XMrst_p sees 1.99 V from
+  gate to drain at about 22 ns, because its logic rail vddl trails the supply through 14 kOhm
+  and 5 pF while rst_int follows the supply. The landed drivers before the keeper gave 1.994 V
+  there too (ff_hot, 20 ns ramp, rst_n 1 us later, commit 05f872f), and they failed first_frame
+  there (15.00 mV against 8.28 mV). The gate-stress rows are judged on the 1 us ramp, and
+  signoff/pending lists the fast ramp.
+- At ss_cold the largest figure is a CMFB refresh switch at 1.949 to 1.951 V with every ramp, as
+  with the start-up bench's own (gate_stress_aim_cmfb in signoff/pending).
+- With a 1 ns step at ss_cold a keeper output PMOS reached 2.136 V, with g_rst still at 0.16 V
+  when rst_n rose. That sequence lies outside the datasheet's power-up requirement.
+
 ## Crossed corners
 
 The locked corners pair slow transistors with the low supply and high passives, and fast ones

@@ -16,7 +16,7 @@ model's records in [model_records.md](model_records.md).
 ## Conditions
 
 Unless a row says otherwise, every figure below comes from one `.ci/run` (`make check`) in a clean
-clone (commit 82d7733, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
+clone (commit a3440b0, `signoff run signoff/ppgchannel.toml` and `signoff run signoff/sampler.toml`), on
 transistors, with the drawn sampler core's capacitance-only extraction and the other blocks as
 schematics with estimated wire loads. The three corners are those of the specification:
 
@@ -38,7 +38,7 @@ pad and its protection.
 |---|---|---|---|---|---|---|
 | Supply voltage | | 1.62 | 1.80 | 1.98 | V | specification |
 | Held full scale | 0 to 1 pC at 500 kS/s | 298.8 | 321.3 | 346.0 | mV | ramp |
-| Held INL, endpoint fit [4] | 9 levels, % of held full scale | | 0.003 | 0.004 | % | ramp |
+| Held INL, endpoint fit [4] | 9 levels, % of held full scale | | 0.004 | 0.016 | % | ramp |
 | Held error 200 ns after the hold edge [4] | worst level | | 0.001 | 0.001 | mV | ramp |
 | Held INL at 1 MS/s [4] | 0.5 us pulses up to 2 uA, tt | | 0.004 | | % | fast |
 | Held INL of the sampler core alone [4] | low-impedance source | | under 0.002 | under 0.002 | % | sampler_ramp |
@@ -46,24 +46,25 @@ pad and its protection.
 | Common-mode phase margin | worst switch state, 4 pF photodiode | 63.9 | 65.1 | 65.7 | deg | stb |
 | OTA DC gain | smallest over 0.52 to 1.08 V per output | 82.9 | 84.6 | 84.6 | dB | gain |
 | OTA DC gain, 85 C and 1.62 V | the same, ss_hot and three crossings [5] | 76.3 | | | dB | stb |
-| Output common-mode error | 20 us after the supply ramp | | 0.04 | 2.11 | mV | startup |
-| Held offset before trim | LED dark, 20 nA dark current | 7.14 | 7.69 | 8.28 | mV | trim |
-| Held offset after trim | LED dark, 20 nA dark current | | 0.38 | 0.89 | mV | trim |
+| Output common-mode error | 20 us after the supply ramp | | 0.01 | 1.89 | mV | startup |
+| Held offset before trim | LED dark, 20 nA dark current | 7.14 | 7.67 | 8.26 | mV | trim |
+| Held offset after trim | LED dark, 20 nA dark current | | 0.38 | 0.88 | mV | trim |
 | Held offset after trim, 12 mismatch seeds | tt | | | 0.80 | mV | trim |
 | Held offset with the code of a trim at 27 C | code kept at ss_cold, ss_hot, ff_hot and five crossings [5] | | | 0.89 | mV | trim |
-| Trim range at the integrator output | smaller end of the two | 79.0 | 96.8 | 114.8 | mV | trim |
+| Trim range at the integrator output | smaller end of the two | 79.0 | 96.8 | 114.7 | mV | trim |
 | Trim range, iref 8 to 12 uA | ss_cold and ff_hot [5] | 63.0 | | 138.3 | mV | trim |
 | Held noise, differential (estimate) [1] | .noise of each phase | 89.9 | 104.3 | 122.5 | uVrms | noise |
-| Supply power | full scale at 500 kS/s, tt | | 0.560 | | mW | power |
-| Largest gate-source or gate-drain voltage | any MOSFET that the IP sizes or drives, over the ramp frames | | 1.863 | 1.944 | V | ramp |
-| Largest gate-source or gate-drain voltage from power-up | any MOSFET of the analog blocks, supply ramp and reset included | | 1.852 | 1.944 [2] | V | startup |
-| Model against transistors | largest held difference, 5 levels, tt, ss_cold and ff_hot | | 0.027 | 0.038 | % | model |
+| Supply power | full scale at 500 kS/s, tt | | 0.561 | | mW | power |
+| Largest gate-source or gate-drain voltage | any MOSFET that the IP sizes or drives, over the ramp frames | | 1.865 | 1.946 | V | ramp |
+| Largest gate-source or gate-drain voltage from power-up | any MOSFET that the IP sizes or drives; supply, vcm and iref ramped from zero in 1 us, rst_n released 4 us later | | 1.794 | 1.946 [2] | V | startup |
+| First held sample after rst_n rises | against the seventh frame, LED dark, the same power-up | | 0.0002 | 0.0005 | % of held full scale | startup |
+| Model against transistors | largest held difference, 5 levels, tt, ss_cold and ff_hot [5] | | 0.026 | 0.038 | % | model |
 | Dynamic range of the model | 1,024-point full-scale sine, tt | | 60.9 [3] | | dB | model |
 | Sequencer setup slack | 20 ns clock, slow corner, 5 % derate | | 14.0 | | ns | flow |
 | Sequencer hold slack | fast corner, 5 % derate | | 0.25 | | ns | flow |
 
 The bench named in the last column is the one in signoff/ppgchannel.toml (sampler_ramp in
-signoff/sampler.toml), in the `.ci/run` of 66c8df2 unless a note names another run. The model's
+signoff/sampler.toml), in the `.ci/run` of a3440b0 unless a note names another run. The model's
 figures come from the behavioural model with parameters that its bench measured at the same corner;
 every other analog figure comes from transistors. The sequencer's testbench
 counted no failed check and its reset test no unknown output, and the routed sequencer has no
@@ -76,24 +77,28 @@ OTA's noise as one source seen at the release and at the sample. The figure of e
 (87.5 uV at tt, 100.8 uV at ff_hot) left out that charge gain. The photodiode's own shot noise for
 1 pC (132 uV at tt) belongs to the sensor and is not counted in it.
 
-[2] Within the 1.98 V of the project's row at every corner; at ss_cold (a CMFB refresh switch) it
-passes the 1.94 V that the plan asks over the sweep by a few millivolts, which signoff/pending
-records. At ff_hot it is 1.937 V, in the bias generator while the supply ramps. Before the vcm decoupling
-(Pin requirements) the figure was 1.987 V at ss_cold. The sequencer's kit cells are not counted
-(Pin requirements).
+[2] Within the 1.98 V of the project's row at every corner for this sequence. At ss_cold (a CMFB
+refresh switch) and ff_hot (1.940 V, the bias generator while the supply ramps) it passes the
+1.94 V that the plan asks over the sweep by 6 and 0.2 mV, which signoff/pending records. A
+5 us ramp with rst_n 1 us later gave at most 1.949 V. A 20 ns ramp gave 1.994 V at ff_hot and
+1.989 V at ff_cold on the drivers' rst_int receiver, past the row (Power-up). The sequencer's kit
+cells are not counted (Pin requirements).
 
 [3] Below the 62 dB stretch row, which gates nothing. The architecture's noise budget puts 62 dB at
 93 uV of held noise, which needs a correlated double sample of the reset level.
 
 [4] A ramp at tt with reltol = 1e-4 moves each level's INL by up to 4.2 uV, so INL is resolved to
 about 0.0015 % of full scale and settling to about 1 uV, and these rows give them to that step
-(corners.md, Resolution of the held value).
+(corners.md, Resolution of the held value). The 0.016 % at ss_cold is two levels 29 and 48 uV off
+the chord, and the same ramp with reltol = 1e-4 gives 0.0050 % there (scratch copy of the deck on
+the circuits of bdc7be6).
 
 [5] Records outside CI, on the extracted core with the other blocks as schematics: the stb bench on
 69afe8b at ss_hot (76.6 dB) and at the 1.62 V, 85 C crossings (76.3 to 76.6 dB); `make corners` on
 176b918 at ss_cold and ff_hot with iref at 8 and 12 uA, where the trimmed offset stays within
-0.98 mV; and `make trim27` on 176b918, which finds code 4 at tt and holds it at eight corners
-(corners.md, Production trim records).
+0.98 mV; `make trim27` on 176b918, which finds code 4 at tt and holds it at eight corners
+(corners.md, Production trim records); and the model bench's transistor transfer at ss_cold and
+ff_hot in `make corners` on d72c4fc (model_records.md).
 
 ## Pin requirements
 
@@ -120,6 +125,18 @@ them. Their internal nodes overshoot the rails at the edges, so the power bench 
 from gate to drain at tt on a floating PMOS stack node (seq_stress_v, doc/failures/gate_stress.md).
 That is the cells' own design and not a level that the IP makes, so the gate-stress rows of this
 datasheet hold every MOSFET that the IP sizes or drives and leave the kit's cells out.
+
+## Power-up
+
+The integrator is held in reset from power-up for as long as rst_n is low, and the first frame
+after rst_n is a valid sample. The figures above were taken with the supply, vcm and iref ramped
+from zero in 1 us and rst_n released 4 us after the ramp. Other sequences are recorded in
+corners.md (Power-up sequences, `make powerup` on the circuits of bdc7be6).
+
+| Requirement | Value | Reason |
+|---|---|---|
+| rst_n | low for at least 2 us after vdd and vcm reach their levels | the boost reference settles about 1.5 us after a fast ramp at ss_cold before the reset gate is held; released 1 us after a 20 ns ramp, the first frame was 0.32 % of full scale off at ss_cold |
+| Supply ramp | run with 1 us and 5 us ramps | a 20 ns ramp put 1.994 V across the drivers' rst_int receiver at ff_hot, past the gate-stress rows' 1.98 V |
 
 ## Typical curves
 
@@ -168,14 +185,14 @@ frame, and takes the DAC's direction from two codes.
 | Trim record | ss_cold | ff_hot |
 |---|---|---|
 | Range with iref at 8 uA | 63.0 mV | 91.3 mV |
-| Range with iref at 10 uA | 79.0 mV | 114.8 mV |
+| Range with iref at 10 uA | 79.0 mV | 114.7 mV |
 | Range with iref at 12 uA | 95.2 mV | 138.3 mV |
-| Offset after a search at the corner, 8 / 10 / 12 uA | 0.29 / 0.30 / 0.98 mV | 0.88 / 0.89 / 0.03 mV |
+| Offset after a search at the corner, 8 / 10 / 12 uA | 0.29 / 0.30 / 0.98 mV | 0.88 / 0.88 / 0.03 mV |
 | Offset with code 4, found at tt (27 C) | 0.30 mV | 0.89 mV |
 
 The range follows the reference current, so a reference 20 % low still leaves 63 mV at ss_cold,
 where Cf is largest. With the code found at 27 C the held offset is 0.13 mV at ss_hot and 0.05 to
-0.85 mV at the five crossings of corners.md. The 10 uA rows are the `.ci/run` of 66c8df2; the
+0.85 mV at the five crossings of corners.md. The 10 uA rows are the `.ci/run` of a3440b0; the
 others are `make corners` and `make trim27` on 176b918. The bench's dark current does not change
 with temperature, whereas a real photodiode's grows.
 
@@ -214,8 +231,8 @@ dynamic range of a 1,024-point full-scale sine, and the records of
 [model_records.md](model_records.md). The dark charge is counted over the window from the reset
 release to the sampling instant less the dark lag, about 41 ns at tt, by which the voltage across Cs
 trails the dark current (a dark deck of the integrator with the sampler tracking). Against a
-six-frame whole-channel transfer it agrees within 0.027 % of held full scale at tt (`.ci/run` of
-66c8df2), 0.027 % at ss_cold and 0.038 % at ff_hot (`make corners` on d72c4fc), against the
+six-frame whole-channel transfer it agrees within 0.026 % of held full scale at tt (`.ci/run` of
+a3440b0), 0.027 % at ss_cold and 0.038 % at ff_hot (`make corners` on d72c4fc), against the
 specification's 0.15 % at tt. The model reads about 20 uV high at zero charge and 0.09 to 0.13 mV
 high at 1 pC, so what is left is mostly in the held span.
 

@@ -83,6 +83,47 @@ the level follows vreg while the gate is high.
 The S3 booster carries the core's 40 fF of wiring on g_s3 with a Cb of 14 um a side, and its
 level is within 0.1 V of the others at every corner.
 
+## Reset gate keeper
+
+A booster lifts its gate only on an edge of its enable, and the sequencer asserts rst_int from
+power-up on and for as long as rst_n is low. The reset booster alone would therefore leave g_rst
+low until tick 39 of the first frame, and a gate lifted once would droop through leakage over a
+long reset. A second cell on g_rst (keeper in circuits/drivers.spice, 12 MOSFETs) holds the gate
+whenever rst_int is asserted:
+
+- Two 128 fF MIM capacitors are driven in antiphase between vss and vreg from pclk and pclk_b,
+  which follow clk while rst_int is asserted and hold is not.
+- Each top plate is charged to vcm through a cross-coupled NMOS while its bottom plate is low and
+  handed to g_rst through a cross-coupled PMOS while it is high, so g_rst settles near
+  vcm + vreg, about 2.05 V, whatever leaks from it.
+- Both output PMOS share one well, which two small PMOS tie to the higher top plate.
+- While the integrator integrates both bottom plates rest low, so no top plate is left high
+  against the low gate. In hold the pump rests with bot_b up, the state of every other half tick,
+  so it puts no edge on vcm while the ADC samples.
+
+pclk_b is the NOR of ph1 and hold, and pclk its inverse, so the keeper's clock stands still while
+the integrator integrates. pclk_b reaches bot_b one gate ahead of bot_a, so bot_b falls before
+bot_a rises.
+
+In every frame the booster lifts g_rst at tick 39 as before, and the keeper takes it down to near
+its own level over ticks 49 to 6, so the reset switch opens from about 2.05 to 2.10 V (g_rst lowest
+in the results below). The reset booster's pull-down is 2 um wide instead of 6 um. After a long
+reset held by the keeper, the booster's pass device is barely on, and a 6 um pull-down emptied the
+gate in 0.12 ns while Cb's top plate stayed up (1.96 V on the booster's charge device at tt). g_rst
+now falls in 1.03 to 1.26 ns in the bench at the three corners, and the top plate follows it.
+
+The keeper's largest stress in the drivers bench is 1.81 V at tt and 1.85 V at the crossings, from
+gate to drain of an output PMOS when the booster lifts g_rst at tick 39 while the low top plate
+sits at vcm. The stb and noise benches set g_rst to
+2.45 and 2.3 V. Scratch copies of both with g_rst at 2.05 V in their reset states, run with
+`signoff sim` on the circuits of bdc7be6, gave pm_dm 67.50 and pm_cm 65.06 deg at tt, 66.88 and
+63.92 deg at ss_cold, and 104.36 and 122.44 uV of held noise at tt and ff_hot, the figures of the
+decks as they stand within the last digit.
+
+From power-up the keeper only pumps once vreg is near 0.9 V, and the boost reference settles
+about 1.5 us after a fast supply ramp at ss_cold, so rst_n must stay low for 2 us after the supply
+is up (doc/corners.md, Power-up sequences).
+
 ## CMFB phases
 
 ph1 = clk or not rst_int, so g_cm1 and g_cm2 alternate on every clock edge while rst_int is
@@ -127,49 +168,51 @@ voltage stays near vddl over the 0.52 to 1.08 V output range.
 
 ## Device count
 
-The drivers block has 119 MOSFETs: seven booster cells of 12, 30 in the phase and CMFB logic and
-5 in the boost reference, against 217 before. The 38 of the CMFB path switch on every tick of the
-reset phase, and the other boosters once or twice a frame.
+The drivers block has 137 MOSFETs: seven booster cells of 12, the keeper's 12, 36 in the phase,
+CMFB and keeper clock logic and 5 in the boost reference, against 217 before the redesign. The 38 of
+the CMFB path switch on every tick of the reset phase, the keeper and its clock (18) on every tick
+of the reset phase outside hold and all through rst_n low, and the other boosters once or twice a
+frame.
 
 ## Results
 
-Figures from `signoff sim benches/blocks/blocks.toml drivers_block --corner tt,ss_cold,ff_hot -j 3
---samples 0` on commit 7dff22d after `make build layout`, with the drawn sampler core's
-capacitance-only extraction (benches/blocks/blocks.toml now names its layout, as
-signoff/ppgchannel.toml does) and the drivers and bootstrap as schematics. The bench's edges are
-taken from 10 to 90 % of its supply, and the CMFB dead time at 10 %. On-resistance is measured on
-replicas of each switch whose gate is set to the lowest high level seen in the transient, with
-the node at 0.52, 0.80 and 1.08 V (the reset switch at 0.80 V only). S1 replicas take their own
-bootstrap's gate-source voltage at each level. The stress figures are the largest gate-source or
-gate-drain voltage of any MOSFET of each block, booster internals included, from the second frame
-on.
+Figures from `signoff sim benches/blocks/blocks.toml drivers_block --corner C --samples 0 -j 1` at
+tt, ss_cold and ff_hot, one run each through sweep/corners.py, on commit bdc7be6 after `make build
+layout`, with the drawn sampler core's capacitance-only extraction (benches/blocks/blocks.toml now
+names its layout, as signoff/ppgchannel.toml does) and the drivers and bootstrap as schematics. The
+bench's edges are taken from 10 to 90 % of its supply, and the CMFB dead time at 10 %. On-resistance
+is measured on replicas of each switch whose gate is set to the lowest high level seen in the
+transient, with the node at 0.52, 0.80 and 1.08 V (the reset switch at 0.80 V only). S1 replicas
+take their own bootstrap's gate-source voltage at each level. The stress figures are the largest
+gate-source or gate-drain voltage of any MOSFET of each block, booster internals included, from the
+second frame on.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| g_rst high (V) | 2.179 | 2.219 | 2.129 |
-| g_cm1 / g_cm2 high (V) | 2.099 / 2.058 | 2.129 / 2.080 | 2.059 / 2.030 |
-| g_s2f / g_s2s high (V) | 2.144 / 2.189 | 2.193 / 2.235 | 2.075 / 2.123 |
-| g_s3 / g_s4 high (V) | 2.148 / 2.177 | 2.183 / 2.211 | 2.095 / 2.127 |
-| g_s2s lowest over its high phase (V) | 2.022 | 2.059 | 1.946 |
-| g_s3 lowest in hold (V) | 2.060 | 2.109 | 2.017 |
-| g_rst lowest (V) | 2.082 | 2.126 | 2.045 |
-| g_s2s droop over its high phase (mV) | 81 | 63 | 99 |
-| slowest rise, 10 to 90 % of vdd (ns) | 1.01 | 1.60 | 0.81 |
-| slowest fall, 90 to 10 % of vdd (ns) | 1.05 | 1.19 | 0.94 |
-| CMFB dead time, least (ns) | 1.59 | 2.67 | 1.05 |
-| ron_rst at 0.80 V (Ohm) | 111 | 108 | 125 |
-| ron_s2f lo / mid / hi (Ohm) | 95 / 140 / 418 | 89 / 135 / 450 | 110 / 162 / 469 |
-| ron_s2s lo / mid / hi (Ohm) | 522 / 837 / 3542 | 496 / 825 / 4823 | 570 / 918 / 3946 |
-| ron_s3 lo / mid / hi (Ohm) | 118 / 174 / 520 | 111 / 168 / 538 | 136 / 196 / 525 |
-| ron_s4 lo / mid / hi (Ohm) | 116 / 166 / 434 | 109 / 160 / 447 | 133 / 186 / 442 |
-| S3 + S4, worst level (Ohm) | 954 | 985 | 967 |
+| g_rst high (V) | 2.176 | 2.200 | 2.135 |
+| g_cm1 / g_cm2 high (V) | 2.100 / 2.057 | 2.129 / 2.078 | 2.061 / 2.028 |
+| g_s2f / g_s2s high (V) | 2.144 / 2.190 | 2.193 / 2.235 | 2.075 / 2.123 |
+| g_s3 / g_s4 high (V) | 2.147 / 2.177 | 2.183 / 2.210 | 2.095 / 2.127 |
+| g_s2s lowest over its high phase (V) | 2.023 | 2.059 | 1.945 |
+| g_s3 lowest in hold (V) | 2.060 | 2.108 | 2.017 |
+| g_rst lowest (V) | 2.078 | 2.099 | 2.052 |
+| g_s2s droop over its high phase (mV) | 79 | 62 | 98 |
+| slowest rise, 10 to 90 % of vdd (ns) | 1.03 | 1.60 | 0.81 |
+| slowest fall, 90 to 10 % of vdd (ns) | 1.11 | 1.26 | 1.03 |
+| CMFB dead time, least (ns) | 1.58 | 2.68 | 1.05 |
+| ron_rst at 0.80 V (Ohm) | 112 | 113 | 123 |
+| ron_s2f lo / mid / hi (Ohm) | 95 / 140 / 423 | 89 / 136 / 455 | 110 / 162 / 473 |
+| ron_s2s lo / mid / hi (Ohm) | 521 / 834 / 3484 | 496 / 826 / 4841 | 570 / 920 / 3980 |
+| ron_s3 lo / mid / hi (Ohm) | 118 / 174 / 518 | 112 / 168 / 540 | 136 / 196 / 525 |
+| ron_s4 lo / mid / hi (Ohm) | 116 / 166 / 432 | 109 / 160 / 449 | 133 / 186 / 442 |
+| S3 + S4, worst level (Ohm) | 951 | 989 | 967 |
 | ron_s1 lo / mid / hi (Ohm) | 93 / 97 / 100 | 106 / 112 / 119 | 98 / 101 / 104 |
-| vgs_max_v / vgd_max_v, all switches (V) | 1.567 / 1.612 | 1.569 / 1.569 | 1.695 / 1.738 |
-| drivers_stress_v (V) | 1.728 | 1.704 | 1.892 |
-| bootstrap_stress_v (V) | 1.753 | 1.593 | 1.929 |
-| sampler_stress_v (V) | 1.612 | 1.569 | 1.738 |
+| vgs_max_v / vgd_max_v, all switches (V) | 1.566 / 1.611 | 1.569 / 1.569 | 1.696 / 1.740 |
+| drivers_stress_v (V) | 1.814 | 1.811 | 1.892 |
+| bootstrap_stress_v (V) | 1.793 | 1.592 | 1.927 |
+| sampler_stress_v (V) | 1.611 | 1.569 | 1.740 |
 | logic rail inset, top / bottom, least (mV) | 95 / 78 | 86 / 71 | 107 / 89 |
-| average supply current, drivers, bootstrap and sampler (uA) | 35.8 | 33.1 | 40.6 |
+| average supply current, drivers, bootstrap and sampler (uA) | 36.0 | 33.3 | 40.8 |
 
 At every corner the reset switch is under 200 Ohm, S3 plus S4 under 5 kOhm, every driven edge
 within 2 ns and the CMFB phases apart by at least 1.05 ns. The vcm-side switches (S2F, S2S, S4)
@@ -179,56 +222,57 @@ S2S's figure includes the step when S2F opens. With R1 of about 3.7 kOhm at res 
 ns from S2F to S2S). R1 at the resistor corners is its tt value and the 14 % corner spread, not a
 figure of the bench.
 
-The three blocks draw 35.8 uA at tt against 25.4 uA with the old drivers, over the 30 uA of the
+The three blocks draw 36.0 uA at tt against 25.4 uA with the old drivers, over the 30 uA of the
 power budget for drivers, boosters and switches. Most of the rise is the boost reference's
 standing 10 uA divider and 3 uA amplifier, which replaced a 13 uA lift bias that also fed the
 logic rails, plus the rails' own 6 uA bleed and the CMFB gates' fixed load.
 
 ### Crossed corners
 
-Figures from `signoff sim sweep/crossed.toml drivers_block --corner ss_cold_hv_rchi,ss_cold_lv_rclo,
-ss_hot_lv_rclo,ff_hot_lv_rchi,ff_hot_lv_rclo,ff_cold_hv_rchi,ff_hot_hv_rchi,tt_cold_lv_rchi,
-tt_cold_lv_rclo,tt_hot_hv_rchi,tt_hot_hv_rclo -j 3 --samples 0` on the same commit, with the drawn
-core extracted. signoff met every row of the drivers bench there (sweep_edge_fall,
-sweep_cmfb_dead_time, sweep_reset_switch, sweep_s3_s4 and the three stress rows at 1.98 V) except
-sweep_edge_rise at ss_cold_hv_rchi: g_cm1 rises in 2.67 ns and g_cm2 in 2.11 ns there. At 1.98 V
-the 90 % threshold is 1.78 V, and the CMFB gates settle at about 2.09 V in the bench during the
-reset phase, so the last part of their rise counts. The other gates rise within 1.61 ns there.
+Figures from `signoff sim sweep/crossed.toml drivers_block --corner C --samples 0 -j 1` at each of
+ss_cold_hv_rchi, ss_cold_lv_rclo, ss_hot_lv_rclo, ff_hot_lv_rchi, ff_hot_lv_rclo, ff_cold_hv_rchi,
+ff_hot_hv_rchi, tt_cold_lv_rchi, tt_cold_lv_rclo, tt_hot_hv_rchi and tt_hot_hv_rclo, one run each
+through sweep/corners.py, on commit bdc7be6, with the drawn core extracted. signoff met every row of
+the drivers bench there (sweep_edge_fall, sweep_cmfb_dead_time, sweep_reset_switch, sweep_s3_s4 and
+the three stress rows at 1.98 V) except sweep_edge_rise at ss_cold_hv_rchi: g_cm1 rises in 2.55 ns
+and g_cm2 in 2.11 ns there. At 1.98 V the 90 % threshold is 1.78 V, and the CMFB gates settle at
+about 2.09 V in the bench during the reset phase, so the last part of their rise counts. The other
+gates rise within 1.61 ns there.
 
 | Figure | ss_cold_hv_rchi | ss_cold_lv_rclo | ss_hot_lv_rclo | ff_hot_lv_rchi | ff_hot_lv_rclo | ff_cold_hv_rchi | ff_hot_hv_rchi | tt_cold_lv_rchi | tt_cold_lv_rclo | tt_hot_hv_rchi | tt_hot_hv_rclo |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| g_rst high (V) | 2.222 | 2.130 | 2.127 | 2.221 | 2.128 | 2.224 | 2.223 | 2.221 | 2.132 | 2.224 | 2.129 |
-| g_cm1 / g_cm2 high (V) | 2.131 / 2.087 | 2.052 / 2.019 | 2.064 / 2.026 | 2.137 / 2.086 | 2.060 / 2.027 | 2.127 / 2.086 | 2.136 / 2.090 | 2.128 / 2.082 | 2.051 / 2.021 | 2.142 / 2.089 | 2.062 / 2.028 |
-| g_s2f / g_s2s high (V) | 2.195 / 2.236 | 2.080 / 2.125 | 2.087 / 2.131 | 2.193 / 2.238 | 2.077 / 2.126 | 2.191 / 2.237 | 2.193 / 2.237 | 2.192 / 2.237 | 2.077 / 2.126 | 2.198 / 2.241 | 2.081 / 2.126 |
-| g_s3 / g_s4 high (V) | 2.188 / 2.215 | 2.100 / 2.132 | 2.096 / 2.128 | 2.179 / 2.206 | 2.093 / 2.125 | 2.189 / 2.217 | 2.183 / 2.210 | 2.186 / 2.213 | 2.100 / 2.133 | 2.184 / 2.211 | 2.097 / 2.130 |
-| g_s2s lowest over its high phase (V) | 2.059 | 1.952 | 1.963 | 2.058 | 1.951 | 2.066 | 2.059 | 2.064 | 1.953 | 2.064 | 1.958 |
-| g_s3 lowest in hold (V) | 2.112 | 2.025 | 2.009 | 2.102 | 2.014 | 2.110 | 2.105 | 2.107 | 2.024 | 2.105 | 2.015 |
-| g_rst lowest (V) | 2.129 | 2.048 | 2.033 | 2.124 | 2.042 | 2.131 | 2.127 | 2.126 | 2.049 | 2.125 | 2.041 |
-| g_s2s droop over its high phase (mV) | 68 | 87 | 90 | 73 | 97 | 71 | 78 | 66 | 89 | 74 | 94 |
-| slowest rise, 10 to 90 % of vdd (ns) | 2.67 | 1.59 | 0.85 | 0.59 | 0.55 | 1.21 | 0.90 | 1.19 | 1.10 | 0.96 | 1.00 |
-| slowest fall, 90 to 10 % of vdd (ns) | 1.16 | 1.20 | 1.43 | 0.98 | 0.98 | 0.83 | 0.96 | 0.98 | 1.01 | 1.16 | 1.15 |
-| CMFB dead time, least (ns) | 2.24 | 1.66 | 1.26 | 2.07 | 1.19 | 1.84 | 1.79 | 2.44 | 1.46 | 1.83 | 1.06 |
-| ron_rst at 0.80 V (Ohm) | 107 | 126 | 162 | 111 | 125 | 58 | 111 | 88 | 101 | 120 | 137 |
-| ron_s2f lo / mid / hi (Ohm) | 89 / 134 / 436 | 97 / 166 / 1193 | 130 / 207 / 826 | 104 / 140 / 294 | 110 / 162 / 470 | 53 / 73 / 171 | 103 / 139 / 287 | 78 / 111 / 307 | 84 / 133 / 718 | 108 / 151 / 344 | 116 / 177 / 584 |
-| ron_s2s lo / mid / hi (Ohm) | 496 / 825 / 4813 | 562 / 1145 / 29001 | 745 / 1313 / 9072 | 513 / 738 / 1778 | 567 / 908 / 3762 | 378 / 561 / 1652 | 513 / 736 / 1766 | 432 / 677 / 2664 | 487 / 903 / 11735 | 586 / 870 / 2394 | 650 / 1090 / 5730 |
-| ron_s3 lo / mid / hi (Ohm) | 111 / 167 / 526 | 120 / 201 / 1256 | 162 / 258 / 997 | 129 / 172 / 346 | 136 / 197 / 535 | 66 / 90 / 207 | 128 / 171 / 343 | 97 / 137 / 371 | 103 / 161 / 755 | 134 / 186 / 407 | 143 / 216 / 671 |
-| ron_s4 lo / mid / hi (Ohm) | 109 / 159 / 438 | 117 / 187 / 865 | 157 / 242 / 782 | 127 / 166 / 314 | 133 / 187 / 449 | 66 / 87 / 183 | 127 / 165 / 311 | 95 / 131 / 318 | 101 / 151 / 551 | 131 / 179 / 365 | 140 / 204 / 551 |
-| S3 + S4, worst level (Ohm) | 964 | 2121 | 1779 | 661 | 984 | 390 | 654 | 689 | 1306 | 773 | 1222 |
+| g_rst high (V) | 2.205 | 2.134 | 2.134 | 2.201 | 2.133 | 2.210 | 2.205 | 2.205 | 2.136 | 2.204 | 2.136 |
+| g_cm1 / g_cm2 high (V) | 2.131 / 2.090 | 2.052 / 2.018 | 2.065 / 2.024 | 2.139 / 2.085 | 2.061 / 2.025 | 2.128 / 2.081 | 2.138 / 2.088 | 2.129 / 2.080 | 2.051 / 2.018 | 2.142 / 2.087 | 2.063 / 2.027 |
+| g_s2f / g_s2s high (V) | 2.195 / 2.236 | 2.080 / 2.124 | 2.087 / 2.130 | 2.193 / 2.238 | 2.077 / 2.127 | 2.192 / 2.239 | 2.193 / 2.237 | 2.192 / 2.237 | 2.077 / 2.126 | 2.198 / 2.242 | 2.081 / 2.127 |
+| g_s3 / g_s4 high (V) | 2.188 / 2.215 | 2.101 / 2.133 | 2.096 / 2.128 | 2.179 / 2.206 | 2.094 / 2.126 | 2.190 / 2.218 | 2.182 / 2.210 | 2.186 / 2.214 | 2.100 / 2.133 | 2.184 / 2.211 | 2.097 / 2.130 |
+| g_s2s lowest over its high phase (V) | 2.058 | 1.950 | 1.961 | 2.057 | 1.949 | 2.067 | 2.057 | 2.061 | 1.954 | 2.063 | 1.958 |
+| g_s3 lowest in hold (V) | 2.111 | 2.026 | 2.010 | 2.103 | 2.014 | 2.111 | 2.105 | 2.108 | 2.025 | 2.105 | 2.015 |
+| g_rst lowest (V) | 2.090 | 2.055 | 2.043 | 2.097 | 2.049 | 2.095 | 2.092 | 2.099 | 2.056 | 2.094 | 2.048 |
+| g_s2s droop over its high phase (mV) | 67 | 86 | 89 | 73 | 96 | 70 | 78 | 64 | 88 | 72 | 93 |
+| slowest rise, 10 to 90 % of vdd (ns) | 2.55 | 1.60 | 0.86 | 0.59 | 0.55 | 1.22 | 0.85 | 1.13 | 1.11 | 0.96 | 1.00 |
+| slowest fall, 90 to 10 % of vdd (ns) | 1.29 | 1.28 | 1.51 | 1.05 | 1.10 | 0.91 | 1.01 | 1.05 | 1.10 | 1.16 | 1.21 |
+| CMFB dead time, least (ns) | 2.23 | 1.72 | 1.26 | 2.12 | 1.20 | 1.85 | 1.80 | 2.43 | 1.44 | 1.83 | 1.06 |
+| ron_rst at 0.80 V (Ohm) | 115 | 124 | 159 | 115 | 124 | 62 | 116 | 92 | 100 | 126 | 135 |
+| ron_s2f lo / mid / hi (Ohm) | 89 / 134 / 440 | 97 / 166 / 1205 | 130 / 208 / 832 | 104 / 140 / 295 | 111 / 162 / 475 | 53 / 73 / 171 | 104 / 139 / 290 | 78 / 111 / 310 | 84 / 133 / 724 | 108 / 151 / 346 | 116 / 177 / 588 |
+| ron_s2s lo / mid / hi (Ohm) | 496 / 828 / 4906 | 564 / 1152 / 29989 | 747 / 1321 / 9322 | 513 / 738 / 1781 | 567 / 910 / 3805 | 378 / 560 / 1638 | 513 / 738 / 1781 | 433 / 680 / 2727 | 487 / 901 / 11608 | 587 / 872 / 2406 | 650 / 1091 / 5738 |
+| ron_s3 lo / mid / hi (Ohm) | 111 / 167 / 530 | 120 / 201 / 1246 | 162 / 257 / 989 | 129 / 171 / 345 | 136 / 197 / 533 | 66 / 90 / 207 | 128 / 171 / 342 | 97 / 137 / 370 | 103 / 161 / 750 | 134 / 186 / 408 | 143 / 217 / 672 |
+| ron_s4 lo / mid / hi (Ohm) | 109 / 159 / 441 | 117 / 186 / 860 | 157 / 241 / 777 | 127 / 166 / 313 | 133 / 187 / 448 | 65 / 87 / 182 | 127 / 165 / 311 | 95 / 131 / 316 | 101 / 150 / 548 | 131 / 179 / 366 | 140 / 205 / 552 |
+| S3 + S4, worst level (Ohm) | 972 | 2106 | 1767 | 659 | 981 | 389 | 653 | 686 | 1298 | 773 | 1224 |
 | ron_s1 lo / mid / hi (Ohm) | 80 / 83 / 85 | 110 / 117 / 125 | 145 / 153 / 163 | 119 / 124 / 130 | 123 / 129 / 137 | 50 / 52 / 53 | 97 / 99 / 102 | 90 / 94 / 99 | 93 / 97 / 103 | 98 / 101 / 104 | 100 / 103 / 106 |
-| vgs_max_v / vgd_max_v, all switches (V) | 1.740 / 1.771 | 1.470 / 1.470 | 1.466 / 1.466 | 1.565 / 1.565 | 1.463 / 1.463 | 1.742 / 1.775 | 1.732 / 1.786 | 1.572 / 1.572 | 1.471 / 1.471 | 1.740 / 1.791 | 1.699 / 1.740 |
-| drivers_stress_v (V) | 1.898 | 1.688 | 1.609 | 1.563 | 1.561 | 1.894 | 1.893 | 1.657 | 1.639 | 1.898 | 1.896 |
-| bootstrap_stress_v (V) | 1.924 | 1.569 | 1.578 | 1.573 | 1.574 | 1.962 | 1.930 | 1.617 | 1.578 | 1.940 | 1.938 |
-| sampler_stress_v (V) | 1.771 | 1.470 | 1.466 | 1.565 | 1.463 | 1.775 | 1.786 | 1.572 | 1.471 | 1.791 | 1.740 |
-| logic rail inset, top / bottom, least (mV) | 105 / 87 | 86 / 71 | 86 / 70 | 87 / 73 | 87 / 72 | 105 / 86 | 107 / 90 | 86 / 71 | 86 / 71 | 105 / 87 | 105 / 87 |
-| average supply current, drivers, bootstrap and sampler (uA) | 35.8 | 39.2 | 38.0 | 31.6 | 37.1 | 34.0 | 34.3 | 32.4 | 38.4 | 34.0 | 40.5 |
+| vgs_max_v / vgd_max_v, all switches (V) | 1.738 / 1.771 | 1.471 / 1.471 | 1.466 / 1.466 | 1.565 / 1.565 | 1.464 / 1.464 | 1.742 / 1.773 | 1.732 / 1.784 | 1.572 / 1.572 | 1.471 / 1.471 | 1.737 / 1.788 | 1.701 / 1.740 |
+| drivers_stress_v (V) | 1.898 | 1.800 | 1.848 | 1.828 | 1.802 | 1.894 | 1.892 | 1.824 | 1.808 | 1.898 | 1.896 |
+| bootstrap_stress_v (V) | 1.923 | 1.580 | 1.570 | 1.570 | 1.568 | 1.952 | 1.928 | 1.613 | 1.579 | 1.955 | 1.943 |
+| sampler_stress_v (V) | 1.771 | 1.471 | 1.466 | 1.565 | 1.464 | 1.773 | 1.784 | 1.572 | 1.471 | 1.788 | 1.740 |
+| logic rail inset, top / bottom, least (mV) | 105 / 87 | 86 / 71 | 86 / 70 | 87 / 73 | 87 / 73 | 105 / 86 | 107 / 90 | 86 / 71 | 86 / 71 | 105 / 87 | 105 / 87 |
+| average supply current, drivers, bootstrap and sampler (uA) | 36.0 | 39.4 | 38.1 | 31.8 | 37.3 | 34.2 | 34.5 | 32.6 | 38.4 | 34.2 | 40.7 |
 
 The worst S2S case for the time constant is ss_cold_hv_rchi: (3.7 + 0.83) kOhm x 4.46 pF =
-20.2 ns. At the res and cap low corners, where S2S reads up to 1.31 kOhm, R1 is about 2.8 kOhm
+20.2 ns. At the res and cap low corners, where S2S reads up to 1.32 kOhm, R1 is about 2.8 kOhm
 and Cs about 3.5 pF, which gives 15 ns.
 
-The drivers hold 1.94 V at every corner and crossing (1.898 V at most, on the s1 receiver). The
-S1 bootstrap does not: at the 1.98 V crossings it reaches 1.924 to 1.962 V, and 1.929 V at the
-locked ff_hot, on the gate-source pair of its Mpass at the first S1 edge of a frame, where its
+The drivers hold 1.94 V at every corner and crossing (1.898 V at most, on the S2F booster's
+pull-down). The S1 bootstrap does not: at the 1.98 V crossings it reaches 1.923 to 1.955 V, and
+1.927 V at the locked ff_hot, on the gate-source pair of its Mpass at the first S1 edge of a frame, where its
 pgate overshoots the bootstrap's vddl while S1's gate is kicked below vss. With the old drivers
 the crossed row read 1.915 V at ff_cold_hv_rchi. The figure moves by tens of mV with the timing
 of the S2F and S2S edges that start on the same clock edge (doc/failures/drivers.md), but the
