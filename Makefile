@@ -136,9 +136,8 @@ blocks: setup build layout
 	  $(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $$corner || exit 1; done; done
 
 # CORNER SWEEP
-# Outside CI: sweep/ppgchannel_sweep.toml at the corners that signoff/ppgchannel.toml leaves out.
-# JOBS runs go at once, each on one core in its own folder under build/corners; a failed run is
-# recorded and the others go on, and the table step then fails.
+# Outside CI: sweep/ppgchannel_sweep.toml at the corners that signoff/ppgchannel.toml leaves out,
+# JOBS runs at once, in build/corners.
 SWEEP_BENCHES := ramp fast stb noise startup trim model
 # The iref corners run the trim bench with the bench's reference 20 % low and high, and noise and
 # start-up with it high.
@@ -148,10 +147,17 @@ CORNER_RUNS ?= $(foreach corner,ss_hot ff_cold,$(addsuffix .$(corner),$(SWEEP_BE
   model.ss_cold model.ff_hot $(IREF_RUNS)
 JOBS ?= 2
 
+# Each run of a sweep goes on one core in its own folder; a failed run is recorded and the others go
+# on, and the table step then fails. Arguments: configuration, folder, runs.
+define run_sweep
+	@mkdir -p $(2)
+	-printf '%s\n' $(3) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run \
+	  --config $(1) --root $(2)
+	$(PYTHON) sweep/corners.py table --config $(1) --root $(2) $(3) --out $(2)/table.md
+endef
+
 corners: setup build layout
-	@mkdir -p build/corners
-	-printf '%s\n' $(CORNER_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run
-	$(PYTHON) sweep/corners.py table $(CORNER_RUNS) --out build/corners/table.md
+	$(call run_sweep,sweep/ppgchannel_sweep.toml,build/corners,$(CORNER_RUNS))
 
 # CROSSED CORNERS
 # Outside CI: the block benches, stb and noise of sweep/crossed.toml at every corner there, and its
@@ -160,11 +166,7 @@ corners: setup build layout
 CROSSED_RUNS ?= $(shell $(PYTHON) sweep/corners.py list --config sweep/crossed.toml)
 
 crossed: setup build layout
-	@mkdir -p build/crossed
-	-printf '%s\n' $(CROSSED_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run \
-	  --config sweep/crossed.toml --root build/crossed
-	$(PYTHON) sweep/corners.py table --config sweep/crossed.toml --root build/crossed $(CROSSED_RUNS) \
-	  --out build/crossed/table.md
+	$(call run_sweep,sweep/crossed.toml,build/crossed,$(CROSSED_RUNS))
 
 # POWER-UP SEQUENCES
 # Outside CI: the start-up bench of sweep/powerup.toml with a 1 ns supply step and rst_n 0.3 us later,
@@ -173,11 +175,7 @@ crossed: setup build layout
 POWERUP_RUNS ?= $(shell $(PYTHON) sweep/corners.py list --config sweep/powerup.toml)
 
 powerup: setup build layout
-	@mkdir -p build/powerup
-	-printf '%s\n' $(POWERUP_RUNS) | SIGNOFF=$(SIGNOFF) xargs -P $(JOBS) -n 1 $(PYTHON) sweep/corners.py run \
-	  --config sweep/powerup.toml --root build/powerup
-	$(PYTHON) sweep/corners.py table --config sweep/powerup.toml --root build/powerup $(POWERUP_RUNS) \
-	  --out build/powerup/table.md
+	$(call run_sweep,sweep/powerup.toml,build/powerup,$(POWERUP_RUNS))
 
 # TRIM TAKEN AT 27 C
 # Outside CI: the trim search once at tt (sweep/trim27.toml), then its code held at the locked and
