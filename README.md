@@ -398,8 +398,8 @@ plan holds it to 10,000 s of CPU before the ambient mode. The `.ci/run` of the r
 clean clone of a3440b0 with HOME empty and nothing else running on the 8-core machine, took 3,569 s
 of CPU (user 3,507 s, system 62 s, GNU time of the whole run) and 8.7 minutes of wall time. Its
 ramp bench printed 16.0, 15.6 and 16.1 s of CPU a frame at tt, ss_cold and ff_hot. On a 2-core
-machine of the same speed that is about 30 minutes of simulation. The earlier runs below, and the
-CPU table, were taken on a machine about three times slower: the `.ci/run` of 66c8df2 took 11,463 s
+machine of the same speed that is about 30 minutes of simulation. The earlier runs below were taken
+on a machine about three times slower: the `.ci/run` of 66c8df2 took 11,463 s
 there, with 52.6 s a frame at tt. The reset keeper adds about 5 % to a frame: two ramp runs at tt
 side by side on one machine printed 17.0 s with it and 16.2 s with the landed drivers.
 
@@ -433,32 +433,32 @@ transient), not from ngspice's own analysis time, which is a wall-clock time.
 ### CPU table
 
 Each figure is the user plus system time, from GNU time, of one `signoff sim CONFIG BENCH --corner
-C --samples 0 -j 1` on c213c82 (the circuits and benches of the results above), four such runs at a
-time on the 8-core machine beside one `signoff sim signoff/ppgchannel.toml trim --corner tt
---samples 12 -j 4`, whose 5,273 s less its tt corner give the mismatch samples. A ramp or
+C --samples 0 -j 1` on d097445 (the circuits and benches of the results above), up to seven such
+runs at a time on the 8-core machine beside one `signoff sim signoff/ppgchannel.toml trim --corner
+tt --samples 12 -j 2`, whose 1,534 s less its tt corner give the mismatch samples. A ramp or
 start-up run at a corner other than tt exits 1 there, because the tt row convert_tt is then judged
 at that corner; its figures and time are whole. The faults of `signoff run` (three in ppgchannel,
-one in sampler) took 42 s and 6 s of wall time in the `.ci/run` and were not run apart.
+one in sampler) took 21 s and 3 s of wall time in the `.ci/run` of a3440b0 and were not run apart.
 
 | Bench | tt | ss_cold | ff_hot | Mismatch samples | Total |
 |---|---|---|---|---|---|
-| ramp | 539 | 527 | 624 | | 1,690 |
-| fast | 445 | | | | 445 |
-| startup | 531 | 534 | 580 | | 1,645 |
-| trim | 535 | 522 | 536 | 4,738 (12 samples) | 6,331 |
-| power | 387 | | | | 387 |
-| model | 440 | | | | 440 |
-| gain | 32 | 8 | 8 | | 48 |
-| stb | 73 | 47 | 46 | | 166 |
-| noise | 23 | 22 | 21 | | 66 |
-| logic | 2 | | | | 2 |
-| flow | 183 | | | | 183 |
-| sampler_ramp (signoff/sampler.toml) | 184 | 179 | 190 | | 553 |
-| Sum | | | | | 11,956 |
+| ramp | 169 | 169 | 172 | | 510 |
+| fast | 138 | | | | 138 |
+| startup | 152 | 149 | 155 | | 456 |
+| trim | 158 | 155 | 152 | 1,376 (12 samples) | 1,841 |
+| power | 118 | | | | 118 |
+| model | 143 | | | | 143 |
+| gain | 14 | 5 | 5 | | 24 |
+| stb | 18 | 16 | 21 | | 55 |
+| noise | 12 | 12 | 12 | | 36 |
+| logic | 1 | | | | 1 |
+| flow | 72 | | | | 72 |
+| sampler_ramp (signoff/sampler.toml) | 77 | 74 | 77 | | 228 |
+| Sum | | | | | 3,622 |
 
-The trim search is over half of the whole: twelve mismatch samples of seven frames and three
-corners of nine. On e921ce6, before the OTA's cascode change and the DAC's new reference, the same
-runs added up to 12,425 s.
+The trim search is half of the whole: twelve mismatch samples of seven frames and three corners of
+nine. On c213c82, on the slower machine and before the reset keeper, the same runs added up to
+11,956 s.
 
 ## Layout of the repository
 
