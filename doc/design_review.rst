@@ -462,3 +462,10 @@ ss_cold with vcm and the CMFB nodes written out.
      - Datasheet and README name the sequence; make powerup records others.
      - startup bench; make powerup
      - documented
+   * - R19
+     - The power-up requirement left out that clk must run while rst_n is low.
+     - low
+     - Datasheet and README ask for clk running through the 2 us; the reset keeper is clocked from
+       clk.
+     - datasheet, Power-up
+     - documented

@@ -121,12 +121,13 @@ against the 2 ns budget, which stays open in signoff/pending with three recorded
 A booster lifts its gate only on an edge of its enable, and the sequencer asserts rst_int from
 power-up on and for as long as rst_n is low. A keeper on the reset gate g_rst, a cross-coupled
 charge pump clocked from clk with its top plates charged to vcm and lifted by vreg, therefore holds
-g_rst near vcm + vreg (about 2.05 V) whenever rst_int is asserted outside hold. The integrator is
-held in reset from power-up, and the first frame after rst_n is a valid sample (first_frame). The
-keeper stands still while the integrator integrates and rests in hold, so it puts no edge on vcm
-while the ADC samples, and it adds about 5 % to a frame's CPU (doc/switches.md). The boost
-reference settles about 1.5 us after a fast supply ramp at ss_cold, so rst_n must stay low for at
-least 2 us after vdd and vcm are up (doc/corners.md, Power-up sequences).
+g_rst near vcm + vreg (about 2.05 V) whenever rst_int is asserted outside hold and clk runs. The
+integrator is held in reset from power-up while clk runs, and the first frame after rst_n is a valid
+sample (first_frame). The keeper stands still while the integrator integrates and rests in hold, so
+it puts no edge on vcm while the ADC samples, and it adds about 5 % to a frame's CPU
+(doc/switches.md). The boost reference settles about 1.5 us after a fast supply ramp at ss_cold, so
+rst_n must stay low for at least 2 us after vdd and vcm are up, with clk running through those 2 us
+(doc/corners.md, Power-up sequences).
 
 The integrator now holds 40 pF of MIM decoupling on vcm. The ADC load's first reset after power-up,
 with the held nodes still near 0 V, had dumped about 3.1 pC into vcm's 100 Ohm source and pulled
@@ -211,7 +212,7 @@ KLayout and Magic, LVS, and the held INL of the extracted core).
 | hold_p, hold_n | output | held sample, 0 to about +330 mV differential over 0 to 1 pC |
 | trim5 to trim0 | input | static trim code; trim5 is the sign, trim4 to trim0 the magnitude |
 | clk | input | 25 MHz for 500 kS/s, 50 MHz for 1 MS/s |
-| rst_n | input | sequencer reset, active low; held low for at least 2 us after vdd and vcm are up |
+| rst_n | input | sequencer reset, active low; held low for at least 2 us after vdd and vcm are up, with clk running through those 2 us (the reset keeper is clocked from clk) |
 | led, hold, adc_rst | output | LED window, sample valid, ADC load reset |
 
 ## Frame

@@ -407,14 +407,14 @@ was not pinned down. A 17-level INL below about 0.01 % at ss_cold should be read
 
 ## Power-up sequences
 
-The start-up bench ramps the supply, vcm and iref from zero in 1 us with every node at zero, and
-releases rst_n 4 us after the ramp (5.03 us). It prints the first held sample after rst_n against
-the seventh frame of the same dark charge (first_frame, in % of the specification's 333.3 mV held
-full scale), the lowest and highest g_rst while rst_n is low, and the largest gate-source or
-gate-drain voltage of any MOSFET that the IP sizes or drives. With the reset keeper
-(circuits/drivers.spice, commit bdc7be6) the same bench was run at the other corners below, each
-with `signoff sim ... startup --corner C --samples 0 -j 1` through sweep/corners.py, the sampler
-core extracted and the other blocks as schematics.
+The start-up bench ramps the supply, vcm and iref from zero in 1 us with every node at zero, runs
+clk from time zero, and releases rst_n 4 us after the ramp (5.03 us). It prints the first held
+sample after rst_n against the seventh frame of the same dark charge (first_frame, in % of the
+specification's 333.3 mV held full scale), the lowest and highest g_rst while rst_n is low, and the
+largest gate-source or gate-drain voltage of any MOSFET that the IP sizes or drives. With the reset
+keeper (circuits/drivers.spice, commit bdc7be6) the same bench was run at the other corners below,
+each with `signoff sim ... startup --corner C --samples 0 -j 1` through sweep/corners.py, the
+sampler core extracted and the other blocks as schematics.
 
 | Corner | first_frame (%) | g_rst while rst_n is low (V) | Gate stress from power-up (V) | Where |
 |---|---|---|---|---|

@@ -128,14 +128,16 @@ datasheet hold every MOSFET that the IP sizes or drives and leave the kit's cell
 
 ## Power-up
 
-The integrator is held in reset from power-up for as long as rst_n is low, and the first frame
-after rst_n is a valid sample. The figures above were taken with the supply, vcm and iref ramped
-from zero in 1 us and rst_n released 4 us after the ramp. Other sequences are recorded in
-corners.md (Power-up sequences, `make powerup` on the circuits of bdc7be6).
+The integrator is held in reset from power-up for as long as rst_n is low and clk runs, and the
+first frame after rst_n is a valid sample. The figures above were taken with the supply, vcm and
+iref ramped from zero in 1 us, clk running from the start of the ramp and rst_n released 4 us after
+the ramp. Other sequences are recorded in corners.md (Power-up sequences, `make powerup` on the
+circuits of bdc7be6); every one of them, too, clocks the channel from the start of the ramp, so no
+figure here holds for a clk started only shortly before the release.
 
 | Requirement | Value | Reason |
 |---|---|---|
-| rst_n | low for at least 2 us after vdd and vcm reach their levels | the boost reference settles about 1.5 us after a fast ramp at ss_cold before the reset gate is held; released 1 us after a 20 ns ramp, the first frame was 0.32 % of full scale off at ss_cold |
+| rst_n | low for at least 2 us after vdd and vcm reach their levels, with clk running through those 2 us | the reset keeper on g_rst is clocked from clk; the boost reference settles about 1.5 us after a fast ramp at ss_cold before the reset gate is held; released 1 us after a 20 ns ramp, the first frame was 0.32 % of full scale off at ss_cold |
 | Supply ramp | run with 1 us and 5 us ramps | a 20 ns ramp put 1.994 V across the drivers' rst_int receiver at ff_hot, past the gate-stress rows' 1.98 V |
 
 ## Typical curves
